@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""two_tone: trim search in test mode, then two-tone IIP3 at the trimmed code and at CODE = 0.
+
+1. The test program on transistors (clovane.bench.Runner.trim) gives the trimmed code.
+2. Normal mode, LO running, two tones of -25 dBm available each at 2.440 and 2.460 GHz (100 ohm
+   differential source, 25.1 mV peak EMF a side), transient to 65 ns, window 15-65 ns (50 ns:
+   whole periods of both tones, the LO and the 20, 40 and 60 MHz IF products).
+   IIP3 = P_avail + (P_40MHz - P_20MHz) / 2, at the trimmed code and at CODE = 0 (auxiliary pair off).
+3. The same run at the trimmed code with the 2.440 GHz tone alone gives the simulator's floor at
+   20 MHz (no n*2440 - m*2400 lands there); the bench fails unless the trimmed product stands at
+   least 20 dB above that floor (design-review R9).
+Figures: iip3_trim_dbm, iip3_off_dbm, iip3_gain_db, code, and the product-to-floor margin.
+Exits non-zero when a simulation fails, the trim refuses the part, or the floor check fails.
+"""
+import sys
+
+from clovane import measure
+from clovane.bench import BenchError, Runner, emf_peak, emit, pins
+
+P_AVAIL = -25.0
+F1, F2, F_LO = 2.440e9, 2.460e9, 2.400e9
+F_FUND, F_IM3 = F1 - F_LO, 2 * F1 - F2 - F_LO  # 40 MHz, 20 MHz
+T_START, T_LEN, T_STOP = 15e-9, 50e-9, 65e-9
+FLOOR_MARGIN_DB = 20.0
+
+
+def if_tones(r, name, code, a1, a2):
+    control = "\n".join([
+        "save v(ifp) v(ifn) v(rfp) v(rfn)",
+        f"tran 1p {T_STOP:.4g} 0 2p",
+        "let vif = v(ifp) - v(ifn)",
+        "let vrf = v(rfp) - v(rfn)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.dat vif vrf",
+    ])
+    params = pins(tm=0, code=code) + f"\n.param vsw_v=0 a1={a1:.6g} f1={F1:.6g} a2={a2:.6g} f2={F2:.6g}"
+    r.run(name, params, control)
+    t = r.table(f"{name}.dat")
+    time = t[next(iter(t))]
+    v_rf = abs(measure.tone(time, t["vrf"], F1, T_START, T_LEN))
+    if not 0.5 * a1 < v_rf < 1.5 * a1:
+        raise BenchError(f"{name}: RF at the pins is {v_rf:.4g} V peak, not about {a1:.4g} V")
+    fund, im3 = (abs(x) for x in measure.tone(time, t["vif"], [F_FUND, F_IM3], T_START, T_LEN))
+    return fund, im3
+
+
+def main():
+    r = Runner()
+    pick, _, _ = r.trim()
+    a = emf_peak(P_AVAIL)
+    fund_t, im3_t = if_tones(r, "two_tone_trim", pick.code, a, a)
+    fund_0, im3_0 = if_tones(r, "two_tone_off", 0, a, a)
+    _, floor = if_tones(r, "one_tone_floor", pick.code, a, 0.0)
+    margin = measure.db20(im3_t) - measure.db20(floor)
+    if margin < FLOOR_MARGIN_DB:
+        raise BenchError(f"the 20 MHz product at the trimmed code stands {margin:.1f} dB above the "
+                         f"one-tone floor, less than {FLOOR_MARGIN_DB} dB: it would measure the floor")
+    iip3_t = measure.iip3_dbm(P_AVAIL, fund_t, im3_t)
+    iip3_0 = measure.iip3_dbm(P_AVAIL, fund_0, im3_0)
+    emit({
+        "iip3_trim_dbm": iip3_t,
+        "iip3_off_dbm": iip3_0,
+        "iip3_gain_db": iip3_t - iip3_0,
+        "code": pick.code,
+        "im3_floor_margin_db": margin,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as exc:  # every failure is a failed bench, with its reason
+        print(f"two_tone failed: {exc}", file=sys.stderr)
+        sys.exit(1)

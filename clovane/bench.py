@@ -1,0 +1,219 @@
+"""Deck assembly and the test-mode trim sequence shared by the command benches (rf_gain, two_tone).
+
+A command bench runs once for each corner and sample. signoff gives it, in its environment,
+SIGNOFF_HEADER (models, corner, temperature, seed, .param vdd), SIGNOFF_NETLIST (the listed cells:
+the leaf blocks and the control logic), SIGNOFF_DIR (its run folder) and SIGNOFF_VDD. Every deck
+written here is that header and netlist, the top design/clovane.spice with its .include lines taken
+out (the netlist already holds the cells), the bench fixture benches/fixture.spice, static control
+pins, and one RF source network. The network is the same in every run, so all runs of one bench
+hold the very same circuit, and only source values change between them:
+
+    RFP -- 50 ohm -- [vsw: floating DC sweep] -- [vt1p: tone 1] -- [vt2p: tone 2] -- c
+    RFN -- 50 ohm ----------------------------- [vt1n: tone 1] -- [vt2n: tone 2] -- c
+    c -- 100 pF bench capacitor -- ground
+
+At DC the capacitor is open, so vsw drives a floating differential voltage with no common-mode
+current (design-review R2), and the termination's centre tap keeps VCM_RF. At RF, the tone
+sources (opposite phases a side, {a1} peak at {f1} and {a2} at {f2}) see the bench capacitor as
+ground. (One source holds one sin(); a second sin() on the same line would replace the first.)
+"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from clovane import measure, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+F_LO = 2.400e9
+V_S = 0.060  # half span of the test sweep at the pins, V
+N_SWEEP = 41
+
+# Devices whose headroom (Vds - Vdsat) the trim sweeps report (design-review R1): the follower
+# sinks, the quad switches that conduct in test mode (LP high: XM1 and XM3), and the main pair.
+HEADROOM_DEVICES = {
+    "sink": ["xdut.xload.xmsp", "xdut.xload.xmsn"],
+    "quad": ["xdut.xquad.xm1", "xdut.xquad.xm3"],
+    "pair": ["xdut.xgm.xm1", "xdut.xgm.xm2"],
+}
+NFET = "msky130_fd_pr__nfet_01v8"
+
+RF_NETWORK = """* RF source network (clovane/bench.py): floating DC sweep at DC, coupled tones at RF.
+.param vsw_v=0 a1=0 f1=2.44e9 a2=0 f2=2.46e9
+rsrcp rfp sa 50
+vsw sa sb dc {vsw_v}
+vt1p sb sc sin(0 {a1} {f1})
+vt2p sc c sin(0 {a2} {f2})
+rsrcn rfn sn 50
+vt1n sn sd sin(0 {-a1} {f1})
+vt2n sd c sin(0 {-a2} {f2})
+cbench c 0 100p
+"""
+
+
+class BenchError(RuntimeError):
+    """A simulation or a measurement of a bench could not be completed."""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def emf_peak(p_avail_dbm, r_diff=100.0):
+    """Peak EMF a side of a differential source of r_diff ohm that makes p_avail_dbm available.
+
+    Available power = V_diff^2 / (8 r_diff) for a peak differential EMF V_diff = 2 * EMF a side.
+    """
+    p = 1e-3 * 10.0 ** (p_avail_dbm / 10.0)
+    return math.sqrt(8.0 * r_diff * p) / 2.0
+
+
+def top_without_includes():
+    text = (ROOT / "design" / "clovane.spice").read_text()
+    return "\n".join(l for l in text.splitlines() if not l.lower().startswith(".include"))
+
+
+def fixture():
+    text = (ROOT / "benches" / "fixture.spice").read_text()
+    out = []
+    for line in text.splitlines():
+        if line.lower().startswith(".include") and "clovane.spice" in line:
+            out.append(top_without_includes())
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def pins(tm=0, tsel=0, code=0, pd=0, rstn=1):
+    """Static pin levels as .param lines for benches/pins_static.spice."""
+    if not 0 <= code <= 7 or not 0 <= tsel <= 3:
+        raise ValueError(f"code {code} or tsel {tsel} out of range")
+    return (f".param rstn_v={rstn} pd_v={pd} tm_v={tm} tsel1_v={tsel >> 1} tsel0_v={tsel & 1} "
+            f"code2_v={(code >> 2) & 1} code1_v={(code >> 1) & 1} code0_v={code & 1}")
+
+
+def netlist(params, source):
+    """The bench circuit: header, cells, top, fixture, pins, RF network, then parameter values."""
+    pins_static = (ROOT / "benches" / "pins_static.spice").read_text()
+    return "\n".join([
+        f"* {source}",
+        f".include {env('SIGNOFF_HEADER')}",
+        f".include {env('SIGNOFF_NETLIST')}",
+        fixture(),
+        pins_static,
+        RF_NETWORK,
+        params,
+    ])
+
+
+class Runner:
+    """Writes decks into the run folder and runs ngspice on them, one thread a run."""
+
+    def __init__(self):
+        self.dir = Path(env("SIGNOFF_DIR"))
+        self.vdd = float(env("SIGNOFF_VDD"))
+        self.dir.mkdir(parents=True, exist_ok=True)
+        # The same interpreter settings as signoff's own plain-deck runs.
+        (self.dir / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+
+    def run(self, name, params, control):
+        deck = self.dir / f"{name}.sp"
+        deck.write_text(netlist(params, f"Clovane bench run {name}") + "\n.control\n"
+                        "set num_threads=1\n" + control + "\n.endc\n.end\n")
+        log = self.dir / f"{name}.log"
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,
+                              capture_output=True, text=True)
+        log.write_text(proc.stdout + proc.stderr)
+        bad = [l for l in (proc.stdout + proc.stderr).splitlines()
+               if re.search(r"\berror\b", l, re.I) and "warning" not in l.lower()]
+        if proc.returncode != 0 or bad:
+            raise BenchError(f"ngspice failed on {name} (exit {proc.returncode}): "
+                             f"{bad[:3]}; see {log}")
+        return log
+
+    def table(self, name):
+        return measure.read_table(self.dir / name)
+
+    # ---- test-mode sweeps -------------------------------------------------------------------
+
+    def sweep(self, label, tsel, code):
+        """One test-mode DC sweep: pins at +-V_S (the EMF span set from the termination's own
+        divider, measured in the same run), 41 points; writes vin, atbp, atbn, vcm and the
+        headroom of each device in HEADROOM_DEVICES."""
+        saves = ["v(rfp)", "v(rfn)", "v(atbp)", "v(atbn)", "v(xdut.vcm_rf)"]
+        lets = []
+        cols = ["vin", "atbp", "atbn", "vcm"]
+        for kind, devs in HEADROOM_DEVICES.items():
+            for i, d in enumerate(devs):
+                inst = f"@m.{d}.{NFET}"
+                saves += [f"{inst}[vds]", f"{inst}[vdsat]"]
+                lets.append(f"let hd_{kind}{i} = {inst}[vds] - {inst}[vdsat]")
+                cols.append(f"hd_{kind}{i}")
+        step = 1.0 / (N_SWEEP - 1) * 2
+        control = "\n".join([
+            "save " + " ".join(saves),
+            # Divider of the floating source onto the pins, from a two-point run.
+            "dc vsw -0.1 0.1 0.2",
+            "let kdiv = (v(rfp)[1] - v(rfn)[1] - v(rfp)[0] + v(rfn)[0]) / 0.2",
+            f"let emf_hi = {V_S} / kdiv",
+            "let emf_lo = -emf_hi",
+            f"let emf_st = emf_hi * {step:.10g}",
+            # stop half a step past the end, so that rounding keeps the 41st point
+            "let emf_stop = emf_hi + emf_st / 2",
+            "dc vsw $&emf_lo $&emf_stop $&emf_st",
+            "let vin = v(rfp) - v(rfn)",
+            "let atbp = v(atbp)",
+            "let atbn = v(atbn)",
+            "let vcm = v(xdut.vcm_rf)",
+            *lets,
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {label}.dat " + " ".join(cols),
+        ])
+        self.run(label, pins(tm=1, tsel=tsel, code=code) + "\n.param vsw_v=0", control)
+        table = self.table(f"{label}.dat")
+        if len(table["vin"]) < N_SWEEP:
+            raise BenchError(f"sweep {label} has {len(table['vin'])} points, not {N_SWEEP}")
+        return table
+
+    def trim(self):
+        """The test program on transistors: main, aux at 7, pick, both at the code.
+        Returns (pick, gain, report) where report holds the R1/R2 figures."""
+        checks = dict(vdd=self.vdd)
+        main = self.sweep("sweep_main", tsel=1, code=0)
+        aux = self.sweep("sweep_aux", tsel=2, code=7)
+        pick = trim.pick_code(main, aux, **checks)
+        both = self.sweep("sweep_both", tsel=3, code=pick.code)
+        gain = trim.gain_at_code(both, pick.b3, code=pick.code, **checks)
+        report = {
+            "vcm_move_mv": 1e3 * max(pick.main.vcm_move, pick.aux.vcm_move, gain.both.vcm_move),
+        }
+        for kind in HEADROOM_DEVICES:
+            # The main pair carries no current in the aux sweep: its Vdsat means nothing there.
+            tables = [main, both] if kind == "pair" else [main, aux, both]
+            report[f"headroom_{kind}_v"] = headroom(kind, tables)
+        return pick, gain, report
+
+
+def headroom(kind, tables):
+    """Least Vds - Vdsat over the sweeps of every device of one kind (columns hd_KIND0, ...)."""
+    cols = [c for c in tables[0] if c.startswith(f"hd_{kind}")]
+    if not cols:
+        raise BenchError(f"no headroom columns for {kind}")
+    return float(min(np.min(t[c]) for t in tables for c in cols))
+
+
+def emit(figures):
+    """Print figures as signoff reads them: one `name = number` a line."""
+    for name, value in figures.items():
+        if value is None or not math.isfinite(float(value)):
+            raise BenchError(f"figure {name} has no finite value: {value!r}")
+        print(f"{name} = {float(value):.6g}", flush=True)

@@ -1,0 +1,255 @@
+"""Measurements on ngspice results: tables, tones, intercepts and polynomial fits.
+
+Every function refuses input it cannot measure (raises MeasureError or a subclass) rather than
+returning a zero, a NaN or a guess.
+
+  read_table(path, columns=None, min_rows=2)  -> dict of numpy arrays by vector name
+  tone(t, y, f, t_start, t_len, dt=1e-12)     -> complex peak amplitude at f (array if f is)
+  iip3_dbm(p_avail_dbm, a_fund, a_im3)        -> input intercept, dBm
+  fit_poly(x, y, order=5, odd=False)          -> coefficients by power, c[k] multiplies x**k
+  db20(x), dbm_from_peak(v_peak, r=50.0)      -> small helpers
+"""
+
+import math
+import re
+
+import numpy as np
+
+__all__ = [
+    "MeasureError",
+    "TableError",
+    "read_table",
+    "tone",
+    "iip3_dbm",
+    "fit_poly",
+    "poly_eval",
+    "db20",
+    "dbm_from_peak",
+]
+
+
+class MeasureError(ValueError):
+    """A measurement refused its input."""
+
+
+class TableError(MeasureError):
+    """An ngspice table that is missing, empty or garbled."""
+
+
+# A plain decimal or exponent number, as ngspice's wrdata prints it. Python's float() alone
+# would also take "1_0", "infinity" or "nan", which are no data.
+_NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+_NONFINITE = re.compile(r"^[+-]?(nan|inf|infinity)$", re.IGNORECASE)
+
+
+def read_table(path, columns=None, min_rows=2):
+    """Read an ngspice `wrdata` file written with `set wr_singlescale` and `set wr_vecnames`.
+
+    Layout: optional '#' comment lines, then one header line of whitespace-separated vector
+    names (the scale first, e.g. `v-sweep v(atbp) v(atbn)`), then rows of numbers, one field a
+    name. Blank lines are skipped.
+
+    columns: names that must be in the header (None: no requirement).
+    min_rows: fewest data rows accepted.
+    Returns {name: numpy float array}, in header order (the scale is the first key).
+    Raises TableError on a missing or empty file, a missing header, a duplicate or missing
+    column, a row with the wrong number of fields, a field that is not a number, NaN or inf,
+    or fewer than min_rows rows.
+    """
+    try:
+        with open(path, "r", encoding="ascii", errors="strict") as fh:
+            text = fh.read()
+    except FileNotFoundError as exc:
+        raise TableError(f"{path}: no such file") from exc
+    except (OSError, UnicodeDecodeError) as exc:
+        raise TableError(f"{path}: cannot read: {exc}") from exc
+
+    names = None
+    rows = []
+    for lineno, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if names is None:
+            if fields[0].startswith("#"):
+                continue
+            if all(_NUMBER.match(f) or _NONFINITE.match(f) for f in fields):
+                raise TableError(
+                    f"{path}:{lineno}: numbers where the header of vector names should be "
+                    "(write the table with `set wr_vecnames`)"
+                )
+            if len(set(fields)) != len(fields):
+                raise TableError(f"{path}:{lineno}: duplicate vector names in header {fields}")
+            names = fields
+            continue
+        if len(fields) != len(names):
+            raise TableError(
+                f"{path}:{lineno}: {len(fields)} fields where the header names {len(names)}"
+            )
+        row = []
+        for name, field in zip(names, fields):
+            if _NONFINITE.match(field):
+                raise TableError(f"{path}:{lineno}: {name} is {field} (not finite)")
+            if not _NUMBER.match(field):
+                raise TableError(f"{path}:{lineno}: {name} field {field!r} is not a number")
+            row.append(float(field))
+        if not all(math.isfinite(v) for v in row):
+            raise TableError(f"{path}:{lineno}: a field overflows to inf")
+        rows.append(row)
+
+    if names is None:
+        raise TableError(f"{path}: empty file (no header, no data)")
+    if columns is not None:
+        missing = [c for c in columns if c not in names]
+        if missing:
+            raise TableError(f"{path}: missing column(s) {missing}; the header has {names}")
+    if len(rows) < min_rows:
+        raise TableError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
+    data = np.array(rows, dtype=float).reshape(len(rows), len(names))
+    return {name: data[:, i].copy() for i, name in enumerate(names)}
+
+
+# Resampling limit: a window of this many grid points is refused (pass a coarser dt).
+_MAX_GRID = 20_000_000
+
+
+def tone(t, y, f, t_start, t_len, dt=1e-12):
+    """Complex peak amplitude of the component of y(t) at frequency f.
+
+    The window is [t_start, t_start + t_len) and must hold a whole number of periods of every
+    frequency asked (1e-6 relative tolerance), and the data must cover it. The transient's
+    time points need not be uniform: y is linearly interpolated onto a uniform grid of
+    N = max(ceil(t_len/dt), ceil(32 * t_len * max(f))) points, so at least 32 points a period
+    of the highest frequency asked and no coarser than dt. The default dt = 1 ps gives 417
+    points a period of 2.4 GHz LO feedthrough, so that it does not fold into IF tones.
+
+    Single-bin DFT on that grid: a = (2/N) * sum y(t_k) exp(-j 2 pi f t_k), with the phase
+    referred to t = 0: a component A cos(2 pi f t + phi) gives a = A exp(j phi).
+
+    f: a positive frequency (returns a complex) or a sequence of them (returns an array).
+    """
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    freqs = np.atleast_1d(np.asarray(f, dtype=float))
+    if t.ndim != 1 or t.shape != y.shape:
+        raise MeasureError(f"t and y must be 1-D and of equal length ({t.shape} vs {y.shape})")
+    if t.size < 2:
+        raise MeasureError("fewer than 2 time points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError("t or y holds NaN or inf")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time points must be strictly increasing")
+    if freqs.size == 0 or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise MeasureError(f"frequencies must be positive and finite, got {f!r}")
+    if not (math.isfinite(t_len) and t_len > 0 and math.isfinite(t_start)):
+        raise MeasureError(f"window length must be positive, got {t_len!r}")
+    if not (math.isfinite(dt) and dt > 0):
+        raise MeasureError(f"resampling step must be positive, got {dt!r}")
+
+    for fi in freqs:
+        periods = fi * t_len
+        n = round(periods)
+        if n < 1 or abs(periods - n) > 1e-6 * periods:
+            raise MeasureError(
+                f"window of {t_len:.6g} s holds {periods:.9g} periods of {fi:.6g} Hz, "
+                "not a whole number"
+            )
+
+    n_grid = max(math.ceil(t_len / dt - 1e-9), math.ceil(32 * t_len * freqs.max() - 1e-9))
+    if n_grid > _MAX_GRID:
+        raise MeasureError(f"{n_grid} grid points for this window; pass a coarser dt")
+    h = t_len / n_grid
+    slack = 1e-3 * h
+    t_end = t_start + t_len
+    if t[0] > t_start + slack or t[-1] < t_end - slack:
+        raise MeasureError(
+            f"data cover [{t[0]:.6g}, {t[-1]:.6g}] s, not the window "
+            f"[{t_start:.6g}, {t_end:.6g}] s"
+        )
+    grid = t_start + h * np.arange(n_grid)
+    yg = np.interp(grid, t, y)
+    amps = np.array([2.0 / n_grid * np.sum(yg * np.exp(-2j * np.pi * fi * grid)) for fi in freqs])
+    if np.ndim(f) == 0:
+        return complex(amps[0])
+    return amps
+
+
+def db20(x):
+    """20*log10|x|; refuses zero, NaN and inf."""
+    m = abs(x)
+    if not (math.isfinite(m) and m > 0):
+        raise MeasureError(f"db20 of {x!r}")
+    return 20.0 * math.log10(m)
+
+
+def dbm_from_peak(v_peak, r=50.0):
+    """Power in dBm of a sine of peak voltage v_peak across r ohms: v_peak^2 / (2 r)."""
+    if not (r > 0 and math.isfinite(r)):
+        raise MeasureError(f"resistance must be positive, got {r!r}")
+    return db20(v_peak) - 10.0 * math.log10(2.0 * r * 1e-3)
+
+
+def iip3_dbm(p_avail_dbm, a_fund, a_im3):
+    """Third-order input intercept from one tone's available power and the output amplitudes.
+
+    IIP3 = P_avail + (20 log10|a_fund| - 20 log10|a_im3|) / 2, with a_fund the output amplitude
+    of one fundamental and a_im3 that of its third-order product (same units, any phase).
+    Refuses a zero product (no intercept can be read) and a product not below the tone
+    (fundamental and product swapped, or a part in gross compression).
+    """
+    if not math.isfinite(p_avail_dbm):
+        raise MeasureError(f"available power {p_avail_dbm!r} is not finite")
+    f_abs, p_abs = abs(a_fund), abs(a_im3)
+    if not (math.isfinite(f_abs) and math.isfinite(p_abs)):
+        raise MeasureError("tone or product amplitude is not finite")
+    if p_abs == 0:
+        raise MeasureError("third-order product is zero: no intercept can be read")
+    if f_abs <= p_abs:
+        raise MeasureError(
+            f"third-order product |{p_abs:.6g}| is not below the fundamental |{f_abs:.6g}| "
+            "(arguments swapped?)"
+        )
+    return p_avail_dbm + (db20(f_abs) - db20(p_abs)) / 2.0
+
+
+def fit_poly(x, y, order=5, odd=False):
+    """Least-squares polynomial fit y ~ sum_k c[k] x**k.
+
+    Returns a numpy array c of length order + 1, indexed by power: c[0] is the offset, c[1] the
+    slope, c[3] the cubic coefficient. With odd=True only odd powers up to order are fitted
+    (for order 5: c1, c3, c5) and the even entries are exactly zero; otherwise c0..c_order.
+    x is scaled by max|x| inside the fit for conditioning and the coefficients are scaled back.
+    Refuses fewer points than fitted coefficients + 2, NaN/inf, and rank-deficient data
+    (e.g. too few distinct x).
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not (isinstance(order, (int, np.integer)) and order >= 1):
+        raise MeasureError(f"order must be a positive integer, got {order!r}")
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError(f"x and y must be 1-D and of equal length ({x.shape} vs {y.shape})")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("x or y holds NaN or inf")
+    powers = list(range(1, order + 1, 2)) if odd else list(range(order + 1))
+    if x.size < len(powers) + 2:
+        raise MeasureError(
+            f"{x.size} points for {len(powers)} coefficients; at least {len(powers) + 2} needed"
+        )
+    scale = float(np.max(np.abs(x)))
+    if scale == 0:
+        raise MeasureError("all x are zero")
+    u = x / scale
+    basis = np.column_stack([u**p for p in powers])
+    d, _res, rank, _sv = np.linalg.lstsq(basis, y, rcond=None)
+    if rank < len(powers):
+        raise MeasureError(f"rank {rank} for {len(powers)} coefficients: too few distinct x")
+    c = np.zeros(order + 1)
+    for p, dp in zip(powers, d):
+        c[p] = dp / scale**p
+    return c
+
+
+def poly_eval(c, x):
+    """Evaluate sum_k c[k] x**k (the form fit_poly returns)."""
+    x = np.asarray(x, dtype=float)
+    return sum(ck * x**k for k, ck in enumerate(c))

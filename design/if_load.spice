@@ -1,0 +1,42 @@
+* if_load: the Gilbert cell's loads and the IF source-follower buffer.
+* R_L (res_high_po) to VDD; PMOS bleeds carry ~ 35% of the main pair's current so that R_L can be
+* ~ 350 ohm within the headroom; an IF-pole capacitor a side; lvt NMOS followers with their body
+* on their source (own p-well over deep n-well) and mirrored sinks.
+* EN: followers' sinks (on in every mode but power-down). ENBL: the bleeds, on only while the main
+* tail is on (with the auxiliary pair swept alone they would carry all of R_L's current).
+.subckt if_load OP ON IFP IFN VBN VBP EN ENBL VDD VSS
+* R_L ~ 350 ohm: res_high_po w = 5.73 um, l = 4.88 um (59 ohm head + 291 ohm body at 325 ohm/sq).
+XRLP VDD OP VSS sky130_fd_pr__res_high_po w=5.73 l=4.88
+XRLN VDD ON VSS sky130_fd_pr__res_high_po w=5.73 l=4.88
+* Bleeds: 84 PMOS units (4 um / 0.5 um, 8.3 uA a unit): 0.7 mA a side from VBP, Vdsat ~ 0.15 V.
+XMBP OP VBG VDD VDD sky130_fd_pr__pfet_01v8 w=336 l=0.5 nf=84 ad=48.72 as=49.88 pd=360.4 ps=368.9
+XMBN ON VBG VDD VDD sky130_fd_pr__pfet_01v8 w=336 l=0.5 nf=84 ad=48.72 as=49.88 pd=360.4 ps=368.9
+* Bleed gate switch: PMOS pass from VBP when ENBL, PMOS clamp to VDD otherwise.
+XBPS VBP ENBLB VBG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBCL VBG ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBIP ENBLB ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBIN ENBLB ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* IF-pole capacitors: 22 um x 22 um MIM (~ 1 pF) a side to VSS; with R_L and the drains' and
+* follower's capacitance the pole sits near 350-450 MHz (limit 200 MHz), and it filters LO feedthrough.
+XCP OP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Followers: lvt NMOS 144 um / 0.35 um (36 fingers) at 0.5 mA (3.5 uA/um, gm/ID ~ 17), body on
+* source. The low density keeps Vgs small (~ 0.66 V at ss_cold), so the sink keeps > 0.1 V beyond
+* its Vdsat at the ends of the test sweep at ss_cold (lowest IF level there: ~ 0.27 V); 1/gm ~ 120
+* ohm still puts the output pole far above the IF pole with the 2.5 pF of load and meter.
+XMFP VDD OP IFP IFP sky130_fd_pr__nfet_01v8_lvt w=144 l=0.35 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
+XMFN VDD ON IFN IFN sky130_fd_pr__nfet_01v8_lvt w=144 l=0.35 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
+* Sinks: 20 NMOS mirror units (2 um / 0.5 um, 25 uA a unit): 0.5 mA, Vdsat ~ 0.15 V.
+XMSP IFP SG VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+XMSN IFN SG VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+* Sink gate switch: pass VBN when EN, clamp to VSS otherwise.
+XSPS VBN EN SG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSCL SG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Estimated wire loads (schematic only): load nodes ~ 60 um, IF outputs ~ 150 um to the pads.
+CWOP OP VSS 10f
+CWON ON VSS 10f
+CWIP IFP VSS 20f
+CWIN IFN VSS 20f
+.ends if_load

@@ -1,0 +1,101 @@
+* lo_buffer: LO buffer of the Clovane mixer (first cut, schematic).
+*
+* LOP/LON (2.4 GHz sine, 0.3 V peak a side from 50 ohm, 0 V DC) -> LP/LN, the quad's gates, rail to rail.
+* Chain, per phase (LP is driven from the LON input path, LN from the LOP path; 7 inversions):
+*   C_c (MIM) -> S1 self-biased NAND2(IN, RUN), res_high_po R_f output to input, switch across R_f
+*   -> S2 (copy of S1, no feedback) -> S3 NAND2 (hold gating) -> S4, S5, S6, S7 inverter taper.
+* RUN = 1: LP, LN are the LO's two phases (LP in phase with LOP), both high near each crossing.
+* RUN = 0: LP = HOLD_P, LN = 0, and no static current from VDD.
+*
+* Overlap: each phase is made to rise early and fall late, so that both are high near each
+* crossing. S3's falls go through two stacked NMOS and S4 has a strong NMOS and a weak PMOS: the
+* edges that end as LP (LN) rising run ahead of those that end as it falls, by ~20 ps at tt. That
+* holds each phase's high time near 55% of the period and puts the LP/LN crossing above 0.7*VDD.
+* Both phases pass through the same gates (S3 of LN has its gate input tied high), equal delay.
+*
+* Power-down (RUN = 0): S1 and S2 are NAND2s of (signal, RUN): the RUN NMOS is their footer, and a
+* small PMOS pulls their output to VDD. The switch across R_f is closed while RUN = 0 and for a few
+* ns after RUN rises (RUN delayed by kit delay cells, EQ = NAND(RUN, RUN delayed)), so IN sits at
+* VDD in power-down (S1's PMOS off, its footer off: no class-A current) and, at release, S1 is
+* diode-connected and pulls C_c's inner plate to its trip point in a few ns instead of R_f*C_c.
+* With S2 = 1, S3 of LN gives 0 and S3 of LP gives HOLD_P (its gate input is NAND(RUNB, HOLD_P)).
+* PMOS that stand off with the full supply in power-down (S3, S5, S7) have L = 0.18 um: at ff,
+* 85 C, L = 0.15 um pfet_01v8 leaks ~40 nA/um, L = 0.18 um ~0.15 nA/um.
+
+*-------------------------------------------------------------------------------------------------
+* lo_front: one input path: coupling capacitor, self-biased S1 with its feedback, and S2.
+* FB is the far end of the feedback (R_f and the switch); lo_buffer ties FB to X1. A loop bench may
+* instead close FB to X1 through a DC-closed, AC-open break.
+.subckt lo_front LO X1 FB X2 RUN EQ EQB VDD VSS
+* Estimated wire load: pin to coupling capacitor, ~100 um of met3.
+CWLO LO VSS 10f
+* C_c: 16 x 16 um MIM (~0.5 pF): 133 ohm at 2.4 GHz against ~30 fF of S1 input, so S1
+* sees ~95% of the pin's swing.
+XCC LO IN sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1
+* R_f: 0.35 x 50 um res_high_po (~50 kohm): holds IN at S1's trip point; with C_c it puts the
+* loop's dominant pole near 6 MHz, far below S1's output pole (phase margin).
+XRF FB IN VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1
+* Switch across R_f (transmission gate, ~2 kohm), closed while EQ = 1.
+XMTN FB EQ IN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTP FB EQB IN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* S1: NAND2(IN, RUN) at its own trip point. lvt input NMOS: at ss, -40 C the two thresholds leave
+* only ~0.3 V of overdrive out of 1.71 V with standard devices; lvt adds ~0.15 V, and with it gain.
+XM1N X1 IN A1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Footer, gate RUN: wide, so that it degenerates the input NMOS little.
+XM1F A1 RUN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM1P X1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* Power-down pull-up: X1 (and, through the closed switch, IN) to VDD.
+XM1U X1 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* S2: a copy of S1, so that its trip point equals S1's output level (50% duty).
+XM2N X2 X1 A2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2F A2 RUN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM2P X2 X1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM2U X2 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends lo_front
+
+*-------------------------------------------------------------------------------------------------
+* lo_phase: S3..S7 of one phase. S3 = NAND2(A, G): A (the LO) on the NMOS next to the output.
+.subckt lo_phase A G Y VDD VSS
+XM3PA Y3 A VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM3PB Y3 G VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM3NA Y3 A N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3NB N3 G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4P Y4 Y3 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM4N Y4 Y3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5P Y5 Y4 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM5N Y5 Y4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6P Y6 Y5 VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XM6N Y6 Y5 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Estimated wire load: S6 output spread over S7's fingers, ~50 um of met1.
+CWY6 Y6 VSS 5f
+XM7P Y Y6 VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.18 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XM7N Y Y6 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+.ends lo_phase
+
+*-------------------------------------------------------------------------------------------------
+* lo_ctrl: kit standard cells. GP = NAND(RUNB, HOLD_P) gates LP's S3; the switch enable
+* EQ = NAND(RUN, RUN delayed by 6 dlygate4sd3_1) is high while RUN = 0 and a few ns after it rises.
+.subckt lo_ctrl RUN HOLD_P GP EQ EQB VDD VSS
+XIRB RUN VSS VSS VDD VDD RUNB sky130_fd_sc_hd__inv_1
+XGP RUNB HOLD_P VSS VSS VDD VDD GP sky130_fd_sc_hd__nand2_1
+XD1 RUN VSS VSS VDD VDD D1 sky130_fd_sc_hd__dlygate4sd3_1
+XD2 D1 VSS VSS VDD VDD D2 sky130_fd_sc_hd__dlygate4sd3_1
+XD3 D2 VSS VSS VDD VDD D3 sky130_fd_sc_hd__dlygate4sd3_1
+XD4 D3 VSS VSS VDD VDD D4 sky130_fd_sc_hd__dlygate4sd3_1
+XD5 D4 VSS VSS VDD VDD D5 sky130_fd_sc_hd__dlygate4sd3_1
+XD6 D5 VSS VSS VDD VDD D6 sky130_fd_sc_hd__dlygate4sd3_1
+XEQ RUN D6 VSS VSS VDD VDD EQ sky130_fd_sc_hd__nand2_1
+XEQB EQ VSS VSS VDD VDD EQB sky130_fd_sc_hd__inv_1
+.ends lo_ctrl
+
+*-------------------------------------------------------------------------------------------------
+.subckt lo_buffer LOP LON LP LN RUN HOLD_P VDD VSS
+XC RUN HOLD_P GP EQ EQB VDD VSS lo_ctrl
+XFP LOP X1P X1P X2P RUN EQ EQB VDD VSS lo_front
+XFN LON X1N X1N X2N RUN EQ EQB VDD VSS lo_front
+* Estimated wire loads: S2 outputs to the phase drivers, ~60 um of met1 each.
+CWX2P X2P VSS 5f
+CWX2N X2N VSS 5f
+XPP X2N GP LP VDD VSS lo_phase
+XPN X2P VDD LN VDD VSS lo_phase
+.ends lo_buffer

@@ -1,0 +1,54 @@
+// clovane_ctrl: Clovane's mode decode. Combinational: the mode pins are static, so the block has
+// no clock and no state. Every output is active high and full swing.
+//
+//   mode        pins                    EN_BIAS EN_MAIN  EN_AUX            EN_LOAD EN_BLEED LO_RUN LO_HOLD_P TG
+//   reset       RSTN=0 (overrides all)  0       0        000               0       0        0      0         0
+//   power-down  PD=1                    0       0        000               0       0        0      0         0
+//   normal      TM=0                    1       1        CODE              1       1        1      0         0
+//   test        TM=1                    1       TSEL[0]  CODE & {3{TSEL[1]}} 1     TSEL[0]  0      1         1
+//   TGB = !TG always.
+//
+// Every output is gated by 'on' (RSTN & !PD), so a low RSTN forces every output to a known value
+// even when the other pins are X (X & 0 = 0 in simulation; TGB = !0 = 1).
+// EN_BLEED follows the main tail: with the main tail off (auxiliary-alone sweep) the load's PMOS
+// bleeds would otherwise carry all of R_L's current.
+module clovane_ctrl (
+    input  logic       RSTN,      // active-low reset: forces power-down
+    input  logic       PD,        // power-down
+    input  logic       TM,        // test mode: LO held, IF on the test bus
+    input  logic [1:0] TSEL,      // test select: [0] main pair, [1] auxiliary pair
+    input  logic [2:0] CODE,      // linearisation code: auxiliary segments 1:2:4
+    output logic       EN_BIAS,   // bias block on
+    output logic       EN_MAIN,   // main pair's tail on
+    output logic [2:0] EN_AUX,    // auxiliary segments' tails on
+    output logic       EN_LOAD,   // IF followers and their sinks on
+    output logic       EN_BLEED,  // load's PMOS bleeds on
+    output logic       LO_RUN,    // LO buffer running, its input stage biased
+    output logic       LO_HOLD_P, // LO phase P held high while the LO is not running
+    output logic       TG,        // test bus transmission gates on
+    output logic       TGB        // complement of TG
+);
+
+  logic on;      // reset released and not powered down
+  logic normal;  // on, LO running
+  logic test;    // on, LO held, test bus on
+  logic main_on; // main pair's tail on in this mode
+  logic aux_on;  // auxiliary segments follow CODE in this mode
+
+  assign on      = RSTN & ~PD;
+  assign normal  = on & ~TM;
+  assign test    = on & TM;
+  assign main_on = normal | (test & TSEL[0]);
+  assign aux_on  = normal | (test & TSEL[1]);
+
+  assign EN_BIAS   = on;
+  assign EN_LOAD   = on;
+  assign EN_MAIN   = main_on;
+  assign EN_BLEED  = main_on;
+  assign EN_AUX    = CODE & {3{aux_on}};
+  assign LO_RUN    = normal;
+  assign LO_HOLD_P = test;
+  assign TG        = test;
+  assign TGB       = ~test;
+
+endmodule
