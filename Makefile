@@ -1,5 +1,8 @@
-# Clovane: generated views. `make` synthesises the control logic to kit cells as SPICE;
-# `make sizing` regenerates the gm/ID tables; `make clean` removes what `make` built.
+# Clovane. `make` synthesises the control logic to kit cells as SPICE (build/);
+# `make tt` runs the whole mixer at typical and prints its main figures;
+# `make test` runs the project's tests, then `signoff run` on each configuration in signoff/,
+# then prints signoff/pending; `make sizing` regenerates the gm/ID tables;
+# `make clean` removes what `make` built.
 
 PDK_ROOT  ?= /opt/pdk
 KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -15,7 +18,12 @@ CTRL_V    := $(BUILD)/clovane_ctrl.v
 CTRL_SPICE := $(BUILD)/clovane_ctrl.spice
 CTRL_LOG  := $(BUILD)/clovane_ctrl.yosys.log
 
-.PHONY: all sizing clean
+.PHONY: all deps tt test pytest signoff sizing clean
+
+SIGNOFF   ?= signoff
+CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
+TT_BENCHES := rf_gain two_tone power
 
 all: $(CTRL_SPICE)
 
@@ -25,6 +33,24 @@ $(CTRL_V): $(CTRL_RTL) scripts/synth_ctrl.tcl
 
 $(CTRL_SPICE): $(CTRL_V) scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $(CTRL_V) $(CELL_SPICE) $@
+
+# Python packages the project imports (numpy) and its test runner.
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+# The main job: the whole mixer on transistors at typical (schematic), one bench at a time.
+tt: deps $(CTRL_SPICE)
+	@for b in $(TT_BENCHES); do $(SIGNOFF) sim signoff/clovane.toml $$b --corner tt || exit 1; done
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, whole; then the open items. signoff's verdict is its last line.
+signoff: $(CTRL_SPICE)
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+
+test: pytest signoff
 
 sizing:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) sizing/gmid_sweep.py --ngspice $(NGSPICE) --out sizing/tables

@@ -8,7 +8,8 @@ Clovane lo_buffer start-up: supply ramp with PD high, PD release at 40 ns, LO dr
 *   edge_ps       10-90% rise of LP (edge_fall_ps: 90-10% fall), last edges before 100 ns
 *   cross_frac    level where LP and LN cross, as a share of vdd (the lower of two consecutive crossings)
 *   duty_min/max  LP high time over the period, least and most over the 10 cycles
-*   pd_ua         buffer's VDD current in power-down with the LO driven (30..39 ns)
+*   pd_ua         buffer's VDD current in power-down with the LO driven (35..39.9 ns)
+*   eq_hold_ns    how long the switch across R_f stays closed after RUN rises
 .include design/lo_buffer.spice
 .include design/quad.spice
 
@@ -64,7 +65,10 @@ meas tran t_x1 when v(lp)=v(ln) td=98n cross=1
 meas tran t_x2 when v(lp)=v(ln) td=98n cross=2
 meas tran v_x1 find v(lp) at=$&t_x1
 meas tran v_x2 find v(lp) at=$&t_x2
-meas tran i_pd avg i(vmb) from=30n to=39n
+meas tran i_pd avg i(vmb) from=35n to=39.9n
+let vh = 0.5*vd
+meas tran t_run when v(run)=$&vh td=39n rise=1
+meas tran t_eq when v(xdut.eq)=$&vh td=39n fall=1
 meas tran x_min min v(xp) from=95n to=100n
 let edge = (t_r90 - t_r10)*1e12
 let edgef = (t_f10 - t_f90)*1e12
@@ -73,6 +77,8 @@ if v_x2 < v_x1
   let cross = v_x2/vd
 end
 let pdua = i_pd*1e6
+let eqns = (t_eq - t_run)*1e9
+set s_eqns = "$&eqns"
 set s_edge = "$&edge"
 set s_edgef = "$&edgef"
 set s_cross = "$&cross"
@@ -117,5 +123,6 @@ echo "cross_frac = $s_cross"
 echo "duty_min = $&dmin"
 echo "duty_max = $&dmax"
 echo "pd_ua = $s_pd"
+echo "eq_hold_ns = $s_eqns"
 .endc
 .end

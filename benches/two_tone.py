@@ -3,8 +3,10 @@
 
 1. The test program on transistors (clovane.bench.Runner.trim) gives the trimmed code.
 2. Normal mode, LO running, two tones of -25 dBm available each at 2.440 and 2.460 GHz (100 ohm
-   differential source, 25.1 mV peak EMF a side), transient to 65 ns, window 15-65 ns (50 ns:
-   whole periods of both tones, the LO and the 20, 40 and 60 MHz IF products).
+   differential source, 25.1 mV peak EMF a side), transient to 85 ns, window 35-85 ns (50 ns:
+   whole periods of both tones, the LO and the 20, 40 and 60 MHz IF products). The bias network
+   settles from the operating point over the first ~30 ns; a window from 15 ns put the settling
+   tail into the 20 MHz bin at -67 dBc, from 35 ns it lies at -93 dBc (one-tone run, tt).
    IIP3 = P_avail + (P_40MHz - P_20MHz) / 2, at the trimmed code and at CODE = 0 (auxiliary pair off).
 3. The same run at the trimmed code with the 2.440 GHz tone alone gives the simulator's floor at
    20 MHz (no n*2440 - m*2400 lands there); the bench fails unless the trimmed product stands at
@@ -20,7 +22,7 @@ from clovane.bench import BenchError, Runner, emf_peak, emit, pins
 P_AVAIL = -25.0
 F1, F2, F_LO = 2.440e9, 2.460e9, 2.400e9
 F_FUND, F_IM3 = F1 - F_LO, 2 * F1 - F2 - F_LO  # 40 MHz, 20 MHz
-T_START, T_LEN, T_STOP = 15e-9, 50e-9, 65e-9
+T_START, T_LEN, T_STOP = 35e-9, 50e-9, 85e-9
 FLOOR_MARGIN_DB = 20.0
 
 

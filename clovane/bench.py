@@ -146,11 +146,12 @@ class Runner:
 
     def sweep(self, label, tsel, code):
         """One test-mode DC sweep: pins at +-V_S (the EMF span set from the termination's own
-        divider, measured in the same run), 41 points; writes vin, atbp, atbn, vcm and the
-        headroom of each device in HEADROOM_DEVICES."""
-        saves = ["v(rfp)", "v(rfn)", "v(atbp)", "v(atbn)", "v(xdut.vcm_rf)"]
+        divider, measured in the same run), 41 points; writes vin, atbp, atbn, vcm, the load
+        nodes op and on, and the headroom of each device in HEADROOM_DEVICES."""
+        saves = ["v(rfp)", "v(rfn)", "v(atbp)", "v(atbn)", "v(xdut.vcm_rf)", "v(xdut.op)",
+                 "v(xdut.on)"]
         lets = []
-        cols = ["vin", "atbp", "atbn", "vcm"]
+        cols = ["vin", "atbp", "atbn", "vcm", "op", "on"]
         for kind, devs in HEADROOM_DEVICES.items():
             for i, d in enumerate(devs):
                 inst = f"@m.{d}.{NFET}"
@@ -173,6 +174,8 @@ class Runner:
             "let atbp = v(atbp)",
             "let atbn = v(atbn)",
             "let vcm = v(xdut.vcm_rf)",
+            "let op = v(xdut.op)",
+            "let on = v(xdut.on)",
             *lets,
             "set wr_singlescale",
             "set wr_vecnames",
@@ -195,6 +198,9 @@ class Runner:
         gain = trim.gain_at_code(both, pick.b3, code=pick.code, **checks)
         report = {
             "vcm_move_mv": 1e3 * max(pick.main.vcm_move, pick.aux.vcm_move, gain.both.vcm_move),
+            # With the auxiliary pair swept alone, the load nodes must stay below VDD: were the
+            # bleeds on there, they would carry all of R_L's current and push OP/ON to the rail.
+            "aux_load_margin_v": self.vdd - float(max(np.max(aux["op"]), np.max(aux["on"]))),
         }
         for kind in HEADROOM_DEVICES:
             # The main pair carries no current in the aux sweep: its Vdsat means nothing there.

@@ -16,10 +16,12 @@ XBPS VBP ENBLB VBG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XBCL VBG ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBIP ENBLB ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBIN ENBLB ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* IF-pole capacitors: 22 um x 22 um MIM (~ 1 pF) a side to VSS; with R_L and the drains' and
-* follower's capacitance the pole sits near 350-450 MHz (limit 200 MHz), and it filters LO feedthrough.
-XCP OP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* IF-pole capacitors: 19 um x 19 um MIM (~ 0.75 pF) a side to VSS. With R_L and the drains' and
+* follower's capacitance (~ 0.3 pF) the load pole sits near 400 MHz at ss_hot (R_L highest,
+* capacitors high), so that with the follower's own output pole (~ 760 MHz into IF load and meter)
+* the IF band stays above 200 MHz; the pole also filters the LO feedthrough.
+XCP OP VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 * Followers: lvt NMOS 144 um / 0.35 um (36 fingers) at 0.5 mA (3.5 uA/um, gm/ID ~ 17), body on
 * source. The low density keeps Vgs small (~ 0.66 V at ss_cold), so the sink keeps > 0.1 V beyond
 * its Vdsat at the ends of the test sweep at ss_cold (lowest IF level there: ~ 0.27 V); 1/gm ~ 120

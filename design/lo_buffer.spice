@@ -32,12 +32,12 @@ CWLO LO VSS 10f
 * C_c: 16 x 16 um MIM (~0.5 pF): 133 ohm at 2.4 GHz against ~30 fF of S1 input, so S1
 * sees ~95% of the pin's swing.
 XCC LO IN sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1
-* R_f: 0.35 x 50 um res_high_po (~50 kohm): holds IN at S1's trip point; with C_c it puts the
+* R_f: 0.35 x 20 um res_high_po (~50 kohm): holds IN at S1's trip point; with C_c it puts the
 * loop's dominant pole near 6 MHz, far below S1's output pole (phase margin).
-XRF FB IN VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1
+XRF FB IN VSS sky130_fd_pr__res_high_po_0p35 l=20 mult=1
 * Switch across R_f (transmission gate, ~2 kohm), closed while EQ = 1.
 XMTN FB EQ IN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTP FB EQB IN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTP FB EQB IN VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * S1: NAND2(IN, RUN) at its own trip point. lvt input NMOS: at ss, -40 C the two thresholds leave
 * only ~0.3 V of overdrive out of 1.71 V with standard devices; lvt adds ~0.15 V, and with it gain.
 XM1N X1 IN A1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,19 +45,19 @@ XM1N X1 IN A1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 XM1F A1 RUN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XM1P X1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * Power-down pull-up: X1 (and, through the closed switch, IN) to VDD.
-XM1U X1 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1U X1 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * S2: a copy of S1, so that its trip point equals S1's output level (50% duty).
 XM2N X2 X1 A2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2F A2 RUN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XM2P X2 X1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XM2U X2 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2U X2 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends lo_front
 
 *-------------------------------------------------------------------------------------------------
 * lo_phase: S3..S7 of one phase. S3 = NAND2(A, G): A (the LO) on the NMOS next to the output.
 .subckt lo_phase A G Y VDD VSS
-XM3PA Y3 A VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XM3PB Y3 G VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM3PA Y3 A VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM3PB Y3 G VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM3NA Y3 A N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM3NB N3 G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4P Y4 Y3 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -65,7 +65,7 @@ XM4N Y4 Y3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 XM5P Y5 Y4 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM5N Y5 Y4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6P Y6 Y5 VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-XM6N Y6 Y5 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM6N Y6 Y5 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * Estimated wire load: S6 output spread over S7's fingers, ~50 um of met1.
 CWY6 Y6 VSS 5f
 XM7P Y Y6 VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.18 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
@@ -74,17 +74,28 @@ XM7N Y Y6 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12
 
 *-------------------------------------------------------------------------------------------------
 * lo_ctrl: kit standard cells. GP = NAND(RUNB, HOLD_P) gates LP's S3; the switch enable
-* EQ = NAND(RUN, RUN delayed by 6 dlygate4sd3_1) is high while RUN = 0 and a few ns after it rises.
+* EQ = NAND(RUN, RUN delayed by 16 dlymetal6s6s_1) is high while RUN = 0 and a few ns after it rises.
+* (Not dlygate4sd3_1: its L = 0.5 um hvt PMOS draws ~0.6 uA a cell at ss, 85 C in this kit's models.)
 .subckt lo_ctrl RUN HOLD_P GP EQ EQB VDD VSS
 XIRB RUN VSS VSS VDD VDD RUNB sky130_fd_sc_hd__inv_1
 XGP RUNB HOLD_P VSS VSS VDD VDD GP sky130_fd_sc_hd__nand2_1
-XD1 RUN VSS VSS VDD VDD D1 sky130_fd_sc_hd__dlygate4sd3_1
-XD2 D1 VSS VSS VDD VDD D2 sky130_fd_sc_hd__dlygate4sd3_1
-XD3 D2 VSS VSS VDD VDD D3 sky130_fd_sc_hd__dlygate4sd3_1
-XD4 D3 VSS VSS VDD VDD D4 sky130_fd_sc_hd__dlygate4sd3_1
-XD5 D4 VSS VSS VDD VDD D5 sky130_fd_sc_hd__dlygate4sd3_1
-XD6 D5 VSS VSS VDD VDD D6 sky130_fd_sc_hd__dlygate4sd3_1
-XEQ RUN D6 VSS VSS VDD VDD EQ sky130_fd_sc_hd__nand2_1
+XD1 RUN VSS VSS VDD VDD D1 sky130_fd_sc_hd__dlymetal6s6s_1
+XD2 D1 VSS VSS VDD VDD D2 sky130_fd_sc_hd__dlymetal6s6s_1
+XD3 D2 VSS VSS VDD VDD D3 sky130_fd_sc_hd__dlymetal6s6s_1
+XD4 D3 VSS VSS VDD VDD D4 sky130_fd_sc_hd__dlymetal6s6s_1
+XD5 D4 VSS VSS VDD VDD D5 sky130_fd_sc_hd__dlymetal6s6s_1
+XD6 D5 VSS VSS VDD VDD D6 sky130_fd_sc_hd__dlymetal6s6s_1
+XD7 D6 VSS VSS VDD VDD D7 sky130_fd_sc_hd__dlymetal6s6s_1
+XD8 D7 VSS VSS VDD VDD D8 sky130_fd_sc_hd__dlymetal6s6s_1
+XD9 D8 VSS VSS VDD VDD D9 sky130_fd_sc_hd__dlymetal6s6s_1
+XD10 D9 VSS VSS VDD VDD D10 sky130_fd_sc_hd__dlymetal6s6s_1
+XD11 D10 VSS VSS VDD VDD D11 sky130_fd_sc_hd__dlymetal6s6s_1
+XD12 D11 VSS VSS VDD VDD D12 sky130_fd_sc_hd__dlymetal6s6s_1
+XD13 D12 VSS VSS VDD VDD D13 sky130_fd_sc_hd__dlymetal6s6s_1
+XD14 D13 VSS VSS VDD VDD D14 sky130_fd_sc_hd__dlymetal6s6s_1
+XD15 D14 VSS VSS VDD VDD D15 sky130_fd_sc_hd__dlymetal6s6s_1
+XD16 D15 VSS VSS VDD VDD D16 sky130_fd_sc_hd__dlymetal6s6s_1
+XEQ RUN D16 VSS VSS VDD VDD EQ sky130_fd_sc_hd__nand2_1
 XEQB EQ VSS VSS VDD VDD EQB sky130_fd_sc_hd__inv_1
 .ends lo_ctrl
 

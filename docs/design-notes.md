@@ -1,0 +1,56 @@
+# Clovane — design notes
+
+Each failure met while designing, with its cause and its fix. Figures are from schematic runs
+(transistors, estimated wire loads) named beside them; none is from an extracted layout yet.
+
+## Plan changes
+- **gm_aux has a VDD port** (ports `RFP RFN XP XN VBN EN0 EN1 EN2 VDD VSS`). Each segment's tail
+  gate is passed to VBN or clamped to VSS; the clamp needs the enable's complement, which a local
+  inverter makes from VDD. A footer switch instead would have cost mirror accuracy (a 20 mV drop
+  is ~18% of current at gm/ID ~ 9).
+- **if_load has a bleed enable** (ports `OP ON IFP IFN VBN VBP EN ENBL VDD VSS`), driven by the
+  logic's EN_BLEED, which follows the main tail. With the auxiliary pair swept alone
+  (TSEL = 10, CODE = 7) its 0.7 mA a side would equal the bleeds' 0.7 mA, R_L would carry nothing,
+  and OP/ON would be pushed to the rail with the bleeds in triode: the fitted cubic would be the
+  bleeds'. Row `aux_sweep_load_margin` keeps it (rf_gain).
+- **The trim refuses instead of clamping** a code outside 0…7, and refuses a composite cubic
+  above 0.75 of one code step's b3 at the picked code (`clovane/trim.py`): a part whose auxiliary
+  pair cannot null the main pair's cubic (wired straight, or too weak) is no trim. It also refuses
+  an auxiliary sweep whose b1 has the wrong sign (a straight-wired pair).
+
+## Failures and fixes
+1. **The load's PMOS bleeds were the back end's main cubic.** First cut: bleed units 2 um / 0.5 um
+   (gm/ID ~ 7.5). Scratch DC sweep at tt (pair replaced by ideal currents at X): the load's
+   c3/c1 = −3678 /A², −1.0 /V² referred to the input, a quarter of the pair's own −3.9 /V². With
+   ideal bleeds the load was linear to 1e-4, so the cause was the bleeds' output conductance,
+   which rises from 0.08 to 0.2 mS as Vsd falls to 0.25 V at the sweep's high side. Fix: 4 um / 0.5 um
+   units (gm/ID ~ 10, Vdsat ~ 0.15 V), which halved it.
+2. **The test bus bent the auxiliary sweep.** With the auxiliary pair alone the IF levels sit near
+   1.0 V, where standard-Vt transmission gates are nearly off (Vtn with body effect plus |Vtp| is
+   more than the supply), and their resistance meets the 1 Mohm meter: the fitted b3 came out 13%
+   low and moved the trim from the pair's own null (a3/b3 = 3.0) to 3.6. Fix: lvt transmission
+   gates (L = 0.35 um). The follower itself was linear to 0.3% across 1.2–1.66 V.
+3. **The follower sinks ran out of headroom at ss_cold.** IF level 0.39 V at DC, 0.19 V at the
+   sweep's end (ATB window 0.25 V): the lvt follower's Vgs at −40 C was 0.74 V at 1 mA. Doubling its
+   width alone did not move it. Fix: 0.5 mA followers of 144 um (gm/ID ~ 17) with 0.5 mA sinks:
+   least IF level 0.27 V at ss_cold, the trim's code at a3/b3 = 4.1 with a residue of 0.03 step.
+4. **The RF tone never reached the mixer, and the bench still printed a gain.** Two `sin()` specs on
+   one source line: ngspice keeps the last, whose amplitude was 0. The conversion gain came out as
+   1.9 dB, the ratio of two numerical floors. Fix: one source a tone, in series; the RF benches
+   now fail when the pin amplitude is not within 0.5–1.5 of the expected value.
+5. **The power bench grounded the RF pins.** 50 ohm to a grounded source a side overrode the
+   VCM_RF replica (25 ohm against ~ 2 kohm): VCM_RF fell to 5 mV, the pair was off, 8 mW. Fix: the
+   source reaches the pins through bench coupling capacitors (RF benches) or floats (test sweeps).
+6. **The two-tone floor was the bias network's settling.** Window 15–65 ns: the one-tone run's 20 MHz
+   bin read −67 dBc, the trimmed product −64 dBc (2.9 dB margin; the bench refuses < 20 dB). A window
+   from 35 ns put the floor at −93 dBc (same run, tt). Fix: settle 35 ns, window 35–85 ns.
+7. **The IF pole missed at ss_hot**: 195.6 MHz with 22 um x 22 um pole capacitors (R_L 407 ohm there,
+   the load node ~ 1.3 pF; the follower's own output pole ~ 760 MHz costs 1.6 dB at 196 MHz). Fix:
+   19 um x 19 um capacitors: 227 MHz at ss_hot.
+8. **The test sweep lost its 41st point** to rounding of the stop value; the sweep now stops half a
+   step past its end.
+9. **Power-down leakage read as a missing prefix**: 0.0033 uA at tt is a real figure; the bench
+   lists `idd_ua` under `as_printed`.
+10. **PMOS gm/ID is not monotonic in Vgs** in the kit's model (a bump near |Vgs| = 0.66 V at
+    L = 0.15 um, a plateau near 17 at L = 0.5 um). The gm/ID lookup takes the crossing at the highest
+    Vgs. The tables also say where the sweep really ended (a step below VDD).
