@@ -9,6 +9,7 @@ Clovane lo_buffer start-up: supply ramp with PD high, PD release at 40 ns, LO dr
 *   cross_frac    level where LP and LN cross, as a share of vdd (the lower of two consecutive crossings)
 *   duty_min/max  LP high time over the period, least and most over the 10 cycles
 *   pd_ua         buffer's VDD current in power-down with the LO driven (35..39.9 ns)
+*   x_min         least V(XP) over the last 5 ns (X biased by the bench's ideal sinks: a rough look)
 *   eq_hold_ns    how long the switch across R_f stays closed after RUN rises
 .include design/lo_buffer.spice
 .include design/quad.spice
@@ -52,15 +53,15 @@ BBN vdd on i = 0.84m*(v(run)/{vdd})
 
 .control
 set num_threads=1
-save v(lp) v(ln) v(vdd) i(vmb) v(xp) v(xdut.xfp.in) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xpp.y3) v(xdut.xpn.y3) v(xdut.xpp.y4) v(xdut.xpn.y4) v(xdut.xpp.y5) v(xdut.xpp.y6) v(xdut.eq) v(run)
+save v(lp) v(ln) v(vdd) i(vmb) v(xp) v(run) v(xdut.eq)
 tran 1.0416667p 100n
 let vd = v(vdd)[length(v(vdd))-1]
 let v10 = 0.1*vd
 let v90 = 0.9*vd
 meas tran t_r10 when v(lp)=$&v10 td=98n rise=1
-meas tran t_r90 when v(lp)=$&v90 td=98n rise=1
+meas tran t_r90 when v(lp)=$&v90 td=$&t_r10 rise=1
 meas tran t_f90 when v(lp)=$&v90 td=98n fall=1
-meas tran t_f10 when v(lp)=$&v10 td=98n fall=1
+meas tran t_f10 when v(lp)=$&v10 td=$&t_f90 fall=1
 meas tran t_x1 when v(lp)=v(ln) td=98n cross=1
 meas tran t_x2 when v(lp)=v(ln) td=98n cross=2
 meas tran v_x1 find v(lp) at=$&t_x1
@@ -84,8 +85,7 @@ set s_edgef = "$&edgef"
 set s_cross = "$&cross"
 set s_pd = "$&pdua"
 set s_vd = "$&vd"
-* Per-cycle figures on a uniform grid: 400 points a period, 96000 periods' worth of points to 100 ns.
-wrdata dbgnodes.txt v(xdut.xfp.in) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xpp.y3) v(xdut.xpn.y3) v(xdut.xpp.y4) v(xdut.xpn.y4) v(lp) v(ln) v(xdut.xpp.y5) v(xdut.xpp.y6) v(xdut.eq) i(vmb)
+* Per-cycle figures on a uniform grid of 400 points a period (the tran step), 0 to 100 ns.
 linearize v(lp) v(ln) i(vmb)
 let vd = $s_vd
 let nlast = length(time) - 1

@@ -8,7 +8,9 @@
 * R_L ~ 350 ohm: res_high_po w = 5.73 um, l = 4.88 um (59 ohm head + 291 ohm body at 325 ohm/sq).
 XRLP VDD OP VSS sky130_fd_pr__res_high_po w=5.73 l=4.88
 XRLN VDD ON VSS sky130_fd_pr__res_high_po w=5.73 l=4.88
-* Bleeds: 84 PMOS units (4 um / 0.5 um, 8.3 uA a unit): 0.7 mA a side from VBP, Vdsat ~ 0.15 V.
+* Bleeds: 84 PMOS units (4 um / 0.5 um, 8.3 uA a unit): 0.7 mA a side from VBP (35% of the main
+* pair's), Vdsat ~ 0.15 V. 0.8 mA lifted OP at ff_hot (R_L lowest) until the bleeds neared triode
+* at the sweep's high side, and their cubic pushed the trim's residue to 0.97 of a code step.
 XMBP OP VBG VDD VDD sky130_fd_pr__pfet_01v8 w=336 l=0.5 nf=84 ad=48.72 as=49.88 pd=360.4 ps=368.9
 XMBN ON VBG VDD VDD sky130_fd_pr__pfet_01v8 w=336 l=0.5 nf=84 ad=48.72 as=49.88 pd=360.4 ps=368.9
 * Bleed gate switch: PMOS pass from VBP when ENBL, PMOS clamp to VDD otherwise.
@@ -22,15 +24,15 @@ XBIN ENBLB ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * the IF band stays above 200 MHz; the pole also filters the LO feedthrough.
 XCP OP VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-* Followers: lvt NMOS 144 um / 0.35 um (36 fingers) at 0.5 mA (3.5 uA/um, gm/ID ~ 17), body on
+* Followers: lvt NMOS 192 um / 0.35 um (48 fingers) at 0.4 mA (2.1 uA/um, gm/ID ~ 19), body on
 * source. The low density keeps Vgs small (~ 0.66 V at ss_cold), so the sink keeps > 0.1 V beyond
 * its Vdsat at the ends of the test sweep at ss_cold (lowest IF level there: ~ 0.27 V); 1/gm ~ 120
 * ohm still puts the output pole far above the IF pole with the 2.5 pF of load and meter.
-XMFP VDD OP IFP IFP sky130_fd_pr__nfet_01v8_lvt w=144 l=0.35 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
-XMFN VDD ON IFN IFN sky130_fd_pr__nfet_01v8_lvt w=144 l=0.35 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
-* Sinks: 20 NMOS mirror units (2 um / 0.5 um, 25 uA a unit): 0.5 mA, Vdsat ~ 0.15 V.
-XMSP IFP SG VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-XMSN IFN SG VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+XMFP VDD OP IFP IFP sky130_fd_pr__nfet_01v8_lvt w=192 l=0.35 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
+XMFN VDD ON IFN IFN sky130_fd_pr__nfet_01v8_lvt w=192 l=0.35 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
+* Sinks: 16 NMOS mirror units (2 um / 0.5 um, 25 uA a unit): 0.4 mA, Vdsat ~ 0.13 V.
+XMSP IFP SG VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMSN IFN SG VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * Sink gate switch: pass VBN when EN, clamp to VSS otherwise.
 XSPS VBN EN SG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSCL SG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

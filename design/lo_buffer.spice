@@ -7,11 +7,14 @@
 * RUN = 1: LP, LN are the LO's two phases (LP in phase with LOP), both high near each crossing.
 * RUN = 0: LP = HOLD_P, LN = 0, and no static current from VDD.
 *
-* Overlap: each phase is made to rise early and fall late, so that both are high near each
-* crossing. S3's falls go through two stacked NMOS and S4 has a strong NMOS and a weak PMOS: the
-* edges that end as LP (LN) rising run ahead of those that end as it falls, by ~20 ps at tt. That
-* holds each phase's high time near 55% of the period and puts the LP/LN crossing above 0.7*VDD.
-* Both phases pass through the same gates (S3 of LN has its gate input tied high), equal delay.
+* Overlap: each phase rises early and falls late, so that both are high near each crossing.
+* The edge that ends as an LP (LN) rise passes S3's PMOS, S4's NMOS, S5's PMOS, S6's NMOS and S7's
+* PMOS; these are sized strong against their partners (S3's NMOS are stacked, S5's and S7's PMOS are
+* 4x and 6x their NMOS). The rise then runs ~20..30 ps ahead of the fall: each phase is high for
+* 54..58% of the period (vdd/2) and LP/LN cross at 0.73..0.85*VDD over the four corners (start-up
+* bench). The skew is a ratio of P to N strength, so it moves with the corner: ss, 85 C has the
+* most overlap (high time 57.5%, against the bench's 60% bound), ss, -40 C the least (crossing 0.73).
+* Both phases pass through the same gates (S3 of LN has its gate input tied high): equal delay.
 *
 * Power-down (RUN = 0): S1 and S2 are NAND2s of (signal, RUN): the RUN NMOS is their footer, and a
 * small PMOS pulls their output to VDD. The switch across R_f is closed while RUN = 0 and for a few
@@ -29,22 +32,28 @@
 .subckt lo_front LO X1 FB X2 RUN EQ EQB VDD VSS
 * Estimated wire load: pin to coupling capacitor, ~100 um of met3.
 CWLO LO VSS 10f
-* C_c: 16 x 16 um MIM (~0.5 pF): 133 ohm at 2.4 GHz against ~30 fF of S1 input, so S1
-* sees ~95% of the pin's swing.
+* C_c: 16 x 16 um MIM (~0.5 pF at 2 fF/um2): 133 ohm at 2.4 GHz against ~30 fF of S1
+* input, so IN swings ~0.59 V peak-to-peak of the pin's 0.6 V.
 XCC LO IN sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1
-* R_f: 0.35 x 20 um res_high_po (~50 kohm): holds IN at S1's trip point; with C_c it puts the
-* loop's dominant pole near 6 MHz, far below S1's output pole (phase margin).
+* R_f: 0.35 x 20 um res_high_po (~21 kohm at tt): holds IN at S1's trip point. With C_c it
+* makes the loop's dominant pole (~14 MHz; unity gain ~140 MHz, far below S1's output pole: phase
+* margin 71..95 deg) and an 11 ns time constant for what the switch leaves after release.
 XRF FB IN VSS sky130_fd_pr__res_high_po_0p35 l=20 mult=1
-* Switch across R_f (transmission gate, ~2 kohm), closed while EQ = 1.
+* Switch across R_f (transmission gate), closed while EQ = 1. The 3 um PMOS carries it near VDD
+* (power-down), where it also charges C_c's inner plate after the supply ramp.
 XMTN FB EQ IN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTP FB EQB IN VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* S1: NAND2(IN, RUN) at its own trip point. lvt input NMOS: at ss, -40 C the two thresholds leave
-* only ~0.3 V of overdrive out of 1.71 V with standard devices; lvt adds ~0.15 V, and with it gain.
+* S1: NAND2(IN, RUN) at its own trip point (0.74..0.85 V over the corners). lvt input NMOS: at
+* ss, -40 C standard thresholds leave ~0.3 V of overdrive out of 1.71 V, and a first cut with them
+* (and a PMOS header) swung X1 by only 0.53 V for IN's 0.59 V; with lvt X1 swings ~1.3 V there.
+* 2 um N / 4 um P: enough gain at 2.4 GHz into S2 at ss, -40 C; the class-A current grows with W.
 XM1N X1 IN A1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Footer, gate RUN: wide, so that it degenerates the input NMOS little.
+* Footer, gate RUN: 3x the input NMOS, so that it degenerates it little (a PMOS header in series
+* with the input PMOS, tried first, cost too much gain at ss, -40 C).
 XM1F A1 RUN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XM1P X1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* Power-down pull-up: X1 (and, through the closed switch, IN) to VDD.
+* Power-down pull-up: X1 (and, through the closed switch, IN) to VDD; 3 um so that C_c's inner
+* plate settles near VDD within ~15 ns of the supply ramp (its charging current is VDD current).
 XM1U X1 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * S2: a copy of S1, so that its trip point equals S1's output level (50% duty).
 XM2N X2 X1 A2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -54,21 +63,31 @@ XM2U X2 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6
 .ends lo_front
 
 *-------------------------------------------------------------------------------------------------
-* lo_phase: S3..S7 of one phase. S3 = NAND2(A, G): A (the LO) on the NMOS next to the output.
+* lo_phase: S3..S7 of one phase, a taper of ~3x a stage from S2 to the quad's ~80 fF a phase
+* (two 36 um gates and the quad's wire). S3 = NAND2(A, G): A (the LO) on the NMOS next to the output.
 .subckt lo_phase A G Y VDD VSS
+* S3: 7 um PMOS (L = 0.18: off with the full supply in power-down) against two stacked 4 um NMOS:
+* its rise (towards an LP rise) is the fast edge; this width sets most of the overlap.
 XM3PA Y3 A VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM3PB Y3 G VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM3NA Y3 A N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM3NB N3 G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* S4: 4 um NMOS against 10 um PMOS, near balance (a PMOS gives 2.6..3.8x less current a um
+* than an NMOS, ff, 85 C to ss, -40 C).
 XM4P Y4 Y3 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XM4N Y4 Y3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* S5: 16 um PMOS (L = 0.18, off in power-down) against 4 um NMOS: a fast rise into S6.
 XM5P Y5 Y4 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM5N Y5 Y4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* S6: 12 um NMOS drives S7's PMOS on (the LP rise), 28 um PMOS its NMOS; S7's gate is ~150 fF
+* (estimate).
 XM6P Y6 Y5 VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 XM6N Y6 Y5 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * Estimated wire load: S6 output spread over S7's fingers, ~50 um of met1.
 CWY6 Y6 VSS 5f
-XM7P Y Y6 VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.18 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* S7: 68 um PMOS (L = 0.18: a first cut with 48 um, L = 0.15 drivers drew 4.2 uA in power-down
+* at ff, 85 C) for a 10-90% rise of 39 ps at ss, -40 C into the quad; 12 um NMOS for a 35 ps fall.
+XM7P Y Y6 VDD VDD sky130_fd_pr__pfet_01v8 w=68 l=0.18 nf=8 ad=9.86 as=12.32 pd=70.32 ps=87.9
 XM7N Y Y6 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 .ends lo_phase
 
