@@ -34,11 +34,13 @@ V_S = 0.060  # half span of the test sweep at the pins, V
 N_SWEEP = 41
 
 # Devices whose headroom (Vds - Vdsat) the trim sweeps report (design-review R1): the follower
-# sinks, the quad switches that conduct in test mode (LP high: XM1 and XM3), and the main pair.
+# sinks, the quad switches that conduct in test mode (LP high: XM1 and XM3), the main pair, and
+# the auxiliary pair's first unit (its source sits higher than the main pair's: less overdrive).
 HEADROOM_DEVICES = {
     "sink": ["xdut.xload.xmsp", "xdut.xload.xmsn"],
     "quad": ["xdut.xquad.xm1", "xdut.xquad.xm3"],
     "pair": ["xdut.xgm.xm1", "xdut.xgm.xm2"],
+    "aux": ["xdut.xaux.xa00p", "xdut.xaux.xa00n"],
 }
 NFET = "msky130_fd_pr__nfet_01v8"
 
@@ -203,8 +205,9 @@ class Runner:
             "aux_load_margin_v": self.vdd - float(max(np.max(aux["op"]), np.max(aux["on"]))),
         }
         for kind in HEADROOM_DEVICES:
-            # The main pair carries no current in the aux sweep: its Vdsat means nothing there.
-            tables = [main, both] if kind == "pair" else [main, aux, both]
+            # A pair that carries no current in a sweep (the main pair in the aux sweep, the
+            # auxiliary pair in the main sweep) has no Vdsat to speak of there.
+            tables = {"pair": [main, both], "aux": [aux, both]}.get(kind, [main, aux, both])
             report[f"headroom_{kind}_v"] = headroom(kind, tables)
         return pick, gain, report
 

@@ -16,11 +16,13 @@ XCF VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMNP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 * VCM_RF replica: a PMOS of 11 units gives 92 uA to one 4 um / 0.15 um finger of the main pair,
-* the current a pair finger carries (2 mA / 22); its source sits on 3.6 kohm (res_high_po,
-* w = 1.41 um), so VCM_RF = Vgs(pair) + 0.33 V and the main tail keeps ~ 0.33 V of Vds.
+* the current a pair finger carries (2 mA / 22); its source sits on 2.7 kohm (res_high_po,
+* w = 1.41 um), so VCM_RF = Vgs(pair) + 0.24 V: the main tail keeps ~ 0.24 V of Vds (Vdsat 0.14
+* to 0.22 V over the corners), and the auxiliary pair, whose source sits higher (less overdrive),
+* keeps what it can of its Vds (0.33 V here left it in triode at ss_cold).
 XMPR VCM_RF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
 XMNR VCM_RF VCM_RF VSR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRT VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.7
+XRT VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10.7
 * VCM_RF decoupling: 1.8 pF MIM holds the termination's centre tap at RF.
 XCV VCM_RF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Power-down clamps (EN low): NMOS on IREF and VBN, PMOS on VBP. 2 um NMOS: ~ 0.1 V at 100 uA.

@@ -13,17 +13,20 @@ XRLN VDD ON VSS sky130_fd_pr__res_high_po w=5.73 l=4.88
 * at the sweep's high side, and their cubic pushed the trim's residue to 0.97 of a code step.
 XMBP OP VBG VDD VDD sky130_fd_pr__pfet_01v8 w=336 l=0.5 nf=84 ad=48.72 as=49.88 pd=360.4 ps=368.9
 XMBN ON VBG VDD VDD sky130_fd_pr__pfet_01v8 w=336 l=0.5 nf=84 ad=48.72 as=49.88 pd=360.4 ps=368.9
-* Bleed gate switch: PMOS pass from VBP when ENBL, PMOS clamp to VDD otherwise.
+* Bleed gate switch: a transmission gate passes VBP when ENBL, a PMOS clamp holds VDD otherwise.
+* VBP sits at 0.47 V at ss_cold, 1.2 V below VDD: a PMOS alone cannot pass it (|Vgs| < |Vt|), and
+* the bleeds' gates then floated in normal mode (OP fell to 0.7 V); the NMOS half passes it.
 XBPS VBP ENBLB VBG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBPN VBP ENBL VBG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBCL VBG ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBIP ENBLB ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBIN ENBLB ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* IF-pole capacitors: 19 um x 19 um MIM (~ 0.75 pF) a side to VSS. With R_L and the drains' and
-* follower's capacitance (~ 0.3 pF) the load pole sits near 400 MHz at ss_hot (R_L highest,
-* capacitors high), so that with the follower's own output pole (~ 760 MHz into IF load and meter)
-* the IF band stays above 200 MHz; the pole also filters the LO feedthrough.
-XCP OP VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* IF-pole capacitors: 17 um x 17 um MIM (~ 0.6 pF) a side to VSS. With R_L and the drains' and
+* follower's capacitance (~ 0.35 pF) the load pole sits near 420 MHz at ss_hot (R_L highest,
+* capacitors high), so that with the 0.4 mA follower's own output pole (~ 600 MHz into IF load and
+* meter) the IF band stays above 200 MHz; the pole also filters the LO feedthrough.
+XCP OP VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * Followers: lvt NMOS 192 um / 0.35 um (48 fingers) at 0.4 mA (2.1 uA/um, gm/ID ~ 19), body on
 * source. The low density keeps Vgs small (~ 0.66 V at ss_cold), so the sink keeps > 0.1 V beyond
 * its Vdsat at the ends of the test sweep at ss_cold (lowest IF level there: ~ 0.27 V); 1/gm ~ 120

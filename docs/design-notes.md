@@ -32,8 +32,13 @@ Each failure met while designing, with its cause and its fix. Figures are from s
    gates (L = 0.35 um). The follower itself was linear to 0.3% across 1.2–1.66 V.
 3. **The follower sinks ran out of headroom at ss_cold.** IF level 0.39 V at DC, 0.19 V at the
    sweep's end (ATB window 0.25 V): the lvt follower's Vgs at −40 C was 0.74 V at 1 mA. Doubling its
-   width alone did not move it. Fix: 0.5 mA followers of 144 um (gm/ID ~ 17) with 0.5 mA sinks:
-   least IF level 0.27 V at ss_cold, the trim's code at a3/b3 = 4.1 with a residue of 0.03 step.
+   width alone did not move it. First fix: 0.5 mA followers of 144 um with 0.5 mA sinks (scratch
+   sweep: least IF level 0.27 V). In the whole circuit (rf_gain at ss_cold, 0.125 mA auxiliary units)
+   the both sweep still reached 0.2497 V. Raising the bleeds to 0.8 mA cured ss_cold but lifted OP
+   at ff_hot (R_L lowest) until the bleeds neared triode, and the trim's composite residue grew to
+   0.97 of a code step there (refused). Fix: bleeds back at 0.7 mA, followers of 192 um at 0.4 mA
+   (gm/ID ~ 19) with 0.4 mA sinks: ss_cold passes the window with the sinks 0.11 V beyond Vdsat,
+   ff_hot's residue is 0.15 step.
 4. **The RF tone never reached the mixer, and the bench still printed a gain.** Two `sin()` specs on
    one source line: ngspice keeps the last, whose amplitude was 0. The conversion gain came out as
    1.9 dB, the ratio of two numerical floors. Fix: one source a tone, in series; the RF benches
@@ -47,10 +52,15 @@ Each failure met while designing, with its cause and its fix. Figures are from s
 7. **The IF pole missed at ss_hot**: 195.6 MHz with 22 um x 22 um pole capacitors (R_L 407 ohm there,
    the load node ~ 1.3 pF; the follower's own output pole ~ 760 MHz costs 1.6 dB at 196 MHz). Fix:
    19 um x 19 um capacitors: 227 MHz at ss_hot.
-8. **The test sweep lost its 41st point** to rounding of the stop value; the sweep now stops half a
+8. **The trim's code left its range at ss_hot.** With 0.1 mA auxiliary units the null sat at
+   a3/b3 = 4.7 at tt and 7.5 at ss_hot (refused: the weak-inversion cubic falls with (n Ut)^2 when
+   hot). The scratch sweeps that had chosen 0.1 mA ran without signoff's interpreter settings and
+   read the ratio ~ 15% low. Fix: 0.125 mA units; rf_gain gives 4.0 (tt), 3.6 (ss_cold), 6.0 (ss_hot),
+   4.2 (ff_hot). Sizing runs are now made through signoff's own runs.
+9. **The test sweep lost its 41st point** to rounding of the stop value; the sweep now stops half a
    step past its end.
-9. **Power-down leakage read as a missing prefix**: 0.0033 uA at tt is a real figure; the bench
+10. **Power-down leakage read as a missing prefix**: 0.0033 uA at tt is a real figure; the bench
    lists `idd_ua` under `as_printed`.
-10. **PMOS gm/ID is not monotonic in Vgs** in the kit's model (a bump near |Vgs| = 0.66 V at
+11. **PMOS gm/ID is not monotonic in Vgs** in the kit's model (a bump near |Vgs| = 0.66 V at
     L = 0.15 um, a plateau near 17 at L = 0.5 um). The gm/ID lookup takes the crossing at the highest
     Vgs. The tables also say where the sweep really ended (a step below VDD).
