@@ -12,12 +12,10 @@ X nodes' least voltage through the LO edges, R7), vcm_move_mv (R2) and the sweep
 headroom Vds - Vdsat of the follower sinks, quad and main pair (R1).
 Exits non-zero when a simulation fails or the trim refuses the part.
 """
-import sys
-
 import numpy as np
 
 from clovane import measure
-from clovane.bench import Runner, emf_peak, emit, pins
+from clovane.bench import run_bench, Runner, emf_peak, emit, pins
 
 F_RF = 2.440e9
 T_START, T_LEN, T_STOP = 15e-9, 25e-9, 40e-9
@@ -64,8 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as exc:  # every failure is a failed bench, with its reason
-        print(f"rf_gain failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("rf_gain", main)

@@ -3,10 +3,12 @@
 
 1. The test program on transistors (clovane.bench.Runner.trim) gives the trimmed code.
 2. Normal mode, LO running, two tones of -25 dBm available each at 2.440 and 2.460 GHz (100 ohm
-   differential source, 25.1 mV peak EMF a side), transient to 85 ns, window 35-85 ns (50 ns:
-   whole periods of both tones, the LO and the 20, 40 and 60 MHz IF products). The bias network
-   settles from the operating point over the first ~30 ns; a window from 15 ns put the settling
-   tail into the 20 MHz bin at -67 dBc, from 35 ns it lies at -93 dBc (one-tone run, tt).
+   differential source, 25.1 mV peak EMF a side), transient to 110 ns, window 60-110 ns (50 ns:
+   whole periods of both tones, the LO and the 20, 40 and 60 MHz IF products). The circuit settles
+   from its operating point (taken with the LO at rest) once the LO runs: the LO's kick-back moves
+   the bias lines, and the IF output rings down with ~ 9 ns. A window from 15 ns put that tail into
+   the 20 MHz bin at -67 dBc, one from 35 ns at -70 dBc (one-tone runs, tt), too near the trimmed
+   product (-61 dBc); the bench waits 60 ns.
    IIP3 = P_avail + (P_40MHz - P_20MHz) / 2, at the trimmed code and at CODE = 0 (auxiliary pair off).
 3. The same run at the trimmed code with the 2.440 GHz tone alone gives the simulator's floor at
    20 MHz (no n*2440 - m*2400 lands there); the bench fails unless the trimmed product stands at
@@ -14,15 +16,13 @@
 Figures: iip3_trim_dbm, iip3_off_dbm, iip3_gain_db, code, and the product-to-floor margin.
 Exits non-zero when a simulation fails, the trim refuses the part, or the floor check fails.
 """
-import sys
-
 from clovane import measure
-from clovane.bench import BenchError, Runner, emf_peak, emit, pins
+from clovane.bench import run_bench, BenchError, Runner, emf_peak, emit, pins
 
 P_AVAIL = -25.0
 F1, F2, F_LO = 2.440e9, 2.460e9, 2.400e9
 F_FUND, F_IM3 = F1 - F_LO, 2 * F1 - F2 - F_LO  # 40 MHz, 20 MHz
-T_START, T_LEN, T_STOP = 35e-9, 50e-9, 85e-9
+T_START, T_LEN, T_STOP = 60e-9, 50e-9, 110e-9
 FLOOR_MARGIN_DB = 20.0
 
 
@@ -70,8 +70,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as exc:  # every failure is a failed bench, with its reason
-        print(f"two_tone failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("two_tone", main)

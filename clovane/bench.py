@@ -22,6 +22,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -226,3 +227,12 @@ def emit(figures):
         if value is None or not math.isfinite(float(value)):
             raise BenchError(f"figure {name} has no finite value: {value!r}")
         print(f"{name} = {float(value):.6g}", flush=True)
+
+
+def run_bench(name, main):
+    """Run a command bench's main(); any failure is a failed bench, printed with its reason."""
+    try:
+        main()
+    except Exception as exc:
+        print(f"{name} failed: {exc}", file=sys.stderr)
+        sys.exit(1)

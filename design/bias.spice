@@ -5,9 +5,11 @@
 .subckt bias IREF VBN VBP VCM_RF EN VDD VSS
 * Reference diode: 4 mirror units of 2 um / 0.5 um (the unit all NMOS mirrors share), 25 uA a unit.
 XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* VBN filter: 10 kohm res_high_po (w = 0.69 um) and a 1.8 pF MIM: ~ 9 MHz corner that keeps the
-* diode's noise and the tail gates' kick-back off the shared line.
-XRF IREF VBN VSS sky130_fd_pr__res_high_po w=0.69 l=20.4
+* VBN: 1 kohm res_high_po (w = 1.41 um) from the diode and a 1.8 pF MIM. The line holds ~ 3.6 pF
+* of mirror gates; the LO's kick-back through the tails' Cgd shifts it by ~ 20 mV when the LO
+* starts, and with a 10 kohm filter it settled with ~ 40 ns, into the two-tone window (a -47 dBc
+* floor at 20 MHz). 1 kohm and the diode's own ~ 1 kohm settle it within ~ 7 ns.
+XRF IREF VBN VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 XCF VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * PMOS line: a 4-unit NMOS sinks 100 uA from the PMOS diode. PMOS mirror unit: 4 um / 0.5 um,
 * 8.3 uA a unit (~ 2.1 uA/um, gm/ID ~ 10, Vsg ~ 1.05 V at tt): the low Vdsat keeps the load's

@@ -51,7 +51,8 @@ Each failure met while designing, with its cause and its fix. Figures are from s
    from 35 ns put the floor at −93 dBc (same run, tt). Fix: settle 35 ns, window 35–85 ns.
 7. **The IF pole missed at ss_hot**: 195.6 MHz with 22 um x 22 um pole capacitors (R_L 407 ohm there,
    the load node ~ 1.3 pF; the follower's own output pole ~ 760 MHz costs 1.6 dB at 196 MHz). Fix:
-   19 um x 19 um capacitors: 227 MHz at ss_hot.
+   19 um x 19 um capacitors (227 MHz), then 17 um x 17 um once the followers ran at 0.4 mA (212 MHz
+   with 19 um, 233 MHz with 17 um, if_band at ss_hot).
 8. **The trim's code left its range at ss_hot.** With 0.1 mA auxiliary units the null sat at
    a3/b3 = 4.7 at tt and 7.5 at ss_hot (refused: the weak-inversion cubic falls with (n Ut)^2 when
    hot). The scratch sweeps that had chosen 0.1 mA ran without signoff's interpreter settings and
@@ -64,3 +65,41 @@ Each failure met while designing, with its cause and its fix. Figures are from s
 11. **PMOS gm/ID is not monotonic in Vgs** in the kit's model (a bump near |Vgs| = 0.66 V at
     L = 0.15 um, a plateau near 17 at L = 0.5 um). The gm/ID lookup takes the crossing at the highest
     Vgs. The tables also say where the sweep really ended (a step below VDD).
+12. **The bleeds' gates floated in normal mode at ss_cold.** Their gate switch was a PMOS alone,
+    passing VBP, which sits at 0.47 V there (1.24 V below VDD, beyond |Vtp|). The DC sweeps still
+    found VBP on the gates (an operating point settles through a subthreshold device), but in the
+    RF transient the gates drifted and OP fell to 0.7 V (1.07 V in test mode): CG 4.1 dB against a
+    10.5 dB prediction. Fix: a transmission gate (rf_gain at ss_cold: the load back at test-mode level).
+13. **The auxiliary pair ran in triode at ss_cold.** Its source sits above the main pair's by the
+    difference of their overdrives, and the X nodes sit at LP − Vgs(switch): with the replica's
+    0.33 V of tail voltage the aux pair had −0.08 V of headroom in the both sweep (+0.33 V swept
+    alone, where X is higher), so the composite cubic left superposition (residue 0.75 of a step)
+    and the RF gain fell short of the test-mode prediction. First step: 0.24 V of tail voltage
+    (replica resistor 2.7 kohm): residue 0.72, CG at ss_cold 7.5 dB, still −3.2 dB from the
+    prediction; the aux pair's headroom is still negative there (`headroom_aux_v`), and stays open.
+
+## LO buffer
+14. **A cross-coupled NAND2 pair for the overlap regenerated like a latch**: overlap 50–65 ps and
+    high time 65–75% (the start-up bench counts a cycle outside 40–60% as 0). Replaced by skew in the
+    output path: the gates towards each rising output are sized strong against their partners.
+15. **The first input stage, with a PMOS header and standard devices, barely switched at ss_cold**:
+    0.53 V of output for a 0.59 V input, high time 0.78. Fix: lvt input NMOS, NAND2 gating through an
+    NMOS footer.
+16. **Output-stage leakage in power-down**: L = 0.15 um PMOS off across the full supply drew 4.2 uA at
+    ff_hot (38 nA/um there, against 0.14 nA/um at L = 0.18 um). Fix: L = 0.18 um for those PMOS.
+17. **dlygate4sd3_1 delay cells drew 3.7 uA at ss_hot in power-down** (their L = 0.5 um hvt PMOS
+    in these models); replaced by dlymetal6s6s_1.
+18. **The coupling capacitor's inner plate still charged tens of uA at 30 ns** after the supply ramp
+    with 2 um pull-ups: 3 um pull-up and switch PMOS.
+19. **The switch across R_f opened too early**: with R_f = 50 kohm and 8 delay cells it released after
+    1.3 ns, 0.12 V from the final bias. Fix: R_f ~ 21 kohm and 16 delay cells (2–3.4 ns of hold).
+20. **Bench traps**: a node named `eq` breaks ngspice expressions (an operator); a 10–90% fall
+    measured from a fixed start can split two edges (now measured from the first crossing).
+
+## Known limits of the first cut
+- The kit's standard cells (the control logic, and the delay and gating cells inside lo_buffer)
+  come from the kit's own SPICE, whose transistors carry no junction areas; signoff supplies them
+  as they are. Their junction capacitance is missing from the schematic runs.
+- lo_loop rebuilds the LO buffer's top-level wiring around its inner subcircuits (signoff supplies
+  only listed cells, so the inner ones come from the deck's own include): it must follow any change
+  to lo_buffer's wiring, and an extracted lo_buffer would not reach it.
