@@ -36,12 +36,13 @@ N_SWEEP = 41
 
 # Devices whose headroom (Vds - Vdsat) the trim sweeps report (design-review R1): the follower
 # sinks, the quad switches that conduct in test mode (LP high: XM1 and XM3), the main pair, and
-# the auxiliary pair's first unit (its source sits higher than the main pair's: less overdrive).
+# a unit of each auxiliary segment (its source sits higher than the main pair's: less overdrive).
 HEADROOM_DEVICES = {
     "sink": ["xdut.xload.xmsp", "xdut.xload.xmsn"],
     "quad": ["xdut.xquad.xm1", "xdut.xquad.xm3"],
     "pair": ["xdut.xgm.xm1", "xdut.xgm.xm2"],
-    "aux": ["xdut.xaux.xa00p", "xdut.xaux.xa00n"],
+    # first unit of auxiliary segments 0, 1, 2; a sweep watches only the segments its code enables
+    "aux": ["xdut.xaux.xa00p", "xdut.xaux.xa10p", "xdut.xaux.xa20p"],
 }
 NFET = "msky130_fd_pr__nfet_01v8"
 
@@ -157,6 +158,8 @@ class Runner:
         cols = ["vin", "atbp", "atbn", "vcm", "op", "on"]
         for kind, devs in HEADROOM_DEVICES.items():
             for i, d in enumerate(devs):
+                if kind == "aux" and not (code >> i) & 1:
+                    continue  # a disabled segment carries no current: its Vdsat means nothing
                 inst = f"@m.{d}.{NFET}"
                 saves += [f"{inst}[vds]", f"{inst}[vdsat]"]
                 lets.append(f"let hd_{kind}{i} = {inst}[vds] - {inst}[vdsat]")
@@ -214,11 +217,12 @@ class Runner:
 
 
 def headroom(kind, tables):
-    """Least Vds - Vdsat over the sweeps of every device of one kind (columns hd_KIND0, ...)."""
-    cols = [c for c in tables[0] if c.startswith(f"hd_{kind}")]
-    if not cols:
+    """Least Vds - Vdsat over the sweeps of every device of one kind (columns hd_KIND0, ...);
+    a sweep may hold only some of them (the auxiliary segments its code enables)."""
+    values = [float(np.min(t[c])) for t in tables for c in t if c.startswith(f"hd_{kind}")]
+    if not values:
         raise BenchError(f"no headroom columns for {kind}")
-    return float(min(np.min(t[c]) for t in tables for c in cols))
+    return min(values)
 
 
 def emit(figures):

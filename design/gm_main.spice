@@ -8,11 +8,15 @@
 * Minimum L keeps its gate and source-node capacitance (R4) smallest for this gm.
 XM1 XP RFP S VSS sky130_fd_pr__nfet_01v8 w=88 l=0.15 nf=22 ad=12.76 as=13.92 pd=94.38 ps=103
 XM2 XN RFN S VSS sky130_fd_pr__nfet_01v8 w=88 l=0.15 nf=22 ad=12.76 as=13.92 pd=94.38 ps=103
-* Tail: 160 mirror units of 2 um / 0.5 um (25 uA a unit, 12.5 uA/um, gm/ID ~ 8.5, Vdsat ~ 0.2 V):
-* 4 mA from the 100 uA reference (4 units). L = 0.5 um for output resistance; 80 fingers.
-XMT S TG VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.8
+* Tail: 160 mirror units of 4 um / 0.5 um (25 uA a unit, 6.25 uA/um, gm/ID ~ 11, Vdsat 0.11 V at
+* ss_cold to 0.17 V hot): 4 mA from the 100 uA reference (4 units). L = 0.5 um for output
+* resistance; 160 fingers. The low Vdsat lets VCM_RF sit low enough that both pairs stay saturated
+* through the LO crossings (X dips to ~ 0.35 V at ss_cold).
+XMT S TG VSS VSS sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=160 ad=92.8 as=93.96 pd=686.4 ps=695
 * Tail-gate switch: pass VBN when EN, clamp to VSS otherwise (power-down: no tail current).
-XMPS VBN EN TG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 8 um (2 fingers): ~ 0.5 kohm against the tail's ~ 2.7 pF of gate, so the gate follows VBN within
+* a few ns after the LO starts (2 um left a ~ 7 ns tail in the two-tone window).
+XMPS VBN EN TG VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMCL TG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Local inverter for the clamp's gate (minimum devices, static).
 XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -29,6 +29,14 @@ def test_headroom_takes_the_least_in_either_order():
     assert bench.headroom("sink", [a, c]) == pytest.approx(-0.05)
 
 
+def test_headroom_over_sweeps_holding_different_devices():
+    # the aux sweep watches all three segments, a both sweep at code 4 only segment 2
+    aux = _table(hd_aux0=[0.30, 0.25], hd_aux1=[0.28, 0.26], hd_aux2=[0.27, 0.31])
+    both = _table(hd_aux2=[0.22, 0.19])
+    assert bench.headroom("aux", [aux, both]) == pytest.approx(0.19)
+    assert bench.headroom("aux", [both, aux]) == pytest.approx(0.19)
+
+
 def test_headroom_without_its_columns_fails():
     with pytest.raises(bench.BenchError):
         bench.headroom("quad", [_table(hd_sink0=[0.3])])
