@@ -36,7 +36,32 @@ Supply 1.71–1.89 V, −40 to 85 °C; LO 2.400 GHz; IF 20–60 MHz; bias from a
 
 ## Results
 
-RESULTS_TABLE
+All figures are from one whole `signoff run signoff/clovane.toml` (as `make test` runs it, in a
+clean clone on 2026-12-24), on the **schematic**: transistors with junction areas and estimated
+wire loads, the control logic as the kit's cell transistors. Nothing here is from an extracted
+layout yet (the core is not drawn) or from the model (not built yet). Corners: tt (1.8 V, 27 C),
+ss_cold (1.71 V, -40 C, R and C high), ss_hot (1.71 V, 85 C, R and C high), ff_hot (1.89 V, 85 C,
+R and C low).
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.46 | 10.69 | 8.01 | 6.50 | rf_gain |
+| trimmed code (a3/b3 from the test sweeps) | 0…7 | 4 (3.87) | 3 (3.48) | 5 (4.90) | 4 (4.11) | rf_gain |
+| CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.51 | −0.46 | −0.77 | −0.53 | rf_gain (spread 0.31) |
+| two-tone IIP3, trimmed code (dBm) | — | +7.83 | | | | two_tone |
+| two-tone IIP3, auxiliary pair off (dBm) | — | +1.70 | | | | two_tone |
+| IIP3 gain of the trim (dB) | ≥ 3 | 6.13 | | | | two_tone |
+| power, CODE = 7, LO running (mW) | ≤ 30 | 16.76 | | | | power |
+| power-down current, LO driven (uA) | ≤ 5 | 0.004 | 0.0015 | 0.019 | 0.30 | power_down |
+| IF pole (MHz) | ≥ 200 | 279 | 264 | 236 | 287 | if_band |
+| LO swing ratio after start-up | ≥ 0.9 | 1.13 | 1.18 | 1.12 | 1.09 | startup |
+| LO input loop phase margin (deg) | ≥ 60 | 89 | 71 | 82 | 95 | lo_loop |
+| LO buffer power (mW), phases' crossing (× VDD) | — | 6.78, 0.78 | 5.71, 0.73 | 6.10, 0.83 | 8.07, 0.84 | startup |
+
+Not yet built, and listed in signoff/pending: the model (the worst-corner IIP3 row, its mismatch
+run and the model/transistor agreement), the logic's bench and flow, the drawn core, the datasheet,
+three of the four planted faults. The planted fault "LO input stage's power-down gate left out"
+is built (tests/faults/lo_pd_gate.patch) and fails pd_current as it should.
 
 ## Commands
 
@@ -44,6 +69,9 @@ Two commands, on a machine with the kit and tools under `$PDK_ROOT`:
 
     make tt      # the main job: the whole mixer on transistors at typical (trim, CG, IIP3 trimmed and off, power, code)
     make test    # the tests, then `signoff run` on each configuration in signoff/, then signoff/pending
+
+`make tt` takes about 13 minutes (the two-tone bench is most of it); `make test` about 11 minutes
+on 8 cores.
 
 `make` alone builds the control logic's netlist (build/clovane_ctrl.spice); both targets do it
 first, and install the Python packages the project imports (numpy) and pytest.

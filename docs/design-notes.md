@@ -48,7 +48,9 @@ Each failure met while designing, with its cause and its fix. Figures are from s
    source reaches the pins through bench coupling capacitors (RF benches) or floats (test sweeps).
 6. **The two-tone floor was the bias network's settling.** Window 15–65 ns: the one-tone run's 20 MHz
    bin read −67 dBc, the trimmed product −64 dBc (2.9 dB margin; the bench refuses < 20 dB). A window
-   from 35 ns put the floor at −93 dBc (same run, tt). Fix: settle 35 ns, window 35–85 ns.
+   from 35 ns put the floor at −93 dBc (same run, tt). Fix: settle 35 ns, window 35–85 ns. With
+   the final LO buffer the IF output rings down with ~ 9 ns and the floor from 35 ns was −70 dBc,
+   9 dB under the trimmed product; the bench now waits 60 ns (window 60–110 ns, floor −85 dBc).
 7. **The IF pole missed at ss_hot**: 195.6 MHz with 22 um x 22 um pole capacitors (R_L 407 ohm there,
    the load node ~ 1.3 pF; the follower's own output pole ~ 760 MHz costs 1.6 dB at 196 MHz). Fix:
    19 um x 19 um capacitors (227 MHz), then 17 um x 17 um once the followers ran at 0.4 mA (212 MHz
@@ -76,24 +78,40 @@ Each failure met while designing, with its cause and its fix. Figures are from s
     alone, where X is higher), so the composite cubic left superposition (residue 0.75 of a step)
     and the RF gain fell short of the test-mode prediction. First step: 0.24 V of tail voltage
     (replica resistor 2.7 kohm): residue 0.72, CG at ss_cold 7.5 dB, still −3.2 dB from the
-    prediction; the aux pair's headroom is still negative there (`headroom_aux_v`), and stays open.
+    prediction. The printed aux headroom (−0.08 V) then turned out to be a disabled segment's (at
+    code 4 segment 0 is off and its source floats up to X); the conducting units had +0.22 V in the
+    sweeps. The real loss was in normal mode: X dips to 0.33 V through the LO crossings at ss_cold,
+    level with the aux pair's source (0.33 V) and 0.1 V above the main pair's. And lowering the tail
+    voltage alone put the main tail in triode at ff_hot (Vdsat 0.21 V), where the trim was refused
+    (a3/b3 = 7.5 with 0.2 V, residue 0.84 with 0.24 V). Fix, in three parts: NMOS mirror units of
+    4 um / 0.5 um (Vdsat of the tail 0.11–0.16 V over the corners, from 0.15–0.22 V); the replica at
+    0.20 V of tail voltage (2.3 kohm); PMOS mirror units of 8 um / 0.5 um, so that the bleeds keep
+    saturation at ff_hot's high side (|Vdsat| 0.13 V from 0.19 V: their compression had inflated the
+    main cubic by ~ 15% there). rf_gain: residue 0.24 (tt), 0.24 (ss_cold), 0.48 (ss_hot), 0.03
+    (ff_hot); CG less the test-mode prediction −0.51, −0.46, −0.77, −0.53 dB. The headroom print
+    now watches only enabled segments. Tried and rejected on the way: the quad's body on its
+    source (ss_cold CG 6.3 dB, and the isolated p-well's capacitance is not modelled).
+14. **The doubled mirror gates slowed the bias lines' settling** into the two-tone window again
+    (one-tone floor −58 dBc from 35 ns). Fix: 250 ohm from the reference diode to VBN (from 1 kohm)
+    and an 8 um main tail-gate switch (from 2 um): −83 dBc (tt, 35 ns); IF-pole capacitors 15 um x
+    15 um to make up for the wider bleeds' drain capacitance (if_band, ss_hot: 236 MHz).
 
 ## LO buffer
-14. **A cross-coupled NAND2 pair for the overlap regenerated like a latch**: overlap 50–65 ps and
+15. **A cross-coupled NAND2 pair for the overlap regenerated like a latch**: overlap 50–65 ps and
     high time 65–75% (the start-up bench counts a cycle outside 40–60% as 0). Replaced by skew in the
     output path: the gates towards each rising output are sized strong against their partners.
-15. **The first input stage, with a PMOS header and standard devices, barely switched at ss_cold**:
+16. **The first input stage, with a PMOS header and standard devices, barely switched at ss_cold**:
     0.53 V of output for a 0.59 V input, high time 0.78. Fix: lvt input NMOS, NAND2 gating through an
     NMOS footer.
-16. **Output-stage leakage in power-down**: L = 0.15 um PMOS off across the full supply drew 4.2 uA at
+17. **Output-stage leakage in power-down**: L = 0.15 um PMOS off across the full supply drew 4.2 uA at
     ff_hot (38 nA/um there, against 0.14 nA/um at L = 0.18 um). Fix: L = 0.18 um for those PMOS.
-17. **dlygate4sd3_1 delay cells drew 3.7 uA at ss_hot in power-down** (their L = 0.5 um hvt PMOS
+18. **dlygate4sd3_1 delay cells drew 3.7 uA at ss_hot in power-down** (their L = 0.5 um hvt PMOS
     in these models); replaced by dlymetal6s6s_1.
-18. **The coupling capacitor's inner plate still charged tens of uA at 30 ns** after the supply ramp
+19. **The coupling capacitor's inner plate still charged tens of uA at 30 ns** after the supply ramp
     with 2 um pull-ups: 3 um pull-up and switch PMOS.
-19. **The switch across R_f opened too early**: with R_f = 50 kohm and 8 delay cells it released after
+20. **The switch across R_f opened too early**: with R_f = 50 kohm and 8 delay cells it released after
     1.3 ns, 0.12 V from the final bias. Fix: R_f ~ 21 kohm and 16 delay cells (2–3.4 ns of hold).
-20. **Bench traps**: a node named `eq` breaks ngspice expressions (an operator); a 10–90% fall
+21. **Bench traps**: a node named `eq` breaks ngspice expressions (an operator); a 10–90% fall
     measured from a fixed start can split two edges (now measured from the first crossing).
 
 ## Known limits of the first cut
