@@ -12,8 +12,8 @@ XRLN VDD ON VSS sky130_fd_pr__res_high_po w=5.73 l=4.88
 * pair's), |Vdsat| 0.13 V at ff_hot. With 4 um units (|Vdsat| 0.19 V at ff_hot) the main sweep's
 * high side left them 0.2 V of Vsd there: their compression inflated the main cubic by ~ 15% and
 * the composite at the picked code missed the null by 0.84 of a code step (refused). 0.8 mA
-* lifted OP at ff_hot (R_L lowest) until the bleeds neared triode
-* at the sweep's high side, and their cubic pushed the trim's residue to 0.97 of a code step.
+* (tried) lifted OP at ff_hot (R_L lowest) until the bleeds neared triode at the sweep's high
+* side, and their cubic pushed the trim's residue to 0.97 of a code step.
 XMBP OP VBG VDD VDD sky130_fd_pr__pfet_01v8 w=672 l=0.5 nf=168 ad=97.44 as=98.6 pd=720.7 ps=729.3
 XMBN ON VBG VDD VDD sky130_fd_pr__pfet_01v8 w=672 l=0.5 nf=168 ad=97.44 as=98.6 pd=720.7 ps=729.3
 * Bleed gate switch: a transmission gate passes VBP when ENBL, a PMOS clamp holds VDD otherwise.
@@ -25,16 +25,16 @@ XBCL VBG ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XBIP ENBLB ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBIN ENBLB ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * IF-pole capacitors: 15 um x 15 um MIM (~ 0.45 pF) a side to VSS (17 um before the bleeds doubled
-* their width: their drains add ~ 0.15 pF). With R_L and the drains' and
-* follower's capacitance (~ 0.35 pF) the load pole sits near 420 MHz at ss_hot (R_L highest,
-* capacitors high), so that with the 0.4 mA follower's own output pole (~ 600 MHz into IF load and
-* meter) the IF band stays above 200 MHz; the pole also filters the LO feedthrough.
+* their width: their drains add ~ 0.15 pF). With R_L, the drains' and the follower's capacitance,
+* and the 0.4 mA follower's own output pole into the IF load and meter, the IF band is 236 MHz at
+* ss_hot (R_L highest, capacitors high; if_band) against the 200 MHz limit; the pole also filters
+* the LO feedthrough.
 XCP OP VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * Followers: lvt NMOS 192 um / 0.35 um (48 fingers) at 0.4 mA (2.1 uA/um, gm/ID ~ 19), body on
 * source. The low density keeps Vgs small (~ 0.66 V at ss_cold), so the sink keeps > 0.1 V beyond
-* its Vdsat at the ends of the test sweep at ss_cold (lowest IF level there: ~ 0.27 V); 1/gm ~ 120
-* ohm still puts the output pole far above the IF pole with the 2.5 pF of load and meter.
+* its Vdsat at the ends of the test sweeps (least 0.25 V, ss_hot; 0.27 V at ss_cold: rf_gain's
+* headroom_sink_v); 1/gm ~ 120 ohm keeps its output pole well above the IF band.
 XMFP VDD OP IFP IFP sky130_fd_pr__nfet_01v8_lvt w=192 l=0.35 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
 XMFN VDD ON IFN IFN sky130_fd_pr__nfet_01v8_lvt w=192 l=0.35 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
 * Sinks: 16 NMOS mirror units (4 um / 0.5 um, 25 uA a unit): 0.4 mA, Vdsat ~ 0.1 V.
