@@ -39,10 +39,10 @@ N_SWEEP = 41
 # a unit of each auxiliary segment (its source sits higher than the main pair's: less overdrive).
 HEADROOM_DEVICES = {
     "sink": ["xdut.xload.xmsp", "xdut.xload.xmsn"],
-    "quad": ["xdut.xquad.xm1", "xdut.xquad.xm3"],
-    "pair": ["xdut.xgm.xm1", "xdut.xgm.xm2"],
+    "quad": ["xdut.xcore.xq1", "xdut.xcore.xq3"],
+    "pair": ["xdut.xcore.xm1", "xdut.xcore.xm2"],
     # first unit of auxiliary segments 0, 1, 2; a sweep watches only the segments its code enables
-    "aux": ["xdut.xaux.xa00p", "xdut.xaux.xa10p", "xdut.xaux.xa20p"],
+    "aux": ["xdut.xcore.xa00p", "xdut.xcore.xa10p", "xdut.xcore.xa20p"],
 }
 NFET = "msky130_fd_pr__nfet_01v8"
 

@@ -1,8 +1,8 @@
 * clovane: the top of the mixer IP. Instances only.
 * The leaf blocks and the synthesised control logic (build/clovane_ctrl.spice, made by `make`).
-.include gm_main.spice
-.include gm_aux.spice
-.include quad.spice
+.include core.spice
+.include tails.spice
+.include rf_term.spice
 .include lo_buffer.spice
 .include if_load.spice
 .include bias.spice
@@ -12,9 +12,9 @@
 xctrl RSTN PD TM TSEL1 TSEL0 CODE2 CODE1 CODE0 en_bias en_main en_aux2 en_aux1 en_aux0 en_load
 + en_bleed lo_run lo_hold_p tg tgb VDD VSS clovane_ctrl
 xbias IREF vbn vbp vcm_rf en_bias VDD VSS bias
-xgm RFP RFN xp xn vcm_rf vbn en_main VDD VSS gm_main
-xaux RFP RFN xp xn vbn en_aux0 en_aux1 en_aux2 VDD VSS gm_aux
-xquad xp xn lp ln op on VSS quad
+xterm RFP RFN vcm_rf VSS rf_term
+xcore RFP RFN xp xn s sa0 sa1 sa2 lp ln op on VSS core
+xtails s sa0 sa1 sa2 vbn en_main en_aux0 en_aux1 en_aux2 VDD VSS tails
 xlo LOP LON lp ln lo_run lo_hold_p VDD VSS lo_buffer
 xload op on IFP IFN vbn vbp en_load en_bleed VDD VSS if_load
 xtb IFP IFN ATBP ATBN tg tgb VDD VSS test_bus

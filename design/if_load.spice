@@ -45,9 +45,10 @@ XSPS VBN EN SG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XSCL SG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Estimated wire loads (schematic only): load nodes ~ 60 um, IF outputs ~ 150 um to the pads.
-CWOP OP VSS 10f
-CWON ON VSS 10f
+* Estimated wire loads: load nodes ~ 60 um plus ~ 100 um of met1 from the quad, IF outputs
+* ~ 150 um to the pads.
+CWOP OP VSS 20f
+CWON ON VSS 20f
 CWIP IFP VSS 20f
 CWIN IFN VSS 20f
 .ends if_load

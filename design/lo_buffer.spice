@@ -128,4 +128,7 @@ CWX2P X2P VSS 5f
 CWX2N X2N VSS 5f
 XPP X2N GP LP VDD VSS lo_phase
 XPN X2P VDD LN VDD VSS lo_phase
+* Estimated wire loads: LP/LN to the quad's gates, ~ 150 um of met2 each.
+CWLP LP VSS 15f
+CWLN LN VSS 15f
 .ends lo_buffer
