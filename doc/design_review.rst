@@ -1,0 +1,169 @@
+Clovane design review
+=====================
+
+The plan was reviewed before any circuit was drawn, and again when the core was split out for
+layout. Each finding below is a case that breaks the plan, worked through by hand, with the fix
+that went into the design and the test or run of this project that shows it. R rows come from the
+first review, S rows from a second reading of the plan, and C rows from the review of the core
+split, the crossings and mismatch.
+
+Runs named here are ``signoff sim signoff/clovane.toml BENCH --corner C`` for one bench at one
+corner, and ``signoff run signoff/clovane.toml`` or ``signoff run signoff/core.toml`` for the
+whole configuration, which CI runs. Severity is high where a limit or the trimmed code would be
+wrong without the fix, medium where a figure would be unreliable, and low where a margin was thin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 6 22 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A ±150 mV test sweep clips the chain
+     - ss_cold, main pair alone: the load nodes swing ±0.3 to 0.47 V, the follower sinks leave
+       saturation, and the clipping adds a cubic as large as the pair's, so a3, G_T and the code
+       are wrong with nothing to flag it
+     - High
+     - Sweep of ±60 mV at the pins, 41 points, fifth-order fit. Followers are lvt NMOS at 0.4 mA
+       with their body on the source. The trim refuses data whose ATB level leaves its window or
+       whose whole and inner fits disagree on the cubic by more than 5%
+     - Rows ``sweep_sink_headroom`` and ``sweep_pair_headroom`` at every corner (headroom bench).
+       ``tests/test_trim.py`` holds a clipped sweep that the trim must refuse
+   * - R2
+     - The DC sweep has no defined common mode
+     - Ground-referenced sweep sources through 50 Ω override the replica (25 Ω against about
+       1 kΩ) and shift the gate common mode. A 0.1 V drop at ss_cold puts the tail in triode
+     - High
+     - Floating differential sweep source with no common-mode current. The trim refuses a sweep
+       over which VCM_RF moves more than 5 mV
+     - rf_gain prints ``vcm_move_mv`` at every corner. ``tests/test_trim.py`` refuses 6 mV and
+       accepts 4 mV
+   * - R3
+     - The IF-pole bench references the coupling capacitor's skirt
+     - A 10 to 100 pF coupling capacitor against about 100 Ω puts a high-pass corner at 16 to
+       160 MHz, so the 1 MHz reference is 24 to 44 dB low and the −3 dB point is wrong or absent
+     - Medium
+     - DC-coupled through a floating source. The bench prints no pole when the 1 MHz and 10 MHz
+       gains differ by more than 0.1 dB
+     - if_band at every corner (row ``if_pole``)
+   * - R4
+     - The DC null is not the RF null, because of source-node capacitance at 2f
+     - tt, two tones: the source nodes shunt the 2f part of the pairs' second-order interaction
+       by different amounts and phases. The null moves about 0.4 step and about 15% of a3 stays
+       in quadrature, so a model without it reads 4 to 5 dB high
+     - Source nodes kept small (minimum-L main pair, short S and SA routes in the core). The
+       model takes each pair's source admittance at 2f from an AC run at the same corner
+     - Not built yet: the model bench and the code-sweep make target (signoff/pending)
+   * - R5
+     - The back end was budgeted against the untrimmed pair, and terms after the quad weigh
+       (π/2)² more at DC
+     - Quad, loads and followers at about +5 dBm against a trimmed Gm stage near +8 dBm. The
+       model misses by 3 to 8 dB and the model agreement fails
+     - Back end at least +13 dBm input-referred at every corner. The model takes the back end's
+       DC transfer out of the test-mode fit and adds its IM3 from a block two-tone
+     - two_tone at the trimmed code and with the auxiliary pair off at tt (row
+       ``iip3_ds_gain``). The back-end block bench is not built yet (signoff/pending)
+   * - R6
+     - Conversion gain fails at ff_hot
+     - ff_hot, trimmed: R_L ×0.88, gm ×0.87 and a 3.3 to 4 dB cost of the cancellation leave
+       2.4 to 2.9 dB against the 3 dB limit
+     - PMOS bleeds carry 35% of the main current so that R_L reaches about 350 Ω. Main pair at
+       gm/ID 9 to 10, auxiliary units at about 18
+     - rf_gain at every corner on the extracted core (row ``conversion_gain``). The crossing of
+       slow transistors with low passives: ``make crossings`` (doc/crossings.rst)
+   * - R7
+     - A mid-rail LO crossing collapses X, and the LO power was 2.5 times its budget
+     - Both quad gates near 0.86 V at each edge, X dips about 0.25 V, and a 110 µm quad is needed
+       to hold the pair saturated: about 15 mW of LO drive and 29.7 mW in all
+     - LO phases overlap and cross at 0.7·VDD or above, so a quad of 36 µm a device serves
+     - Row ``power`` at tt. rf_gain prints ``x_min_v``, startup prints ``cross_frac`` at every
+       corner and at the sf and fs crossings
+   * - R8
+     - Power-down release re-biases the LO input slowly, and the start-up figure could not see it
+     - ss_cold, res high: the AC-coupled input re-biases through R_f·C_c in about 55 ns, and
+       meanwhile LP and LN pulse rail to rail at 20 to 40% duty while the swing reads about 1
+     - A switch across each input stage's feedback resistor, closed in power-down and for a few
+       ns after release (kit delay cells). A cycle with LP high outside 40 to 60% of the period
+       counts as zero swing
+     - startup on the whole circuit at every corner (row ``lo_startup``)
+   * - R9
+     - The trimmed two-tone can read the simulator's floor
+     - tt, trimmed: the 20 MHz product lies 52 to 60 dB below the tone, where step error and
+       leakage leave a −60 to −80 dBc floor
+     - The same run with the 2.440 GHz tone alone gives the floor at 20 MHz. The bench fails
+       unless the product stands at least 20 dB above it
+     - two_tone at tt prints ``im3_floor_margin_db``
+   * - S1
+     - The load's PMOS bleeds swamp the auxiliary pair swept alone
+     - TSEL = 10, CODE = 7: the bleeds' 0.7 mA a side equals the auxiliary current, R_L carries
+       nothing, and OP and ON sit at VDD with the bleeds in triode. The fitted cubic is the
+       bleeds'
+     - The bleeds have their own enable (EN_BLEED), on only with the main tail. Keepers of
+       0.15 mA a side, on only with the main tail off, hold the loads at least 0.1 V below VDD
+       when the auxiliary pair steers most of its current to one side
+     - Row ``aux_sweep_load_margin`` (at least 0.1 V) at every corner
+   * - S2
+     - The trim clamps an impossible code and never checks the null
+     - An auxiliary pair wired straight gives a3/b3 of about −4, clamped to 0, and the trim
+       passes. A weak pair with a3/b3 = 14 gets code 7 with half of a3 left
+     - The trim refuses a code outside 0 to 7, an auxiliary b1 of the wrong sign, and a
+       composite cubic above 0.75 of one code step's b3
+     - ``tests/test_trim.py`` (7.4 and −0.4 accepted, 7.6 and −0.6 refused, a straight pair and
+       a residue refused)
+   * - S3
+     - The model counts the followers' cubic twice
+     - Followers dominating a +13 dBm back end against a trimmed residue of opposite sign: the
+       model reads +12.3 dBm where the truth is +9.7 dBm, beyond the 2 dB agreement
+     - The back end's DC transfer leaves the test-mode fit, and its IM3 comes back once, from
+       its block two-tone
+     - Not built yet: the model (signoff/pending)
+   * - C1
+     - The two-tone floor check had 0.4 dB of margin
+     - tt, trimmed: product 20.4 dB above the one-tone floor against the bench's 20 dB. The floor
+       moved between −58 and −83 dBc across earlier changes, and extraction changes the same
+       paths
+     - The 20 dB check stays. The floor is lowered by a later window start
+     - two_tone on the extracted core prints ``im3_floor_margin_db``
+   * - C2
+     - A whole-circuit start-up bench would run with both pairs off
+     - PD released at 40 ns: the replica's 92 µA charges VCM_RF through a 100 pF bench capacitor
+       by 54 mV at 100 ns against about 1.03 V needed, so the quad sees no current
+     - RF pins fed from a floating 50 Ω source with no capacitor to ground. The bench prints
+       VCM_RF and the main tail's headroom and fails unless VCM_RF is within 10 mV of its DC value
+     - startup at every corner
+   * - C3
+     - Row-end dummies sharing an X drain fail LVS, so the layout fault catches nothing
+     - Dummies at the row ends share a drain with X and are kept as extra devices by LVS, which
+       compares 12 devices after merging
+     - Dummies on their own diffusion with every terminal on VSS
+     - ``signoff run signoff/core.toml``: lvs clean, and the layout fault caught by lvs
+   * - C4
+     - The model counts the load's cubic twice, and X has no port to drive
+     - Only the followers leave the test-mode fit, so R_L, the bleeds and the static quad stay in
+       it at DC weight and return in the back-end two-tone
+     - The whole back end's DC transfer leaves the fit. XP and XN are ports of design/core.spice
+     - Ports built. The model test with a known chain comes with the model (signoff/pending)
+   * - C5
+     - The crossings named stresses that their benches do not print, and two labels were wrong
+     - sf and fs stress the LO overlap, which lo_loop does not print. The least gain is ss, 85 C,
+       low passives, since sky130's R and C corners move together
+     - Each crossing has a bench that prints its stress (startup at sf and fs, rf_gain at ss with
+       low passives)
+     - ``make crossings``, recorded in doc/crossings.rst
+   * - C6
+     - Wires between blocks lose their capacitance once the core drops its wire loads
+     - RF pins 30 fF, LP and LN 15 fF (about 12% of the last LO driver's load), S and SA routes
+     - The estimated capacitors stay in the schematic blocks beside the core: rf_term (RF pins),
+       lo_buffer (LP, LN), tails (S, SA), if_load (OP, ON)
+     - startup and rf_gain at ss_cold on the extracted core
+   * - C7
+     - Circuit fault B cannot register as a failing row
+     - A straight-wired segment is refused by the trim, and a refused trim makes the model bench
+       exit, which is an error rather than a failed row
+     - Fault B is a slip that the trim passes and that moves a model figure past a row, such as a
+       capacitor on the main pair's source node
+     - Not built yet: comes with the model (signoff/pending)

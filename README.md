@@ -85,4 +85,4 @@ failing item stands in signoff/pending, the project's list of unmet rows and unb
 with its reason. The locked limits are in signoff/clovane.limits.toml; the implementation's
 cells, benches and own rows in signoff/clovane.toml.
 
-Design notes: docs/design-notes.md. Review findings and what covers them: docs/review.md.
+Design notes: doc/design_notes.md. Review findings and what covers them: doc/design_review.rst.

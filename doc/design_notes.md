@@ -1,4 +1,4 @@
-# Clovane — design notes
+# Clovane design notes
 
 Each failure met while designing, with its cause and its fix. Figures are from schematic runs
 (transistors, estimated wire loads) named beside them; none is from an extracted layout yet.
@@ -113,6 +113,15 @@ Each failure met while designing, with its cause and its fix. Figures are from s
     1.3 ns, 0.12 V from the final bias. Fix: R_f ~ 21 kohm and 16 delay cells (2–3.4 ns of hold).
 21. **Bench traps**: a node named `eq` breaks ngspice expressions (an operator); a 10–90% fall
     measured from a fixed start can split two edges (now measured from the first crossing).
+
+## Core split and corners
+22. **The auxiliary-alone sweep pushed the loads to within 0.07 V of VDD.** With the main tail and
+    the bleeds off, the auxiliary pair at code 7 (0.875 mA) steers most of its current to one side
+    at the sweep's ends (gm/ID ~ 18), so R_L on the other side carried ~ 0.2 mA: the row
+    `aux_sweep_load_margin` read 0.072 V at tt and 0.068 V at ff_hot against its 0.1 V. Fix: a
+    keeper of 0.15 mA a side (6 NMOS mirror units) in if_load, on only with the loads on and the
+    bleeds off, which is the main tail's off state. It is common mode, so b1 and b3 keep their
+    values (code ratio 3.87 to 3.89 at tt). rf_gain: 0.129 V at tt, 0.119 V at ff_hot.
 
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the delay and gating cells inside lo_buffer)
