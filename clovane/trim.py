@@ -1,42 +1,4 @@
-"""Test-mode trim: pick the auxiliary-pair code from DC sweeps alone, and predict the gain.
-
-The tester holds the LO static (TM=1), drives a floating differential DC source (50 ohm a side,
-no common-mode current) so that vin = V(RFP) - V(RFN) spans +-V_S (first cut 60 mV, 41 points),
-and reads the test bus y = V(ATBP) - V(ATBN). Each sweep file (ngspice wrdata with
-wr_singlescale and wr_vecnames) holds, after its scale column, the columns
-  vin   pin differential, V
-  atbp  single-ended bus level V(ATBP), V
-  atbn  single-ended bus level V(ATBN), V
-  vcm   V(VCM_RF), V
-Steps:
-  1. main sweep (TSEL=01): fifth-order fit of y(vin): a1 = c1, a3 = c3.
-  2. aux sweep (TSEL=10, CODE=7): b1 = -c1/7, b3 = -c3/7, per code step. A correctly
-     cross-coupled auxiliary pair gives b1, b3 of the same sign as a1, a3.
-  3. code = round(a3/b3), halves rounded up; refused (not clamped) outside 0..7.
-  4. both sweep (TSEL=11 at that code): c1 = G_T, the test-mode DC gain;
-     cg_pred_db = 20 log10(|G_T| * 2/pi). Refused when |c3| > 0.75 |b3|.
-Every sweep is refused when a single-ended ATB level leaves [atb_min, atb_max], when VCM_RF
-moves more than 5 mV (max - min), when it has fewer than 21 points, or when its vin range is not
-+-V_S to 10% at each end. The main and aux sweeps are refused when fits over the whole sweep and
-over its inner points (|vin| <= 0.7 * half span) disagree on c3 by more than 5% of the
-whole-sweep value: data from a clipped chain is no trim.
-
-Python API:
-  load_sweep(path) -> table dict                   (BadSweepInput on a missing or garbled file)
-  fit_sweep(table, *, label, atb_min, atb_max, v_s, vcm_max, agree_tol, check_agreement)
-      -> SweepFit(c, c_inner, c3_disagreement, half_span, n_points, vcm_move, atb_low, atb_high)
-  pick_code(main, aux, *, aux_code=7, **checks) -> CodePick(code, ratio, a1, a3, b1, b3, ...)
-  gain_at_code(both, b3, *, code=None, residue_max=0.75, **checks)
-      -> GainPrediction(g_t, cg_pred_db, c3, residue, ...)
-  main, aux and both are table dicts (read_table/load_sweep) or SweepFit results.
-  Every refusal raises TrimRefused, whose .reason is one of REASONS.
-CLI:
-  python3 -m clovane.trim pick --main M.dat --aux A.dat [--vdd 1.8 --atb-min 0.25 --atb-max X
-                                                         --v-s 0.06 --aux-code 7]
-  python3 -m clovane.trim gain --both B.dat --b3 X [--code N --vdd ...]
-  prints one `name = number` a line; exit 1 on a refusal (message on stderr, no code printed),
-  2 on bad input (missing or garbled file, bad arguments).
-"""
+"""Clovane test-mode trim."""
 
 import argparse
 import math
@@ -330,7 +292,10 @@ def _finite_float(text):
 
 
 def _parser():
-    p = argparse.ArgumentParser(prog="python3 -m clovane.trim", description=__doc__.split("\n")[0])
+    p = argparse.ArgumentParser(
+        prog="python3 -m clovane.trim",
+        description="Pick the auxiliary-pair code from test-mode DC sweeps, and predict the gain.",
+    )
     sub = p.add_subparsers(dest="cmd", required=True)
 
     def window(sp):

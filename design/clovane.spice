@@ -1,5 +1,4 @@
-* clovane: the top of the mixer IP. Instances only.
-* The leaf blocks and the synthesised control logic (build/clovane_ctrl.spice, made by `make`).
+* Clovane top
 .include core.spice
 .include tails.spice
 .include rf_term.spice
@@ -7,6 +6,7 @@
 .include if_load.spice
 .include bias.spice
 .include test_bus.spice
+* control logic, synthesised to kit cells by make
 .include ../build/clovane_ctrl.spice
 .subckt clovane VDD VSS RFP RFN LOP LON IFP IFN ATBP ATBN IREF RSTN PD TM TSEL1 TSEL0 CODE2 CODE1 CODE0
 xctrl RSTN PD TM TSEL1 TSEL0 CODE2 CODE1 CODE0 en_bias en_main en_aux2 en_aux1 en_aux0 en_load

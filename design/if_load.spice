@@ -1,9 +1,4 @@
-* if_load: the Gilbert cell's loads and the IF source-follower buffer.
-* R_L (res_high_po) to VDD; PMOS bleeds carry ~ 35% of the main pair's current so that R_L can be
-* ~ 350 ohm within the headroom; an IF-pole capacitor a side; lvt NMOS followers with their body
-* on their source (own p-well over deep n-well) and mirrored sinks.
-* EN: followers' sinks (on in every mode but power-down). ENBL: the bleeds, on only while the main
-* tail is on (with the auxiliary pair swept alone they would carry all of R_L's current).
+* Clovane IF load and buffer
 .subckt if_load OP ON IFP IFN VBN VBP EN ENBL VDD VSS
 * R_L ~ 350 ohm: res_high_po w = 5.73 um, l = 4.88 um (59 ohm head + 291 ohm body at 325 ohm/sq).
 XRLP VDD OP VSS sky130_fd_pr__res_high_po w=5.73 l=4.88
@@ -17,6 +12,8 @@ XRLN VDD ON VSS sky130_fd_pr__res_high_po w=5.73 l=4.88
 XMBP OP VBG VDD VDD sky130_fd_pr__pfet_01v8 w=672 l=0.5 nf=168 ad=97.44 as=98.6 pd=720.7 ps=729.3
 XMBN ON VBG VDD VDD sky130_fd_pr__pfet_01v8 w=672 l=0.5 nf=168 ad=97.44 as=98.6 pd=720.7 ps=729.3
 * Bleed gate switch: a transmission gate passes VBP when ENBL, a PMOS clamp holds VDD otherwise.
+* ENBL follows the main tail: with the auxiliary pair swept alone the bleeds would carry all of
+* R_L's current and push OP/ON to the rail.
 * VBP sits at 0.47 V at ss_cold, 1.2 V below VDD: a PMOS alone cannot pass it (|Vgs| < |Vt|), and
 * the bleeds' gates then floated in normal mode (OP fell to 0.7 V); the NMOS half passes it.
 XBPS VBP ENBLB VBG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,29 +1,4 @@
-* lo_buffer: LO buffer of the Clovane mixer (first cut, schematic).
-*
-* LOP/LON (2.4 GHz sine, 0.3 V peak a side from 50 ohm, 0 V DC) -> LP/LN, the quad's gates, rail to rail.
-* Chain, per phase (LP is driven from the LON input path, LN from the LOP path; 7 inversions):
-*   C_c (MIM) -> S1 self-biased NAND2(IN, RUN), res_high_po R_f output to input, switch across R_f
-*   -> S2 (copy of S1, no feedback) -> S3 NAND2 (hold gating) -> S4, S5, S6, S7 inverter taper.
-* RUN = 1: LP, LN are the LO's two phases (LP in phase with LOP), both high near each crossing.
-* RUN = 0: LP = HOLD_P, LN = 0, and no static current from VDD.
-*
-* Overlap: each phase rises early and falls late, so that both are high near each crossing.
-* The edge that ends as an LP (LN) rise passes S3's PMOS, S4's NMOS, S5's PMOS, S6's NMOS and S7's
-* PMOS; these are sized strong against their partners (S3's NMOS are stacked, S5's and S7's PMOS are
-* 4x and 6x their NMOS). The rise then runs ~20..30 ps ahead of the fall: each phase is high for
-* 54..58% of the period (vdd/2) and LP/LN cross at 0.73..0.85*VDD over the four corners (start-up
-* bench). The skew is a ratio of P to N strength, so it moves with the corner: ss, 85 C has the
-* most overlap (high time 57.5%, against the bench's 60% bound), ss, -40 C the least (crossing 0.73).
-* Both phases pass through the same gates (S3 of LN has its gate input tied high): equal delay.
-*
-* Power-down (RUN = 0): S1 and S2 are NAND2s of (signal, RUN): the RUN NMOS is their footer, and a
-* small PMOS pulls their output to VDD. The switch across R_f is closed while RUN = 0 and for a few
-* ns after RUN rises (RUN delayed by kit delay cells, EQ = NAND(RUN, RUN delayed)), so IN sits at
-* VDD in power-down (S1's PMOS off, its footer off: no class-A current) and, at release, S1 is
-* diode-connected and pulls C_c's inner plate to its trip point in a few ns instead of R_f*C_c.
-* With S2 = 1, S3 of LN gives 0 and S3 of LP gives HOLD_P (its gate input is NAND(RUNB, HOLD_P)).
-* PMOS that stand off with the full supply in power-down (S3, S5, S7) have L = 0.18 um: at ff,
-* 85 C, L = 0.15 um pfet_01v8 leaks ~40 nA/um, L = 0.18 um ~0.15 nA/um.
+* Clovane LO buffer
 
 *-------------------------------------------------------------------------------------------------
 * lo_front: one input path: coupling capacitor, self-biased S1 with its feedback, and S2.
@@ -65,6 +40,8 @@ XM2U X2 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6
 *-------------------------------------------------------------------------------------------------
 * lo_phase: S3..S7 of one phase, a taper of ~3x a stage from S2 to the quad's ~80 fF a phase
 * (two 36 um gates and the quad's wire). S3 = NAND2(A, G): A (the LO) on the NMOS next to the output.
+* The phases overlap on purpose: the gates towards an output rise are sized strong, so each phase
+* rises early and falls late and X keeps a path through every crossing.
 .subckt lo_phase A G Y VDD VSS
 * S3: 7 um PMOS (L = 0.18: off with the full supply in power-down) against two stacked 4 um NMOS:
 * its rise (towards an LP rise) is the fast edge; this width sets most of the overlap.

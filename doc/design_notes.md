@@ -97,6 +97,29 @@ Each failure met while designing, with its cause and its fix. Figures are from s
     15 um to make up for the wider bleeds' drain capacitance (if_band, ss_hot: 236 MHz).
 
 ## LO buffer
+The buffer takes LOP/LON (a 2.4 GHz sine, 0.3 V peak a side from 50 ohm, 0 V DC) to LP/LN, the
+quad's gates, rail to rail. Each phase passes a MIM coupling capacitor C_c, a self-biased
+NAND2(IN, RUN) stage S1 with a res_high_po feedback resistor R_f and a switch across it, a copy S2
+without feedback, a NAND2 S3 for hold gating, and a taper S4 to S7. LP is driven from the LON
+path and LN from the LOP path (7 inversions). With RUN high, LP and LN are the LO's two phases,
+both high near each crossing. With RUN low, LP = HOLD_P, LN = 0, and no static current flows from
+VDD.
+
+The overlap comes from skew in the output path. The edge that ends as an LP (LN) rise passes S3's
+PMOS, S4's NMOS, S5's PMOS, S6's NMOS and S7's PMOS, which are sized strong against their partners
+(S3's NMOS are stacked, S5's and S7's PMOS are 4x and 6x their NMOS). The rise runs 20 to 30 ps
+ahead of the fall, each phase is high for 54 to 58% of the period, and LP and LN cross at 0.73 to
+0.85 of VDD over the four corners (startup). Since the skew is a ratio of P to N strength, ss at
+85 C has the most overlap and ss at -40 C the least. Both phases pass through the same gates (S3
+of LN has its gate input tied high), so their delays are equal.
+
+In power-down S1 and S2 are held by their RUN footer and a small PMOS pull-up. The switch across
+R_f stays closed while RUN is low and for a few ns after it rises (EQ = NAND(RUN, RUN delayed by
+kit delay cells)), so IN sits at VDD in power-down with no class-A current, and at release S1 is
+diode-connected and pulls C_c's inner plate to its trip point in a few ns instead of R_f·C_c. PMOS
+that stand off the full supply in power-down (S3, S5, S7) have L = 0.18 um, since at ff and 85 C an
+L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
+
 15. **A cross-coupled NAND2 pair for the overlap regenerated like a latch**: overlap 50–65 ps and
     high time 65–75% (the start-up bench counts a cycle outside 40–60% as 0). Replaced by skew in the
     output path: the gates towards each rising output are sized strong against their partners.

@@ -1,0 +1,42 @@
+# Clovane test program
+
+The cancelling code is found on the tester from DC sweeps alone, with no RF source. You put the
+part in test mode (TM = 1), which holds the LO static (LP high, LN low) and routes IFP/IFN to the
+test bus ATBP/ATBN. The quad then passes the pairs' currents straight to the loads, and the
+differential bus voltage y = V(ATBP) − V(ATBN) is a DC image of the transconductors.
+
+## Sweep conditions
+
+Drive RFP/RFN from a floating differential DC source, 50 Ω a side, with no common-mode current,
+so that the termination's centre tap keeps VCM_RF. Sweep the pins over ±60 mV in 41 points and
+read y with a meter of 1 MΩ or more. Fit each sweep to fifth order (`clovane/trim.py`).
+
+| step | pins | result |
+|---|---|---|
+| 1 | TSEL = 01 | a1 = c1, a3 = c3 of the main pair |
+| 2 | TSEL = 10, CODE = 7 | b1 = −c1/7, b3 = −c3/7, the auxiliary pair per code step |
+| 3 | none | code = round(a3/b3) |
+| 4 | TSEL = 11 at the code | G_T = c1, predicted gain CG_pred = 20·log10(G_T·2/π) |
+
+## Refusals
+
+The trim gives no code, and the part fails, when any of these holds:
+
+| reason | rule |
+|---|---|
+| atb_window | a single-ended bus level leaves 0.25 V … VDD − 0.45 V |
+| vcm_moved | VCM_RF moves more than 5 mV over a sweep |
+| fit_disagree | fits over ±60 mV and over ±42 mV disagree on c3 by more than 5% (main and auxiliary sweeps) |
+| aux_straight | b1 and a1 differ in sign: the auxiliary pair adds to the main pair |
+| code_range | round(a3/b3) falls outside 0 … 7 |
+| no_null | the composite cubic at the code exceeds 0.75 of one code step's b3 |
+| points, span, input | fewer than 21 points, a sweep that does not span ±60 mV to 10%, or a missing or garbled file |
+
+## Command line
+
+    python3 -m clovane.trim pick --main MAIN.dat --aux AUX.dat [--vdd 1.8]
+    python3 -m clovane.trim gain --both BOTH.dat --b3 B3 [--code N --vdd 1.8]
+
+Each sweep file is an ngspice `wrdata` table (written with `wr_singlescale` and `wr_vecnames`)
+with the columns vin, atbp, atbn and vcm. The command prints one `name = value` a line. It exits
+with 1 on a refusal, with the reason on standard error, and with 2 on bad input.
