@@ -1,8 +1,8 @@
-# Clovane. `make` synthesises the control logic to kit cells as SPICE (build/);
+# Clovane. `make` synthesises the control logic to kit cells as SPICE and draws the core (build/);
 # `make tt` runs the whole mixer at typical and prints its main figures;
 # `make test` runs the project's tests, then `signoff run` on each configuration in signoff/,
 # then prints signoff/pending; `make sizing` regenerates the gm/ID tables;
-# `make clean` removes what `make` built.
+# `make plots` draws the layout plot in doc/plots; `make clean` removes what `make` built.
 
 PDK_ROOT  ?= /opt/pdk
 KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -25,7 +25,17 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 TT_BENCHES := rf_gain two_tone power
 
-all: $(CTRL_SPICE)
+CORE_GDS  := $(BUILD)/gds/core.gds
+
+all: $(CTRL_SPICE) $(CORE_GDS)
+
+$(CORE_GDS): scripts/draw_core.py
+	$(PYTHON) scripts/draw_core.py
+
+# The layout plot for the docs, drawn with KLayout's Python module (not part of all).
+.PHONY: plots
+plots: $(CORE_GDS) scripts/plot_layout.py
+	$(or $(PYTHON_EXE),$(PYTHON)) scripts/plot_layout.py
 
 # Yosys's abc hangs under a long TMPDIR: keep it at /tmp.
 $(CTRL_V): $(CTRL_RTL) scripts/synth_ctrl.tcl
@@ -34,9 +44,9 @@ $(CTRL_V): $(CTRL_RTL) scripts/synth_ctrl.tcl
 $(CTRL_SPICE): $(CTRL_V) scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $(CTRL_V) $(CELL_SPICE) $@
 
-# Python packages the project imports (numpy) and its test runner.
+# Python packages the project imports (numpy, gdstk) and its test runner.
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy gdstk pytest
 
 # The main job: the whole mixer on transistors at typical (schematic), one bench at a time.
 tt: deps $(CTRL_SPICE)
@@ -56,4 +66,4 @@ sizing:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) sizing/gmid_sweep.py --ngspice $(NGSPICE) --out sizing/tables
 
 clean:
-	rm -f $(CTRL_V) $(CTRL_SPICE) $(CTRL_LOG)
+	rm -f $(CTRL_V) $(CTRL_SPICE) $(CTRL_LOG) $(CORE_GDS)

@@ -1,6 +1,7 @@
 * Clovane core
 * Both transconductor pairs and the switching quad: the devices drawn together by
 * scripts/draw_core.py. Every unit is its own instance, so mismatch draws stay independent.
+* The wiring inside the core comes from its extraction, so this file holds no wire loads.
 .subckt core RFP RFN XP XN S SA0 SA1 SA2 LP LN OP ON VSS
 
 * main pair: 22 x 4 um at minimum L, gm/ID ~ 10 at 2 mA a side
@@ -32,8 +33,4 @@ XQ1 OP LP XP VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=42.9 
 XQ2 ON LN XP VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
 XQ3 ON LP XN VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
 XQ4 OP LN XN VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
-
-* estimated X wiring, pairs to quad (goes once the core is extracted)
-CWXP XP VSS 15f
-CWXN XN VSS 15f
 .ends core

@@ -1,0 +1,58 @@
+Clovane core null ratio: each pair swept alone on the drawn core, quad static
+* Bench tails and loads stand in for tails, if_load and bias. The RF gates sit at 1.0 V, about
+* the VCM_RF that the bias block's replica gives (Vgs of a pair finger plus 0.2 V); the fixed
+* value is this bench's own, not read from a whole-circuit run. benches/core_null.py fits both
+* sweeps and prints null_ratio.
+
+* supply and RF common mode
+vvdd vdd 0 {vdd}
+vcm cm 0 1.0
+
+* floating differential input: half the sweep a side, no common-mode current
+vsw sw 0 0
+erfp rfp cm sw 0 0.5
+erfn rfn cm sw 0 -0.5
+
+* quad held static: LP high, LN low
+vlp lp 0 {vdd}
+vln ln 0 0
+
+* loads: 350 ohm a side; the bleeds' 0.7 mA a side, on only with the main tail
+rlp vdd op 350
+rln vdd on 350
+ibp vdd op 0.7m
+ibn vdd on 0.7m
+
+* tails: main 4 mA; auxiliary 0.125 mA a unit (1, 2 and 4 units)
+imain s 0 4m
+isa0 sa0 0 0
+isa1 sa1 0 0
+isa2 sa2 0 0
+
+xcore rfp rfn xp xn s sa0 sa1 sa2 lp ln op on 0 core
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rfp) v(rfn) v(op) v(on)
+
+* main pair alone
+dc vsw -0.06 0.0615 0.003
+let vin = v(rfp) - v(rfn)
+let vout = v(op) - v(on)
+wrdata main.dat vin vout
+
+* auxiliary pair alone at code 7; the bleeds go off with the main tail
+alter imain dc=0
+alter ibp dc=0
+alter ibn dc=0
+alter isa0 dc=0.125m
+alter isa1 dc=0.25m
+alter isa2 dc=0.5m
+dc vsw -0.06 0.0615 0.003
+let vin = v(rfp) - v(rfn)
+let vout = v(op) - v(on)
+wrdata aux.dat vin vout
+.endc
+.end
