@@ -1,8 +1,6 @@
 Clovane core null ratio: each pair swept alone on the drawn core, quad static
-* Bench tails and loads stand in for tails, if_load and bias. The RF gates sit at 1.0 V, about
-* the VCM_RF that the bias block's replica gives (Vgs of a pair finger plus 0.2 V); the fixed
-* value is this bench's own, not read from a whole-circuit run. benches/core_null.py fits both
-* sweeps and prints null_ratio.
+* The RF gates sit at a fixed 1.0 V, about the VCM_RF that the bias block's replica gives (Vgs
+* of a pair finger plus 0.2 V); the value is not read from a whole-circuit run.
 
 * supply and RF common mode
 vvdd vdd 0 {vdd}
