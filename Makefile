@@ -49,14 +49,14 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy gdstk pytest
 
 # The main job: the whole mixer on transistors at typical (schematic), one bench at a time.
-tt: deps $(CTRL_SPICE)
+tt: deps $(CTRL_SPICE) $(CORE_GDS)
 	@for b in $(TT_BENCHES); do $(SIGNOFF) sim signoff/clovane.toml $$b --corner tt || exit 1; done
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; then the open items. signoff's verdict is its last line.
-signoff: $(CTRL_SPICE)
+signoff: $(CTRL_SPICE) $(CORE_GDS)
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
