@@ -146,6 +146,18 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     bleeds off, which is the main tail's off state. It is common mode, so b1 and b3 keep their
     values (code ratio 3.87 to 3.89 at tt). rf_gain: 0.129 V at tt, 0.119 V at ff_hot.
 
+23. **Full contact strips on every drain doubled the X nodes' wiring.** The first drawing gave each
+    source/drain column licons, li and a met1 strip along the whole 4 um finger: the X nodes came
+    to about 80 fF each, against the 30 fF budget, mostly met1 beside the main pair's S straps.
+    Fix: the X nodes and the quad's drains are contacted only within 0.6 um of their met2 track;
+    only S keeps full met1 straps, and the auxiliary sources keep full li. Extracted: XP 25.5 fF,
+    XN 26.5 fF (`signoff extract signoff/core.toml core`). The cost is spreading resistance in
+    those columns, which a C-only extraction cannot show. A scratch RC extraction of the same GDS,
+    in a DC bench at tt with 2 mA a side and the quad static, put 45 mV more across the quad and
+    28 mV less between X and S than the C-only netlist; contacting X along the whole finger (li
+    strips, 43 fF on X) recovered only 8 mV of that. The headroom rows keep more margin than this
+    at every corner (least pair headroom 0.19 V, quad 0.16 V, ss_hot).
+
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the delay and gating cells inside lo_buffer)
   come from the kit's own SPICE, whose transistors carry no junction areas; signoff supplies them
