@@ -1,67 +1,93 @@
-Clovane lo_buffer input-stage loop: AC loop gain of S1 (LOP path), broken at its feedback resistor
-* lo_buffer is rebuilt here from its own parts, the same instances as in design/lo_buffer.spice
-* (lo_ctrl, two lo_front, two lo_phase, the X2 wire loads), with one change: the feedback end FB of
-* the LOP path's input stage is not tied to its output X1P but closed through a break, a 1 kH
-* inductor (DC closed: the loop sets its own operating point) and a 1 F capacitor to the test source
-* (AC open: the source drives R_f and the switch's far end). Loop gain L = -V(X1P)/V(FBP), so that
-* L is positive below the dominant pole; phase margin = 180 + arg(L) where |L| falls through 1.
-* RUN = 1 (EQ = 0: the switch across R_f is open), the LO sources at their 0 V DC level through
-* 50 ohm, the quad and its DC bias as in the start-up bench.
-* Figures: phase_margin_deg, loop_unity_mhz, loop_dc_db, trip_v (S1's input operating point),
-* eq_level_v (the switch enable, 0 V: open). Nodes avoid the name eq, an operator in ngspice expressions.
-* Not modelled: the AC load that R_f puts on X1P (50 kohm against S1's few-kohm output).
+Clovane LO input-stage loop: AC loop gain of S1 on the LOP path, broken at its feedback resistor
 .include design/lo_buffer.spice
-.include design/quad.spice
+.include design/core.spice
+.include design/bias.spice
+.include design/rf_term.spice
 
-VSUP vdd 0 {vdd}
+vvdd vdd 0 {vdd}
 
-* LO pins at their DC level through the source's 50 ohm.
-VLOP lops 0 0
-VLON lons 0 0
-RLOP lops lop 50
-RLON lons lon 50
+* LO pins at their DC level through 50 ohm
+vlop s_lop 0 0
+vlon s_lon 0 0
+rlop s_lop lop 50
+rlon s_lon lon 50
 
-* Control through 1 kohm and kit inverters, as logic drives it: PD = 0 (RUN = 1), HOLD_P = 0.
-VPD pds 0 0
-RPD pds pd 1k
-XIRUN pd 0 0 vdd vdd run sky130_fd_sc_hd__inv_2
-VHB hbs 0 {vdd}
-RHB hbs hb 1k
-XIHOLD hb 0 0 vdd vdd holdp sky130_fd_sc_hd__inv_2
+* control as the logic drives it: RUN = 1, HOLD_P = 0
+vrun s_run 0 {vdd}
+vhold s_hold 0 0
+rrun s_run run 1k
+rhold s_hold holdp 1k
 
-* lo_buffer's instances, FB of the LOP path broken.
-XC run holdp gp eqs eqbs vdd 0 lo_ctrl
-XFP lop x1p fbp x2p run eqs eqbs vdd 0 lo_front
-XFN lon x1n x1n x2n run eqs eqbs vdd 0 lo_front
-CWX2P x2p 0 5f
-CWX2N x2n 0 5f
-XPP x2n gp lp vdd 0 lo_phase
-XPN x2p vdd ln vdd 0 lo_phase
+* lo_buffer rebuilt from its own instances, FB of the LOP path left open
+* signoff supplies listed cells only, so this wiring must follow design/lo_buffer.spice.
+xc run holdp gp eqs eqbs vdd 0 lo_ctrl
+xfp lop x1p fbp x2p run eqs eqbs vdd 0 lo_front
+xfn lon x1n fbn x2n run eqs eqbs vdd 0 lo_front
+cwx2p x2p 0 5f
+cwx2n x2n 0 5f
+xpp x2n gp lp vdd 0 lo_phase
+xpn x2p vdd ln vdd 0 lo_phase
+cwlp lp 0 15f
+cwln ln 0 15f
 
-* The break.
-LBRK x1p fbp 1k
-CBRK fbp inj 1
-VINJ inj 0 dc 0 ac 1
+* LON path held 0.3 V off its trip point
+* With both paths at their trip points the chain rests with LP = LN = 0 (tt), the quad off and
+* both X nodes without a path. This offset holds LP high, so each X has its path through the quad;
+* LN, from the path under test, rests low (high at ff_hot). The LON path is outside the loop.
+vofs x1n fbn dc 0.3
 
-* The load: the quad with its DC bias (pair currents and IF loads as bench elements).
-XQ xp xn lp ln op on 0 quad
-IXP xp 0 2.4m
-IXN xn 0 2.4m
-CXP xp 0 100f
-CXN xn 0 100f
-XRLP vdd op 0 sky130_fd_pr__res_high_po_5p73 l=5 mult=1
-XRLN vdd on 0 sky130_fd_pr__res_high_po_5p73 l=5 mult=1
-IBP vdd op 0.84m
-IBN vdd on 0.84m
+* break: closed at DC, open at AC
+* The loop sets its own operating point through the inductor; the source drives R_f and the
+* switch's far end through the capacitor. L = -V(X1P)/V(FBP), positive below the dominant pole.
+lbrk x1p fbp 1k
+cbrk fbp inj 1
+vinj inj 0 dc 0 ac 1
+
+* load: the core at its normal operating point, CODE = 4
+* RF gates at VCM_RF from the bias block's replica through the termination; tails as bench
+* current sources (main 4 mA, segment 2 0.5 mA); segments 0 and 1 off, their sources held by
+* 1 Mohm; R_L and 0.7 mA bleeds a side on OP/ON.
+iiref vdd iref 100u
+xbias iref vbn vbp vcm_rf vdd vdd 0 bias
+xterm rfp rfn vcm_rf 0 rf_term
+xcore rfp rfn xp xn s sa0 sa1 sa2 lp ln op on 0 core
+its s 0 4m
+its2 sa2 0 0.5m
+rts0 sa0 0 1meg
+rts1 sa1 0 1meg
+xrlp vdd op 0 sky130_fd_pr__res_high_po w=5.73 l=4.88
+xrln vdd on 0 sky130_fd_pr__res_high_po w=5.73 l=4.88
+ibp vdd op 0.7m
+ibn vdd on 0.7m
 
 .control
 set num_threads=1
-save v(x1p) v(fbp) v(xfp.in) v(eqs)
+save v(x1p) v(fbp) v(xfp.in) v(eqs) v(xp) v(xn) v(s) v(op) v(on) v(lp) v(ln)
+
+* operating point
 op
 let trip = v(xfp.in)
 let eqv = v(eqs)
+let pair_vds = v(xp) - v(s)
+if v(xn) < v(xp)
+  let pair_vds = v(xn) - v(s)
+end
+let load_v = v(op)
+if v(on) < v(op)
+  let load_v = v(on)
+end
+let lp_v = v(lp)
+let ln_v = v(ln)
+set s_lp = "$&lp_v"
+set s_ln = "$&ln_v"
 set s_trip = "$&trip"
 set s_eq = "$&eqv"
+set s_vds = "$&pair_vds"
+let tail_v = v(s)
+set s_tail = "$&tail_v"
+set s_load = "$&load_v"
+
+* loop gain, phase margin where |L| falls through 1
 ac dec 40 1k 100g
 let lg = -v(x1p)/v(fbp)
 let lmag = db(lg)
@@ -76,5 +102,10 @@ echo "loop_unity_mhz = $&fu"
 echo "loop_dc_db = $&l_dc"
 echo "trip_v = $s_trip"
 echo "eq_level_v = $s_eq"
+echo "lp_v = $s_lp"
+echo "ln_v = $s_ln"
+echo "core_tail_v = $s_tail"
+echo "core_pair_vds_v = $s_vds"
+echo "core_load_v = $s_load"
 .endc
 .end

@@ -1,92 +1,123 @@
-Clovane lo_buffer start-up: supply ramp with PD high, PD release at 40 ns, LO drive at the quad
-* The supply ramps 0 -> vdd in 20 ns with PD = 1 (RUN = 0), PD falls at 40 ns. The LO runs from t = 0.
-* Figures:
-*   swing_ratio   smallest per-cycle peak-to-peak of V(LP)-V(LN) over the last 10 LO cycles before
-*                 100 ns, over 2*vdd; a cycle whose LP high time (above vdd/2) lies outside 40..60%
-*                 of the period counts as 0
-*   lo_power_mw   buffer's VDD power, averaged over those 10 whole LO periods
-*   edge_ps       10-90% rise of LP (edge_fall_ps: 90-10% fall), last edges before 100 ns
-*   cross_frac    level where LP and LN cross, as a share of vdd (the lower of two consecutive crossings)
-*   duty_min/max  LP high time over the period, least and most over the 10 cycles
-*   pd_ua         buffer's VDD current in power-down with the LO driven (35..39.9 ns)
-*   x_min         least V(XP) over the last 5 ns (X biased by the bench's ideal sinks: a rough look)
-*   eq_hold_ns    how long the switch across R_f stays closed after RUN rises
-.include design/lo_buffer.spice
-.include design/quad.spice
+Clovane start-up: supply ramp, power-down release, LO drive at the quad
+.include design/clovane.spice
+.param lo_amp=0.3 lo_f=2.4e9
 
-* Supply: one ramp; the buffer draws through its own ammeter VMB.
-VSUP vdd 0 pwl(0 0 20n {vdd})
-VMB vdd vddb 0
+* Every source holds its final level as its DC value, so that the .op below is the normal-mode
+* operating point, while the transient starts from the ramp's 0 V.
 
-* LO: 2.400 GHz, 0.3 V peak a side, 50 ohm a side, 0 V DC.
-VLOP lops 0 sin(0 0.3 2.4g)
-VLON lons 0 sin(0 -0.3 2.4g)
-RLOP lops lop 50
-RLON lons lon 50
+* supply and reference, ramped together
+vvdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
+vref_sup vref_sup 0 dc {vdd} pwl(0 0 20n {vdd})
+iiref vref_sup iref dc 100u pwl(0 0 20n 100u)
+rref vref_sup iref 1meg
 
-* Control as logic drives it: PD (tracks the supply ramp, falls at 40 ns, 100 ps edge) through
-* 1 kohm into a kit inverter that makes RUN; HOLD_P = 0 (power-down holds LP = LN = 0).
-VPD pds 0 pwl(0 0 20n {vdd} 40n {vdd} 40.1n 0)
-RPD pds pd 1k
-XIRUN pd 0 0 vdd vdd run sky130_fd_sc_hd__inv_2
-VHB hbs 0 pwl(0 0 20n {vdd})
-RHB hbs hb 1k
-XIHOLD hb 0 0 vdd vdd holdp sky130_fd_sc_hd__inv_2
+* LO from t = 0
+vlop s_lop 0 sin(0 {lo_amp} {lo_f} 0 0 0)
+vlon s_lon 0 sin(0 {-lo_amp} {lo_f} 0 0 0)
+rlop s_lop lop 50
+rlon s_lon lon 50
 
-XDUT lop lon lp ln run holdp vddb 0 lo_buffer
+* RF: floating source, no capacitor to ground
+* A bench capacitor here would hold VCM_RF near 0 V for about 1 us after release.
+rsp rfp s_rfp 50
+vrf s_rfp s_rfn 0
+rsn s_rfn rfn 50
 
-* The load: the switching quad, with its pair currents and IF loads as bench elements.
-* X: 2.4 mA a side drawn while RUN is high (the tails are off in power-down), softened to zero
-* as X nears 0 V like a tail transistor leaving saturation; 100 fF for the pairs' drains.
-XQ xp xn lp ln op on 0 quad
-BXP xp 0 i = 2.4m*(v(run)/{vdd})*tanh(max(v(xp),0)/0.1)
-BXN xn 0 i = 2.4m*(v(run)/{vdd})*tanh(max(v(xn),0)/0.1)
-RXP xp 0 100k
-RXN xn 0 100k
-CXP xp 0 100f
-CXN xn 0 100f
-* R_L ~ 350 ohm res_high_po a side, with 0.84 mA bleeds (35% of the side current) into OP/ON.
-XRLP vdd op 0 sky130_fd_pr__res_high_po_5p73 l=5 mult=1
-XRLN vdd on 0 sky130_fd_pr__res_high_po_5p73 l=5 mult=1
-BBP vdd op i = 0.84m*(v(run)/{vdd})
-BBN vdd on i = 0.84m*(v(run)/{vdd})
+* next stage and meter
+rifd ifp ifn 10k
+cifp ifp 0 0.5p
+cifn ifn 0 0.5p
+rmp atbp 0 1meg
+rmn atbn 0 1meg
+cmp atbp 0 2p
+cmn atbn 0 2p
+
+* control: PD high through the ramp, falls at 40 ns; normal mode, CODE = 4
+vrstn s_rstn 0 dc {vdd} pwl(0 0 20n {vdd})
+vpd s_pd 0 dc 0 pwl(0 0 20n {vdd} 40n {vdd} 40.1n 0)
+vlow s_low 0 0
+vcode2 s_code2 0 dc {vdd} pwl(0 0 20n {vdd})
+rrstn s_rstn rstn 1k
+rpd s_pd pd 1k
+rtm s_low tm 1k
+rtsel1 s_low tsel1 1k
+rtsel0 s_low tsel0 1k
+rcode2 s_code2 code2 1k
+rcode1 s_low code1 1k
+rcode0 s_low code0 1k
+
+xdut vdd 0 rfp rfn lop lon ifp ifn atbp atbn iref rstn pd tm tsel1 tsel0 code2 code1 code0 clovane
 
 .control
 set num_threads=1
-save v(lp) v(ln) v(vdd) i(vmb) v(xp) v(run) v(xdut.eq)
-tran 1.0416667p 100n
+save v(xdut.lp) v(xdut.ln) v(vdd) v(xdut.xp) v(xdut.xn) v(xdut.s) v(xdut.vcm_rf) v(xdut.lo_run) v(xdut.xlo.eq) @m.xdut.xtails.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+
+* VCM_RF at DC
+op
+let vcm_dc = v(xdut.vcm_rf)
+set s_vcm_dc = "$&vcm_dc"
+
+* 200 points a period on the linearised grid, steps of at most 5 ps
+* Against 2.08 ps steps this halves the run and moves the edges by 0.5 ps and the crossing by
+* 0.003 of VDD (tt).
+tran 2.0833333p 100n 0 5p
 let vd = v(vdd)[length(v(vdd))-1]
+let t_last = 100n - 10/2.4g
+
+* edges and crossing, last ones before 100 ns
 let v10 = 0.1*vd
 let v90 = 0.9*vd
-meas tran t_r10 when v(lp)=$&v10 td=98n rise=1
-meas tran t_r90 when v(lp)=$&v90 td=$&t_r10 rise=1
-meas tran t_f90 when v(lp)=$&v90 td=98n fall=1
-meas tran t_f10 when v(lp)=$&v10 td=$&t_f90 fall=1
-meas tran t_x1 when v(lp)=v(ln) td=98n cross=1
-meas tran t_x2 when v(lp)=v(ln) td=98n cross=2
-meas tran v_x1 find v(lp) at=$&t_x1
-meas tran v_x2 find v(lp) at=$&t_x2
-meas tran i_pd avg i(vmb) from=35n to=39.9n
-let vh = 0.5*vd
-meas tran t_run when v(run)=$&vh td=39n rise=1
-meas tran t_eq when v(xdut.eq)=$&vh td=39n fall=1
-meas tran x_min min v(xp) from=95n to=100n
+meas tran t_r10 when v(xdut.lp)=$&v10 td=98n rise=1
+meas tran t_r90 when v(xdut.lp)=$&v90 td=$&t_r10 rise=1
+meas tran t_f90 when v(xdut.lp)=$&v90 td=98n fall=1
+meas tran t_f10 when v(xdut.lp)=$&v10 td=$&t_f90 fall=1
+meas tran t_x1 when v(xdut.lp)=v(xdut.ln) td=98n cross=1
+meas tran t_x2 when v(xdut.lp)=v(xdut.ln) td=98n cross=2
+meas tran v_x1 find v(xdut.lp) at=$&t_x1
+meas tran v_x2 find v(xdut.lp) at=$&t_x2
 let edge = (t_r90 - t_r10)*1e12
 let edgef = (t_f10 - t_f90)*1e12
 let cross = v_x1/vd
 if v_x2 < v_x1
   let cross = v_x2/vd
 end
-let pdua = i_pd*1e6
+
+* hold of the switch across R_f after RUN rises
+let vh = 0.5*vd
+meas tran t_run when v(xdut.lo_run)=$&vh td=39n rise=1
+meas tran t_eq when v(xdut.xlo.eq)=$&vh td=39n fall=1
 let eqns = (t_eq - t_run)*1e9
-set s_eqns = "$&eqns"
+
+* VCM_RF, tail headroom and X over the last 10 cycles
+let vcm_dc = $s_vcm_dc
+meas tran vcm_avg avg v(xdut.vcm_rf) from=$&t_last to=100n
+meas tran vcm_lo min v(xdut.vcm_rf) from=$&t_last to=100n
+meas tran vcm_hi max v(xdut.vcm_rf) from=$&t_last to=100n
+let vcm_dev = 1e3*abs(vcm_hi - vcm_dc)
+if abs(vcm_lo - vcm_dc) > abs(vcm_hi - vcm_dc)
+  let vcm_dev = 1e3*abs(vcm_lo - vcm_dc)
+end
+let tail_room = v(xdut.s) - @m.xdut.xtails.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran tail_min min tail_room from=$&t_last to=100n
+meas tran xp_min min v(xdut.xp) from=$&t_last to=100n
+meas tran xn_min min v(xdut.xn) from=$&t_last to=100n
+let x_min = xp_min
+if xn_min < xp_min
+  let x_min = xn_min
+end
+
+set s_vd = "$&vd"
 set s_edge = "$&edge"
 set s_edgef = "$&edgef"
 set s_cross = "$&cross"
-set s_pd = "$&pdua"
-set s_vd = "$&vd"
-* Per-cycle figures on a uniform grid of 400 points a period (the tran step), 0 to 100 ns.
-linearize v(lp) v(ln) i(vmb)
+set s_eqns = "$&eqns"
+set s_vcm = "$&vcm_avg"
+set s_vcm_dev = "$&vcm_dev"
+set s_tail = "$&tail_min"
+set s_x_min = "$&x_min"
+
+* per-cycle swing and high time; a cycle with high time outside 40-60% counts as 0
+linearize v(xdut.lp) v(xdut.ln)
 let vd = $s_vd
 let nlast = length(time) - 1
 let worst = 100
@@ -94,11 +125,11 @@ let dmin = 1
 let dmax = 0
 let j = 0
 while j < 10
-  let k1 = nlast - 400*j
-  let k0 = k1 - 399
-  let d = v(lp)[k0,k1] - v(ln)[k0,k1]
+  let k1 = nlast - 200*j
+  let k0 = k1 - 199
+  let d = v(xdut.lp)[k0,k1] - v(xdut.ln)[k0,k1]
   let pp = vecmax(d) - vecmin(d)
-  let duty = mean(v(lp)[k0,k1] gt vd/2)
+  let duty = mean(v(xdut.lp)[k0,k1] gt vd/2)
   if duty < 0.4 | duty > 0.6
     let pp = 0
   end
@@ -113,16 +144,25 @@ while j < 10
   end
   let j = j + 1
 end
-let k0 = nlast - 3999
-let pwr = mean(i(vmb)[k0,nlast])*vd*1e3
-echo "swing_ratio = $&worst"
-echo "lo_power_mw = $&pwr"
+
+echo "vcm_rf_v = $s_vcm"
+echo "vcm_rf_dev_mv = $s_vcm_dev"
+echo "tail_headroom_v = $s_tail"
+echo "x_min_v = $s_x_min"
 echo "edge_ps = $s_edge"
 echo "edge_fall_ps = $s_edgef"
 echo "cross_frac = $s_cross"
 echo "duty_min = $&dmin"
 echo "duty_max = $&dmax"
-echo "pd_ua = $s_pd"
 echo "eq_hold_ns = $s_eqns"
+
+* no swing ratio unless VCM_RF has settled: with the pairs unbiased the quad is unloaded
+let vcm_dev = $s_vcm_dev
+if vcm_dev > 10
+  echo "startup: VCM_RF lies $s_vcm_dev mV from its DC value (10 mV allowed): no swing_ratio"
+  echo "startup: LO swing over 2 vdd with the pairs unbiased, not judged: $&worst"
+else
+  echo "swing_ratio = $&worst"
+end
 .endc
 .end
