@@ -1,4 +1,5 @@
-"""Deck assembly and the test-mode trim sequence shared by the command benches (rf_gain, two_tone).
+"""Deck assembly and the test-mode trim sequence shared by the command benches (rf_gain, two_tone,
+headroom).
 
 A command bench runs once for each corner and sample. signoff gives it, in its environment,
 SIGNOFF_HEADER (models, corner, temperature, seed, .param vdd), SIGNOFF_NETLIST (the listed cells:
@@ -16,6 +17,11 @@ At DC the capacitor is open, so vsw drives a floating differential voltage with 
 current (design-review R2), and the termination's centre tap keeps VCM_RF. At RF, the tone
 sources (opposite phases a side, {a1} peak at {f1} and {a2} at {f2}) see the bench capacitor as
 ground. (One source holds one sin(); a second sin() on the same line would replace the first.)
+
+Device probes (@m...[vdsat]) reach only schematic blocks: an extracted core's devices are
+renumbered. rf_gain and two_tone trim the core that signoff supplies and probe only the follower
+sinks in if_load. The headroom bench lists no core, includes design/core.spice itself, and probes
+the pairs and the quad too (a C-only extraction changes no DC voltage).
 """
 
 import math
@@ -35,7 +41,7 @@ V_S = 0.060  # half span of the test sweep at the pins, V
 N_SWEEP = 41
 
 # Devices whose headroom (Vds - Vdsat) the trim sweeps report (design-review R1): the follower
-# sinks, the quad switches that conduct in test mode (LP high: XM1 and XM3), the main pair, and
+# sinks, the quad switches that conduct in test mode (LP high: XQ1 and XQ3), the main pair, and
 # a unit of each auxiliary segment (its source sits higher than the main pair's: less overdrive).
 HEADROOM_DEVICES = {
     "sink": ["xdut.xload.xmsp", "xdut.xload.xmsn"],
@@ -45,6 +51,9 @@ HEADROOM_DEVICES = {
     "aux": ["xdut.xcore.xa00p", "xdut.xcore.xa10p", "xdut.xcore.xa20p"],
 }
 NFET = "msky130_fd_pr__nfet_01v8"
+# Kinds whose devices lie outside the core, in blocks that stay schematic
+SCHEMATIC_KINDS = ("sink",)
+CORE_SCHEMATIC = ROOT / "design" / "core.spice"
 
 RF_NETWORK = """* RF source network (clovane/bench.py): floating DC sweep at DC, coupled tones at RF.
 .param vsw_v=0 a1=0 f1=2.44e9 a2=0 f2=2.46e9
@@ -103,13 +112,21 @@ def pins(tm=0, tsel=0, code=0, pd=0, rstn=1):
             f"code2_v={(code >> 2) & 1} code1_v={(code >> 1) & 1} code0_v={code & 1}")
 
 
-def netlist(params, source):
-    """The bench circuit: header, cells, top, fixture, pins, RF network, then parameter values."""
+def defines_subckt(text, name):
+    """Whether a netlist's text defines subcircuit name (case-insensitive, as ngspice reads it)."""
+    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(name)}(\s|$)", re.I | re.M)
+    return bool(pattern.search(text))
+
+
+def netlist(params, source, extra_includes=()):
+    """The bench circuit: header, cells, own includes, top, fixture, pins, RF network, then
+    parameter values."""
     pins_static = (ROOT / "benches" / "pins_static.spice").read_text()
     return "\n".join([
         f"* {source}",
         f".include {env('SIGNOFF_HEADER')}",
         f".include {env('SIGNOFF_NETLIST')}",
+        *(f".include {path}" for path in extra_includes),
         fixture(),
         pins_static,
         RF_NETWORK,
@@ -120,9 +137,21 @@ def netlist(params, source):
 class Runner:
     """Writes decks into the run folder and runs ngspice on them, one thread a run."""
 
-    def __init__(self):
+    def __init__(self, schematic_core=False):
         self.dir = Path(env("SIGNOFF_DIR"))
         self.vdd = float(env("SIGNOFF_VDD"))
+        self.includes = []
+        if schematic_core:
+            # The core must come from the deck alone: a listed core would be signoff's copy,
+            # extracted once drawn, and a second definition beside this one.
+            try:
+                cells = Path(env("SIGNOFF_NETLIST")).read_text()
+            except OSError as exc:
+                raise BenchError(f"cannot read signoff's netlist: {exc}") from exc
+            if defines_subckt(cells, "core"):
+                raise BenchError("signoff's netlist holds the core: a bench that probes the core's "
+                                 "devices must not list core among its cells")
+            self.includes.append(CORE_SCHEMATIC)
         self.dir.mkdir(parents=True, exist_ok=True)
         # The same interpreter settings as signoff's own plain-deck runs.
         (self.dir / ".spiceinit").write_text(
@@ -130,8 +159,8 @@ class Runner:
 
     def run(self, name, params, control):
         deck = self.dir / f"{name}.sp"
-        deck.write_text(netlist(params, f"Clovane bench run {name}") + "\n.control\n"
-                        "set num_threads=1\n" + control + "\n.endc\n.end\n")
+        text = netlist(params, f"Clovane bench run {name}", self.includes)
+        deck.write_text(text + "\n.control\nset num_threads=1\n" + control + "\n.endc\n.end\n")
         log = self.dir / f"{name}.log"
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,
                               capture_output=True, text=True)
@@ -148,16 +177,17 @@ class Runner:
 
     # ---- test-mode sweeps -------------------------------------------------------------------
 
-    def sweep(self, label, tsel, code):
+    def sweep(self, label, tsel, code, kinds=SCHEMATIC_KINDS):
         """One test-mode DC sweep: pins at +-V_S (the EMF span set from the termination's own
         divider, measured in the same run), 41 points; writes vin, atbp, atbn, vcm, the load
-        nodes op and on, and the headroom of each device in HEADROOM_DEVICES."""
+        nodes op and on, and the headroom of each device of the given kinds of
+        HEADROOM_DEVICES."""
         saves = ["v(rfp)", "v(rfn)", "v(atbp)", "v(atbn)", "v(xdut.vcm_rf)", "v(xdut.op)",
                  "v(xdut.on)"]
         lets = []
         cols = ["vin", "atbp", "atbn", "vcm", "op", "on"]
-        for kind, devs in HEADROOM_DEVICES.items():
-            for i, d in enumerate(devs):
+        for kind in kinds:
+            for i, d in enumerate(HEADROOM_DEVICES[kind]):
                 if kind == "aux" and not (code >> i) & 1:
                     continue  # a disabled segment carries no current: its Vdsat means nothing
                 inst = f"@m.{d}.{NFET}"
@@ -193,27 +223,39 @@ class Runner:
             raise BenchError(f"sweep {label} has {len(table['vin'])} points, not {N_SWEEP}")
         return table
 
-    def trim(self):
+    def trim(self, kinds=SCHEMATIC_KINDS):
         """The test program on transistors: main, aux at 7, pick, both at the code.
-        Returns (pick, gain, report) where report holds the R1/R2 figures."""
+        Returns (pick, gain, report) where report holds the R1/R2 figures, with the headroom
+        of the given kinds of HEADROOM_DEVICES."""
         checks = dict(vdd=self.vdd)
-        main = self.sweep("sweep_main", tsel=1, code=0)
-        aux = self.sweep("sweep_aux", tsel=2, code=7)
+        main = self.sweep("sweep_main", tsel=1, code=0, kinds=kinds)
+        aux = self.sweep("sweep_aux", tsel=2, code=7, kinds=kinds)
         pick = trim.pick_code(main, aux, **checks)
-        both = self.sweep("sweep_both", tsel=3, code=pick.code)
+        both = self.sweep("sweep_both", tsel=3, code=pick.code, kinds=kinds)
         gain = trim.gain_at_code(both, pick.b3, code=pick.code, **checks)
         report = {
             "vcm_move_mv": 1e3 * max(pick.main.vcm_move, pick.aux.vcm_move, gain.both.vcm_move),
             # With the auxiliary pair swept alone, the load nodes must stay below VDD: were the
             # bleeds on there, they would carry all of R_L's current and push OP/ON to the rail.
-            "aux_load_margin_v": self.vdd - float(max(np.max(aux["op"]), np.max(aux["on"]))),
+            "aux_load_margin_v": load_margin(self.vdd, aux),
         }
-        for kind in HEADROOM_DEVICES:
+        for kind in kinds:
             # A pair that carries no current in a sweep (the main pair in the aux sweep, the
             # auxiliary pair in the main sweep) has no Vdsat to speak of there.
             tables = {"pair": [main, both], "aux": [aux, both]}.get(kind, [main, aux, both])
             report[f"headroom_{kind}_v"] = headroom(kind, tables)
         return pick, gain, report
+
+
+def load_margin(vdd, table):
+    """VDD less the highest load node (columns op and on) over a sweep."""
+    try:
+        highest = max(float(np.max(table["op"])), float(np.max(table["on"])))
+    except (KeyError, ValueError) as exc:
+        raise BenchError(f"no load node levels in the sweep: {exc}") from exc
+    if not (math.isfinite(highest) and math.isfinite(vdd)):
+        raise BenchError(f"load node level {highest!r} or supply {vdd!r} is not finite")
+    return vdd - highest
 
 
 def headroom(kind, tables):

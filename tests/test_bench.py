@@ -63,3 +63,55 @@ def test_runner_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(bench.BenchError):
         bench.Runner()
+
+
+def test_load_margin_takes_the_higher_load_node_in_either_order():
+    a = _table(op=[1.60, 1.70, 1.65], on=[1.50, 1.40, 1.45])
+    assert bench.load_margin(1.8, a) == pytest.approx(0.10)
+    b = _table(op=[1.40, 1.50, 1.45], on=[1.60, 1.72, 1.65])
+    assert bench.load_margin(1.8, b) == pytest.approx(0.08)
+    # a load node above the rail is a negative margin, not its magnitude
+    c = _table(op=[1.85, 1.70], on=[1.50, 1.40])
+    assert bench.load_margin(1.8, c) == pytest.approx(-0.05)
+
+
+def test_load_margin_without_load_nodes_fails():
+    with pytest.raises(bench.BenchError):
+        bench.load_margin(1.8, _table(op=[1.6, 1.7]))
+    with pytest.raises(bench.BenchError):
+        bench.load_margin(1.8, _table(op=[], on=[]))
+    with pytest.raises(bench.BenchError):
+        bench.load_margin(1.8, _table(op=[1.6, float("nan")], on=[1.5, 1.5]))
+
+
+def test_defines_subckt_finds_the_core_and_nothing_else():
+    cells = ("* cells\n.subckt tails S SA0 VSS\n.ends tails\n"
+             ".SUBCKT core RFP RFN XP XN\n.ends core\n")
+    assert bench.defines_subckt(cells, "core")
+    assert bench.defines_subckt(cells, "tails")
+    # a name that only starts like core, an instance and a comment are no definition
+    other = ".subckt core_ext A B\n.ends\nxcore a b c core\n* .subckt core\n"
+    assert not bench.defines_subckt(other, "core")
+    assert not bench.defines_subckt("", "core")
+
+
+def test_schematic_core_refused_when_signoff_supplies_one(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt core RFP RFN\n.ends core\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    with pytest.raises(bench.BenchError):
+        bench.Runner(schematic_core=True)
+    cells.write_text(".subckt tails S VSS\n.ends tails\n")
+    runner = bench.Runner(schematic_core=True)
+    assert runner.includes == [bench.CORE_SCHEMATIC]
+    assert bench.Runner().includes == []
+
+
+def test_schematic_core_without_a_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(bench.BenchError):
+        bench.Runner(schematic_core=True)
