@@ -11,12 +11,14 @@ hold the very same circuit, and only source values change between them:
 
     RFP -- 50 ohm -- [vsw: floating DC sweep] -- [vt1p: tone 1] -- [vt2p: tone 2] -- c
     RFN -- 50 ohm ----------------------------- [vt1n: tone 1] -- [vt2n: tone 2] -- c
-    c -- 100 pF bench capacitor -- ground
+    c -- bench capacitor {c_bench} (100 pF; a bench may set its own for all of its runs) -- ground
 
 At DC the capacitor is open, so vsw drives a floating differential voltage with no common-mode
 current (design-review R2), and the termination's centre tap keeps VCM_RF. At RF, the tone
 sources (opposite phases a side, {a1} peak at {f1} and {a2} at {f2}) see the bench capacitor as
 ground. (One source holds one sin(); a second sin() on the same line would replace the first.)
+The transient starts from the operating point with the LO at rest; once the LO runs, VCM_RF
+moves by a few mV and relaxes against the bench capacitor with about 11 ns a pF.
 
 Device probes (@m...[vdsat]) reach only schematic blocks: an extracted core's devices are
 renumbered. rf_gain and two_tone trim the core that signoff supplies and probe only the follower
@@ -56,7 +58,7 @@ SCHEMATIC_KINDS = ("sink",)
 CORE_SCHEMATIC = ROOT / "design" / "core.spice"
 
 RF_NETWORK = """* RF source network (clovane/bench.py): floating DC sweep at DC, coupled tones at RF.
-.param vsw_v=0 a1=0 f1=2.44e9 a2=0 f2=2.46e9
+.param vsw_v=0 a1=0 f1=2.44e9 a2=0 f2=2.46e9 c_bench=100p
 rsrcp rfp sa 50
 vsw sa sb dc {vsw_v}
 vt1p sb sc sin(0 {a1} {f1})
@@ -64,7 +66,7 @@ vt2p sc c sin(0 {a2} {f2})
 rsrcn rfn sn 50
 vt1n sn sd sin(0 {-a1} {f1})
 vt2n sd c sin(0 {-a2} {f2})
-cbench c 0 100p
+cbench c 0 {c_bench}
 """
 
 
@@ -137,10 +139,15 @@ def netlist(params, source, extra_includes=()):
 class Runner:
     """Writes decks into the run folder and runs ngspice on them, one thread a run."""
 
-    def __init__(self, schematic_core=False):
+    def __init__(self, schematic_core=False, c_bench=None):
         self.dir = Path(env("SIGNOFF_DIR"))
         self.vdd = float(env("SIGNOFF_VDD"))
         self.includes = []
+        self.params = ""
+        if c_bench is not None:
+            if not (math.isfinite(c_bench) and c_bench > 0):
+                raise ValueError(f"bench capacitor must be positive, got {c_bench!r}")
+            self.params = f"\n.param c_bench={c_bench:.6g}"
         if schematic_core:
             # The core must come from the deck alone: a listed core would be signoff's copy,
             # extracted once drawn, and a second definition beside this one.
@@ -159,7 +166,7 @@ class Runner:
 
     def run(self, name, params, control):
         deck = self.dir / f"{name}.sp"
-        text = netlist(params, f"Clovane bench run {name}", self.includes)
+        text = netlist(params + self.params, f"Clovane bench run {name}", self.includes)
         deck.write_text(text + "\n.control\nset num_threads=1\n" + control + "\n.endc\n.end\n")
         log = self.dir / f"{name}.log"
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,

@@ -115,3 +115,14 @@ def test_schematic_core_without_a_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
     with pytest.raises(bench.BenchError):
         bench.Runner(schematic_core=True)
+
+
+def test_bench_capacitor_reaches_every_run_and_refuses_nonsense(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.Runner().params == ""
+    assert bench.Runner(c_bench=1e-12).params == "\n.param c_bench=1e-12"
+    assert "cbench c 0 {c_bench}" in bench.RF_NETWORK
+    for bad in (0.0, -1e-12, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            bench.Runner(c_bench=bad)
