@@ -52,6 +52,16 @@ signoff: $(CTRL_SPICE)
 
 test: pytest signoff
 
+# Each block's shortest bench once at the crossings, outside CI; misses are written into the page,
+# then fail the target. Only the spec check runs: the lock and goals belong to signoff/.
+.PHONY: crossings
+CROSSINGS := crossings/crossings.toml
+CROSSINGS_RUN := $(SIGNOFF) run $(CROSSINGS) --only spec -j 2
+crossings: deps $(CTRL_SPICE)
+	@$(CROSSINGS_RUN); status=$$?; \
+	$(PYTHON) scripts/crossings_table.py $(CROSSINGS) build/signoff/crossings doc/crossings.rst \
+	  --command "$(CROSSINGS_RUN)" || status=1; exit $$status
+
 sizing:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) sizing/gmid_sweep.py --ngspice $(NGSPICE) --out sizing/tables
 

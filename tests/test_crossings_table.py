@@ -1,0 +1,136 @@
+"""Tests of scripts/crossings_table.py: a known run, and garbled or missing input."""
+
+import importlib.util
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+spec = importlib.util.spec_from_file_location("crossings_table", ROOT / "scripts" / "crossings_table.py")
+table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(table)
+
+
+@pytest.fixture
+def run(tmp_path):
+    """A copy of the known run, with its wall times set: 100 s for rf_gain, 37 s for startup."""
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "crossings", folder)
+    for output, seconds in (("spec/rf_gain/ss_low_hot/command.log", 100), ("spec/startup/sf_1v71_cold/run.log", 37)):
+        os.utime(folder / (output + ".cmd"), (1000, 1000))
+        os.utime(folder / output, (1000 + seconds, 1000 + seconds))
+    return folder
+
+
+def by_place(runs):
+    return {(one["bench"], one["corner"]): one for one in runs}
+
+
+# ---- a known run
+
+def test_known_run_figures_and_verdicts(run):
+    report, runs, extracted, unreadable = table.collect(run / "crossings.toml", run)
+    assert report["verdict"] == "FAIL" and report["version"] == "1.6c"
+    assert extracted == [] and unreadable == []
+    places = by_place(runs)
+    assert list(places) == [("rf_gain", "ss_low_hot"), ("startup", "sf_1v71_cold"), ("startup", "fs_1v89_hot")]
+
+    gain = places["rf_gain", "ss_low_hot"]
+    assert gain["figures"]["cg_db"] == pytest.approx(5.89092, rel=1e-9)
+    assert gain["figures"]["cg_minus_test_db"] == pytest.approx(-0.542788, rel=1e-9)
+    assert list(gain["figures"])[:3] == ["cg_db", "cg_pred_db", "cg_minus_test_db"]
+    assert gain["seconds"] == pytest.approx(100)
+    assert [row["status"] for row in gain["rows"]] == ["pass", "fail"]
+    assert table.result(gain) == "missed: aux_sweep_load_margin 0.09943 V (≥ 0.1 V)"
+
+
+def test_deck_output_skips_meas_lines(run):
+    _, runs, _, _ = table.collect(run / "crossings.toml", run)
+    start = by_place(runs)["startup", "sf_1v71_cold"]
+    assert start["figures"] == {"swing_ratio": 0.873, "cross_frac": 0.738333, "duty_min": 0.535}
+    assert start["seconds"] == pytest.approx(37)
+    assert table.result(start) == "missed: lo_startup 0.873 (≥ 0.9)"
+
+
+def test_failed_run_is_kept_with_its_reason(run):
+    _, runs, _, _ = table.collect(run / "crossings.toml", run)
+    broken = by_place(runs)["startup", "fs_1v89_hot"]
+    assert broken["figures"] == {} and broken["output"] is None
+    assert table.result(broken) == "not run: 1 of 1 runs gave no value: at fs_1v89_hot, ngspice: timestep too small"
+
+
+def test_passives_labels():
+    assert table.passives({"res": "low", "cap": "low"}) == "low"
+    assert table.passives({}) == "typical"
+    assert table.passives({"res": "low", "cap": "high"}) == "res low, cap high"
+
+
+def test_page_keeps_every_run_and_fails_on_misses(run):
+    page = run / "page.rst"
+    code = table.main([str(run / "crossings.toml"), str(run), str(page), "--command", "signoff run x.toml"])
+    text = page.read_text()
+    assert code == 1
+    assert text.startswith("Test page\n=========\n\nHand-written part.\n")
+    assert "Old figures." not in text
+    assert "**0.09943**" in text and "**0.873**" in text
+    assert text.count("   * - ") == 3 + 2  # three runs and two headers
+    assert "timestep too small" in text
+    assert "whose verdict was FAIL" in text and "They are from the schematic" in text
+
+
+# ---- garbled or missing input
+
+def test_garbled_report_fails(run):
+    shutil.copy(CASES / "crossings_garbled" / "report.json", run / "report.json")
+    with pytest.raises(table.CrossingsError, match="garbled"):
+        table.load_report(run)
+
+
+def test_garbled_report_leaves_the_page(run):
+    shutil.copy(CASES / "crossings_garbled" / "report.json", run / "report.json")
+    page = run / "page.rst"
+    before = page.read_text()
+    assert table.main([str(run / "crossings.toml"), str(run), str(page), "--command", "x"]) == 2
+    assert page.read_text() == before
+
+
+def test_missing_report_fails(run):
+    (run / "report.json").unlink()
+    with pytest.raises(table.CrossingsError, match="no report"):
+        table.load_report(run)
+
+
+def test_garbled_figure_line_fails():
+    text = (CASES / "crossings_garbled" / "command.log").read_text()
+    with pytest.raises(table.CrossingsError, match="code has no number"):
+        table.parse_figures(text, "command.log")
+
+
+def test_garbled_run_output_is_listed_and_fails(run):
+    shutil.copy(CASES / "crossings_garbled" / "command.log", run / "spec/rf_gain/ss_low_hot/command.log")
+    _, runs, _, unreadable = table.collect(run / "crossings.toml", run)
+    assert len(unreadable) == 1 and "code has no number" in unreadable[0]
+    assert by_place(runs)["rf_gain", "ss_low_hot"]["figures"] == {}
+
+
+def test_figure_printed_twice_differently_fails():
+    with pytest.raises(table.CrossingsError, match="twice"):
+        table.parse_figures("cg_db = 5.9\ncg_db = 6.1\n", "command.log")
+
+
+def test_page_without_marker_fails(run):
+    page = run / "page.rst"
+    page.write_text("No marker here.\n")
+    assert table.main([str(run / "crossings.toml"), str(run), str(page), "--command", "x"]) == 2
+    assert page.read_text() == "No marker here.\n"
+
+
+def test_row_over_several_corners_is_refused(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[[corner]]\nname = "a"\n[[corner]]\nname = "b"\n'
+                      '[[spec]]\nname = "r"\nfigure = "rf_gain.cg_db"\nmin = 3\ncorners = ["a", "b"]\n')
+    with pytest.raises(table.CrossingsError, match="one corner"):
+        table.load_config(config)
