@@ -59,10 +59,11 @@ def load_report(folder):
         raise CrossingsError(f"no report at {path}: {error}") from None
     except (ValueError, KeyError, TypeError) as error:
         raise CrossingsError(f"{path} is garbled: {error!r}") from None
-    if not isinstance(verdict, str) or any(status not in ("pass", "fail", "error") for status, _ in items.values()):
-        raise CrossingsError(f"{path} is garbled: a verdict or an item's status is not signoff's")
-    when = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
     figures = {name.removeprefix("spec."): value for name, value in report.get("figures", {}).items()}
+    if (not isinstance(verdict, str) or any(status not in ("pass", "fail", "error") for status, _ in items.values())
+            or not all(isinstance(value, (int, float)) for value in figures.values())):
+        raise CrossingsError(f"{path} is garbled: a verdict, an item's status or a figure is not signoff's")
+    when = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
     return {"verdict": verdict, "version": version, "when": when, "items": items, "figures": figures}
 
 
@@ -136,7 +137,7 @@ def result(run):
     missed = [row for row in run["rows"] if row["status"] == "fail"]
     broken = [row for row in run["rows"] if row["status"] == "error"]
     if broken:
-        return "not run: " + broken[0]["text"]
+        return "failed: " + broken[0]["text"]
     if missed:
         return "missed: " + ", ".join(f"{row['name'].split('.')[0]} {quantity(row)} ({limit_text(row)})" for row in missed)
     return "met"
@@ -187,7 +188,7 @@ def page(report, runs, extracted, unreadable, command):
     if not misses and not unreadable:
         lines += ["Every row was met at every crossing.", ""]
     for run, row in misses:
-        word = "missed" if row["status"] == "fail" else "not run"
+        word = "missed" if row["status"] == "fail" else "failed"
         lines += wrap(f"``{row['name']}`` ({row['bench']} at {run['corner']}), {word}: {row['text']}")
     for text in unreadable:
         lines += wrap(f"Unreadable run output: {text}")

@@ -59,7 +59,7 @@ def test_failed_run_is_kept_with_its_reason(run):
     _, runs, _, _ = table.collect(run / "crossings.toml", run)
     broken = by_place(runs)["startup", "fs_1v89_hot"]
     assert broken["figures"] == {} and broken["output"] is None
-    assert table.result(broken) == "not run: 1 of 1 runs gave no value: at fs_1v89_hot, ngspice: timestep too small"
+    assert table.result(broken) == "failed: 1 of 1 runs gave no value: at fs_1v89_hot, ngspice: timestep too small"
 
 
 def test_passives_labels():
@@ -95,6 +95,13 @@ def test_garbled_report_leaves_the_page(run):
     before = page.read_text()
     assert table.main([str(run / "crossings.toml"), str(run), str(page), "--command", "x"]) == 2
     assert page.read_text() == before
+
+
+def test_report_with_a_figure_that_is_no_number_fails(run):
+    text = (run / "report.json").read_text().replace('"spec.lo_startup.sf_1v71_cold": 0.873', '"spec.lo_startup.sf_1v71_cold": "0.873"')
+    (run / "report.json").write_text(text)
+    with pytest.raises(table.CrossingsError, match="garbled"):
+        table.load_report(run)
 
 
 def test_missing_report_fails(run):
