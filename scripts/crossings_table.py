@@ -83,16 +83,22 @@ def parse_figures(text, source):
     return figures
 
 
+def bench_notes(text, bench):
+    """The lines in which a bench speaks for itself: `startup: ...`, `rf_gain failed: ...`."""
+    return [line.strip() for line in text.splitlines() if re.match(rf"{re.escape(bench)}( failed)?: ", line.strip())]
+
+
 def read_run(folder, bench, corner):
-    """(figures, wall seconds, output path) of one run; empty figures where the run left no output."""
+    """(figures, wall seconds, output path, bench notes) of one run; nothing where it left no output."""
     run = Path(folder) / "spec" / bench / re.sub(r"[^\w.+-]", "_", corner)
     for name in OUTPUTS:
         output = run / name
         if output.is_file():
             started = output.with_name(name + ".cmd")
             seconds = output.stat().st_mtime - started.stat().st_mtime if started.is_file() else None
-            return parse_figures(output.read_text(errors="replace"), output), seconds, output
-    return {}, None, None
+            text = output.read_text(errors="replace")
+            return parse_figures(text, output), seconds, output, bench_notes(text, bench)
+    return {}, None, None, []
 
 
 def passives(corner):
@@ -122,22 +128,23 @@ def collect(config_path, folder):
         key = (row["bench"], row["corners"][0])
         if key not in runs:
             try:
-                figures, seconds, output = read_run(folder, *key)
+                figures, seconds, output, notes = read_run(folder, *key)
             except CrossingsError as error:
-                figures, seconds, output = {}, None, None
+                figures, seconds, output, notes = {}, None, None, []
                 unreadable.append(str(error))
             runs[key] = {"bench": key[0], "corner": key[1], "settings": corners[key[1]], "figures": figures,
-                         "seconds": seconds, "output": output, "rows": []}
+                         "seconds": seconds, "output": output, "notes": notes, "rows": []}
         status, text = report["items"].get(row["name"], ("error", "signoff judged no item of this name"))
         runs[key]["rows"].append({**row, "status": status, "text": text, "value": report["figures"].get(row["name"])})
     return report, list(runs.values()), extracted, unreadable
 
 
 def result(run):
-    missed = [row for row in run["rows"] if row["status"] == "fail"]
-    broken = [row for row in run["rows"] if row["status"] == "error"]
+    # signoff fails a row that got no value at all, as well as one outside its limit
+    missed = [row for row in run["rows"] if row["status"] == "fail" and row["value"] is not None]
+    broken = [row for row in run["rows"] if row["status"] != "pass" and row not in missed]
     if broken:
-        return "failed: " + broken[0]["text"]
+        return "failed: " + ", ".join(f"{row['name'].split('.')[0]} has no value" for row in broken) + " (see Misses)"
     if missed:
         return "missed: " + ", ".join(f"{row['name'].split('.')[0]} {quantity(row)} ({limit_text(row)})" for row in missed)
     return "met"
@@ -188,8 +195,9 @@ def page(report, runs, extracted, unreadable, command):
     if not misses and not unreadable:
         lines += ["Every row was met at every crossing.", ""]
     for run, row in misses:
-        word = "missed" if row["status"] == "fail" else "failed"
-        lines += wrap(f"``{row['name']}`` ({row['bench']} at {run['corner']}), {word}: {row['text']}")
+        word = "missed" if row["status"] == "fail" and row["value"] is not None else "failed"
+        said = f" The bench printed: {'; '.join(run['notes'])}" if run["notes"] else ""
+        lines += wrap(f"``{row['name']}`` ({row['bench']} at {run['corner']}), {word}: {row['text']}.{said}")
     for text in unreadable:
         lines += wrap(f"Unreadable run output: {text}")
     return "\n".join(lines).rstrip() + "\n"

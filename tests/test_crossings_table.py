@@ -36,7 +36,8 @@ def test_known_run_figures_and_verdicts(run):
     assert report["verdict"] == "FAIL" and report["version"] == "1.6c"
     assert extracted == [] and unreadable == []
     places = by_place(runs)
-    assert list(places) == [("rf_gain", "ss_low_hot"), ("startup", "sf_1v71_cold"), ("startup", "fs_1v89_hot")]
+    assert list(places) == [("rf_gain", "ss_low_hot"), ("startup", "sf_1v71_cold"), ("startup", "fs_1v89_hot"),
+                            ("startup", "sf_1v89_hot")]
 
     gain = places["rf_gain", "ss_low_hot"]
     assert gain["figures"]["cg_db"] == pytest.approx(5.89092, rel=1e-9)
@@ -59,7 +60,16 @@ def test_failed_run_is_kept_with_its_reason(run):
     _, runs, _, _ = table.collect(run / "crossings.toml", run)
     broken = by_place(runs)["startup", "fs_1v89_hot"]
     assert broken["figures"] == {} and broken["output"] is None
-    assert table.result(broken) == "failed: 1 of 1 runs gave no value: at fs_1v89_hot, ngspice: timestep too small"
+    assert table.result(broken) == "failed: lo_startup has no value (see Misses)"
+    assert broken["rows"][0]["text"] == "1 of 1 runs gave no value: at fs_1v89_hot, ngspice: timestep too small"
+
+
+def test_row_with_no_value_reads_failed_not_missed(run):
+    _, runs, _, _ = table.collect(run / "crossings.toml", run)
+    unsettled = by_place(runs)["startup", "sf_1v89_hot"]
+    assert unsettled["figures"] == {"vcm_rf_v": 0.409502, "vcm_rf_dev_mv": 669.389}
+    assert table.result(unsettled) == "failed: lo_startup has no value (see Misses)"
+    assert unsettled["notes"] == ["startup: VCM_RF lies 669.389 mV from its DC value (10 mV allowed): no swing_ratio"]
 
 
 def test_passives_labels():
@@ -76,8 +86,10 @@ def test_page_keeps_every_run_and_fails_on_misses(run):
     assert text.startswith("Test page\n=========\n\nHand-written part.\n")
     assert "Old figures." not in text
     assert "**0.09943**" in text and "**0.873**" in text
-    assert text.count("   * - ") == 3 + 2  # three runs and two headers
+    assert text.count("   * - ") == 4 + 2  # four runs and two headers
     assert "timestep too small" in text
+    assert "``lo_startup.sf_1v89_hot`` (startup at sf_1v89_hot), failed" in text
+    assert "The bench printed: startup: VCM_RF lies 669.389 mV" in " ".join(text.split())
     assert "whose verdict was FAIL" in text and "They are from the schematic" in text
 
 

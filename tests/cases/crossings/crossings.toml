@@ -17,6 +17,12 @@ vdd = 1.71
 temp = -40
 
 [[corner]]
+name = "sf_1v89_hot"
+process = "sf"
+vdd = 1.89
+temp = 85
+
+[[corner]]
 name = "fs_1v89_hot"
 process = "fs"
 vdd = 1.89
@@ -47,3 +53,9 @@ name = "lo_startup.fs_1v89_hot"
 figure = "startup.swing_ratio"
 min = 0.9
 corners = ["fs_1v89_hot"]
+
+[[spec]]
+name = "lo_startup.sf_1v89_hot"
+figure = "startup.swing_ratio"
+min = 0.9
+corners = ["sf_1v89_hot"]

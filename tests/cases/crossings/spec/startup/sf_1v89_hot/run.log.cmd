@@ -1,0 +1,1 @@
+cd . && ngspice -b run.sp
