@@ -67,7 +67,7 @@ test: pytest signoff
 .PHONY: crossings
 CROSSINGS := crossings/crossings.toml
 CROSSINGS_RUN := $(SIGNOFF) run $(CROSSINGS) --only spec -j 2
-crossings: deps $(CTRL_SPICE)
+crossings: deps $(CTRL_SPICE) $(CORE_GDS)
 	@$(CROSSINGS_RUN); status=$$?; \
 	$(PYTHON) scripts/crossings_table.py $(CROSSINGS) build/signoff/crossings doc/crossings.rst \
 	  --command "$(CROSSINGS_RUN)" || status=1; exit $$status

@@ -41,9 +41,9 @@ def load_config(path):
                      "corners": entry["corners"]})
     if not rows:
         raise CrossingsError(f"{path} has no [[spec]] row")
-    extracted = sorted({entry["name"] for entry in config.get("cell", []) if "layout" in entry})
+    extracted = sorted((entry["name"], entry.get("parasitics", "")) for entry in config.get("cell", []) if "layout" in entry)
     if "layout" in config.get("library", {}):
-        extracted = ["every cell"]
+        extracted = [("every cell", config["library"].get("parasitics", ""))]
     return corners, rows, extracted
 
 
@@ -182,8 +182,9 @@ def figure_cell(run, name):
 def page(report, runs, extracted, unreadable, command):
     """The generated part of doc/crossings.rst."""
     when = report["when"].strftime("%Y-%m-%d %H:%M UTC")
+    layouts = ", ".join(f"{name} ({parasitics.upper() or 'no'} parasitics)" for name, parasitics in extracted)
     netlist = ("the schematic: every block simulated from its SPICE netlist, with no extracted layout"
-               if not extracted else f"extracted layouts for {', '.join(extracted)} and the schematic elsewhere")
+               if not extracted else f"the extracted layout of {layouts} and the schematic of every other block")
     lines = [MARKER, "",
              *textwrap.wrap(f"These figures come from ``make crossings``, which ran ``{command}`` on {when} with "
                             f"signoff {report['version']}, whose verdict was {report['verdict']}. They are from {netlist}.",

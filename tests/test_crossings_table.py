@@ -93,6 +93,18 @@ def test_page_keeps_every_run_and_fails_on_misses(run):
     assert "whose verdict was FAIL" in text and "They are from the schematic" in text
 
 
+def test_page_names_an_extracted_block(run):
+    config = run / "crossings.toml"
+    config.write_text(config.read_text() + '\n[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\nparasitics = "c"\n')
+    _, _, extracted, _ = table.collect(config, run)
+    assert extracted == [("core", "c")]
+    page = run / "page.rst"
+    table.main([str(config), str(run), str(page), "--command", "x"])
+    text = " ".join(page.read_text().split())
+    assert "the extracted layout of core (C parasitics) and the schematic of every other block" in text
+    assert "They are from the schematic" not in text
+
+
 # ---- garbled or missing input
 
 def test_garbled_report_fails(run):
