@@ -158,6 +158,33 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     strips, 43 fF on X) recovered only 8 mV of that. The headroom rows keep more margin than this
     at every corner (least pair headroom 0.19 V, quad 0.16 V, ss_hot).
 
+24. **The bias lines took ~ 110 ns to settle after power-down release**, so the whole-circuit
+    start-up bench found VCM_RF 0.5 to 1.0 V short of its DC value at 100 ns, the pairs unbiased
+    and the quad unloaded, at every corner and at every crossing. The 100 uA reference alone
+    charged VBN's ~ 3.3 pF of mirror gates and filter capacitor (30 mV/ns, 30 ns), the PMOS line
+    followed only once VBN passed threshold and then charged the bleeds' ~ 6 pF of gates through
+    a 2 um transmission gate, and the 92 uA replica charged VCM_RF last (scratch run at tt: VBN
+    within 5 mV at 129 ns, VBP at 132 ns, VCM_RF within 10 mV at 153 ns, PD released at 40 ns).
+    Fix: the reference diode feeds three lines of 0.4 mA each, in parallel (VBPI for the replica
+    and the VBN diode, VBN from a 16-unit diode, and VBP for the bleeds alone), the replica runs at
+    0.37 mA into four pair fingers, and the bleeds' gate switch is 8 um. Same run: every line
+    settled by 62 ns, 22 ns after release; startup at tt prints VCM_RF 5.1 mV from its DC value
+    (LO ripple) and a swing ratio of 1.12. The cost is 1.3 mA of supply current (power 19.2 mW at
+    tt, from 16.8).
+25. **The keepers left 0.0994 V at the slow, cold, low-resistance crossing** (ss, 1.71 V, -40 C,
+    R and C low), against the 0.1 V of `aux_sweep_load_margin`. Fix: 0.2 mA a side (8 units).
+26. **The two-tone floor was VCM_RF relaxing against the bench capacitor.** With the 100 pF from
+    the floating RF sources' common node to ground, VCM_RF (about 3 kohm from the old replica)
+    relaxed with ~ 1 us after the LO started, and later windows or a finer time step lowered the
+    one-tone floor only to -91 dBc (window from 100 ns; 1 ps steps and reltol = 1e-4 moved it by
+    less than 0.1 dB). The tones are differential, so the capacitor carries only common-mode
+    current; two_tone uses 1 pF, which a balun's common-mode capacitance resembles: floor -102 dBc,
+    product -66.5 dBc, margin 35 dB (tt, schematic core, old bias). The trimmed product moved by
+    0.07 dB.
+27. **The LO loop bench had no operating point with the LO at rest**: both phases rest low, so X
+    and S fell to -0.66 V with the tails as bench sources. The bench puts a 0.3 V offset into the
+    LON path's feedback, outside the loop under test, so that LP rests high.
+
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the delay and gating cells inside lo_buffer)
   come from the kit's own SPICE, whose transistors carry no junction areas; signoff supplies them
