@@ -48,9 +48,9 @@ $(CTRL_SPICE): $(CTRL_V) scripts/ctrl_spice.py
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy gdstk pytest
 
-# The main job: the whole mixer on transistors at typical (schematic), one bench at a time.
+# The main job: the whole mixer on transistors at typical (extracted core), one bench at a time.
 tt: deps $(CTRL_SPICE) $(CORE_GDS)
-	@for b in $(TT_BENCHES); do $(SIGNOFF) sim signoff/clovane.toml $$b --corner tt || exit 1; done
+	@for b in $(TT_BENCHES); do $(SIGNOFF) sim signoff/clovane.toml $$b --corner tt --samples 0 || exit 1; done
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
