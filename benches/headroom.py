@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""headroom: the trim sweeps on the schematic core, with device probes on every stage.
-
-The bench lists no core among its cells and includes design/core.spice itself, so the core stays
-schematic here whatever signoff supplies to the other benches (a C-only extraction changes no DC
-voltage). Figures: headroom_pair_v, headroom_quad_v, headroom_aux_v and headroom_sink_v, the
-least Vds - Vdsat over the sweeps (design-review R1); aux_load_margin_v, VDD less the highest
-load node with the auxiliary pair swept alone; code and vcm_move_mv as records.
-Exits non-zero when a simulation fails or the trim refuses the part.
-"""
+"""Clovane test-sweep headroom bench."""
 from clovane.bench import HEADROOM_DEVICES, Runner, emit, run_bench
 
 

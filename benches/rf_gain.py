@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""rf_gain: trim search in test mode, then conversion gain at the trimmed code.
-
-1. The test program on transistors (clovane.bench.Runner.trim): main, aux and both sweeps give
-   the trimmed code and the test-mode prediction cg_pred_db = 20 log10(G_T * 2/pi).
-2. Normal mode at that code, LO running, one tone of -25 dBm available at 2.440 GHz (100 ohm
-   differential source); transient to 40 ns, FFT window 15-40 ns (25 ns: whole periods of the
-   2.44 GHz tone, the 2.4 GHz LO and the 40 MHz IF).
-   cg_db = 20 log10(|V_IF,diff(40 MHz)| / |V_RF,diff at the pins(2.44 GHz)|).
-Figures: cg_db, cg_pred_db, cg_minus_test_db, code, code_ratio (a3/b3), trim_residue, and the
-design-review records: x_min_v (the X nodes' least voltage through the LO edges, R7), vcm_move_mv
-(R2), the follower sinks' least headroom Vds - Vdsat over the sweeps and the load nodes' margin
-below VDD in the auxiliary sweep (R1). The trim runs on the core that signoff supplies (extracted
-once drawn), so it probes no device inside the core: the headroom bench prints the pairs' and the
-quad's headroom from the schematic core.
-Exits non-zero when a simulation fails or the trim refuses the part.
-"""
+"""Clovane conversion-gain bench."""
 import numpy as np
 
 from clovane import measure

@@ -1,24 +1,7 @@
 #!/usr/bin/env python3
-"""two_tone: trim search in test mode, then two-tone IIP3 at the trimmed code and at CODE = 0.
+"""Clovane two-tone bench."""
+from concurrent.futures import ThreadPoolExecutor
 
-1. The test program on transistors (clovane.bench.Runner.trim) gives the trimmed code.
-2. Normal mode, LO running, two tones of -25 dBm available each at 2.440 and 2.460 GHz (100 ohm
-   differential source, 25.1 mV peak EMF a side), transient to 150 ns, window 100-150 ns (50 ns:
-   whole periods of both tones, the LO and the 20, 40 and 60 MHz IF products), bench capacitor
-   1 pF. The circuit starts from its operating point with the LO at rest; once the LO runs,
-   VCM_RF moves by a few mV and relaxes against the bench capacitor, which sets the one-tone floor
-   at 20 MHz (tt, trimmed code, steps of at most 2 ps). With 100 pF (a 1.1 us relaxation) the
-   floor stood at -86, -91 and -91 dBc from 60, 80 and 100 ns, -98 dBc at best from 180 ns, and
-   1 ps steps or reltol = 1e-4 moved it by under 0.1 dB. With 1 pF it falls to -90, -93 and
-   -102 dBc from 60, 80 and 100 ns, and the trimmed product moves by under 0.1 dB.
-   IIP3 = P_avail + (P_40MHz - P_20MHz) / 2, at the trimmed code and at CODE = 0 (auxiliary pair off).
-3. The same run at the trimmed code with the 2.440 GHz tone alone gives the simulator's floor at
-   20 MHz (no n*2440 - m*2400 lands there); the bench fails unless the trimmed product stands at
-   least 20 dB above that floor (design-review R9).
-Figures: iip3_trim_dbm, iip3_off_dbm, iip3_gain_db, code, the product-to-floor margin, and the
-trimmed product and the floor at 20 MHz against the 40 MHz tone.
-Exits non-zero when a simulation fails, the trim refuses the part, or the floor check fails.
-"""
 from clovane import measure
 from clovane.bench import run_bench, BenchError, Runner, emf_peak, emit, pins
 
@@ -53,11 +36,17 @@ def if_tones(r, name, code, a1, a2):
 
 def main():
     r = Runner(c_bench=C_BENCH)
+
+    # trim on the test-mode sweeps
     pick, _, _ = r.trim()
     a = emf_peak(P_AVAIL)
-    fund_t, im3_t = if_tones(r, "two_tone_trim", pick.code, a, a)
-    fund_0, im3_0 = if_tones(r, "two_tone_off", 0, a, a)
-    fund_f, floor = if_tones(r, "one_tone_floor", pick.code, a, 0.0)
+
+    # run the three transients side by side, one ngspice each
+    runs = {"two_tone_trim": (pick.code, a, a), "two_tone_off": (0, a, a),
+            "one_tone_floor": (pick.code, a, 0.0)}
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = {name: pool.submit(if_tones, r, name, *args) for name, args in runs.items()}
+        (fund_t, im3_t), (fund_0, im3_0), (fund_f, floor) = (jobs[n].result() for n in runs)
     margin = measure.db20(im3_t) - measure.db20(floor)
     print(f"two_tone: trimmed product {measure.db20(im3_t) - measure.db20(fund_t):.2f} dBc, "
           f"floor {measure.db20(floor) - measure.db20(fund_f):.2f} dBc", flush=True)

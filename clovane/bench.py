@@ -1,30 +1,4 @@
-"""Deck assembly and the test-mode trim sequence shared by the command benches (rf_gain, two_tone,
-headroom).
-
-A command bench runs once for each corner and sample. signoff gives it, in its environment,
-SIGNOFF_HEADER (models, corner, temperature, seed, .param vdd), SIGNOFF_NETLIST (the listed cells:
-the leaf blocks and the control logic), SIGNOFF_DIR (its run folder) and SIGNOFF_VDD. Every deck
-written here is that header and netlist, the top design/clovane.spice with its .include lines taken
-out (the netlist already holds the cells), the bench fixture benches/fixture.spice, static control
-pins, and one RF source network. The network is the same in every run, so all runs of one bench
-hold the very same circuit, and only source values change between them:
-
-    RFP -- 50 ohm -- [vsw: floating DC sweep] -- [vt1p: tone 1] -- [vt2p: tone 2] -- c
-    RFN -- 50 ohm ----------------------------- [vt1n: tone 1] -- [vt2n: tone 2] -- c
-    c -- bench capacitor {c_bench} (100 pF; a bench may set its own for all of its runs) -- ground
-
-At DC the capacitor is open, so vsw drives a floating differential voltage with no common-mode
-current (design-review R2), and the termination's centre tap keeps VCM_RF. At RF, the tone
-sources (opposite phases a side, {a1} peak at {f1} and {a2} at {f2}) see the bench capacitor as
-ground. (One source holds one sin(); a second sin() on the same line would replace the first.)
-The transient starts from the operating point with the LO at rest; once the LO runs, VCM_RF
-moves by a few mV and relaxes against the bench capacitor with about 11 ns a pF.
-
-Device probes (@m...[vdsat]) reach only schematic blocks: an extracted core's devices are
-renumbered. rf_gain and two_tone trim the core that signoff supplies and probe only the follower
-sinks in if_load. The headroom bench lists no core, includes design/core.spice itself, and probes
-the pairs and the quad too (a C-only extraction changes no DC voltage).
-"""
+"""Clovane command-bench decks and the trim sequence on transistors."""
 
 import math
 import os
@@ -57,6 +31,11 @@ NFET = "msky130_fd_pr__nfet_01v8"
 SCHEMATIC_KINDS = ("sink",)
 CORE_SCHEMATIC = ROOT / "design" / "core.spice"
 
+# One RF source network for every run of a bench, so that only source values change:
+#   RFP -- 50 ohm -- [vsw: floating DC sweep] -- [tone 1] -- [tone 2] -- c
+#   RFN -- 50 ohm ------------------------------ [tone 1] -- [tone 2] -- c -- c_bench -- ground
+# At DC the capacitor is open, so vsw floats and the termination's centre tap keeps VCM_RF. One
+# source holds one sin(): a second sin() on the same line would replace the first.
 RF_NETWORK = """* RF source network (clovane/bench.py): floating DC sweep at DC, coupled tones at RF.
 .param vsw_v=0 a1=0 f1=2.44e9 a2=0 f2=2.46e9 c_bench=100p
 rsrcp rfp sa 50

@@ -10,58 +10,92 @@ cancelling code from DC sweeps alone, with no RF source (`clovane/trim.py`, the 
 Supply 1.71–1.89 V, −40 to 85 °C; LO 2.400 GHz; IF 20–60 MHz; bias from a 100 µA reference.
 
 ```
- RFP,RFN ──┬─[gm_main: M1/M2, 4 mA tail, 2×50 Ω res_high_po to VCM_RF]──┐ XP,XN
-           └─[gm_aux: 3 cross-coupled segments 1:2:4, own tails]────────┤
- LOP,LON ──[lo_buffer: AC-coupled self-biased inverters → taper]──► LP,LN ─[quad]─► OP,ON
- IREF ─────[bias: reference diode, gated mirror lines, VCM_RF replica]       │
- RSTN PD TM TSEL[1:0] CODE[2:0] ──[clovane_ctrl: SystemVerilog → kit cells]  ▼
-                                      [if_load: R_L to VDD, PMOS bleeds, SF buffer] ──► IFP,IFN
-                                      [test_bus: lvt TGs IFP/IFN → ATBP/ATBN]
+ RFP,RFN ─[rf_term: 2×50 Ω res_high_po to VCM_RF]
+    │      ┌──────────── core (drawn: scripts/draw_core.py) ────────────┐
+    └──────┤ main pair M1/M2 ─┐ XP,XN                                   │
+           │ aux units 1:2:4 ─┴─► quad ◄── LP,LN ◄─[lo_buffer]◄─ LOP,LON ├─► OP,ON
+           └──── S, SA0..SA2 ──────────────────────────────────────────┘
+                 [tails: 4 mA main, 0.125 mA aux units, gate switches]
+ IREF ─[bias: reference diode, 0.4 mA bias lines, VCM_RF replica]
+ RSTN PD TM TSEL[1:0] CODE[2:0] ─[clovane_ctrl: SystemVerilog → kit cells]─► enables
+ OP,ON ─[if_load: R_L, bleeds, keepers, SF buffer]─► IFP,IFN ─[test_bus]─► ATBP,ATBN
 ```
 
 | file | block |
 |---|---|
-| design/gm_main.spice | main pair, tail mirror with gate switch, 100 Ω termination |
-| design/gm_aux.spice | cross-coupled auxiliary pair, segments of 1, 2 and 4 units on their own tails |
-| design/quad.spice | switching quad |
+| design/core.spice | main pair, 14 auxiliary devices and the quad: the drawn core |
+| design/tails.spice | main tail mirror (4 mA) and auxiliary tails 1:2:4, each with its gate switch |
+| design/rf_term.spice | 100 Ω differential termination to the centre tap VCM_RF |
 | design/lo_buffer.spice | LO buffer: coupling, self-biased input stages, overlap, hold gating, taper |
-| design/if_load.spice | res_high_po loads, PMOS bleeds, IF-pole capacitors, source followers |
+| design/if_load.spice | res_high_po loads, PMOS bleeds, keepers, IF-pole capacitors, source followers |
 | design/bias.spice | reference diode, bias lines, power-down clamps, VCM_RF replica |
 | design/test_bus.spice | test-bus transmission gates |
 | rtl/clovane_ctrl.sv | mode decode (synthesised by `make` to sky130_fd_sc_hd cells as SPICE) |
 | design/clovane.spice | the top: instances only |
-| clovane/trim.py, clovane/measure.py | the test program and the measurements it and the benches use |
-| benches/ | ngspice decks and the two command benches (rf_gain, two_tone) |
+| scripts/draw_core.py | the core's layout (gdstk), written to build/gds/core.gds by `make` |
+| clovane/trim.py, clovane/measure.py | the test program (doc/test_program.md) and the measurements |
+| benches/ | ngspice decks and the command benches (rf_gain, two_tone, headroom, core_null) |
+| crossings/ | the crossings' configuration, run by `make crossings` (doc/crossings.rst) |
 | sizing/ | gm/ID tables of the kit's devices and their lookup |
+
+## The core
+
+The core holds both pairs in common centroid and the quad, drawn by one gdstk script. It is
+34.2 µm × 39.0 µm (1331 µm²) with 106 fF of wiring capacitance in all (`signoff run
+signoff/core.toml`, 2026-12-25). The extracted X nodes carry 25.5 and 26.5 fF, the RF gate nets
+29.1 and 28.2 fF (`signoff extract signoff/core.toml core`). DRC (KLayout and Magic) and LVS are
+clean, and the planted fault that leaves out one main-pair finger's drain contacts is caught by
+LVS. The core alone, with bench tails and loads, nulls at a3/b3 = 3.46, 3.07, 4.26 and 3.20 at tt,
+ss_cold, ss_hot and ff_hot (row `core_null_ratio`, 1 to 6).
+
+![core layout](doc/plots/core_layout.png)
 
 ## Results
 
-All figures are from one whole `signoff run signoff/clovane.toml` (as `make test` runs it, in a
-clean clone on 2026-12-24), on the **schematic**: transistors with junction areas and estimated
-wire loads, the control logic as the kit's cell transistors. Nothing here is from an extracted
-layout yet (the core is not drawn) or from the model (not built yet). Corners: tt (1.8 V, 27 C),
-ss_cold (1.71 V, -40 C, R and C high), ss_hot (1.71 V, 85 C, R and C high), ff_hot (1.89 V, 85 C,
-R and C low).
+The extracted column comes from one whole `signoff run signoff/clovane.toml` on 2026-12-25, in
+which every bench that holds the core simulates its C-only extraction, and every other block is
+schematic (transistors with junction areas and estimated wire loads, the control logic as the
+kit's cell transistors). The schematic column comes from `signoff sim signoff/clovane.toml
+rf_gain two_tone startup power power_down if_band lo_loop --schematic --samples 0` on the same
+design the same day. Nothing here comes from the model, which is not built yet. Corners: tt
+(1.8 V, 27 C), ss_cold (1.71 V, −40 C, R and C high), ss_hot (1.71 V, 85 C, R and C high), ff_hot
+(1.89 V, 85 C, R and C low). Each cell reads extracted / schematic.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.46 | 10.69 | 8.01 | 6.50 | rf_gain |
-| trimmed code (a3/b3 from the test sweeps) | 0…7 | 4 (3.87) | 3 (3.48) | 5 (4.90) | 4 (4.11) | rf_gain |
-| CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.51 | −0.46 | −0.77 | −0.53 | rf_gain (spread 0.31) |
-| two-tone IIP3, trimmed code (dBm) | — | +7.83 | | | | two_tone |
-| two-tone IIP3, auxiliary pair off (dBm) | — | +1.70 | | | | two_tone |
-| IIP3 gain of the trim (dB) | ≥ 3 | 6.13 | | | | two_tone |
-| power, CODE = 7, LO running (mW) | ≤ 30 | 16.76 | | | | power |
-| power-down current, LO driven (uA) | ≤ 5 | 0.004 | 0.0015 | 0.019 | 0.30 | power_down |
-| IF pole (MHz) | ≥ 200 | 279 | 264 | 236 | 287 | if_band |
-| LO swing ratio after start-up | ≥ 0.9 | 1.13 | 1.18 | 1.12 | 1.09 | startup |
-| LO input loop phase margin (deg) | ≥ 60 | 89 | 71 | 82 | 95 | lo_loop |
-| LO buffer power (mW), phases' crossing (× VDD) | — | 6.78, 0.78 | 5.71, 0.73 | 6.10, 0.83 | 8.07, 0.84 | startup |
+| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.35 / 8.46 | 9.12 / 9.23 | 7.88 / 8.03 | 6.61 / 6.71 | rf_gain |
+| trimmed code (a3/b3) | 0…7 | 4 (3.92) / 4 (3.92) | 4 (3.67) / 4 (3.67) | 5 (4.94) / 5 (4.94) | 4 (3.85) / 4 (3.86) | rf_gain |
+| CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.59 / −0.48 | −1.17 / −1.06 | −0.88 / −0.74 | −0.59 / −0.47 | rf_gain |
+| two-tone IIP3, trimmed code (dBm) | — | +7.63 / +8.07 | | | | two_tone |
+| two-tone IIP3, auxiliary pair off (dBm) | — | +1.58 / +1.61 | | | | two_tone |
+| IIP3 gain of the trim (dB) | ≥ 3 | 6.05 / 6.46 | | | | two_tone |
+| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 32.0 / 31.5 | | | | two_tone |
+| power, CODE = 7, LO running (mW) | ≤ 30 | 19.23 / 19.12 | | | | power |
+| power-down current, LO driven (µA) | ≤ 5 | 0.004 / 0.004 | 0.002 / 0.002 | 0.020 / 0.020 | 0.32 / 0.32 | power_down |
+| IF pole (MHz) | ≥ 200 | 275 / 276 | 256 / 256 | 232 / 233 | 290 / 291 | if_band |
+| LO swing ratio after start-up | ≥ 0.9 | 1.12 / 1.12 | 1.17 / 1.17 | 1.12 / 1.12 | 1.08 / 1.09 | startup |
+| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 5.1 / 4.8 | 5.3 / 5.0 | 4.8 / 4.5 | 5.2 / 4.8 | startup |
+| LO phases' crossing (× VDD) | — | 0.75 / 0.75 | 0.70 / 0.70 | 0.80 / 0.80 | 0.82 / 0.82 | startup |
+| LO input loop phase margin (deg) | ≥ 60 | 89 / 89 | 71 / 71 | 82 / 82 | 95 / 95 | lo_loop |
+
+The spread of CG less the prediction is 0.58 dB extracted (0.59 schematic), against 1 dB. The
+test sweeps' headroom comes from the headroom bench on the schematic core at every corner: main
+pair at least 0.20 V, quad 0.17 V, auxiliary units 0.16 V, follower sinks 0.26 V (all at ss_hot),
+and the load nodes stay at least 0.14 V below VDD with the auxiliary pair swept alone.
+
+Under mismatch (4 fixed-seed samples at tt, extracted core), the trim picked code 4 in every
+sample, with a3/b3 of 3.87, 3.89, 4.01 and 3.99, residues of 0.27, 0.24, 0.15 and 0.16 of a code
+step, and CG of 8.40, 8.32, 8.24 and 8.26 dB (row `cg_mismatch`, at least 3 dB).
+
+Each block's shortest bench was also run once at the crossings of the specification's ranges (slow
+transistors with low passives, fast with high, fast and hot at low supply, sf and fs), outside CI.
+Every row held there. doc/crossings.rst has the figures, and the two thin margins it found.
 
 Not yet built, and listed in signoff/pending: the model (the worst-corner IIP3 row, its mismatch
-run and the model/transistor agreement), the logic's bench and flow, the drawn core, the datasheet,
-three of the four planted faults. The planted fault "LO input stage's power-down gate left out"
-is built (tests/faults/lo_pd_gate.patch) and fails pd_current as it should.
+run and the model/transistor agreement), the logic's bench and flow, the datasheet, and the
+circuit-B and logic faults. The planted faults "LO input stage's power-down gate left out"
+(caught by pd_current) and "drain contacts of one main-pair finger left out" (caught by LVS) are
+built.
 
 ## Commands
 
@@ -70,11 +104,10 @@ Two commands, on a machine with the kit and tools under `$PDK_ROOT`:
     make tt      # the main job: the whole mixer on transistors at typical (trim, CG, IIP3 trimmed and off, power, code)
     make test    # the tests, then `signoff run` on each configuration in signoff/, then signoff/pending
 
-`make tt` takes about 13 minutes (the two-tone bench is most of it); `make test` about 11 minutes
-on 8 cores.
-
-`make` alone builds the control logic's netlist (build/clovane_ctrl.spice); both targets do it
-first, and install the Python packages the project imports (numpy) and pytest.
+`make` alone builds the control logic's netlist (build/clovane_ctrl.spice) and draws the core
+(build/gds/core.gds); both targets do it first, and install the Python packages the project
+imports (numpy, gdstk) and pytest. `make crossings` runs the crossings outside CI and rewrites
+doc/crossings.rst, and `make plots` draws the layout picture.
 
 ## Sign-off
 
@@ -82,7 +115,9 @@ The project needs the sign-off command `signoff` (installed on the machine, test
 project neither writes nor tests what it checks). `make test` runs it whole on each configuration
 in signoff/. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every
 failing item stands in signoff/pending, the project's list of unmet rows and unbuilt parts, each
-with its reason. The locked limits are in signoff/clovane.limits.toml; the implementation's
-cells, benches and own rows in signoff/clovane.toml.
+with its reason. The locked limits are in signoff/clovane.limits.toml and signoff/core.limits.toml; the
+implementation's cells, benches and own rows in signoff/clovane.toml (the whole mixer) and
+signoff/core.toml (the drawn core: DRC, LVS, extraction and its null ratio).
 
 Design notes: doc/design_notes.md. Review findings and what covers them: doc/design_review.rst.
+The tester's procedure: doc/test_program.md.

@@ -170,7 +170,11 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     0.37 mA into four pair fingers, and the bleeds' gate switch is 8 um. Same run: every line
     settled by 62 ns, 22 ns after release; startup at tt prints VCM_RF 5.1 mV from its DC value
     (LO ripple) and a swing ratio of 1.12. The cost is 1.3 mA of supply current (power 19.2 mW at
-    tt, from 16.8).
+    tt, from 16.8). The tails now reach IREF through two mirrors whose drains sit at other
+    voltages than their diodes', which is the likely cause of a shift at ss_cold (the currents
+    were not measured apart): a3/b3 went from 3.47 to 3.67 there, the code from 3 to 4, CG from 10.69 to 9.23 dB and CG less
+    the prediction from -0.46 to -1.06 dB (rf_gain, schematic core). Every row still holds, and
+    the spread of CG less the prediction is 0.59 dB against 1 dB.
 25. **The keepers left 0.0994 V at the slow, cold, low-resistance crossing** (ss, 1.71 V, -40 C,
     R and C low), against the 0.1 V of `aux_sweep_load_margin`. Fix: 0.2 mA a side (8 units).
 26. **The two-tone floor was VCM_RF relaxing against the bench capacitor.** With the 100 pF from
