@@ -103,7 +103,7 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        nothing, and OP and ON sit at VDD with the bleeds in triode. The fitted cubic is the
        bleeds'
      - The bleeds have their own enable (EN_BLEED), on only with the main tail. Keepers of
-       0.15 mA a side, on only with the main tail off, hold the loads at least 0.1 V below VDD
+       0.2 mA a side, on only with the main tail off, hold the loads at least 0.1 V below VDD
        when the auxiliary pair steers most of its current to one side
      - Row ``aux_sweep_load_margin`` (at least 0.1 V) at every corner
    * - S2

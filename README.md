@@ -104,6 +104,8 @@ Two commands, on a machine with the kit and tools under `$PDK_ROOT`:
     make tt      # the main job: the whole mixer on transistors at typical (trim, CG, IIP3 trimmed and off, power, code)
     make test    # the tests, then `signoff run` on each configuration in signoff/, then signoff/pending
 
+`.ci/run`, which runs `make test` in a clean clone, took 592 s on 8 cores on 2026-12-25.
+
 `make` alone builds the control logic's netlist (build/clovane_ctrl.spice) and draws the core
 (build/gds/core.gds); both targets do it first, and install the Python packages the project
 imports (numpy, gdstk) and pytest. `make crossings` runs the crossings outside CI and rewrites
