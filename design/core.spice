@@ -1,15 +1,14 @@
 * Clovane core
-* Both transconductor pairs and the switching quad: the devices drawn together by
-* scripts/draw_core.py. Every unit is its own instance, so mismatch draws stay independent.
-* The wiring inside the core comes from its extraction, so this file holds no wire loads.
 .subckt core RFP RFN XP XN S SA0 SA1 SA2 LP LN OP ON VSS
+* Drawn by scripts/draw_core.py: the wiring comes from its extraction, so no wire loads here.
 
 * main pair: 22 x 4 um at minimum L, gm/ID ~ 10 at 2 mA a side
 XM1 XP RFP S VSS sky130_fd_pr__nfet_01v8 w=88 l=0.15 nf=22 ad=12.76 as=13.92 pd=94.38 ps=103
 XM2 XN RFN S VSS sky130_fd_pr__nfet_01v8 w=88 l=0.15 nf=22 ad=12.76 as=13.92 pd=94.38 ps=103
 
 * auxiliary units: 5 x 4 um at L 0.25, gm/ID ~ 18 at 62.5 uA a side
-* Cross-coupled: the RFP device drains into XN.
+* Cross-coupled: the RFP device drains into XN. Every unit is its own instance, so that
+* mismatch draws stay independent.
 * segment 0 (1 unit)
 XA00P XN RFP SA0 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 XA00N XP RFN SA0 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74

@@ -1,5 +1,4 @@
 * Clovane RF termination
-* 50 ohm a side from RFP and RFN to the centre tap VCM_RF, which the bias block's replica sets.
 .subckt rf_term RFP RFN VCM_RF VSS
 
 * four res_high_po of ~ 200 ohm in parallel a side (59 ohm head + 141 ohm body)

@@ -1,11 +1,10 @@
 * Clovane tails
-* Main and auxiliary tail mirrors from VBN, each with a gate switch: pass VBN when enabled,
-* clamp the gate to VSS otherwise.
 .subckt tails S SA0 SA1 SA2 VBN EN EN0 EN1 EN2 VDD VSS
 
 * main tail: 160 units of 4 um / 0.5 um, 25 uA a unit (4 mA)
 * Vdsat 0.11 V at ss_cold to 0.17 V hot, so VCM_RF can sit low enough for the LO crossings.
 XMT S TG VSS VSS sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=160 ad=92.8 as=93.96 pd=686.4 ps=695
+* gate switch: pass VBN when enabled, clamp to VSS otherwise
 * 8 um switch against ~ 2.7 pF of tail gate: settles within a few ns after the LO starts
 XMPS VBN EN TG VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMCL TG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
