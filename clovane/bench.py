@@ -74,15 +74,70 @@ def top_without_includes():
     return "\n".join(l for l in text.splitlines() if not l.lower().startswith(".include"))
 
 
-def fixture():
+# The control logic's outputs, and the nets that an open top brings out as ports.
+ENABLES = ("en_bias", "en_main", "en_aux0", "en_aux1", "en_aux2", "en_load", "en_bleed",
+           "lo_run", "lo_hold_p", "tg", "tgb")
+OPEN_NETS = ENABLES + ("xp", "xn", "s", "sa0", "sa1", "sa2", "lp", "ln")
+
+
+def open_top(lo_detached=False):
+    """The top as subcircuit clovane_open: the same instances in the same order (so that mismatch
+    draws match the top's), the logic's outputs cut off and brought out with X, the source nodes
+    and the LO lines, so that a block bench drives them. With lo_detached the LO buffer's outputs
+    are cut off too."""
+    lines = []
+    for line in top_without_includes().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    out = []
+    for line in lines:
+        words = line.split()
+        if not words:
+            out.append(line)
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and words[1].lower() == "clovane":
+            words = [".subckt", "clovane_open"] + words[2:] + list(OPEN_NETS)
+        elif head == ".ends" and words[1:2] and words[1].lower() == "clovane":
+            words = [".ends", "clovane_open"]
+        elif head == "xctrl":
+            words = [words[0]] + [f"{w}_ctrl" if w.lower() in ENABLES else w for w in words[1:]]
+        elif head == "xlo" and lo_detached:
+            words = [words[0]] + [f"{w}_buf" if w.lower() in ("lp", "ln") else w
+                                  for w in words[1:-1]] + [words[-1]]
+        out.append(" ".join(words))
+    text = "\n".join(out)
+    if ".subckt clovane_open" not in text or not all(f" {n}_ctrl " in text for n in ENABLES):
+        raise BenchError("design/clovane.spice: could not open the top (xctrl or .subckt not found)")
+    return text
+
+
+def fixture(open_lo=None):
+    """The shared fixture around the top; with open_lo set (False or True), around clovane_open
+    with the opened nets on top-level nodes of the same names."""
     text = (ROOT / "benches" / "fixture.spice").read_text()
     out = []
     for line in text.splitlines():
         if line.lower().startswith(".include") and "clovane.spice" in line:
-            out.append(top_without_includes())
+            out.append(top_without_includes() if open_lo is None else open_top(open_lo))
+        elif open_lo is not None and line.lower().startswith("xdut"):
+            out.append(line.rsplit(None, 1)[0] + " " + " ".join(OPEN_NETS) + " clovane_open")
         else:
             out.append(line)
     return "\n".join(out)
+
+
+def enables(vdd, **levels):
+    """Bench sources on the opened logic outputs: each at 0 or vdd, TGB the complement of TG."""
+    unknown = set(levels) - set(ENABLES)
+    if unknown:
+        raise ValueError(f"no such enable: {sorted(unknown)}")
+    values = {n: 0 for n in ENABLES}
+    values.update({k: int(bool(v)) for k, v in levels.items()})
+    values["tgb"] = 1 - values["tg"]
+    return "\n".join(f"vb_{n} {n} 0 {values[n] * vdd:.6g}" for n in ENABLES)
 
 
 def pins(tm=0, tsel=0, code=0, pd=0, rstn=1):
@@ -99,16 +154,16 @@ def defines_subckt(text, name):
     return bool(pattern.search(text))
 
 
-def netlist(params, source, extra_includes=()):
+def netlist(params, source, extra_includes=(), open_lo=None):
     """The bench circuit: header, cells, own includes, top, fixture, pins, RF network, then
-    parameter values."""
+    parameter values. open_lo: see fixture()."""
     pins_static = (ROOT / "benches" / "pins_static.spice").read_text()
     return "\n".join([
         f"* {source}",
         f".include {env('SIGNOFF_HEADER')}",
         f".include {env('SIGNOFF_NETLIST')}",
         *(f".include {path}" for path in extra_includes),
-        fixture(),
+        fixture(open_lo),
         pins_static,
         RF_NETWORK,
         params,
@@ -143,9 +198,9 @@ class Runner:
         (self.dir / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
 
-    def run(self, name, params, control):
+    def run(self, name, params, control, open_lo=None):
         deck = self.dir / f"{name}.sp"
-        text = netlist(params + self.params, f"Clovane bench run {name}", self.includes)
+        text = netlist(params + self.params, f"Clovane bench run {name}", self.includes, open_lo)
         deck.write_text(text + "\n.control\nset num_threads=1\n" + control + "\n.endc\n.end\n")
         log = self.dir / f"{name}.log"
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,
@@ -163,11 +218,12 @@ class Runner:
 
     # ---- test-mode sweeps -------------------------------------------------------------------
 
-    def sweep(self, label, tsel, code, kinds=SCHEMATIC_KINDS):
+    def sweep(self, label, tsel, code, kinds=SCHEMATIC_KINDS, probes=None):
         """One test-mode DC sweep: pins at +-V_S (the EMF span set from the termination's own
         divider, measured in the same run), 41 points; writes vin, atbp, atbn, vcm, the load
         nodes op and on, and the headroom of each device of the given kinds of
-        HEADROOM_DEVICES."""
+        HEADROOM_DEVICES, and each node of probes ({column: node})."""
+        probes = dict(probes or {})
         saves = ["v(rfp)", "v(rfn)", "v(atbp)", "v(atbn)", "v(xdut.vcm_rf)", "v(xdut.op)",
                  "v(xdut.on)"]
         lets = []
@@ -180,6 +236,10 @@ class Runner:
                 saves += [f"{inst}[vds]", f"{inst}[vdsat]"]
                 lets.append(f"let hd_{kind}{i} = {inst}[vds] - {inst}[vdsat]")
                 cols.append(f"hd_{kind}{i}")
+        for col, node in probes.items():
+            saves.append(f"v({node})")
+            lets.append(f"let {col} = v({node})")
+            cols.append(col)
         step = 1.0 / (N_SWEEP - 1) * 2
         control = "\n".join([
             "save " + " ".join(saves),
@@ -209,15 +269,15 @@ class Runner:
             raise BenchError(f"sweep {label} has {len(table['vin'])} points, not {N_SWEEP}")
         return table
 
-    def trim(self, kinds=SCHEMATIC_KINDS):
+    def trim(self, kinds=SCHEMATIC_KINDS, probes=None):
         """The test program on transistors: main, aux at 7, pick, both at the code.
         Returns (pick, gain, report) where report holds the R1/R2 figures, with the headroom
         of the given kinds of HEADROOM_DEVICES."""
         checks = dict(vdd=self.vdd)
-        main = self.sweep("sweep_main", tsel=1, code=0, kinds=kinds)
-        aux = self.sweep("sweep_aux", tsel=2, code=7, kinds=kinds)
+        main = self.sweep("sweep_main", tsel=1, code=0, kinds=kinds, probes=probes)
+        aux = self.sweep("sweep_aux", tsel=2, code=7, kinds=kinds, probes=probes)
         pick = trim.pick_code(main, aux, **checks)
-        both = self.sweep("sweep_both", tsel=3, code=pick.code, kinds=kinds)
+        both = self.sweep("sweep_both", tsel=3, code=pick.code, kinds=kinds, probes=probes)
         gain = trim.gain_at_code(both, pick.b3, code=pick.code, **checks)
         report = {
             "vcm_move_mv": 1e3 * max(pick.main.vcm_move, pick.aux.vcm_move, gain.both.vcm_move),
@@ -230,6 +290,7 @@ class Runner:
             # auxiliary pair in the main sweep) has no Vdsat to speak of there.
             tables = {"pair": [main, both], "aux": [aux, both]}.get(kind, [main, aux, both])
             report[f"headroom_{kind}_v"] = headroom(kind, tables)
+        self.sweeps = {"main": main, "aux": aux, "both": both}
         return pick, gain, report
 
 

@@ -8,6 +8,7 @@ returning a zero, a NaN or a guess.
   iip3_dbm(p_avail_dbm, a_fund, a_im3)        -> input intercept, dBm
   fit_poly(x, y, order=5, odd=False)          -> coefficients by power, c[k] multiplies x**k
   db20(x), dbm_from_peak(v_peak, r=50.0)      -> small helpers
+  edges(t, v, period, t_start, periods)       -> levels, 10-90 % edges, duty of a clock
 """
 
 import math
@@ -25,6 +26,7 @@ __all__ = [
     "poly_eval",
     "db20",
     "dbm_from_peak",
+    "edges",
 ]
 
 
@@ -253,3 +255,66 @@ def poly_eval(c, x):
     """Evaluate sum_k c[k] x**k (the form fit_poly returns)."""
     x = np.asarray(x, dtype=float)
     return sum(ck * x**k for k, ck in enumerate(c))
+
+
+def edges(t, v, period, t_start, periods):
+    """Levels, 10-90 % edges and duty at half swing of a periodic square-ish wave.
+
+    Over `periods` whole periods from t_start: v_low and v_high are the mean minimum and maximum
+    a period; t_rise and t_fall the mean 10-90 % times of the rising and falling edges; duty the
+    mean share of a period spent above the half-swing level. Refuses a window that the data do
+    not cover, a swing under 10 % of the high level, and a period without exactly one rising
+    and one falling crossing of each threshold.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("t and v must be 1-D, of equal length, with at least 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("t or v holds NaN or inf")
+    if not (isinstance(periods, (int, np.integer)) and periods >= 1 and period > 0):
+        raise MeasureError(f"need a positive period and a whole number of periods, got "
+                           f"{period!r}, {periods!r}")
+    t_end = t_start + periods * period
+    if t[0] > t_start or t[-1] < t_end:
+        raise MeasureError(f"data cover [{t[0]:.4g}, {t[-1]:.4g}] s, not [{t_start:.4g}, "
+                           f"{t_end:.4g}] s")
+    lows, highs = [], []
+    for k in range(periods):
+        inside = (t >= t_start + k * period) & (t <= t_start + (k + 1) * period)
+        lows.append(float(np.min(v[inside])))
+        highs.append(float(np.max(v[inside])))
+    v_low, v_high = float(np.mean(lows)), float(np.mean(highs))
+    swing = v_high - v_low
+    if not swing > 0.1 * abs(v_high):
+        raise MeasureError(f"swing {swing:.4g} V is no square wave")
+
+    def crossings(level):
+        above = v >= level
+        idx = np.nonzero(above[1:] != above[:-1])[0]
+        times = t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+        rising = above[idx + 1]
+        keep = (times >= t_start) & (times < t_end)
+        return times[keep & rising], times[keep & ~rising]
+
+    r10, f10 = crossings(v_low + 0.1 * swing)
+    r50, f50 = crossings(v_low + 0.5 * swing)
+    r90, f90 = crossings(v_low + 0.9 * swing)
+    if not all(len(x) == periods for x in (r10, f10, r50, f50, r90, f90)):
+        raise MeasureError("not one rising and one falling crossing of each threshold a period")
+
+    def following(a, b):
+        """For each time in a, the next time in b (wrapping by a period)."""
+        out = []
+        for x in a:
+            later = b[b >= x]
+            out.append(later[0] - x if later.size else b[0] + periods * period - x)
+        return np.array(out)
+
+    t_rise = float(np.mean(following(r10, r90)))
+    t_fall = float(np.mean(following(f90, f10)))
+    high = following(r50, f50)
+    if np.any(high >= period):
+        raise MeasureError("a high time of a period or more")
+    return {"v_low": v_low, "v_high": v_high, "t_rise": t_rise, "t_fall": t_fall,
+            "duty": float(np.mean(high)) / period}

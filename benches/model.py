@@ -1,0 +1,370 @@
+#!/usr/bin/env python3
+"""Clovane model bench."""
+import json
+import math
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from clovane import measure, model
+from clovane.bench import BenchError, Runner, emit, enables, env, pins, run_bench
+
+F_LO, F1, F2 = 2.400e9, 2.440e9, 2.460e9
+F_IF, F_IM3 = F1 - F_LO, 2 * F1 - F2 - F_LO
+P_AVAIL = -25.0
+SOURCE_PROBES = {"vs": "xdut.s", "vsa0": "xdut.sa0", "vsa1": "xdut.sa1", "vsa2": "xdut.sa2"}
+SEGMENT_UNITS = (1, 2, 4)
+STEER_SHARE = 0.25  # steering sweep: differential X current a side, share of the bias
+K_PINS = 0.49  # pins over EMF at 2.44 GHz, about: the drive estimate only
+BACK_END_DB = 5.0
+SPAN_MARGIN = 1.6  # back-end sweep over the test sweep's own current span
+T_SETTLE, T_LEN, T_STEP = 20e-9, 50e-9, "8p"
+LO_PERIODS = 10
+FLOOR_MARGIN_DB = 20.0
+WORKERS = 4
+WRITE = "set wr_singlescale\nset wr_vecnames"
+# .noise from the IF up to where the pairs' flicker has died out; the first point is the IF
+NOISE_SWEEP = "dec 5 40e6 640e6"
+NOISE_POINTS = 7
+
+
+def x_drive(icm, idc=0.0, it1=0.0, it2=0.0):
+    """X drive of the open top: icm sunk a side (fxn copies ixp), differential idc and two tones."""
+    return "\n".join([
+        "vxs xp xps 0", f"ixp xps 0 dc {icm:.6g}", "fxn xn 0 vxs 1",
+        f"idf xp xn dc {idc:.6g}",
+        f"idt1 xp xn dc 0 sin(0 {it1:.6g} {F1:.6g})",
+        f"idt2 xp xn dc 0 sin(0 {it2:.6g} {F2:.6g})"])
+
+
+def test_mode(vdd, bleed):
+    return enables(vdd, en_bias=1, en_load=1, en_bleed=bleed, lo_hold_p=1, tg=1)
+
+
+def centre(table, column):
+    return float(table[column][np.argmin(np.abs(table["vin"]))])
+
+
+def load_level(table):
+    return (centre(table, "op") + centre(table, "on")) / 2
+
+
+def span_needed(table, icm, level_curve, bias):
+    """Differential X current that a sweep spans, with margin: its ATB excursion over the load's
+    slope at that bias (the back end must cover the sweep, and no more, to fit well)."""
+    y = table["atbp"] - table["atbn"]
+    slope = abs(np.interp(bias, icm, np.gradient(level_curve, icm)))
+    if not slope > 0:
+        raise BenchError("the load level does not move with the X current")
+    return SPAN_MARGIN * float(np.max(np.abs(y - centre(table, "atbp") + centre(table, "atbn")))) / slope
+
+
+def match_bias(icm, level_curve, level):
+    """Common-mode X current a side that puts the load nodes at a sweep's own level."""
+    icm, lv = np.asarray(icm, dtype=float), np.asarray(level_curve, dtype=float)
+    if np.any(np.diff(lv) >= 0) or not lv.min() <= level <= lv.max():
+        raise BenchError(f"load level {level:.4f} V is not reached by the X-current sweep "
+                         f"({lv.min():.4f}..{lv.max():.4f} V), or the load does not fall with it")
+    return float(np.interp(level, lv[::-1], icm[::-1]))
+
+
+# ---- block runs ---------------------------------------------------------------------------
+
+def bias_curves(r):
+    """Load level against the X current a side, with the bleeds on and off."""
+    control = ["save v(xdut.op) v(xdut.on)", WRITE]
+    for bleed in (1, 0):
+        control += [f"alter @vb_en_bleed[dc] = {bleed * r.vdd:.6g}", "dc ixp 0.1m 3.5m 0.1m",
+                    "let level = (v(xdut.op) + v(xdut.on)) / 2", f"wrdata bias_{bleed}.dat level"]
+    r.run("bias", pins() + "\n" + test_mode(r.vdd, 1) + "\n" + x_drive(2e-3),
+          "\n".join(control), open_lo=False)
+    curves = {}
+    for bleed in (1, 0):
+        t = r.table(f"bias_{bleed}.dat")
+        curves[bleed] = (t[next(iter(t))], t["level"])
+    return curves
+
+
+def back_end(r, icm):
+    """The back end's DC transfer at each sweep's bias; at the trimmed code's, its X-to-IF
+    transfer and its own output noise. icm: {sweep: (current a side, bleeds on, differential
+    current span)}."""
+    i_both = icm["both"][0]
+    # noise first: a save list leaves the noise analysis nothing to write
+    control = ["alter @idf[acmag] = 1", f"noise v(ifp,ifn) idf {NOISE_SWEEP}", "setplot noise1",
+               WRITE, "wrdata be_noise.dat onoise_spectrum", "ac lin 3 20e6 60e6",
+               "let tr = real(v(ifp) - v(ifn))", "let ti = imag(v(ifp) - v(ifn))",
+               "wrdata be_ac.dat tr ti", "save v(atbp) v(atbn)"]
+    for name, (i, bleed, span_d) in icm.items():
+        span = span_d / 2
+        control += [f"alter @ixp[dc] = {i:.6g}", f"alter @vb_en_bleed[dc] = {bleed * r.vdd:.6g}",
+                    f"dc idf {-span:.6g} {span * 1.0001:.6g} {span / 20:.6g}",
+                    "let y = v(atbp) - v(atbn)", f"wrdata be_{name}.dat y"]
+    r.run("be", pins() + "\n" + test_mode(r.vdd, 1) + "\n" + x_drive(i_both),
+          "\n".join(control), open_lo=False)
+    out = {}
+    for name in icm:
+        t = r.table(f"be_{name}.dat")
+        out[name] = model.BackEnd.from_sweep(2 * t[next(iter(t))], t["y"])
+    ac = measure.read_table(r.dir / "be_ac.dat", columns=["tr", "ti"], min_rows=3)
+    # per differential X current: i_d = 2 idf
+    out["t_if"] = dict(zip((20e6, 40e6, 60e6), (ac["tr"] + 1j * ac["ti"]) / 2))
+    nz = measure.read_table(r.dir / "be_noise.dat", columns=["onoise_spectrum"],
+                            min_rows=NOISE_POINTS)
+    out["noise_freqs"] = nz[next(iter(nz))]
+    out["s_back_end"] = nz["onoise_spectrum"] ** 2
+    return out
+
+
+def steering(r, icm, v_cm):
+    """Quad's DC steering: differential output against v_LP - v_LN at the LO's crossing level."""
+    drive = "\n".join([x_drive(icm, idc=STEER_SHARE * icm), f"vlocm lom 0 {v_cm:.6g}",
+                       "vlod lod 0 dc 0", "elp lp lom lod 0 0.5", "eln ln lom lod 0 -0.5"])
+    control = "\n".join(["save v(xdut.op) v(xdut.on)", "dc vlod -2.5 2.5 0.05",
+                         "let y = v(xdut.op) - v(xdut.on)", WRITE, "wrdata steer.dat y"])
+    r.run("steer", pins() + "\n" + test_mode(r.vdd, 1) + "\n" + drive, control, open_lo=True)
+    t = r.table("steer.dat")
+    vd, y = t[next(iter(t))], t["y"]
+    mid, half = (y[-1] + y[0]) / 2, (y[-1] - y[0]) / 2
+    if not abs(half) > 0:
+        raise BenchError("the quad does not steer")
+    return vd, np.clip((y - mid) / half, -1, 1)
+
+
+def source_nodes(r):
+    """Impedance into S, SA0..SA2 and across X, test mode at code 7, by AC current injection."""
+    nodes = ("s", "sa0", "sa1", "sa2", "x")
+    lines = [f"ii_{n} 0 {n} dc 0 ac 0" for n in nodes[:-1]] + ["ii_x xp xn dc 0 ac 0"]
+    levels = dict(en_bias=1, en_main=1, en_aux0=1, en_aux1=1, en_aux2=1, en_load=1,
+                  en_bleed=1, lo_hold_p=1, tg=1)
+    control = ["save v(s) v(sa0) v(sa1) v(sa2) v(xp) v(xn)", WRITE]
+    for n in nodes:
+        probe = "v(xp) - v(xn)" if n == "x" else f"v({n})"
+        control += [f"alter @ii_{n}[acmag] = 1", "ac dec 40 1e6 1e10",
+                    f"let zr = real({probe})", f"let zi = imag({probe})",
+                    f"wrdata z_{n}.dat zr zi", f"alter @ii_{n}[acmag] = 0"]
+    r.run("source_ac", pins() + "\n" + enables(r.vdd, **levels) + "\n" + "\n".join(lines),
+          "\n".join(control), open_lo=False)
+    z = {}
+    for n in nodes:
+        t = measure.read_table(r.dir / f"z_{n}.dat", columns=["zr", "zi"], min_rows=10)
+        f = t[next(iter(t))]
+        z[n] = (f, t["zr"] + 1j * t["zi"])
+    return z
+
+
+def impedance(z, f):
+    freq, zc = z
+    if not freq[0] <= f <= freq[-1]:
+        raise BenchError(f"{f:.4g} Hz outside the AC run")
+    return complex(np.interp(f, freq, zc.real) + 1j * np.interp(f, freq, zc.imag))
+
+
+def noise_runs(r, code):
+    """Output density at the IF and gain from the EMF with the LO frozen (test mode) at the
+    trimmed code, main pair alone and code 7; the input divider at 40 MHz and 2.44 GHz."""
+    runs = {"trim": (3, code), "main": (1, 0), "seven": (3, 7)}
+    control = [WRITE, "alter @vsw[acmag] = 1"]
+    for i, (name, (tsel, k)) in enumerate(runs.items()):
+        levels = {"vtsel1": tsel >> 1, "vtsel0": tsel & 1, "vcode2": (k >> 2) & 1,
+                  "vcode1": (k >> 1) & 1, "vcode0": k & 1}
+        control += [f"alter @{src}[dc] = {v * r.vdd:.6g}" for src, v in levels.items()]
+        # each .noise leaves a spectrum plot and a totals plot: noise1, noise3, ... are spectra
+        control += [f"noise v(ifp,ifn) vsw {NOISE_SWEEP}", f"setplot noise{2 * i + 1}",
+                    f"wrdata noise_{name}.dat onoise_spectrum inoise_spectrum"]
+    control += ["ac lin 3 40e6 2.44e9", "let kr = real(v(rfp) - v(rfn))",
+                "let ki = imag(v(rfp) - v(rfn))", "wrdata k_in.dat kr ki"]
+    r.run("noise", pins(tm=1, tsel=3, code=code) + "\n.param vsw_v=0", "\n".join(control))
+    out = {}
+    for name, (_, k) in runs.items():
+        t = measure.read_table(r.dir / f"noise_{name}.dat",
+                               columns=["onoise_spectrum", "inoise_spectrum"],
+                               min_rows=NOISE_POINTS)
+        density, inp = t["onoise_spectrum"], t["inoise_spectrum"]
+        out[name] = {"code": k, "freqs": t[next(iter(t))], "s_out": density**2,
+                     "gain_emf": density / inp}
+    k = measure.read_table(r.dir / "k_in.dat", columns=["kr", "ki"], min_rows=3)
+    out["k_if"], out["k_rf"] = (complex(k["kr"][i], k["ki"][i]) for i in (0, 2))
+    return out
+
+
+def lo_run(r, code):
+    """LO phases at the quad in normal mode: edges, levels and duty over the last periods."""
+    period = 1 / F_LO
+    t_stop = 12e-9
+    control = "\n".join(["save v(xdut.lp) v(xdut.ln)", f"tran 1p {t_stop:.4g} 0 2p",
+                         "let lp = v(xdut.lp)", "let ln = v(xdut.ln)", WRITE, "wrdata lo.dat lp ln"])
+    r.run("lo", pins(code=code) + "\n.param vsw_v=0", control)
+    t = r.table("lo.dat")
+    time = t[next(iter(t))]
+    start = t_stop - (LO_PERIODS + 0.5) * period
+    p = measure.edges(time, t["lp"], period, start, LO_PERIODS)
+    n = measure.edges(time, t["ln"], period, start, LO_PERIODS)
+    lo = model.LoEdges(period, (p["v_low"] + n["v_low"]) / 2, (p["v_high"] + n["v_high"]) / 2,
+                       (p["t_rise"] + n["t_rise"]) / 2 / 0.8, (p["t_fall"] + n["t_fall"]) / 2 / 0.8,
+                       (p["duty"] + n["duty"]) / 2)
+    win = time >= start
+    diff = t["lp"][win] - t["ln"][win]
+    idx = np.nonzero(np.diff(np.sign(diff)))[0]
+    if idx.size < 2 * LO_PERIODS - 1:
+        raise BenchError(f"LO phases cross {idx.size} times in {LO_PERIODS} periods")
+    cross = float(np.mean(t["lp"][win][idx]))
+    return lo, cross
+
+
+def back_end_tones(r, name, icm, i_tone, it2):
+    """Block two-tone: core (tails off), LO buffer and loads, differential current i_tone a
+    tone at X; IF tones."""
+    it = i_tone / 2
+    levels = dict(en_bias=1, en_load=1, en_bleed=1, lo_run=1)
+    control = "\n".join(["save v(ifp) v(ifn)", f"tran 1p {T_SETTLE + T_LEN:.4g} 0 {T_STEP}",
+                         "let vif = v(ifp) - v(ifn)", WRITE, f"wrdata {name}.dat vif"])
+    r.run(name, pins() + "\n" + enables(r.vdd, **levels) + "\n"
+          + x_drive(icm, it1=it, it2=it2 * it), control, open_lo=False)
+    t = r.table(f"{name}.dat")
+    time = t[next(iter(t))]
+    fund, im3 = measure.tone(time, t["vif"], [F_IF, F_IM3], T_SETTLE, T_LEN)
+    return 2 * it, complex(fund), complex(im3)
+
+
+# ---- the model ----------------------------------------------------------------------------
+
+def source_node(name, table, column, gm, z, sign):
+    s2 = float(measure.fit_poly(table["vin"], table[column], 4)[2])
+    return model.SourceNode(name, s2, gm, impedance(z, 1e6), impedance(z, 2 * F1),
+                            impedance(z, F2 - F1), sign)
+
+
+def main():
+    r = Runner(c_bench=1e-12)
+    temp = float(env("SIGNOFF_TEMP"))
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+
+    # test-mode sweeps and the trim
+    print("model: trim sweeps", flush=True)
+    pick, gain, _ = r.trim(probes=SOURCE_PROBES)
+    sweeps, code = r.sweeps, pick.code
+
+    # block runs that need no back-end bias
+    print(f"model: code {code}; bias curves, source nodes, noise, LO", flush=True)
+    jobs = {"bias": pool.submit(bias_curves, r), "lo": pool.submit(lo_run, r, code),
+            "z": pool.submit(source_nodes, r), "noise": pool.submit(noise_runs, r, code)}
+    curves = jobs["bias"].result()
+    icm = {}
+    for name, bleed in (("both", 1), ("main", 1), ("aux", 0)):
+        bias = match_bias(*curves[bleed], load_level(sweeps[name]))
+        icm[name] = (bias, bleed, span_needed(sweeps[name], *curves[bleed], bias))
+    i_both = icm["both"][0]
+    lo, lo_cross = jobs["lo"].result()
+
+    # back end at each sweep's bias, steering, block two-tone
+    print("model: back end at " + ", ".join(f"{k} {v[0] * 1e3:.3f} mA a side, +-{v[2] * 5e2:.3f} mA"
+                                            for k, v in icm.items()), flush=True)
+    # the block two-tone 5 dB above the transistor two-tone's X current (G_T over the load's
+    # slope), so that its product clears the one-tone floor
+    slope = abs(np.interp(i_both, curves[1][0], np.gradient(curves[1][1], curves[1][0])))
+    i_x = abs(gain.g_t) / slope * K_PINS * model.emf_diff(P_AVAIL + BACK_END_DB)
+    later = {"tones": pool.submit(back_end_tones, r, "be_tones", i_both, i_x, 1.0),
+             "floor": pool.submit(back_end_tones, r, "be_floor", i_both, i_x, 0.0),
+             "be": pool.submit(back_end, r, icm),
+             "steer": pool.submit(steering, r, i_both, lo_cross)}
+    be, (vd, s_curve) = later["be"].result(), later["steer"].result()
+    z, noise = jobs["z"].result(), jobs["noise"].result()
+    i_tone, fund_be, im3_be = later["tones"].result()
+    _, _, floor_be = later["floor"].result()
+    pool.shutdown()
+
+    margin = measure.db20(im3_be) - measure.db20(floor_be)
+    if margin < FLOOR_MARGIN_DB:
+        raise BenchError(f"back-end product stands {margin:.1f} dB above its one-tone floor, "
+                         f"less than {FLOOR_MARGIN_DB} dB")
+
+    # transconductors with the back end taken out
+    g = {k: model.transconductor(sweeps[k]["vin"], sweeps[k]["atbp"] - sweeps[k]["atbn"], be[k])
+         for k in ("main", "aux", "both")}
+    gm_main, gm_unit = float(g["main"][1]), -float(g["aux"][1]) / 7
+    if not (gm_main > 0 and gm_unit > 0):
+        raise BenchError(f"transconductances {gm_main:.4g}, {gm_unit:.4g} A/V: wrong sign")
+    main_node = source_node("s", sweeps["main"], "vs", gm_main, z["s"], 1)
+    units = tuple(source_node(f"sa{j}", sweeps["aux"], f"vsa{j}", SEGMENT_UNITS[j] * gm_unit,
+                              z[f"sa{j}"], -1) for j in range(3))
+
+    # chains: at the trimmed code from its own sweep, and over the codes
+    t_if = be["t_if"]
+    if_phase = (t_if[20e6] / abs(t_if[20e6])) / (t_if[40e6] / abs(t_if[40e6]))
+    tones = model.BackEndTones(i_tone, im3_be / fund_be)
+    k_rf = noise["k_rf"]
+    nodes = (main_node,) + tuple(n for j, n in enumerate(units) if (code >> j) & 1)
+    chain = model.Chain(g["both"], nodes, k_rf, tones, if_phase)
+    chains = {k: model.at_code(k, g["main"], g["aux"], main_node, units, k_rf, tones, if_phase)
+              for k in model.CODES}
+    best = model.best_code(chains)
+
+    # LO, gain
+    _, s = model.switching(lo, vd, s_curve)
+    conv, mean_square = model.conversion(s)
+    # the pairs' RF current that enters the quad: X's admittance less its susceptance
+    y_x = 1 / impedance(z["x"], F1)
+    h_x = y_x.real / y_x
+
+    def cg(c1):
+        return model.conversion_gain_db(c1, abs(h_x), conv, abs(t_if[40e6]), 1.0)
+
+    # noise, an estimate: LO frozen, front taken at its thermal level, folded by s(t)
+    s_be = be["s_back_end"]
+    e_in = model.termination_density(noise["k_if"], temp)
+    runs = []
+    for n in (noise["main"], noise["trim"], noise["seven"]):
+        if not np.allclose(n["freqs"], be["noise_freqs"]):
+            raise BenchError("noise runs at different frequencies")
+        front = model.white_front(n["freqs"], model.front_density(n["s_out"], s_be,
+                                                                  n["gain_emf"], temp))
+        runs.append((n["code"], abs(chains[n["code"]].c[1]), n["gain_emf"][0], front))
+    fit = model.FrontNoise.fit(runs, e_in)
+
+    def nf(k):
+        c1 = chains[k].c[1]
+        return model.nf_ssb_db(fit.density(k, c1), s_be[0], fit.gain(c1), conv, mean_square)
+
+    nf_trim = model.nf_ssb_db(runs[1][3], s_be[0], runs[1][2], conv, mean_square)
+    fund_slope, im3_slope = chain.im3_slope()
+    h_s = main_node.z_2f / main_node.z_low
+
+    figures = {
+        "iip3_dbm": chain.iip3_dbm(P_AVAIL),
+        "cg_db": cg(g["both"][1]),
+        "nf_ssb_db": nf_trim,
+        "nf_front_nv": 1e9 * math.sqrt(runs[1][3]),
+        "nf_back_end_nv": 1e9 * math.sqrt(s_be[0]) / runs[1][2],
+        "back_end_iip3_dbm": chain.back_end_iip3_dbm(P_AVAIL),
+        "back_end_floor_margin_db": margin,
+        "code": code,
+        "code_ratio": pick.ratio,
+        "code_model": best,
+        "code_gap": abs(best - code),
+        "im3_slope": im3_slope,
+        "fund_slope": fund_slope,
+        "slope_ratio": im3_slope / fund_slope,
+        "conv_db": 20 * math.log10(conv),
+        "lo_mean_square": mean_square,
+        "lo_edge_ps": 1e12 * (lo.t_rise + lo.t_fall) / 2,
+        "lo_duty": lo.duty,
+        "lo_cross_v": lo_cross,
+        "h_s_2f_db": 20 * math.log10(abs(h_s)),
+        "h_s_2f_deg": math.degrees(math.atan2(h_s.imag, h_s.real)),
+        "c3_source_share": main_node.c3_source / float(g["main"][3]),
+        "gm_main_ms": 1e3 * gm_main,
+        "a3_over_b3_model": float(g["main"][3]) / (-float(g["aux"][3]) / 7),
+    }
+    for k, ch in chains.items():
+        figures[f"iip3_code{k}_dbm"] = ch.iip3_dbm(P_AVAIL)
+        figures[f"cg_code{k}_db"] = cg(ch.c[1])
+        figures[f"nf_code{k}_db"] = nf(k)
+    print("model: NF is an estimate from .noise with the LO frozen, folded by the LO's "
+          "switching function", flush=True)
+    emit(figures)
+    (r.dir / "model.json").write_text(json.dumps(figures, indent=1))
+
+
+if __name__ == "__main__":
+    run_bench("model", main)

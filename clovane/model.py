@@ -1,0 +1,361 @@
+"""Clovane model of gain, intercept and noise."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from clovane.measure import MeasureError, fit_poly, poly_eval
+
+K_BOLTZMANN = 1.380649e-23
+T0 = 290.0  # noise-figure reference temperature, K
+R_SOURCE = 100.0  # differential source resistance, ohm
+CODES = range(8)
+
+
+class ModelError(ValueError):
+    """The model refused its inputs."""
+
+
+def _finite(name, *values):
+    for v in values:
+        if not np.all(np.isfinite(np.asarray(v, dtype=complex))):
+            raise ModelError(f"{name} is not finite: {v!r}")
+
+
+# ---- the back end's DC transfer, taken out of the test-mode sweeps ---------------------------
+
+@dataclass(frozen=True)
+class BackEnd:
+    """ATB voltage y against differential X current i, from one DC sweep at a sweep's bias.
+
+    inverse[k] multiplies y**k in i = sum inverse[k] y**k, the fit that takes the back end out of
+    a test-mode sweep; forward[k] multiplies i**k in y = B(i).
+    """
+
+    forward: np.ndarray
+    inverse: np.ndarray
+    y_low: float
+    y_high: float
+
+    @classmethod
+    def from_sweep(cls, i, y, order=7):
+        i = np.asarray(i, dtype=float)
+        y = np.asarray(y, dtype=float)
+        _finite("back-end sweep", i, y)
+        if i.size < order + 3:
+            raise ModelError(f"back-end sweep of {i.size} points for an order-{order} fit")
+        if not (np.all(np.diff(y) > 0) or np.all(np.diff(y) < 0)):
+            raise ModelError("back-end transfer is not monotonic: clipped or wrongly biased")
+        try:
+            return cls(fit_poly(i, y, order), fit_poly(y, i, order), float(y.min()),
+                       float(y.max()))
+        except MeasureError as exc:
+            raise ModelError(f"back-end fit: {exc}") from exc
+
+    @property
+    def transresistance(self):
+        return float(self.forward[1])
+
+    def current(self, y):
+        """i with B(i) = y: Newton's method on the forward fit, from the inverse fit."""
+        y = np.asarray(y, dtype=float)
+        if y.min() < self.y_low or y.max() > self.y_high:
+            raise ModelError(f"test-mode sweep spans [{y.min():.4g}, {y.max():.4g}] V, outside "
+                             f"the back end's sweep [{self.y_low:.4g}, {self.y_high:.4g}] V")
+        slope = np.polynomial.polynomial.polyder(self.forward)
+        i = poly_eval(self.inverse, y)
+        for _ in range(20):
+            i = i - (poly_eval(self.forward, i) - y) / poly_eval(slope, i)
+        if not np.allclose(poly_eval(self.forward, i), y, rtol=0, atol=1e-9 * np.ptp(y)):
+            raise ModelError("back-end transfer could not be inverted over the sweep")
+        return i
+
+
+def transconductor(vin, y, back_end, order=5):
+    """Composite polynomial i(v) = sum c[k] v**k of a test-mode sweep, back end taken out."""
+    vin = np.asarray(vin, dtype=float)
+    return fit_poly(vin, back_end.current(y), order)
+
+
+# ---- the source nodes at 2f -------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SourceNode:
+    """One pair's source node: its DC curvature and its impedance from the AC run.
+
+    s2: d2(v_S)/dv^2 / 2 from the sweep, V/V^2. gm: the pair's differential transconductance,
+    A/V. z_low, z_2f, z_delta: impedance into the node at 1 MHz, at 2 f_RF and at the tone
+    spacing. sign: +1 for the main pair, -1 for a cross-coupled auxiliary segment.
+    """
+
+    name: str
+    s2: float
+    gm: float
+    z_low: complex
+    z_2f: complex
+    z_delta: complex
+    sign: int = 1
+
+    @property
+    def c3_source(self):
+        """The part of the pair's cubic carried by its source node at DC.
+
+        With g_S = 1/z_low (both devices' gm + gmb), v_S = s2 v^2 and the differential current's
+        cross term -2 dg_S/dv_g v v_S, c3_S = -2 g_S^2 s2^2 / gm.
+        """
+        g_s = 1.0 / abs(self.z_low)
+        return -self.sign * 2.0 * g_s**2 * self.s2**2 / self.gm
+
+    @property
+    def im3_weight(self):
+        """How much of c3_S reaches the 2f1 - f2 product: 1/3 through v_S at 2 f, 2/3 at f2 - f1."""
+        return (self.z_2f / self.z_low) / 3.0 + 2.0 * (self.z_delta / self.z_low) / 3.0
+
+
+def c3_rf(c3_dc, nodes):
+    """The cubic that the two-tone product sees: the source nodes' DC share re-weighted at RF."""
+    return complex(c3_dc) - sum(n.c3_source * (1.0 - n.im3_weight) for n in nodes)
+
+
+# ---- two tones through a fifth-order transconductor ------------------------------------------
+
+def two_tone(c1, c3, c5, amplitude):
+    """Fundamental and 2f1 - f2 product of i = c1 v + c3 v^3 + c5 v^5 for two tones of amplitude A.
+
+    fund = c1 A + 9/4 c3 A^3 + 25/4 c5 A^5, im3 = 3/4 c3 A^3 + 25/8 c5 A^5. The fundamental's
+    compression is taken at DC weight (c3 real); the product's c3 may be complex.
+    """
+    a = amplitude
+    fund = c1 * a + 9.0 / 4.0 * float(np.real(c3)) * a**3 + 25.0 / 4.0 * c5 * a**5
+    im3 = 3.0 / 4.0 * c3 * a**3 + 25.0 / 8.0 * c5 * a**5
+    return complex(fund), complex(im3)
+
+
+def intercept_dbm(p_dbm, ratio):
+    """IIP3 from one tone's available power and the product-to-fundamental ratio."""
+    if not (abs(ratio) > 0 and math.isfinite(abs(ratio))):
+        raise ModelError(f"product ratio {ratio!r}: no intercept")
+    return p_dbm - 10.0 * math.log10(abs(ratio))
+
+
+def emf_diff(p_dbm, r_source=R_SOURCE):
+    """Peak differential EMF that makes p_dbm available from r_source: P = E^2 / (8 R)."""
+    return math.sqrt(8.0 * r_source * 1e-3 * 10.0 ** (p_dbm / 10.0))
+
+
+@dataclass(frozen=True)
+class BackEndTones:
+    """The back end's own product from its block two-tone: ratio at X current i_tone a tone."""
+
+    i_tone: float
+    ratio: complex
+
+    def at(self, i_x):
+        """Product-to-fundamental ratio at another X current: cubic, so it scales as i^2."""
+        return self.ratio * (i_x / self.i_tone) ** 2
+
+
+@dataclass(frozen=True)
+class Chain:
+    """Transconductor polynomial, source nodes, input divider and back-end product: one code."""
+
+    c: np.ndarray
+    nodes: tuple
+    k_in: complex  # differential pin voltage per differential EMF at f_RF
+    back_end: BackEndTones
+    if_phase: complex = 1.0  # IF path at the product's frequency over the fundamental's
+
+    def ratio(self, p_dbm):
+        a = abs(self.k_in) * emf_diff(p_dbm)
+        fund, im3 = two_tone(self.c[1], c3_rf(self.c[3], self.nodes), self.c[5], a)
+        return im3 / fund * self.if_phase + self.back_end.at(abs(fund))
+
+    def iip3_dbm(self, p_dbm=-25.0):
+        return intercept_dbm(p_dbm, self.ratio(p_dbm))
+
+    def back_end_iip3_dbm(self, p_dbm=-25.0):
+        """The back end alone, referred to the input through this transconductor."""
+        a = abs(self.k_in) * emf_diff(p_dbm)
+        return intercept_dbm(p_dbm, self.back_end.at(abs(self.c[1]) * a))
+
+    def im3_slope(self, p_low=-35.0, p_high=-20.0, points=7):
+        """Slopes of fundamental and product against input power, dB/dB: 1 and 3 expected."""
+        p = np.linspace(p_low, p_high, points)
+        fund = np.array([abs(two_tone(self.c[1], self.c[3], self.c[5],
+                                      abs(self.k_in) * emf_diff(x))[0]) for x in p])
+        im3 = np.array([abs(self.ratio(x)) for x in p]) * fund
+        return (float(np.polyfit(p, 20 * np.log10(fund), 1)[0]),
+                float(np.polyfit(p, 20 * np.log10(im3), 1)[0]))
+
+
+def at_code(code, main, aux7, main_node, unit_nodes, k_in, back_end, if_phase=1.0):
+    """The chain at one code from the main and full-code auxiliary sweeps.
+
+    i(v) = i_main(v) + code/7 i_aux7(v); the enabled segments' source nodes join the main's.
+    unit_nodes[j]: segment j's node.
+    """
+    if not 0 <= code <= 7:
+        raise ModelError(f"code {code} outside 0..7")
+    c = np.asarray(main, dtype=float) + code / 7.0 * np.asarray(aux7, dtype=float)
+    nodes = (main_node,) + tuple(n for j, n in enumerate(unit_nodes) if (int(code) >> j) & 1)
+    return Chain(c, nodes, k_in, back_end, if_phase)
+
+
+def best_code(chains):
+    """Code of highest IIP3 among chains {code: Chain}."""
+    if not chains:
+        raise ModelError("no codes to choose from")
+    return max(chains, key=lambda k: chains[k].iip3_dbm())
+
+
+# ---- the LO: a finite-edge square wave through the quad's steering -----------------------------
+
+@dataclass(frozen=True)
+class LoEdges:
+    """One LO phase from the LO-buffer run: levels, linear edges (0-100 %) and duty at half swing."""
+
+    period: float
+    v_low: float
+    v_high: float
+    t_rise: float
+    t_fall: float
+    duty: float
+
+    def phase(self, t):
+        """Trapezoid v(t): rising edge centred at t = 0, falling edge centred duty * period later."""
+        if not (self.t_rise > 0 and self.t_fall > 0
+                and self.t_rise / 2 + self.t_fall / 2 < self.duty * self.period
+                and self.duty * self.period + (self.t_rise + self.t_fall) / 2 < self.period):
+            raise ModelError(f"LO edges {self.t_rise:.3g}, {self.t_fall:.3g} s do not fit a duty "
+                             f"of {self.duty:.3f} in {self.period:.4g} s")
+        tau = np.mod(np.asarray(t, dtype=float) + self.t_rise / 2, self.period)
+        fall_end = self.t_rise / 2 + self.duty * self.period + self.t_fall / 2
+        level = np.minimum(np.clip(tau / self.t_rise, 0, 1),
+                           np.clip((fall_end - tau) / self.t_fall, 0, 1))
+        return self.v_low + (self.v_high - self.v_low) * level
+
+
+def switching(lo, vd_steer, s_steer, points=2048):
+    """s(t) over one period: the quad's DC steering s(v_LP - v_LN), LN half a period after LP."""
+    vd_steer = np.asarray(vd_steer, dtype=float)
+    s_steer = np.asarray(s_steer, dtype=float)
+    _finite("steering curve", vd_steer, s_steer)
+    if np.any(np.diff(vd_steer) <= 0):
+        raise ModelError("steering sweep must rise in v_LP - v_LN")
+    t = lo.period * np.arange(points) / points
+    vd = lo.phase(t) - lo.phase(t - lo.period / 2)
+    if vd.min() < vd_steer[0] or vd.max() > vd_steer[-1]:
+        raise ModelError(f"LO swings {vd.min():.3f}..{vd.max():.3f} V, outside the steering "
+                         f"sweep {vd_steer[0]:.3f}..{vd_steer[-1]:.3f} V")
+    return t, np.interp(vd, vd_steer, s_steer)
+
+
+def conversion(s):
+    """Conversion factor (half the fundamental of s) and the mean square of s over one period."""
+    s = np.asarray(s, dtype=float)
+    n = s.size
+    a1 = 2.0 / n * np.sum(s * np.exp(-2j * np.pi * np.arange(n) / n))
+    return abs(a1) / 2.0, float(np.mean(s**2))
+
+
+def conversion_gain_db(c1, k_x, conv, transresistance, if_loss):
+    """CG = |c1 h_X(f_RF) conv R_T H_IF(40 MHz)/H_IF(0)|, pins to IF."""
+    return 20.0 * math.log10(abs(c1 * k_x * conv * transresistance * if_loss))
+
+
+# ---- noise, with the LO frozen, folded as a switching mixer folds it -------------------------
+
+def front_density(s_static, s_back_end, gain_emf, temp_c):
+    """What the stage before the quad adds, referred to the EMF, V^2/Hz, at each frequency.
+
+    s_static: the chain's output density with the LO frozen; s_back_end: the back end's alone
+    (pairs off, biased by noiseless current); gain_emf: |V_IF / EMF|. The source's own density
+    at the circuit's temperature is taken out.
+    """
+    s_static, s_back_end, gain_emf = (np.atleast_1d(np.asarray(x, dtype=float))
+                                      for x in (s_static, s_back_end, gain_emf))
+    _finite("noise densities", s_static, s_back_end, gain_emf)
+    front = (s_static - s_back_end) / gain_emf**2 - source_density(1.0, temp_c + 273.15)
+    if np.any(front < 0):
+        raise ModelError("the chain's density is below the back end's and the source's")
+    return front
+
+
+def white_front(freqs, front, f_min=200e6):
+    """The front's thermal level: its least density at or above f_min.
+
+    At RF the pairs' flicker noise is gone; in the static run it still rises below about
+    100 MHz, so the folded noise takes the level where the static density has flattened.
+    """
+    freqs, front = np.asarray(freqs, dtype=float), np.asarray(front, dtype=float)
+    above = freqs >= f_min
+    if not np.any(above):
+        raise ModelError(f"no noise point at or above {f_min:.3g} Hz")
+    return float(np.min(front[above]))
+
+
+def nf_ssb_db(front_in, s_back_end, gain_emf, conv, mean_square):
+    """SSB noise figure at the IF, an estimate from the static (LO frozen) densities.
+
+    front_in: the front's thermal density, EMF-referred (front_density, white_front); it is
+    white at RF and folds from every LO harmonic with the mean square of s(t), as does the
+    source's; the back end (s_back_end, output density) is after the switches and stays; the
+    signal sideband takes conv^2 of the source's 290 K density.
+    """
+    _finite("noise densities", front_in, s_back_end, gain_emf)
+    if front_in < 0 or s_back_end < 0:
+        raise ModelError(f"negative density: front {front_in!r}, back end {s_back_end!r}")
+    s_source_0 = source_density(1.0, T0)
+    noise_out = mean_square * (front_in + s_source_0) * gain_emf**2 + s_back_end
+    return 10.0 * math.log10(noise_out / (conv**2 * s_source_0 * gain_emf**2))
+
+
+@dataclass(frozen=True)
+class FrontNoise:
+    """The front's output density at code k: A(k)^2 e_in + m + k n_unit (thermal levels).
+
+    A(k) = alpha |c1(k)|: gain from the EMF; e_in: input-referred voltage density (the
+    termination's); m: the main pair and its tail; n_unit: one auxiliary unit and its tail.
+    """
+
+    alpha: float
+    e_in: float
+    m: float
+    n_unit: float
+
+    @classmethod
+    def fit(cls, runs, e_in):
+        """runs: (code, |c1|, gain_emf, EMF-referred front density) of each noise run, at two
+        codes at least; e_in: the termination's EMF-referred density."""
+        codes = {r[0] for r in runs}
+        if len(codes) < 2:
+            raise ModelError("noise runs at two codes at least are needed")
+        _finite("noise runs", [r[1:] for r in runs], e_in)
+        alpha = float(np.mean([r[2] / r[1] for r in runs]))
+        rows = np.array([[1.0, r[0]] for r in runs])
+        rhs = np.array([(r[3] - e_in) * (alpha * r[1]) ** 2 for r in runs])
+        (m, n_unit), *_ = np.linalg.lstsq(rows, rhs, rcond=None)
+        if m < 0 or n_unit < 0:
+            raise ModelError(f"noise fit gives m = {m:.4g}, n_unit = {n_unit:.4g}: negative")
+        return cls(alpha, float(e_in), float(m), float(n_unit))
+
+    def gain(self, c1):
+        return self.alpha * abs(c1)
+
+    def density(self, code, c1):
+        """EMF-referred front density at a code."""
+        return self.e_in + (self.m + code * self.n_unit) / self.gain(c1) ** 2
+
+
+def termination_density(k_in, temp_c, r_source=R_SOURCE):
+    """Input-referred density (per EMF) of the termination that makes the divider k_in."""
+    k = abs(k_in)
+    if not 0 < k < 1:
+        raise ModelError(f"input divider {k_in!r} is not between 0 and 1")
+    r_term = r_source * k / (1 - k)
+    return 4 * K_BOLTZMANN * (temp_c + 273.15) * r_term * ((1 - k) / k) ** 2
+
+
+def source_density(gain_emf, temp_k):
+    return 4 * K_BOLTZMANN * temp_k * R_SOURCE * gain_emf**2
