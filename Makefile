@@ -2,7 +2,8 @@
 # `make tt` runs the whole mixer at typical and prints its main figures;
 # `make test` runs the project's tests, then `signoff run` on each configuration in signoff/,
 # then prints signoff/pending; `make sizing` regenerates the gm/ID tables;
-# `make plots` draws the layout plot in doc/plots; `make clean` removes what `make` built.
+# `make plots` draws the layout plot in doc/plots; `make flow` runs the control logic through the
+# kit's stock OpenROAD flow into build/flow; `make clean` removes what `make` built.
 
 PDK_ROOT  ?= /opt/pdk
 KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -18,7 +19,7 @@ CTRL_V    := $(BUILD)/clovane_ctrl.v
 CTRL_SPICE := $(BUILD)/clovane_ctrl.spice
 CTRL_LOG  := $(BUILD)/clovane_ctrl.yosys.log
 
-.PHONY: all deps tt test pytest signoff sizing clean
+.PHONY: all deps tt test pytest signoff sizing flow clean
 
 SIGNOFF   ?= signoff
 CONFIGS   := $(wildcard signoff/*.toml)
@@ -71,6 +72,10 @@ crossings: deps $(CTRL_SPICE) $(CORE_GDS)
 	@$(CROSSINGS_RUN); status=$$?; \
 	$(PYTHON) scripts/crossings_table.py $(CROSSINGS) build/signoff/crossings doc/crossings.rst \
 	  --command "$(CROSSINGS_RUN)" || status=1; exit $$status
+
+# The control logic through the stock flow, timed at the slow and fast corners (build/flow).
+flow:
+	scripts/flow.sh $(BUILD)/flow
 
 sizing:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) sizing/gmid_sweep.py --ngspice $(NGSPICE) --out sizing/tables
