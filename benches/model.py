@@ -18,7 +18,7 @@ STEER_SHARE = 0.25  # steering sweep: differential X current a side, share of th
 K_PINS = 0.49  # pins over EMF at 2.44 GHz, about: the drive estimate only
 BACK_END_DB = 5.0
 SPAN_MARGIN = 1.6  # back-end sweep over the test sweep's own current span
-T_SETTLE, T_LEN, T_STEP = 20e-9, 50e-9, "8p"
+T_SETTLE, T_LEN, T_STEP = 80e-9, 50e-9, "8p"
 LO_PERIODS = 10
 FLOOR_MARGIN_DB = 20.0
 WORKERS = 4
@@ -74,7 +74,7 @@ def bias_curves(r):
     """Load level against the X current a side, with the bleeds on and off."""
     control = ["save v(xdut.op) v(xdut.on)", WRITE]
     for bleed in (1, 0):
-        control += [f"alter @vb_en_bleed[dc] = {bleed * r.vdd:.6g}", "dc ixp 0.1m 3.5m 0.1m",
+        control += [f"alter @vb_en_bleed[dc] = {bleed * r.vdd:.6g}", "dc ixp 0.2m 3.2m 0.1m",
                     "let level = (v(xdut.op) + v(xdut.on)) / 2", f"wrdata bias_{bleed}.dat level"]
     r.run("bias", pins() + "\n" + test_mode(r.vdd, 1) + "\n" + x_drive(2e-3),
           "\n".join(control), open_lo=False)
@@ -98,7 +98,7 @@ def back_end(r, icm):
     for name, (i, bleed, span_d) in icm.items():
         span = span_d / 2
         control += [f"alter @ixp[dc] = {i:.6g}", f"alter @vb_en_bleed[dc] = {bleed * r.vdd:.6g}",
-                    f"dc idf {-span:.6g} {span * 1.0001:.6g} {span / 20:.6g}",
+                    f"dc idf {-span:.6g} {span * 1.0001:.6g} {span / 15:.6g}",
                     "let y = v(atbp) - v(atbn)", f"wrdata be_{name}.dat y"]
     r.run("be", pins() + "\n" + test_mode(r.vdd, 1) + "\n" + x_drive(i_both),
           "\n".join(control), open_lo=False)
@@ -120,7 +120,7 @@ def steering(r, icm, v_cm):
     """Quad's DC steering: differential output against v_LP - v_LN at the LO's crossing level."""
     drive = "\n".join([x_drive(icm, idc=STEER_SHARE * icm), f"vlocm lom 0 {v_cm:.6g}",
                        "vlod lod 0 dc 0", "elp lp lom lod 0 0.5", "eln ln lom lod 0 -0.5"])
-    control = "\n".join(["save v(xdut.op) v(xdut.on)", "dc vlod -2.5 2.5 0.05",
+    control = "\n".join(["save v(xdut.op) v(xdut.on)", "dc vlod -2.4 2.4 0.08",
                          "let y = v(xdut.op) - v(xdut.on)", WRITE, "wrdata steer.dat y"])
     r.run("steer", pins() + "\n" + test_mode(r.vdd, 1) + "\n" + drive, control, open_lo=True)
     t = r.table("steer.dat")

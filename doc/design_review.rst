@@ -56,8 +56,11 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        by different amounts and phases. The null moves about 0.4 step and about 15% of a3 stays
        in quadrature, so a model without it reads 4 to 5 dB high
      - Source nodes kept small (minimum-L main pair, short S and SA routes in the core). The
-       model takes each pair's source admittance at 2f from an AC run at the same corner
-     - Not built yet: the model bench and the code-sweep make target (signoff/pending)
+       model takes each pair's source impedance at 2f from an AC run at the same corner and
+       re-weights the share of each pair's cubic that its source node carries
+     - Model bench at every corner: row ``model_code_gap`` (the model's IIP3-optimal code within
+       one step of the trim's). ``make code_sweep`` records the transistor two-tone at all eight
+       codes at tt (doc/records/)
    * - R5
      - The back end was budgeted against the untrimmed pair, and terms after the quad weigh
        (π/2)² more at DC
@@ -65,8 +68,9 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        model misses by 3 to 8 dB and the model agreement fails
      - Back end at least +13 dBm input-referred at every corner. The model takes the back end's
        DC transfer out of the test-mode fit and adds its IM3 from a block two-tone
-     - two_tone at the trimmed code and with the auxiliary pair off at tt (row
-       ``iip3_ds_gain``). The back-end block bench is not built yet (signoff/pending)
+     - Row ``back_end_iip3`` at every corner (the model bench's block two-tone, current at X).
+       two_tone at the trimmed code and with the auxiliary pair off at tt (row
+       ``iip3_ds_gain``)
    * - R6
      - Conversion gain fails at ff_hot
      - ff_hot, trimmed: R_L ×0.88, gm ×0.87 and a 3.3 to 4 dB cost of the cancellation leave
@@ -146,7 +150,8 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - Only the followers leave the test-mode fit, so R_L, the bleeds and the static quad stay in
        it at DC weight and return in the back-end two-tone
      - The whole back end's DC transfer leaves the fit. XP and XN are ports of design/core.spice
-     - Ports built. The model test with a known chain comes with the model (signoff/pending)
+     - ``tests/test_model.py``: a known chain (cubic transconductor, cubic back end) against its
+       closed-form IIP3. Goal ``model_iip3_error_db`` on the extracted core at tt
    * - C5
      - The crossings named stresses that their benches do not print, and two labels were wrong
      - sf and fs stress the LO overlap, which lo_loop does not print. The least gain is ss, 85 C,
@@ -164,6 +169,7 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - Circuit fault B cannot register as a failing row
      - A straight-wired segment is refused by the trim, and a refused trim makes the model bench
        exit, which is an error rather than a failed row
-     - Fault B is a slip that the trim passes and that moves a model figure past a row, such as a
-       capacitor on the main pair's source node
-     - Not built yet: comes with the model (signoff/pending)
+     - Fault B is a slip that the trim passes and that moves a model figure past a row:
+       decoupling capacitors on the auxiliary tails' source nodes. A capacitor on the main pair's
+       source node was tried first and moves no row (design notes, item 33)
+     - Fault ``aux_source_decoupling``, caught by ``spec:model_code_gap``
