@@ -2,8 +2,9 @@
 # `make tt` runs the whole mixer at typical and prints its main figures;
 # `make test` runs the project's tests, then `signoff run` on each configuration in signoff/,
 # then prints signoff/pending; `make sizing` regenerates the gm/ID tables;
-# `make plots` draws the layout plot in doc/plots; `make flow` runs the control logic through the
-# kit's stock OpenROAD flow into build/flow; `make clean` removes what `make` built.
+# `make plots` draws the layout and the datasheet's plots in doc/plots; `make flow` runs the
+# control logic through the kit's stock OpenROAD flow into build/flow; `make clean` removes what
+# `make` built.
 
 PDK_ROOT  ?= /opt/pdk
 KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -33,10 +34,13 @@ all: $(CTRL_SPICE) $(CORE_GDS)
 $(CORE_GDS): scripts/draw_core.py
 	$(PYTHON) scripts/draw_core.py
 
-# The layout plot for the docs, drawn with KLayout's Python module (not part of all).
+# The layout plot for the docs, drawn with KLayout's Python module, and the datasheet's plots from
+# the finished runs in PLOT_RUN and the transistor records in doc/records (not part of all).
+PLOT_RUN ?= $(BUILD)/signoff/clovane
 .PHONY: plots
-plots: $(CORE_GDS) scripts/plot_layout.py
+plots: deps $(CORE_GDS) scripts/plot_layout.py scripts/plot_datasheet.py
 	$(or $(PYTHON_EXE),$(PYTHON)) scripts/plot_layout.py
+	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN)
 
 # Yosys's abc hangs under a long TMPDIR: keep it at /tmp.
 $(CTRL_V): $(CTRL_RTL) scripts/synth_ctrl.tcl
@@ -45,9 +49,9 @@ $(CTRL_V): $(CTRL_RTL) scripts/synth_ctrl.tcl
 $(CTRL_SPICE): $(CTRL_V) scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $(CTRL_V) $(CELL_SPICE) $@
 
-# Python packages the project imports (numpy, gdstk) and its test runner.
+# Python packages the project imports (numpy, gdstk, matplotlib) and its test runner.
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy gdstk pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy gdstk matplotlib pytest
 
 # The main job: the whole mixer on transistors at typical (extracted core), one bench at a time.
 tt: deps $(CTRL_SPICE) $(CORE_GDS)

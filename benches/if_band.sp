@@ -1,24 +1,25 @@
-Clovane IF band: test mode (TSEL = 11, CODE = 4), IF gain from 1 MHz to 10 GHz
-* The LO is held (LP = 1, LN = 0), so the quad passes the pairs' currents straight to the loads and
-* the IF gain |V(IFP)-V(IFN)| / |V(RFP)-V(RFN)| shows the loads' and followers' pole alone.
-* DC-coupled through a floating source: a differential AC source of 50 ohm a side with no ground
-* reference, so the termination's centre tap keeps VCM_RF and the band reaches down to DC.
-* Figures:
-*   gain_1mhz_db  IF gain at 1 MHz, the reference
-*   flat_db       |gain(10 MHz) - gain(1 MHz)|; above 0.1 dB the reference lies on a skirt, and the
-*                 bench prints no pole (the row then fails)
-*   pole_mhz      first frequency where the gain falls 3 dB below its 1 MHz value
+Clovane IF band
 .include benches/fixture.spice
 .include benches/pins_static.spice
+
+* test mode, TSEL = 11, CODE = 4
 .param tm_v=1 tsel1_v=1 tsel0_v=1 code2_v=1 code1_v=0 code0_v=0
+
+* floating AC source, 50 ohm a side
+* It has no ground reference, so that the termination's centre tap keeps VCM_RF and the band
+* reaches down to DC.
 vs sp sn dc 0 ac 1
 rsp sp rfp 50
 rsn sn rfn 50
+
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(rfp) v(rfn)
 ac dec 50 1meg 10g
 let gdb = db(mag(v(ifp) - v(ifn)) / mag(v(rfp) - v(rfn)))
+wrdata if_band.dat gdb
+
+* reference at 1 MHz, which must lie on the flat part
 meas ac g1 find gdb at=1meg
 meas ac g10 find gdb at=10meg
 let flat = abs(g10 - g1)

@@ -1,0 +1,311 @@
+# Clovane datasheet
+
+Clovane is a 2.4 GHz downconversion mixer for a low-IF radio receiver on SKY130. It is a
+double-balanced Gilbert cell linearised by derivative superposition. Beside the main
+transconductor pair sits a cross-coupled auxiliary pair on its own tails, set by a 3-bit code
+(CODE2 to CODE0). The auxiliary pair's third-order term cancels the main pair's at a small cost in
+gain. The cancellation drifts with process and temperature, so each part is trimmed. A test mode
+holds the LO static and routes the IF outputs to a transmission-gate bus, and a tester finds the
+cancelling code from DC sweeps alone, with no RF source.
+
+The RF input is terminated in 100 Ω differential. The IF output comes from source followers and
+is DC-coupled. Bias comes from a 100 µA reference current, and the mode decode is built from the
+kit's standard cells.
+
+## Block diagram
+
+```
+ RFP,RFN ─[rf_term: 2×50 Ω res_high_po to VCM_RF]
+    │      ┌──────────── core (drawn: scripts/draw_core.py) ────────────┐
+    └──────┤ main pair M1/M2 ─┐ XP,XN                                   │
+           │ aux units 1:2:4 ─┴─► quad ◄── LP,LN ◄─[lo_buffer]◄─ LOP,LON ├─► OP,ON
+           └──── S, SA0..SA2 ──────────────────────────────────────────┘
+                 [tails: 4 mA main, 0.125 mA aux units, gate switches]
+ IREF ─[bias: reference diode, 0.4 mA bias lines, VCM_RF replica]
+ RSTN PD TM TSEL[1:0] CODE[2:0] ─[clovane_ctrl: SystemVerilog → kit cells]─► enables
+ OP,ON ─[if_load: R_L, bleeds, keepers, SF buffer]─► IFP,IFN ─[test_bus]─► ATBP,ATBN
+```
+
+The main pair runs from a 4 mA tail. The auxiliary pair is split into segments of 1, 2 and 4 units
+of 0.125 mA each, and CODE bit k enables segment k, so the auxiliary current is CODE × 0.125 mA.
+The quad is driven by an inverter-chain LO buffer whose two phases overlap, so that the pairs
+always have a path through the quad. The loads are res_high_po resistors with PMOS bleeds that
+carry part of the main pair's current.
+
+## Pins
+
+| pin | direction | type | level or range | description |
+|---|---|---|---|---|
+| VDD | supply | power | 1.71 to 1.89 V | supply of every block |
+| VSS | supply | ground | 0 V | ground, substrate and every NMOS body |
+| RFP | input | analog RF | 2.4 GHz, about 1.0 V DC set on chip | RF input, positive side |
+| RFN | input | analog RF | 2.4 GHz, about 1.0 V DC set on chip | RF input, negative side |
+| LOP | input | analog LO | 2.400 GHz sine, 0.3 V peak, 0 V DC | LO input, positive phase, AC-coupled on chip |
+| LON | input | analog LO | 2.400 GHz sine, 0.3 V peak, 0 V DC | LO input, negative phase, AC-coupled on chip |
+| IFP | output | analog IF | 20 to 60 MHz | IF output, positive side, source follower |
+| IFN | output | analog IF | 20 to 60 MHz | IF output, negative side, source follower |
+| ATBP | output | analog test | 0.25 V to VDD − 0.45 V in the trim sweeps | test bus, positive side, joined to IFP in test mode |
+| ATBN | output | analog test | 0.25 V to VDD − 0.45 V in the trim sweeps | test bus, negative side, joined to IFN in test mode |
+| IREF | input | analog bias | 100 µA into the pin | bias reference current |
+| RSTN | input | digital | 0 or VDD | reset, active low, forces power-down |
+| PD | input | digital | 0 or VDD | power-down, active high |
+| TM | input | digital | 0 or VDD | test mode |
+| TSEL1 | input | digital | 0 or VDD | test select, auxiliary pair |
+| TSEL0 | input | digital | 0 or VDD | test select, main pair |
+| CODE2 | input | digital | 0 or VDD | linearisation code, auxiliary segment of 4 units |
+| CODE1 | input | digital | 0 or VDD | linearisation code, auxiliary segment of 2 units |
+| CODE0 | input | digital | 0 or VDD | linearisation code, auxiliary segment of 1 unit |
+
+RFP and RFN are DC-biased on chip by the termination's centre tap (VCM_RF), so you must couple the
+RF source through capacitors, or drive the pins from a floating source. A source with a DC path
+to ground overrides the bias and turns the pairs off. ATBP and ATBN are open outside test mode.
+
+## Operating conditions
+
+The benches of the mixer on its pins use these conditions.
+
+| condition | value |
+|---|---|
+| supply | 1.71 to 1.89 V, 1.8 V typical |
+| temperature | −40 to 85 °C, 27 °C typical |
+| RF source | 50 Ω a side, coupled through a capacitor |
+| LO source | 2.400 GHz sine, 0.3 V peak a side, 50 Ω a side |
+| IREF | 100 µA from a current source with 1 MΩ across it |
+| IF load | 10 kΩ differential and 0.5 pF a side |
+| test bus load | tester's meter, 1 MΩ and 2 pF a side |
+| control pins | through 1 kΩ, 100 ps edges |
+| conversion gain | one tone at 2.440 GHz, −25 dBm available, 40 MHz IF, 25 ns coherent window |
+| IIP3 | two tones at 2.440 and 2.460 GHz, −25 dBm available each, product at 20 MHz, 50 ns coherent window |
+
+IIP3 refers to available source power. Conversion gain is the ratio of the differential IF voltage
+at 40 MHz to the differential RF voltage at the pins.
+
+The figures are given at four corners.
+
+| corner | process | VDD (V) | temperature (°C) | resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 | 27 | typical |
+| ss_cold | slow | 1.71 | −40 | high |
+| ss_hot | slow | 1.71 | 85 | high |
+| ff_hot | fast | 1.89 | 85 | low |
+
+## Modes
+
+In normal mode (RSTN high, PD low, TM low) the LO runs, the main tail is on and the auxiliary
+segments follow CODE. Set CODE to the trimmed code that the test program gives for the part.
+Power-down and reset hold the LO static and turn off every current that VDD feeds, which includes
+the tails, bleeds, followers, the VCM_RF replica and the LO input stage. IREF may stay driven,
+since its current is the reference's. A low RSTN overrides every other pin, and the decode's
+outputs are then known even when the other pins float.
+
+| mode | pins | main tail | auxiliary segments | LO at the quad | test bus |
+|---|---|---|---|---|---|
+| normal | RSTN = 1, PD = 0, TM = 0 | on | CODE | running | off |
+| power-down | RSTN = 1, PD = 1 | off | off | held, LP = LN = 0 | off |
+| reset | RSTN = 0 | off | off | held, LP = LN = 0 | off |
+| test | RSTN = 1, PD = 0, TM = 1 | TSEL0 | CODE if TSEL1 | held, LP = 1, LN = 0 | on |
+
+In test mode the quad passes the pairs' currents straight to the loads, and the differential bus
+voltage V(ATBP) − V(ATBN) is a DC image of the transconductors. TSEL picks the pairs that conduct.
+
+| TSEL1 | TSEL0 | main tail | auxiliary segments | trim step |
+|---|---|---|---|---|
+| 0 | 0 | off | off | none |
+| 0 | 1 | on | off | main pair swept alone |
+| 1 | 0 | off | CODE | auxiliary pair swept alone at CODE = 7 |
+| 1 | 1 | on | CODE | both pairs at the trimmed code |
+
+The load's PMOS bleeds follow the main tail. With the auxiliary pair swept alone they are off, and
+small keepers hold current in the loads, so that the load nodes stay below VDD.
+
+### Power-down release
+
+After PD falls, the bias lines and VCM_RF settle, and a switch across each LO input stage's
+feedback resistor holds it at its trip point for a few ns, so that the LO drive starts at once.
+In the start-up bench the supply ramps in 20 ns with PD high and PD falls at 40 ns. By 100 ns
+VCM_RF lies within 10 mV of its DC value and the LO swing ratio at the quad is above 0.9 at every
+corner (results below). Allow 60 ns after PD falls before you rely on the mixer.
+
+A capacitor between the RF pins' common mode and ground (a balun's, for example) must be charged
+by the VCM_RF replica after release. The replica sources 0.37 mA, and VCM_RF sits near 1.0 V, so
+allow about 3 ns for each pF of such capacitance. This is an estimate from the replica's current,
+not a bench figure.
+
+## Test program
+
+The tester finds the cancelling code from three DC sweeps in test mode. It drives RFP/RFN from a
+floating differential DC source of 50 Ω a side, sweeps ±60 mV at the pins in 41 points, reads
+V(ATBP) − V(ATBN) with a meter of 1 MΩ or more, and fits each sweep to fifth order.
+
+| step | pins | result |
+|---|---|---|
+| 1 | TSEL = 01 | a1 and a3 of the main pair |
+| 2 | TSEL = 10, CODE = 7 | b1 and b3 of the auxiliary pair per code step (the sweep's c1 and c3 over −7) |
+| 3 | none | trimmed code = round(a3/b3) |
+| 4 | TSEL = 11 at the trimmed code | test-mode gain G_T and the predicted gain CG_pred = 20·log10(G_T·2/π) |
+
+The trim refuses the part, and gives no code, when any of these holds.
+
+| reason | rule |
+|---|---|
+| atb_window | a single-ended bus level leaves 0.25 V to VDD − 0.45 V |
+| vcm_moved | VCM_RF moves more than 5 mV over a sweep |
+| fit_disagree | fits over ±60 mV and ±42 mV disagree on c3 by more than 5% |
+| aux_straight | b1 and a1 differ in sign, so the auxiliary pair adds to the main pair |
+| code_range | round(a3/b3) falls outside 0 to 7 |
+| no_null | the composite cubic at the code exceeds 0.75 of one code step's b3 |
+| points, span, input | fewer than 21 points, a sweep short of ±60 mV by more than 10%, or a missing or garbled file |
+
+The [test program](test_program.md) gives the full procedure and the command line of
+`clovane/trim.py`, which implements it.
+
+## Control logic
+
+The mode decode (rtl/clovane_ctrl.sv) is combinational, with no clock and no state, and is
+synthesised to sky130_fd_sc_hd cells. Its outputs change only when you change the mode pins. It is
+timed in the kit's stock OpenROAD flow against a virtual clock with this budget.
+
+| constraint | value |
+|---|---|
+| virtual clock period | 10 ns |
+| input delay and output delay | 2.0 ns each (0 ns for hold) |
+| input transition | 0.1 ns |
+| output load | 0.15 pF |
+| derate | 5% (0.95 early, 1.05 late) |
+| Liberty, slow corner | sky130_fd_sc_hd__ss_n40C_1v60 |
+| Liberty, fast corner | sky130_fd_sc_hd__ff_n40C_1v95 |
+
+In one run of the flow bench (`signoff sim signoff/clovane.toml flow`), whose reports are kept as
+the flow bench's test case in tests/cases/flow, the routed design has no violation after detailed
+routing and positive slack at both corners.
+
+| figure | limit | slow | fast |
+|---|---|---|---|
+| worst setup slack (ns) | ≥ 0 | 3.77 (EN_AUX[1]) | 5.24 (EN_AUX[0]) |
+| worst hold slack (ns) | ≥ 0 | 1.04 (EN_BLEED) | 0.39 (EN_BLEED) |
+
+The logic testbench compares the decode with its reference model at all 256 pin combinations,
+and holds reset with 16384 mixes of 0, 1, X and Z on the other pins. It found no mismatch and no
+unknown output in the project's tests (`python3 -m pytest -q tests`).
+
+## Results
+
+Each figure comes from the schematic (transistors with junction areas and estimated wire loads),
+from the extracted layout of the core (C-only extraction, with every other block schematic), or
+from the model. The control logic is simulated as its cells' transistors in every transistor run.
+Each table names the run that made it.
+
+### Schematic
+
+Run: `signoff sim signoff/clovane.toml rf_gain two_tone startup power power_down if_band lo_loop
+--schematic --samples 0`, 2026-12-25.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.46 | 9.23 | 8.03 | 6.71 | rf_gain |
+| trimmed code (a3/b3) | 0 to 7 | 4 (3.92) | 4 (3.67) | 5 (4.94) | 4 (3.86) | rf_gain |
+| CG less the test-mode prediction (dB) | spread ≤ 1 | −0.48 | −1.06 | −0.74 | −0.47 | rf_gain |
+| two-tone IIP3, trimmed code (dBm) | | +8.07 | | | | two_tone |
+| two-tone IIP3, auxiliary pair off (dBm) | | +1.61 | | | | two_tone |
+| IIP3 gain of the trim (dB) | ≥ 3 | 6.46 | | | | two_tone |
+| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 31.5 | | | | two_tone |
+| power, CODE = 7, LO running (mW) | ≤ 30 | 19.12 | | | | power |
+| power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.002 | 0.020 | 0.32 | power_down |
+| IF pole (MHz) | ≥ 200 | 276 | 256 | 233 | 291 | if_band |
+| LO swing ratio after start-up | ≥ 0.9 | 1.12 | 1.17 | 1.12 | 1.09 | startup |
+| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 4.8 | 5.0 | 4.5 | 4.8 | startup |
+| LO phases' crossing (× VDD) | | 0.75 | 0.70 | 0.80 | 0.82 | startup |
+| LO input loop phase margin (deg) | ≥ 60 | 89 | 71 | 82 | 95 | lo_loop |
+
+The spread of CG less the prediction is 0.59 dB.
+
+The test sweeps' headroom comes from the headroom bench on the schematic core, in the whole run
+`signoff run signoff/clovane.toml` of 2026-12-25. The table gives the least value over the four
+corners.
+
+| figure | limit | least | where | bench |
+|---|---|---|---|---|
+| main pair, Vds − Vdsat (V) | ≥ 0 | 0.20 | ss_hot | headroom |
+| quad, Vds − Vdsat (V) | | 0.17 | ss_hot | headroom |
+| auxiliary units, Vds − Vdsat (V) | | 0.16 | ss_hot | headroom |
+| follower sinks, Vds − Vdsat (V) | ≥ 0.1 | 0.26 | ss_hot | headroom |
+| load nodes below VDD, auxiliary pair alone (V) | ≥ 0.1 | 0.14 | ff_hot | headroom |
+
+### Extracted core
+
+Run: `signoff run signoff/clovane.toml`, 2026-12-25, in which every bench that holds the core
+simulates its C-only extraction.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.35 | 9.12 | 7.88 | 6.61 | rf_gain |
+| trimmed code (a3/b3) | 0 to 7 | 4 (3.92) | 4 (3.67) | 5 (4.94) | 4 (3.85) | rf_gain |
+| CG less the test-mode prediction (dB) | spread ≤ 1 | −0.59 | −1.17 | −0.88 | −0.59 | rf_gain |
+| two-tone IIP3, trimmed code (dBm) | | +7.63 | | | | two_tone |
+| two-tone IIP3, auxiliary pair off (dBm) | | +1.58 | | | | two_tone |
+| IIP3 gain of the trim (dB) | ≥ 3 | 6.05 | | | | two_tone |
+| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 32.0 | | | | two_tone |
+| power, CODE = 7, LO running (mW) | ≤ 30 | 19.23 | | | | power |
+| power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.002 | 0.020 | 0.32 | power_down |
+| IF pole (MHz) | ≥ 200 | 275 | 256 | 232 | 290 | if_band |
+| LO swing ratio after start-up | ≥ 0.9 | 1.12 | 1.17 | 1.12 | 1.08 | startup |
+| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 5.1 | 5.3 | 4.8 | 5.2 | startup |
+| LO phases' crossing (× VDD) | | 0.75 | 0.70 | 0.80 | 0.82 | startup |
+| LO input loop phase margin (deg) | ≥ 60 | 89 | 71 | 82 | 95 | lo_loop |
+
+The spread of CG less the prediction is 0.58 dB.
+
+Under mismatch (4 fixed-seed samples at tt, in the same run) the trim picked code 4 in every
+sample, with a3/b3 from 3.87 to 4.01, and CG was 8.24 to 8.40 dB against the 3 dB limit.
+
+The core is 34.2 µm × 39.0 µm (1331 µm²), with 106 fF of wiring capacitance in all. DRC (KLayout
+and Magic) and LVS are clean in `signoff run signoff/core.toml` of 2026-12-25. The core alone,
+with bench tails and loads, nulls at a3/b3 = 3.46, 3.07, 4.26 and 3.20 at tt, ss_cold, ss_hot and
+ff_hot (row core_null_ratio, limit 1 to 6).
+
+![core layout](plots/core_layout.png)
+
+### Model
+
+The model builds polynomial transconductors from the test-mode sweeps at each corner, takes the
+back end's DC transfer out of them, and applies a finite-edge LO and the back end's own
+intermodulation from block runs at the same corner. ngspice has no periodic noise analysis, so the
+noise figure is an estimate from .noise in test mode with the LO frozen, folded as a switching
+mixer folds it.
+
+Run: not run yet.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner, stretch ≥ 0 | not run | not run | not run | not run | model |
+| conversion gain, trimmed code (dB) | | not run | not run | not run | not run | model |
+| SSB noise figure, estimate (dB) | stretch ≤ 14 | not run | not run | not run | not run | model |
+| back-end IIP3, referred to the input (dBm) | ≥ 13 | not run | not run | not run | not run | model |
+| model's IIP3-optimal code less the trimmed code (steps) | ≤ 1 | not run | not run | not run | not run | model |
+| IM3 slope over the fundamental's, −35 to −20 dBm | 3 expected | not run | | | | model |
+| IIP3 under mismatch, 8 samples, least (dBm) | ≥ −3 | not run | | | | model |
+| IIP3 under mismatch, 8 samples, mean (dBm) | | not run | | | | model |
+| model IIP3 less the extracted two-tone IIP3 (dB) | within ±2 | not run | | | | model, two_tone |
+
+### Plots
+
+Each plot's title names the run and the view it shows. Where the transistor records of the code
+sweep and the slope (two-tone on transistors at tt) exist in doc/records, their points are drawn
+beside the model's curves.
+
+![IIP3 against code](plots/iip3_code.png)
+
+![conversion gain against code](plots/cg_code.png)
+
+![noise figure against code, an estimate](plots/nf_code.png)
+
+![fundamental and IM3 against input power](plots/im3_slope.png)
+
+![IF band at the four corners](plots/if_band.png)
+
+![trim sweeps at tt](plots/trim_cubic.png)
+
+![composite cubic against code](plots/trim_c3_code.png)
+
+`make plots` draws these with scripts/plot_datasheet.py from the runs in build/signoff/clovane, and
+the layout with scripts/plot_layout.py.
