@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""core_null: the drawn core's null ratio from its two DC sweeps"""
+"""Clovane core null ratio"""
 
 import os
 import sys

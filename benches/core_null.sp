@@ -1,8 +1,8 @@
-Clovane core null ratio: each pair swept alone on the drawn core, quad static
-* The RF gates sit at a fixed 1.0 V, about the VCM_RF that the bias block's replica gives (Vgs
-* of a pair finger plus 0.2 V); the value is not read from a whole-circuit run.
+Clovane core null ratio
 
 * supply and RF common mode
+* The RF gates sit at a fixed 1.0 V, about the replica's VCM_RF (Vgs of a pair finger plus 0.2 V).
+* The value is not read from a whole-circuit run.
 vvdd vdd 0 {vdd}
 vcm cm 0 1.0
 
@@ -35,13 +35,13 @@ set wr_singlescale
 set wr_vecnames
 save v(rfp) v(rfn) v(op) v(on)
 
-* main pair alone
+* sweep the main pair alone
 dc vsw -0.06 0.0615 0.003
 let vin = v(rfp) - v(rfn)
 let vout = v(op) - v(on)
 wrdata main.dat vin vout
 
-* auxiliary pair alone at code 7; the bleeds go off with the main tail
+* sweep the auxiliary pair alone at code 7, the bleeds off with the main tail
 alter imain dc=0
 alter ibp dc=0
 alter ibn dc=0

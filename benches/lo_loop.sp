@@ -1,4 +1,4 @@
-Clovane LO input-stage loop: AC loop gain of S1 on the LOP path, broken at its feedback resistor
+Clovane LO input-stage loop
 .include design/lo_buffer.spice
 .include design/core.spice
 .include design/bias.spice
@@ -31,22 +31,20 @@ cwlp lp 0 15f
 cwln ln 0 15f
 
 * LON path held 0.3 V off its trip point
-* With both paths at their trip points the chain rests with LP = LN = 0 (tt), the quad off and
-* both X nodes without a path. This offset holds LP high, so each X has its path through the quad;
-* LN, from the path under test, rests low (high at ff_hot). The LON path is outside the loop.
+* With both paths at their trip points the chain rests with LP = LN = 0, and the X nodes have no
+* path through the quad. The offset holds LP high. It lies outside the loop under test.
 vofs x1n fbn dc 0.3
 
 * break: closed at DC, open at AC
-* The loop sets its own operating point through the inductor; the source drives R_f and the
-* switch's far end through the capacitor. L = -V(X1P)/V(FBP), positive below the dominant pole.
+* The loop sets its own operating point through the inductor, and the source drives R_f's far end
+* through the capacitor. L = -V(X1P)/V(FBP) is positive below the dominant pole.
 lbrk x1p fbp 1k
 cbrk fbp inj 1
 vinj inj 0 dc 0 ac 1
 
 * load: the core at its normal operating point, CODE = 4
-* RF gates at VCM_RF from the bias block's replica through the termination; tails as bench
-* current sources (main 4 mA, segment 2 0.5 mA); segments 0 and 1 off, their sources held by
-* 1 Mohm; R_L and 0.7 mA bleeds a side on OP/ON.
+* RF gates from the replica through the termination, bench tails (main 4 mA, segment 2 0.5 mA),
+* the idle segments' sources held by 1 Mohm, R_L and 0.7 mA bleeds a side
 iiref vdd iref 100u
 xbias iref vbn vbp vcm_rf vdd vdd 0 bias
 xterm rfp rfn vcm_rf 0 rf_term

@@ -1,5 +1,5 @@
-* Static control levels for benches/fixture.spice: each pin at {NAME_v} * vdd (through the
-* fixture's 1 kohm). A deck that steps the pins in time drives s_* nodes itself instead.
+* Clovane static pin levels
+* Each pin sits at {NAME_v} * vdd, through the fixture's 1 kohm.
 vrstn s_rstn 0 {rstn_v*vdd}
 vpd s_pd 0 {pd_v*vdd}
 vtm s_tm 0 {tm_v*vdd}

@@ -1,9 +1,11 @@
-Clovane power: normal mode, CODE = 7, LO running
-* Power = vdd * (I_VDD + I_REF), averaged over whole LO periods after the circuit settles.
-* RF pins at their on-chip bias, seeing the 50 ohm source through bench coupling capacitors (no tone).
+Clovane power
 .include benches/fixture.spice
 .include benches/pins_static.spice
+
+* normal mode, CODE = 7, LO running
 .param code2_v=1 code1_v=1 code0_v=1
+
+* RF pins on their own bias, 50 ohm through bench coupling capacitors, no tone
 rsp rfp rfsp 50
 rsn rfn rfsn 50
 ccp rfsp 0 100p
@@ -13,7 +15,7 @@ ccn rfsn 0 100p
 set num_threads=1
 save vvdd#branch vref_sup#branch vdd
 tran 2p 30n 0 5p
-* 12 whole LO periods (5 ns) after 25 ns
+* power = vdd (I_VDD + I_REF) over 12 whole LO periods after 25 ns
 meas tran ivdd avg vvdd#branch from=25n to=30n
 meas tran iref avg vref_sup#branch from=25n to=30n
 meas tran vsup avg v(vdd) from=25n to=30n

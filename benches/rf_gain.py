@@ -11,7 +11,11 @@ T_START, T_LEN, T_STOP = 15e-9, 25e-9, 40e-9
 
 def main():
     r = Runner()
+
+    # Trim on the test-mode sweeps
     pick, gain, report = r.trim()
+
+    # Run one tone of -25 dBm at the trimmed code
     a = emf_peak(-25.0)
     control = "\n".join([
         "save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xp) v(xdut.xn)",
@@ -26,6 +30,8 @@ def main():
     ])
     r.run("rf", pins(tm=0, code=pick.code) + f"\n.param vsw_v=0 a1={a:.6g} f1={F_RF:.6g} a2=0",
           control)
+
+    # Measure the IF tone against the RF at the pins
     t = r.table("rf.dat")
     time = t[next(iter(t))]
     v_if = abs(measure.tone(time, t["vif"], F_RF - 2.4e9, T_START, T_LEN))

@@ -1,4 +1,4 @@
-Clovane start-up: supply ramp, power-down release, LO drive at the quad
+Clovane start-up
 .include design/clovane.spice
 .param lo_amp=0.3 lo_f=2.4e9
 
@@ -58,8 +58,6 @@ let vcm_dc = v(xdut.vcm_rf)
 set s_vcm_dc = "$&vcm_dc"
 
 * 200 points a period on the linearised grid, steps of at most 5 ps
-* Against 2.08 ps steps this halves the run and moves the edges by 0.5 ps and the crossing by
-* 0.003 of VDD (tt).
 tran 2.0833333p 100n 0 5p
 let vd = v(vdd)[length(v(vdd))-1]
 let t_last = 100n - 10/2.4g

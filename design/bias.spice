@@ -1,38 +1,39 @@
 * Clovane bias
 .subckt bias IREF VBN VBP VCM_RF EN VDD VSS
 
-* Every line that drives heavy gates runs at 0.4 mA, so that it slews its gate charge within a few
-* ns after power-down release; fed from the 100 uA reference alone, the lines settled in ~ 110 ns.
+* Each line that drives heavy gates runs at 0.4 mA, so that it slews its gate charge within a few
+* ns of power-down release.
 
-* reference diode: 4 units of 4 um / 0.5 um (the NMOS mirror unit), 25 uA a unit
+* reference diode: 4 NMOS mirror units (4 um / 0.5 um), 25 uA each
 XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* inner PMOS line VBPI: 16 NMOS units sink 0.4 mA from a 48-unit PMOS diode
-* PMOS unit 8 um / 0.5 um (two 4 um fingers), 8.3 uA: |Vdsat| 0.12 to 0.14 V over the corners
+* VBPI: 16 NMOS units sink 0.4 mA from a 48-unit PMOS diode
+* PMOS mirror unit 8 um / 0.5 um, 8.3 uA, |Vdsat| 0.12 to 0.14 V
 XMNI VBPI IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 XMPI VBPI VBPI VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=0.5 nf=96 ad=55.68 as=56.84 pd=411.8 ps=420.4
 
-* VBN: 48 PMOS units give 0.4 mA to a 16-unit NMOS diode
+* VBN: 48 PMOS units into a 16-unit NMOS diode
 XMPN VBND VBPI VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=0.5 nf=96 ad=55.68 as=56.84 pd=411.8 ps=420.4
 XMND VBND VBND VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 * 250 ohm and 1.8 pF against the tails' kick-back when the LO starts
 XRF VBND VBN VSS sky130_fd_pr__res_high_po w=5.73 l=3.37
 XCF VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* VBP, the bleeds' line: its own 0.4 mA diode, so the bleeds' ~ 6 pF of gate does not hold up
-* VBPI and the replica
+* VBP for the bleeds alone
+* It has its own 0.4 mA diode, so that the bleeds' ~ 6 pF of gate does not hold up VBPI and the
+* replica.
 XMNB VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=0.5 nf=96 ad=55.68 as=56.84 pd=411.8 ps=420.4
 
-* VCM_RF replica: 44 PMOS units, 0.37 mA, into four pair fingers (92 uA each, 2 mA / 22)
-* Four 2.3 kohm in parallel put VCM_RF at Vgs + 0.2 V, so the main tail keeps 0.2 V of Vds.
+* VCM_RF replica: 44 PMOS units (0.37 mA) into four pair fingers at the main pair's density
+* The four 2.3 kohm in parallel put VCM_RF at Vgs + 0.2 V, so that the main tail keeps 0.2 V of Vds.
 XMPR VCM_RF VBPI VDD VDD sky130_fd_pr__pfet_01v8 w=352 l=0.5 nf=88 ad=51.04 as=52.2 pd=377.5 ps=386.1
 XMNR VCM_RF VCM_RF VSR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XRT1 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9
 XRT2 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9
 XRT3 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9
 XRT4 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9
-* centre-tap decoupling at RF
+* centre-tap decoupling
 XCV VCM_RF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * power-down clamps: NMOS lines to VSS, PMOS lines to VDD

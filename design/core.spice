@@ -1,6 +1,6 @@
 * Clovane core
 .subckt core RFP RFN XP XN S SA0 SA1 SA2 LP LN OP ON VSS
-* Drawn by scripts/draw_core.py: the wiring comes from its extraction, so no wire loads here.
+* No wire loads here: the wiring comes from the extraction of scripts/draw_core.py's layout.
 
 * main pair: 22 x 4 um at minimum L, gm/ID ~ 10 at 2 mA a side
 XM1 XP RFP S VSS sky130_fd_pr__nfet_01v8 w=88 l=0.15 nf=22 ad=12.76 as=13.92 pd=94.38 ps=103

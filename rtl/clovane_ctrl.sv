@@ -1,17 +1,5 @@
-// clovane_ctrl: Clovane's mode decode. Combinational: the mode pins are static, so the block has
-// no clock and no state. Every output is active high and full swing.
-//
-//   mode        pins                    EN_BIAS EN_MAIN  EN_AUX            EN_LOAD EN_BLEED LO_RUN LO_HOLD_P TG
-//   reset       RSTN=0 (overrides all)  0       0        000               0       0        0      0         0
-//   power-down  PD=1                    0       0        000               0       0        0      0         0
-//   normal      TM=0                    1       1        CODE              1       1        1      0         0
-//   test        TM=1                    1       TSEL[0]  CODE & {3{TSEL[1]}} 1     TSEL[0]  0      1         1
-//   TGB = !TG always.
-//
-// Every output is gated by 'on' (RSTN & !PD), so a low RSTN forces every output to a known value
-// even when the other pins are X (X & 0 = 0 in simulation; TGB = !0 = 1).
-// EN_BLEED follows the main tail: with the main tail off (auxiliary-alone sweep) the load's PMOS
-// bleeds would otherwise carry all of R_L's current.
+// Clovane mode decode
+
 module clovane_ctrl (
     input  logic       RSTN,      // active-low reset: forces power-down
     input  logic       PD,        // power-down
@@ -35,6 +23,18 @@ module clovane_ctrl (
   logic main_on; // main pair's tail on in this mode
   logic aux_on;  // auxiliary segments follow CODE in this mode
 
+  // Decode the modes combinationally: the mode pins are static, so there is no clock or state
+  //
+  //   mode        pins                    EN_BIAS EN_MAIN  EN_AUX              EN_LOAD EN_BLEED LO_RUN LO_HOLD_P TG
+  //   reset       RSTN=0 (overrides all)  0       0        000                 0       0        0      0         0
+  //   power-down  PD=1                    0       0        000                 0       0        0      0         0
+  //   normal      TM=0                    1       1        CODE                1       1        1      0         0
+  //   test        TM=1                    1       TSEL[0]  CODE & {3{TSEL[1]}} 1       TSEL[0]  0      1         1
+  //   TGB = ~TG
+  //
+  // Gate every output by 'on', so that a low RSTN forces a known value on every output even when
+  // the other pins are X (X & 0 = 0 in simulation).
+
   assign on      = RSTN & ~PD;
   assign normal  = on & ~TM;
   assign test    = on & TM;
@@ -44,6 +44,8 @@ module clovane_ctrl (
   assign EN_BIAS   = on;
   assign EN_LOAD   = on;
   assign EN_MAIN   = main_on;
+  // EN_BLEED follows the main tail: with the auxiliary pair swept alone, the bleeds would carry
+  // all of R_L's current.
   assign EN_BLEED  = main_on;
   assign EN_AUX    = CODE & {3{aux_on}};
   assign LO_RUN    = normal;

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Write the mapped control logic (Yosys's Verilog netlist) as a SPICE subcircuit on kit cells.
-
-Each instance's pins are written in the order of the kit's own subcircuit in
-sky130_fd_sc_hd.spice, with VPWR and VPB on VDD and VGND and VNB on VSS. Bus bits become
-plain names (TSEL[1] -> TSEL1), and the subcircuit's ports take the fixed order that the
-top level instantiates. A bare alias (an assign), a cell the kit has no subcircuit for, or a
-logic pin left open is an error: the netlist must be kit cells and wires alone.
+"""Clovane control logic as kit-cell SPICE
 
 Usage: ctrl_spice.py NETLIST.v KIT_CELLS.spice OUT.spice
 """
@@ -13,6 +7,7 @@ import re
 import sys
 
 TOP = "clovane_ctrl"
+# Ports in the order that design/clovane.spice instantiates them
 PORTS = ("RSTN PD TM TSEL1 TSEL0 CODE2 CODE1 CODE0 EN_BIAS EN_MAIN EN_AUX2 EN_AUX1 EN_AUX0 "
          "EN_LOAD EN_BLEED LO_RUN LO_HOLD_P TG TGB VDD VSS").split()
 POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
@@ -65,6 +60,7 @@ def main(argv):
     count = {}
     with open(netlist) as f:
         text = f.read()
+    # Write each instance's pins in the order of the kit cell's own subcircuit
     for cell, name, pins in instances(text):
         if not cell.startswith("sky130_fd_sc_hd__") or cell not in order:
             raise SystemExit(f"ctrl_spice: {name} is '{cell}', which is not a kit cell")
@@ -95,6 +91,7 @@ def main(argv):
         f.write(f".subckt {TOP} {' '.join(PORTS)}\n")
         f.write("\n".join(lines) + "\n")
         f.write(f".ends {TOP}\n")
+    print(f"ctrl_spice: wrote {out}, {len(lines)} cells")
 
 
 if __name__ == "__main__":

@@ -18,6 +18,7 @@ SHOWN = {(65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (
 def main():
     if not os.path.exists(GDS):
         sys.exit(f"plot_layout: {GDS} is missing (run make first)")
+    print(f"plot_layout: rendering {GDS}", flush=True)
     view = lay.LayoutView()
     view.load_layout(GDS, True)
     view.load_layer_props(LYP)

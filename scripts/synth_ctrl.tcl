@@ -1,12 +1,13 @@
-# Synthesises rtl/clovane_ctrl.sv onto sky130_fd_sc_hd and writes the mapped netlist as Verilog.
-# Run by the Makefile:  TMPDIR=/tmp LIBERTY=... RTL=... OUT=... yosys -c scripts/synth_ctrl.tcl
-# scripts/ctrl_spice.py then writes it as SPICE in the kit's port order, with power pins.
+# Clovane control logic synthesis
 yosys -import
 
+# Take the Liberty, the source and the output from the Makefile
 set liberty $::env(LIBERTY)
 set rtl     $::env(RTL)
 set out     $::env(OUT)
+puts "synth_ctrl: $rtl onto [file tail $liberty]"
 
+# Read and flatten the decode
 read_liberty -lib $liberty
 read_slang $rtl
 hierarchy -check -top clovane_ctrl
@@ -21,6 +22,8 @@ set dont_use {
 }
 set abc_args {}
 foreach pat $dont_use { lappend abc_args -dont_use $pat }
+
+# Map onto kit cells
 abc -liberty $liberty {*}$abc_args
 opt_clean -purge
 
@@ -28,6 +31,9 @@ opt_clean -purge
 # net after mapping; give each such output its own buffer, so no port is a bare alias.
 insbuf -buf sky130_fd_sc_hd__buf_2 A X
 opt_clean -purge
+
+# Check and write the mapped netlist
 check -assert
 stat -liberty $liberty
 write_verilog -noattr -noexpr -nohex -nodec $out
+puts "synth_ctrl: wrote $out"

@@ -1,4 +1,4 @@
-"""Tests of the measurements the command benches make themselves (clovane/bench.py)."""
+"""Command bench tests"""
 import math
 
 import numpy as np
@@ -8,8 +8,8 @@ from clovane import bench
 
 
 def test_emf_for_available_power():
-    # -25 dBm available from a 100 ohm differential source is 25.1 mV peak EMF a side
-    # (architecture, two-tone definition): a factor of 2 or a lost sqrt would miss by far.
+    # -25 dBm available from a 100 ohm differential source is 25.1 mV peak EMF a side: a factor
+    # of 2 or a lost sqrt would miss by far.
     assert bench.emf_peak(-25.0) == pytest.approx(0.02515, rel=1e-3)
     # 10 dB more power is sqrt(10) more EMF.
     assert bench.emf_peak(-15.0) / bench.emf_peak(-25.0) == pytest.approx(math.sqrt(10), rel=1e-9)

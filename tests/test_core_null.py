@@ -1,4 +1,4 @@
-"""Tests of benches/core_null.py: the core's null ratio from its two sweeps."""
+"""Core null ratio tests"""
 
 import importlib.util
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""Tests of scripts/crossings_table.py: a known run, and garbled or missing input."""
+"""Crossings table tests"""
 
 import importlib.util
 import os

@@ -1,4 +1,4 @@
-"""Tests of the flow bench's report parser (benches/flow.py)."""
+"""Flow bench tests"""
 import shutil
 import sys
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""The gm/ID lookup (sizing/gmid.py) against its own tables."""
+"""gm/ID lookup tests"""
 import os
 import sys
 

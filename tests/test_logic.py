@@ -1,4 +1,4 @@
-"""Tests of the control logic bench (benches/logic.py)."""
+"""Control logic bench tests"""
 import os
 import subprocess
 import sys

@@ -1,4 +1,4 @@
-"""Tests of clovane.measure: known answers, refusals and garbled input."""
+"""Measurement tests"""
 
 import math
 from pathlib import Path

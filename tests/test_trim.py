@@ -1,4 +1,4 @@
-"""Tests of clovane.trim on synthetic sweeps with known coefficients."""
+"""Trim tests"""
 
 import math
 import subprocess

@@ -188,6 +188,9 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
 27. **The LO loop bench had no operating point with the LO at rest**: both phases rest low, so X
     and S fell to -0.66 V with the tails as bench sources. The bench puts a 0.3 V offset into the
     LON path's feedback, outside the loop under test, so that LP rests high.
+28. **The start-up transient ran twice as long as it needed** with 2.08 ps steps. On the same grid
+    of 200 points a period, steps of at most 5 ps halve the run and move the edges by 0.5 ps and
+    the crossing by 0.003 of VDD (startup at tt), so the bench takes them.
 
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the delay and gating cells inside lo_buffer)
