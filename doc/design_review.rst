@@ -171,5 +171,5 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        exit, which is an error rather than a failed row
      - Fault B is a slip that the trim passes and that moves a model figure past a row:
        decoupling capacitors on the auxiliary tails' source nodes. A capacitor on the main pair's
-       source node was tried first and moves no row (design notes, item 33)
+       source node was tried first and moves no row (design notes, item 34)
      - Fault ``aux_source_decoupling``, caught by ``spec:model_code_gap``

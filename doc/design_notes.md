@@ -193,33 +193,33 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     the crossing by 0.003 of VDD (startup at tt), so the bench takes them.
 
 ## Model
-28. **The back end's DC sweep could not be fitted over ±0.9 of its bias.** At the main sweep's
+29. **The back end's DC sweep could not be fitted over ±0.9 of its bias.** At the main sweep's
     bias (1.79 mA a side, tt) a sweep of ±1.6 mA a side took one quad side near cut-off; fits of
     order 5, 7 and 9 left 2.6, 1.3 and 0.4 mV rms and disagreed on the sign of the cubic, and the
     model's a3/b3 read 2.95 against the trim's 3.92. Fix: each back-end sweep spans 1.6 times the
     current of its own test sweep (the sweep's ATB excursion over the load's slope); the order-7
     fit then leaves 6 µV rms, a3/b3 reads 3.51 and the model's code is the trim's.
-29. **Static .noise at the IF reads the pairs' flicker noise.** With the LO frozen, the main pair
+30. **Static .noise at the IF reads the pairs' flicker noise.** With the LO frozen, the main pair
     alone at tt gives 7.5 nV/√Hz at 40 MHz referred to the EMF, falling to 5.1 nV/√Hz above
     250 MHz; a switching mixer moves that flicker to the LO's harmonics. Fix: the stage before
     the quad is taken at its least density at or above 200 MHz, and only that level folds; the
     back end's density is taken at the IF.
-30. **The X node's impedance ratio is not the current that reaches the quad.** |Z_X(2.44 GHz)| /
+31. **The X node's impedance ratio is not the current that reaches the quad.** |Z_X(2.44 GHz)| /
     |Z_X(1 MHz)| = 0.72 at tt, which would have cost 2.8 dB of gain in the model; most of it is
     the quad's drain feedback through R_L at DC, gone at RF where the IF capacitors ground OP and
     ON. Fix: the share that enters the quad is Re(Y_X)/Y_X at 2.44 GHz (0.97). The model's CG then
     reads 8.50 dB against 8.35 dB from rf_gain on the extracted core.
-31. **The back-end block two-tone read its own settling.** With the window from 10 ns the one-tone
+32. **The back-end block two-tone read its own settling.** With the window from 10 ns the one-tone
     floor stood at −76 dBc: the IF's differential level still moved 20 µV between 10 and 17 ns.
     Fix: window 20–70 ns (floor −94 dBc), and the tones 5 dB above the transistor two-tone's X
     current (product −66 dBc, 27 dB above its floor). An 8 ps step limit moved the product by
     0.2 dB from 4 ps and costs 0.6 of the CPU time.
-32. **Bench traps in the model's decks**: .noise needs an AC value on its input source (alter
+33. **Bench traps in the model's decks**: .noise needs an AC value on its input source (alter
     acmag before it); a `save` list leaves .noise nothing to write, so it runs first; `ac lin 2`
     between two frequencies gave one point; each .noise with several points leaves a spectrum
     plot and a totals plot, so the spectra are noise1, noise3, and so on.
 
-33. **Fault B: a capacitor on the main pair's source node moves no row.** A 30 × 30 µm MIM
+34. **Fault B: a capacitor on the main pair's source node moves no row.** A 30 × 30 µm MIM
     capacitor (about 1.9 pF) from S to VSS in tails.spice leaves every DC sweep as it was (trim
     at code 4, a3/b3 3.92) and takes the source node's response at 2f from −1.8 dB at −20° to
     −6.1 dB at −56° (model bench at tt, patched copy). It shrinks the main pair's RF cubic, but
