@@ -25,7 +25,7 @@ CTRL_LOG  := $(BUILD)/clovane_ctrl.yosys.log
 SIGNOFF   ?= signoff
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
-TT_BENCHES := rf_gain two_tone power
+TT_BENCHES := rf_gain two_tone power model
 
 CORE_GDS  := $(BUILD)/gds/core.gds
 

@@ -229,6 +229,15 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     0.4 and 0.8 pF on SA0, SA1 and SA2 move the model's optimal code from 4 to 6 with the trim
     still at 4 (IIP3 at code 4 +5.06 dBm). That is the planted fault B.
 
+35. **The back end misses +13 dBm at the slow corners.** The model bench's block two-tone reads
+    +13.03, +11.57, +7.99 and +14.09 dBm at tt, ss_cold, ss_hot and ff_hot (referred to the
+    input). At ss_hot the load nodes sit at 1.13 V and X at 0.62 V with the LO phase high, so the
+    quad has little headroom under the loads. More bleed current, a lower R_L and stronger
+    followers were tried on the block (doc/records/back_end_ss_hot.md): the best reached about
+    +10.8 dBm at 1.1 dB less gain. The trimmed mixer's IIP3 from the model is still +5.67 dBm at
+    ss_hot against the specification's −3 dBm, and the row `back_end_iip3` stays open with its
+    figures in signoff/pending.
+
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the delay and gating cells inside lo_buffer)
   come from the kit's own SPICE, whose transistors carry no junction areas; signoff supplies them
