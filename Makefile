@@ -2,7 +2,8 @@
 # `make tt` runs the whole mixer at typical and prints its main figures;
 # `make test` runs the project's tests, then `signoff run` on each configuration in signoff/,
 # then prints signoff/pending; `make sizing` regenerates the gm/ID tables;
-# `make plots` draws the layout plot in doc/plots; `make clean` removes what `make` built.
+# `make plots` draws the layout plot in doc/plots; `make clean` removes what `make` built;
+# `make code_sweep`, `make slope` and `make two_tone_corners` write two-tone records in doc/records.
 
 PDK_ROOT  ?= /opt/pdk
 KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -71,6 +72,14 @@ crossings: deps $(CTRL_SPICE) $(CORE_GDS)
 	@$(CROSSINGS_RUN); status=$$?; \
 	$(PYTHON) scripts/crossings_table.py $(CROSSINGS) build/signoff/crossings doc/crossings.rst \
 	  --command "$(CROSSINGS_RUN)" || status=1; exit $$status
+
+# Two-tone records on the extracted core, outside CI, at most 4 ngspice at once. Each writes its page
+# in doc/records, failures and refusals too, then fails the target if a run or an aim failed.
+.PHONY: code_sweep slope two_tone_corners
+RECORDS_OUT ?= build/records
+RECORDS_FLAGS ?=
+code_sweep slope two_tone_corners: deps $(CTRL_SPICE) $(CORE_GDS)
+	$(PYTHON) scripts/records.py $@ --out $(RECORDS_OUT) --command "make $@" $(RECORDS_FLAGS)
 
 sizing:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) sizing/gmid_sweep.py --ngspice $(NGSPICE) --out sizing/tables

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """Clovane two-tone bench."""
+import argparse
+import math
 from concurrent.futures import ThreadPoolExecutor
 
 from clovane import measure
@@ -11,6 +13,7 @@ F_FUND, F_IM3 = F1 - F_LO, 2 * F1 - F2 - F_LO  # 40 MHz, 20 MHz
 T_START, T_LEN, T_STOP = 100e-9, 50e-9, 150e-9
 C_BENCH = 1e-12
 FLOOR_MARGIN_DB = 20.0
+R_LOAD = 10e3  # the fixture's differential IF load
 
 
 def if_tones(r, name, code, a1, a2):
@@ -30,31 +33,40 @@ def if_tones(r, name, code, a1, a2):
     v_rf = abs(measure.tone(time, t["vrf"], F1, T_START, T_LEN))
     if not 0.5 * a1 < v_rf < 1.5 * a1:
         raise BenchError(f"{name}: RF at the pins is {v_rf:.4g} V peak, not about {a1:.4g} V")
-    fund, im3 = (abs(x) for x in measure.tone(time, t["vif"], [F_FUND, F_IM3], T_START, T_LEN))
-    return fund, im3
+    fund, im3 = measure.tone(time, t["vif"], [F_FUND, F_IM3], T_START, T_LEN)
+    return complex(fund), complex(im3)
 
 
-def main():
-    r = Runner(c_bench=C_BENCH)
+def floor_refusal(margin, where):
+    return (f"the 20 MHz product {where} stands {margin:.1f} dB above the one-tone floor, "
+            f"less than {FLOOR_MARGIN_DB} dB: it would measure the floor")
 
-    # trim on the test-mode sweeps
-    pick, _, _ = r.trim()
-    a = emf_peak(P_AVAIL)
 
-    # run the three transients side by side, one ngspice each
-    runs = {"two_tone_trim": (pick.code, a, a), "two_tone_off": (0, a, a),
-            "one_tone_floor": (pick.code, a, 0.0)}
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        jobs = {name: pool.submit(if_tones, r, name, *args) for name, args in runs.items()}
-        (fund_t, im3_t), (fund_0, im3_0), (fund_f, floor) = (jobs[n].result() for n in runs)
-    margin = measure.db20(im3_t) - measure.db20(floor)
+def parse_args(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Two-tone IIP3 on transistors. With no option it prints CI's figures; any "
+                    "option prints the record's figures for one code and power instead.")
+    parser.add_argument("--code", type=int, choices=range(8), metavar="K",
+                        help="run the tones and the floor at code K instead of the trimmed code")
+    parser.add_argument("--power", type=float, metavar="DBM",
+                        help=f"available power of each tone (default {P_AVAIL:g} dBm)")
+    parser.add_argument("--no-off", action="store_true", help="skip the CODE=0 run")
+    args = parser.parse_args(argv)
+    if args.power is not None and not math.isfinite(args.power):
+        parser.error(f"--power {args.power} is not a power")
+    args.record = args.code is not None or args.power is not None or args.no_off
+    return args
+
+
+def ci_figures(pick, p_avail, trimmed, off, floor):
+    (fund_t, im3_t), (fund_0, im3_0), (fund_f, floor_f) = trimmed, off, floor
+    margin = measure.db20(im3_t) - measure.db20(floor_f)
     print(f"two_tone: trimmed product {measure.db20(im3_t) - measure.db20(fund_t):.2f} dBc, "
-          f"floor {measure.db20(floor) - measure.db20(fund_f):.2f} dBc", flush=True)
+          f"floor {measure.db20(floor_f) - measure.db20(fund_f):.2f} dBc", flush=True)
     if margin < FLOOR_MARGIN_DB:
-        raise BenchError(f"the 20 MHz product at the trimmed code stands {margin:.1f} dB above the "
-                         f"one-tone floor, less than {FLOOR_MARGIN_DB} dB: it would measure the floor")
-    iip3_t = measure.iip3_dbm(P_AVAIL, fund_t, im3_t)
-    iip3_0 = measure.iip3_dbm(P_AVAIL, fund_0, im3_0)
+        raise BenchError(floor_refusal(margin, "at the trimmed code"))
+    iip3_t = measure.iip3_dbm(p_avail, fund_t, im3_t)
+    iip3_0 = measure.iip3_dbm(p_avail, fund_0, im3_0)
     emit({
         "iip3_trim_dbm": iip3_t,
         "iip3_off_dbm": iip3_0,
@@ -62,8 +74,66 @@ def main():
         "code": pick.code,
         "im3_floor_margin_db": margin,
         "im3_trim_dbc": measure.db20(im3_t) - measure.db20(fund_t),
-        "floor_dbc": measure.db20(floor) - measure.db20(fund_f),
+        "floor_dbc": measure.db20(floor_f) - measure.db20(fund_f),
     })
+
+
+def record_figures(pick, p_avail, code, tones, off, floor):
+    (fund, im3), (fund_f, floor_f) = tones, floor
+    margin = measure.db20(im3) - measure.db20(floor_f)
+    product = im3 / fund
+
+    # Print the levels before the floor check, so that a refused point is still on record
+    emit({
+        "code": pick.code,
+        "code_ratio": pick.ratio,
+        "run_code": code,
+        "p_avail_dbm": p_avail,
+        "fund_out_dbm": measure.dbm_from_peak(abs(fund), R_LOAD),
+        "im3_out_dbm": measure.dbm_from_peak(abs(im3), R_LOAD),
+        "floor_out_dbm": measure.dbm_from_peak(abs(floor_f), R_LOAD),
+        "im3_dbc": measure.db20(product),
+        "floor_dbc": measure.db20(floor_f) - measure.db20(fund_f),
+        "im3_floor_margin_db": margin,
+        "im3_re": product.real,
+        "im3_im": product.imag,
+    })
+    if margin < FLOOR_MARGIN_DB:
+        raise BenchError(floor_refusal(margin, f"at code {code}, {p_avail:g} dBm"))
+
+    iip3 = measure.iip3_dbm(p_avail, fund, im3)
+    figures = {"iip3_dbm": iip3}
+    if off is not None:
+        iip3_0 = measure.iip3_dbm(p_avail, *off)
+        figures.update(iip3_off_dbm=iip3_0, iip3_gain_db=iip3 - iip3_0)
+    emit(figures)
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    r = Runner(c_bench=C_BENCH)
+
+    # trim on the test-mode sweeps
+    pick, _, _ = r.trim()
+    p_avail = P_AVAIL if args.power is None else args.power
+    code = pick.code if args.code is None else args.code
+    a = emf_peak(p_avail)
+
+    # run the transients side by side, one ngspice each
+    tones = "two_tone_trim" if args.code is None else f"two_tone_code{code}"
+    runs = {tones: (code, a, a), "two_tone_off": (0, a, a), "one_tone_floor": (code, a, 0.0)}
+    if args.no_off:
+        del runs["two_tone_off"]
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = {name: pool.submit(if_tones, r, name, *settings) for name, settings in runs.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+
+    if args.record:
+        record_figures(pick, p_avail, code, results[tones], results.get("two_tone_off"),
+                       results["one_tone_floor"])
+    else:
+        ci_figures(pick, p_avail, results[tones], results["two_tone_off"],
+                   results["one_tone_floor"])
 
 
 if __name__ == "__main__":

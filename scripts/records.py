@@ -1,0 +1,414 @@
+#!/usr/bin/env python3
+"""Clovane two-tone records."""
+
+import argparse
+import shlex
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from clovane import measure, records  # noqa: E402
+from clovane.records import RecordError  # noqa: E402
+
+RECORDS_CONFIG = "records/records.toml"
+SIGNOFF_CONFIG = "signoff/clovane.toml"
+LIMITS = "signoff/clovane.limits.toml"
+POWERS = (-35, -30, -25, -20)
+NGSPICE_MAX = 4
+
+# ngspice processes a run holds at once: the record benches run the tones and the floor side by
+# side, CI's two_tone adds the CODE=0 run. The model bench's own parallelism is not known here, so
+# it runs alone.
+WEIGHTS = {"record": 2, "two_tone": 3, "model": NGSPICE_MAX}
+
+
+def say(message):
+    print(f"records: {message}", flush=True)
+
+
+def date():
+    return subprocess.run(["date"], capture_output=True, text=True, check=True).stdout.strip()
+
+
+class Job:
+    def __init__(self, config, bench, corner, weight, out):
+        self.config, self.bench, self.corner, self.weight = config, bench, corner, weight
+        self.out = Path(out) / f"{bench}-{corner}"
+        self.argv = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
+                     "--out", str(self.out)]
+        self.process = None
+        self.started = None
+        self.seconds = None
+        self.run = None
+
+    @property
+    def command(self):
+        return shlex.join(self.argv)
+
+    @property
+    def log(self):
+        return self.out / "spec" / self.bench / self.corner / "command.log"
+
+    def start(self):
+        self.started = time.monotonic()
+        self.process = subprocess.Popen(self.argv, cwd=ROOT, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+
+    def finish(self):
+        stdout, _ = self.process.communicate()
+        self.seconds = time.monotonic() - self.started
+        self.stdout = stdout
+        log_text = self.log.read_text(errors="replace") if self.log.is_file() else None
+        try:
+            self.run = records.read_run(self.bench, self.corner, self.process.returncode, stdout, log_text)
+        except RecordError as error:
+            self.run = records.Run(self.bench, self.corner, "failed", {}, f"unreadable output: {error}")
+
+
+def run_all(jobs, cores):
+    """Run the jobs, starting each while the ngspice processes in flight stay within cores."""
+    waiting, running, done = list(jobs), [], 0
+    while waiting or running:
+        while waiting and sum(job.weight for job in running) + min(waiting[0].weight, cores) <= cores:
+            job = waiting.pop(0)
+            job.weight = min(job.weight, cores)
+            job.start()
+            running.append(job)
+            say(f"started {job.bench} at {job.corner} ({job.weight} ngspice): {job.command}")
+        time.sleep(2)
+        for job in [job for job in running if job.process.poll() is not None]:
+            running.remove(job)
+            job.finish()
+            done += 1
+            detail = f": {job.run.reason}" if job.run.reason else ""
+            say(f"{done} of {len(jobs)}: {job.bench} at {job.corner} {job.run.status} "
+                f"after {job.seconds:.0f} s{detail}")
+
+
+def view(job):
+    """Which netlist of each cell the run simulated, from the netlists signoff wrote."""
+    folder = job.out / "netlists"
+    extracted, schematic = [], []
+    for path in sorted(folder.glob("*.spice")):
+        name = path.name.removesuffix(".spice")
+        if name.endswith(".schematic"):
+            schematic.append(name.removesuffix(".schematic"))
+        elif "extracted" in path.read_text(errors="replace").splitlines()[0]:
+            extracted.append(name)
+        else:
+            schematic.append(f"{name} (unmarked netlist)")
+    return extracted, schematic
+
+
+def corner_text(name):
+    corners = {entry["name"]: entry for entry in tomllib.loads((ROOT / LIMITS).read_text())["corner"]}
+    corner = corners[name]
+    passives = corner.get("res", "typical")
+    return f"{name} ({corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, passives {passives})"
+
+
+def show(value, digits=4):
+    if value is None:
+        return "—"
+    if isinstance(value, float):
+        return f"{value:.{digits}g}"
+    return str(value)
+
+
+class Page:
+    def __init__(self, title):
+        self.lines = [f"# {title}", ""]
+
+    def text(self, *paragraph):
+        self.lines += [" ".join(paragraph), ""]
+
+    def heading(self, title):
+        self.lines += [f"## {title}", ""]
+
+    def table(self, header, rows):
+        self.lines.append("| " + " | ".join(header) + " |")
+        self.lines.append("|" + "---|" * len(header))
+        for row in rows:
+            self.lines.append("| " + " | ".join(str(cell).replace("|", "/") for cell in row) + " |")
+        self.lines.append("")
+
+    def write(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text("\n".join(self.lines).rstrip() + "\n")
+
+
+def run_section(page, jobs, command, started, ended, configs, corners):
+    """The run's facts; returns the cells that every run simulated from their extraction."""
+    cells = tomllib.loads((ROOT / configs[0]).read_text()).get("cell", [])
+    parasitics = {cell["name"]: cell.get("parasitics", "rc") for cell in cells if "layout" in cell}
+    views = [view(job) for job in jobs if (job.out / "netlists").is_dir()]
+    extracted, schematic = views[0] if views else ([], [])
+    if any(other != views[0] for other in views):
+        extracted = []
+    page.heading("Run")
+    page.table(["item", "value"], [
+        ["command", f"`{command}`"],
+        ["script", f"`{shlex.join(['python3', 'scripts/records.py', *sys.argv[1:]])}`"],
+        ["date", f"{started} to {ended}"],
+        ["configuration", ", ".join(f"`{config}`" for config in configs) + f" (corners from `{LIMITS}`)"],
+        ["corner", "; ".join(corner_text(corner) for corner in corners)],
+        ["view", "extracted by Magic: " + (", ".join(f"{name} (parasitics {parasitics.get(name, '?')})"
+                                                      for name in extracted) or "none")
+         + f"; schematic: {', '.join(schematic)}"],
+    ])
+    return extracted
+
+
+def runs_section(page, jobs):
+    page.heading("Runs")
+    page.text("Each run is one `signoff sim` command. Its wall time includes the trim's DC sweeps.")
+    page.table(["bench", "corner", "command", "wall time (s)", "result"],
+               [[job.bench, job.corner, f"`{job.command}`", f"{job.seconds:.0f}",
+                 job.run.status + (f": {job.run.reason}" if job.run.reason else "")] for job in jobs])
+
+
+def figures_section(page, jobs):
+    page.heading("Every figure as printed")
+    names = []
+    for job in jobs:
+        names += [name for name in job.run.figures if name not in names]
+    page.table(["figure", *[f"{job.bench} {job.corner}" for job in jobs]],
+               [[name, *[show(job.run.figures.get(name), 6) for job in jobs]] for name in names])
+
+
+def failures_section(page, problems):
+    page.heading("Failures and refusals")
+    if problems:
+        page.lines += [f"- {problem}" for problem in problems] + [""]
+    else:
+        page.text("None: every run measured.")
+
+
+def job_problems(jobs, extracted):
+    problems = [f"{job.bench} at {job.corner}, {job.run.status}: {job.run.reason}"
+                for job in jobs if job.run.status != "measured"]
+    if "core" not in extracted:
+        problems.append("the core was not simulated from its extraction in every run")
+    return problems
+
+
+def trim_of(jobs, problems):
+    """The DC trim's code and a3/b3, which every run must agree on."""
+    seen = {(job.run.figures["code"], job.run.figures["code_ratio"]) for job in jobs
+            if "code" in job.run.figures and "code_ratio" in job.run.figures}
+    if len(seen) > 1:
+        problems.append(f"the runs' trims disagree: {sorted(seen)}")
+    return sorted(seen)[0] if seen else (None, None)
+
+
+# ---- targets
+
+def code_sweep(args):
+    jobs = [Job(RECORDS_CONFIG, f"two_tone_code{code}", "tt", WEIGHTS["record"], args.out) for code in records.CODES]
+    started = date()
+    run_all(jobs, args.cores)
+    ended = date()
+
+    page = Page("Two-tone code sweep at tt")
+    page.text("This page is generated by `scripts/records.py` (`make code_sweep`) from the run below.",
+              "Rerun the target to renew it.")
+    page.text("The two tones (2.440 and 2.460 GHz, -25 dBm available each) and the one-tone floor are",
+              "run at every code 0 to 7 on transistors at tt, with the core from its extraction. The",
+              "product is read at 20 MHz in the 100 to 150 ns window. The DC trim runs in each bench",
+              "as in CI, and its code and a3/b3 stand beside the RF-optimal code, the code of the",
+              "least product. The aim is an RF null within half a code step of the DC null a3/b3.")
+    extracted = run_section(page, jobs, args.command, started, ended, [RECORDS_CONFIG], ["tt"])
+    problems = job_problems(jobs, extracted)
+    code, ratio = trim_of(jobs, problems)
+
+    page.heading("Results")
+    rows, products = [], {}
+    for number, job in zip(records.CODES, jobs):
+        figures = job.run.figures
+        if job.run.status == "measured":
+            products[number] = complex(figures["im3_re"], figures["im3_im"])
+        rows.append([number, show(figures.get("iip3_dbm")), show(figures.get("im3_dbc")),
+                     show(figures.get("floor_dbc")), show(figures.get("im3_floor_margin_db"), 3),
+                     show(figures.get("fund_out_dbm")), show(figures.get("im3_re"), 4),
+                     show(figures.get("im3_im"), 4), job.run.status])
+    page.table(["code", "IIP3 (dBm)", "IM3 (dBc)", "floor (dBc)", "margin (dB)", "fundamental out (dBm)",
+                "product re", "product im", "status"], rows)
+    page.text("Output levels are into the 10 kohm differential load. The product is the 20 MHz",
+              "phasor divided by the 40 MHz one, so that its magnitude is the IM3 in dBc and its",
+              "phase is the same reference at every code.")
+
+    page.heading("RF-optimal code")
+    try:
+        optimum = records.rf_optimum(products)
+    except RecordError as error:
+        problems.append(f"no RF-optimal code: {error}")
+        page.text(f"No RF-optimal code could be read: {error}.")
+    else:
+        facts = [["DC trim code", show(code)], ["DC trim a3/b3", show(ratio)],
+                 ["RF-optimal code (least IM3)", str(optimum.code)],
+                 ["RF null between codes", show(optimum.fraction, 3) if optimum.fraction is not None else "none"],
+                 ["product at the null (dBc)", show(measure.db20(optimum.depth)) if optimum.depth else "—"],
+                 ["second difference / slope about the code", show(optimum.linearity, 3)]]
+        if optimum.fraction is not None and ratio is not None:
+            met = records.within_half_step(optimum.fraction, ratio)
+            facts.append(["RF null less a3/b3 (steps)", f"{optimum.fraction - ratio:+.3f}"])
+            facts.append(["aim: within half a step", "met" if met else "missed"])
+            if not met:
+                problems.append(f"the RF null {optimum.fraction:.3f} lies {optimum.fraction - ratio:+.3f} "
+                                f"steps from a3/b3 = {ratio:.3f}, beyond half a step")
+        else:
+            facts.append(["aim: within half a step", "not determined"])
+            problems.append(f"the RF null between codes could not be read: {optimum.reason}")
+        if code is not None:
+            facts.append(["RF-optimal code equals the trimmed code", "yes" if optimum.code == code else "no"])
+        page.table(["figure", "value"], facts)
+        page.text("The null between codes is the least magnitude of the product interpolated linearly",
+                  "in code from the neighbours of the RF-optimal code. It is read only where the",
+                  f"product's second difference there stays within {records.LINEARITY_MAX} of its slope,",
+                  "which bounds the interpolation's error to 0.06 step.")
+    failures_section(page, problems)
+    runs_section(page, jobs)
+    figures_section(page, jobs)
+    return page, problems
+
+
+def slope(args):
+    jobs = [Job(RECORDS_CONFIG, f"two_tone_minus{-power}dbm", "tt", WEIGHTS["record"], args.out) for power in POWERS]
+    started = date()
+    run_all(jobs, args.cores)
+    ended = date()
+
+    page = Page("Two-tone slope at tt")
+    page.text("This page is generated by `scripts/records.py` (`make slope`) from the run below.",
+              "Rerun the target to renew it.")
+    page.text("The two tones and the one-tone floor are run at the trimmed code on transistors at tt,",
+              "with the core from its extraction, at -35, -30, -25 and -20 dBm available a tone. The",
+              "fundamental (40 MHz) and the product (20 MHz) are fitted with straight lines against",
+              "input power, and a slope ratio of 3 is expected. Only points whose product stands",
+              "at least 20 dB above the floor at the same power enter the fit. The others are listed",
+              "with their levels, and are refused by the bench.")
+    extracted = run_section(page, jobs, args.command, started, ended, [RECORDS_CONFIG], ["tt"])
+    problems = job_problems(jobs, extracted)
+    code, ratio = trim_of(jobs, problems)
+
+    page.heading("Results")
+    rows, points = [], {}
+    for power, job in zip(POWERS, jobs):
+        figures = job.run.figures
+        if job.run.status == "measured":
+            points[float(power)] = (figures["fund_out_dbm"], figures["im3_out_dbm"])
+        rows.append([power, show(figures.get("fund_out_dbm")), show(figures.get("im3_out_dbm")),
+                     show(figures.get("floor_out_dbm")), show(figures.get("im3_dbc")),
+                     show(figures.get("im3_floor_margin_db"), 3), show(figures.get("iip3_dbm")),
+                     show(figures.get("run_code")), "yes" if float(power) in points else "no", job.run.status])
+    page.table(["input (dBm)", "fundamental out (dBm)", "IM3 out (dBm)", "floor out (dBm)", "IM3 (dBc)",
+                "floor margin (dB)", "IIP3 (dBm)", "code", "in the fit", "status"], rows)
+    page.text(f"The DC trim picked code {show(code)} (a3/b3 = {show(ratio)}). Output levels are into the",
+              "10 kohm differential load.")
+
+    page.heading("Fitted slopes")
+    try:
+        slopes = records.fit_slopes(points)
+    except RecordError as error:
+        problems.append(f"no slope: {error}")
+        page.text(f"No slope could be fitted: {error}.")
+    else:
+        page.table(["figure", "value"], [
+            ["points in the fit (dBm)", ", ".join(f"{p:g}" for p in slopes.powers)],
+            ["fundamental slope (dB/dB)", f"{slopes.fund.slope:.3f}"],
+            ["IM3 slope (dB/dB)", f"{slopes.im3.slope:.3f}"],
+            ["slope ratio (3 expected)", f"{slopes.ratio:.3f}"],
+            ["IIP3 where the fitted lines cross (dBm)", f"{slopes.iip3_dbm:+.2f}"],
+            ["worst residual of the IM3 line (dB)", f"{slopes.im3.worst_residual:.3f}"],
+        ])
+        if len(slopes.powers) < len(POWERS):
+            page.text(f"Note that the fit holds {len(slopes.powers)} of the {len(POWERS)} powers.")
+    failures_section(page, problems)
+    runs_section(page, jobs)
+    figures_section(page, jobs)
+    return page, problems
+
+
+def two_tone_corners(args):
+    limits = tomllib.loads((ROOT / LIMITS).read_text())
+    corners = [entry["name"] for entry in limits["corner"]]
+    if args.corner:
+        if unknown := [name for name in args.corner if name not in corners]:
+            raise SystemExit(f"records: unknown corner(s) {unknown}; the limits have {corners}")
+        corners = args.corner
+    transistor = [Job(SIGNOFF_CONFIG, "two_tone", corner, WEIGHTS["two_tone"], args.out) for corner in corners]
+    model = [Job(SIGNOFF_CONFIG, "model", corner, WEIGHTS["model"], args.out) for corner in corners]
+    jobs = transistor + model
+    started = date()
+    run_all(jobs, args.cores)
+    ended = date()
+
+    page = Page("Two-tone IIP3 at the corners, transistors beside the model")
+    page.text("This page is generated by `scripts/records.py` (`make two_tone_corners`) from the run",
+              "below. Rerun the target to renew it.")
+    page.text("CI's two-tone bench (trim, then -25 dBm a tone at the trimmed code and at CODE=0, with",
+              "the one-tone floor) runs on transistors with the core from its extraction, at every",
+              "corner of the locked limits. The model bench runs at the same corner, and its IIP3 at",
+              "the trimmed code stands beside the transistor figure.")
+    extracted = run_section(page, transistor, args.command, started, ended, [SIGNOFF_CONFIG], corners)
+    problems = job_problems(jobs, extracted)
+    if args.corner:
+        problems.append(f"run at {', '.join(corners)} only, not at every corner")
+
+    page.heading("Results")
+    rows = []
+    for number, corner in enumerate(corners):
+        two = transistor[number].run
+        mod = model[number].run
+        iip3 = two.figures.get("iip3_trim_dbm")
+        iip3_model = mod.figures.get("iip3_dbm")
+        if mod.status == "measured" and iip3_model is None:
+            problems.append(f"model at {corner} printed no iip3_dbm")
+        difference = iip3_model - iip3 if iip3 is not None and iip3_model is not None else None
+        model_status = "model bench not present" if mod.status == "no bench" else mod.status
+        rows.append([corner_text(corner), show(two.figures.get("code")), show(iip3), show(two.figures.get("iip3_off_dbm")),
+                     show(two.figures.get("iip3_gain_db")), show(two.figures.get("im3_floor_margin_db"), 3),
+                     two.status, show(iip3_model), show(difference, 3), model_status])
+    page.table(["corner", "code", "IIP3 trimmed (dBm)", "IIP3 CODE=0 (dBm)", "gain of the trim (dB)",
+                "floor margin (dB)", "transistor run", "model IIP3 (dBm)", "model less transistor (dB)",
+                "model run"], rows)
+    failures_section(page, problems)
+    runs_section(page, jobs)
+    figures_section(page, jobs)
+    return page, problems
+
+
+TARGETS = {"code_sweep": code_sweep, "slope": slope, "two_tone_corners": two_tone_corners}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run a two-tone record through signoff sim and write its page.")
+    parser.add_argument("target", choices=sorted(TARGETS))
+    parser.add_argument("--out", default="build/records", help="folder of the runs (one folder a run)")
+    parser.add_argument("--page", help="page to write (default doc/records/TARGET.md)")
+    parser.add_argument("--cores", type=int, default=NGSPICE_MAX, help="ngspice processes at once")
+    parser.add_argument("--command", default="", help="the command that started this record, for its page")
+    parser.add_argument("--corner", type=lambda text: text.split(","), help="two_tone_corners: these corners only")
+    args = parser.parse_args(argv)
+    if args.cores < 1:
+        parser.error("--cores must be at least 1")
+    args.out = str(ROOT / args.out / args.target)
+    args.command = args.command or shlex.join(["python3", "scripts/records.py", *sys.argv[1:]])
+    page_path = Path(args.page) if args.page else ROOT / "doc" / "records" / f"{args.target}.md"
+
+    say(f"{args.target}: runs in {args.out}, at most {args.cores} ngspice at once")
+    page, problems = TARGETS[args.target](args)
+    page.write(page_path)
+    say(f"wrote {page_path}")
+    for problem in problems:
+        say(f"failed: {problem}")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
