@@ -63,6 +63,8 @@ class Job:
         stdout, _ = self.process.communicate()
         self.seconds = time.monotonic() - self.started
         self.stdout = stdout
+        self.out.mkdir(parents=True, exist_ok=True)
+        (self.out / "signoff.out").write_text(stdout)
         log_text = self.log.read_text(errors="replace") if self.log.is_file() else None
         try:
             self.run = records.read_run(self.bench, self.corner, self.process.returncode, stdout, log_text)
@@ -257,16 +259,21 @@ def code_sweep(args):
         if optimum.fraction is not None and ratio is not None:
             met = records.within_half_step(optimum.fraction, ratio)
             facts.append(["RF null less a3/b3 (steps)", f"{optimum.fraction - ratio:+.3f}"])
-            facts.append(["aim: within half a step", "met" if met else "missed"])
+            facts.append(["aim: RF null within half a step of a3/b3", "met" if met else "missed"])
             if not met:
                 problems.append(f"the RF null {optimum.fraction:.3f} lies {optimum.fraction - ratio:+.3f} "
                                 f"steps from a3/b3 = {ratio:.3f}, beyond half a step")
+            if code is not None:
+                facts.append(["RF null less the trimmed code (steps)", f"{optimum.fraction - code:+.3f}"])
         else:
-            facts.append(["aim: within half a step", "not determined"])
+            facts.append(["aim: RF null within half a step of a3/b3", "not determined"])
             problems.append(f"the RF null between codes could not be read: {optimum.reason}")
         if code is not None:
             facts.append(["RF-optimal code equals the trimmed code", "yes" if optimum.code == code else "no"])
         page.table(["figure", "value"], facts)
+        page.text("The aim compares the two nulls, each between codes. With a product linear in code,",
+                  "the RF null lies within half a step of the trimmed code exactly when the trimmed code",
+                  "is also the RF-optimal one.")
         page.text("The null between codes is the least magnitude of the product interpolated linearly",
                   "in code from the neighbours of the RF-optimal code. It is read only where the",
                   f"product's second difference there stays within {records.LINEARITY_MAX} of its slope,",
