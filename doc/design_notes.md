@@ -189,6 +189,18 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     and S fell to -0.66 V with the tails as bench sources. The bench puts a 0.3 V offset into the
     LON path's feedback, outside the loop under test, so that LP rests high.
 
+## Records
+28. **The RF null sits 0.54 step above the DC null at tt.** The code sweep on the extracted core
+    (`make code_sweep`, -25 dBm a tone, doc/records/code_sweep.md) puts the least two-tone
+    product between codes at 4.46, where the DC trim reads a3/b3 = 3.92. The product also keeps a
+    part in quadrature that grows with code (0.15e-3 of the fundamental at code 0, 0.53e-3 at
+    code 5), so the deepest product is only -66.5 dBc. Cause: the source nodes' shunting at 2f,
+    which the DC sweeps cannot see (review R4). The trimmed code 4 is still the RF-optimal code
+    (IIP3 +7.63 dBm, +7.45 dBm at code 5), with 0.035 step to spare, and the aim of half a step
+    between the nulls is missed. Fix, not made yet: smaller auxiliary source nodes, which would
+    shrink both the shift and the quadrature part; an offset in the trim's rounding needs the
+    sweep at the other corners first.
+
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the delay and gating cells inside lo_buffer)
   come from the kit's own SPICE, whose transistors carry no junction areas; signoff supplies them
