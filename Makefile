@@ -3,8 +3,9 @@
 # `make test` runs the project's tests, then `signoff run` on each configuration in signoff/,
 # then prints signoff/pending; `make sizing` regenerates the gm/ID tables;
 # `make plots` draws the layout and the datasheet's plots in doc/plots; `make flow` runs the
-# control logic through the kit's stock OpenROAD flow into build/flow; `make clean` removes what
-# `make` built.
+# control logic through the kit's stock OpenROAD flow into build/flow; `make code_sweep`,
+# `make slope` and `make two_tone_corners` write two-tone records in doc/records; `make clean`
+# removes what `make` built.
 
 PDK_ROOT  ?= /opt/pdk
 KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -80,6 +81,14 @@ crossings: deps $(CTRL_SPICE) $(CORE_GDS)
 # The control logic through the stock flow, timed at the slow and fast corners (build/flow).
 flow:
 	scripts/flow.sh $(BUILD)/flow
+
+# Two-tone records on the extracted core, outside CI, at most 4 ngspice at once. Each writes its page
+# in doc/records, failures and refusals too, then fails the target if a run or an aim failed.
+.PHONY: code_sweep slope two_tone_corners
+RECORDS_OUT ?= build/records
+RECORDS_FLAGS ?=
+code_sweep slope two_tone_corners: deps $(CTRL_SPICE) $(CORE_GDS)
+	$(PYTHON) scripts/records.py $@ --out $(RECORDS_OUT) --command "make $@" $(RECORDS_FLAGS)
 
 sizing:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) sizing/gmid_sweep.py --ngspice $(NGSPICE) --out sizing/tables

@@ -238,6 +238,17 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     ss_hot against the specification's −3 dBm, and the row `back_end_iip3` stays open with its
     figures in signoff/pending.
 
+## Records
+36. **The RF null sits 0.54 step above the DC null at tt.** The code sweep on the extracted core
+    (`make code_sweep`, -25 dBm a tone, doc/records/code_sweep.md) puts the least two-tone
+    product between codes at 4.46, where the DC trim reads a3/b3 = 3.92. The product also keeps a
+    part in quadrature that grows with code (0.15e-3 of the fundamental at code 0, 0.53e-3 at
+    code 5), so the deepest product is only -66.5 dBc. Cause: the source nodes' shunting at 2f,
+    which the DC sweeps cannot see (review R4). The trimmed code 4 is still the RF-optimal code
+    (IIP3 +7.63 dBm, +7.45 dBm at code 5), with 0.035 step to spare, and the aim of half a step
+    between the nulls is missed. Smaller auxiliary source nodes would shrink both the shift and
+    the quadrature part; the design keeps them, since the trimmed code is the RF-optimal one.
+
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the delay and gating cells inside lo_buffer)
   come from the kit's own SPICE, whose transistors carry no junction areas; signoff supplies them
