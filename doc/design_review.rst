@@ -60,7 +60,8 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        re-weights the share of each pair's cubic that its source node carries
      - Model bench at every corner: row ``model_code_gap`` (the model's IIP3-optimal code within
        one step of the trim's). ``make code_sweep`` records the transistor two-tone at all eight
-       codes at tt (doc/records/)
+       codes at tt (doc/records/code_sweep.md): the RF null lies at 4.46 against a3/b3 = 3.92,
+       0.54 step apart, and the trimmed code 4 is the RF-optimal one
    * - R5
      - The back end was budgeted against the untrimmed pair, and terms after the quad weigh
        (π/2)² more at DC

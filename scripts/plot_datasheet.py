@@ -345,7 +345,7 @@ class Plots:
             ax.plot([], [], "k^", mfc="none", label="IIP3-optimal code (model)")
         if record and record_key in record:
             ax.plot(record["code"], record[record_key], "ks", mfc="none",
-                    label=f"transistors, {record['view']}, {record['corner']} ({record['run']})")
+                    label=f"transistors, {record['view']}, {record['corner']} (doc/records)")
         limits = {"iip3": f"limit {IIP3_LIMIT:g} dBm", "cg": f"limit {CG_LIMIT:g} dB",
                   "nf": f"stretch row {NF_STRETCH:g} dB"}
         level = {"iip3": IIP3_LIMIT, "cg": CG_LIMIT, "nf": NF_STRETCH}[kind]
@@ -372,7 +372,7 @@ class Plots:
         model = figures["tt"]
         record = optional_record(self.records / "slope.json", "slope")
         fig, ax = self.figure("Fundamental and IM3 against input power, tt",
-                              f"model, run {run}; dB re each fundamental at -25 dBm")
+                              f"model, run {run}")
         p = np.linspace(-40.0, model["iip3_dbm"] + 5.0, 50)
         fund, im3 = slope_lines(model, p)
         ax.plot(p, fund, "-", color="tab:blue", label=f"model fundamental, slope {model['fund_slope']:.2f}")
@@ -381,7 +381,7 @@ class Plots:
                 label=f"model IIP3 {model['iip3_dbm']:.1f} dBm")
         if record:
             points = slope_points(record)
-            where = f"{record['view']}, {record['run']}"
+            where = f"{record['view']}, doc/records"
             ax.plot(points["p"], points["fund"], "s", color="tab:blue", mfc="none",
                     label=f"transistors fundamental, slope {points['fund_slope']:.2f} ({where})")
             ax.plot(points["p"], points["im3"], "s", color="tab:red", mfc="none",
@@ -390,7 +390,7 @@ class Plots:
                 ax.plot(points["p"], points["floor"], "v", color="grey", mfc="none",
                         label="one-tone floor at 20 MHz")
         ax.set_xlabel("available power a tone (dBm)", fontsize=9)
-        ax.set_ylabel("output (dB)", fontsize=9)
+        ax.set_ylabel("output, dB re the fundamental at -25 dBm", fontsize=9)
         self.save(fig, ax, "im3_slope", legend="lower right")
 
     def if_band(self):

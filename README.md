@@ -34,7 +34,11 @@ Supply 1.71–1.89 V, −40 to 85 °C; LO 2.400 GHz; IF 20–60 MHz; bias from a
 | design/clovane.spice | the top: instances only |
 | scripts/draw_core.py | the core's layout (gdstk), written to build/gds/core.gds by `make` |
 | clovane/trim.py, clovane/measure.py | the test program (doc/test_program.md) and the measurements |
-| benches/ | ngspice decks and the command benches (rf_gain, two_tone, headroom, core_null) |
+| clovane/model.py | the model of gain, intercept and noise, fed by the model bench's block runs |
+| benches/ | ngspice decks and the command benches (rf_gain, two_tone, model, headroom, core_null, logic, flow) |
+| rtl/tb/, flow/, scripts/flow.sh | the logic's reference model and testbench; its stock OpenROAD flow |
+| records/, scripts/records.py | the transistor two-tone records outside CI (doc/records/) |
+| doc/datasheet.md | the datasheet |
 | crossings/ | the crossings' configuration, run by `make crossings` (doc/crossings.rst) |
 | sizing/ | gm/ID tables of the kit's devices and their lookup |
 
@@ -57,7 +61,7 @@ which every bench that holds the core simulates its C-only extraction, and every
 schematic (transistors with junction areas and estimated wire loads, the control logic as the
 kit's cell transistors). The schematic column comes from `signoff sim signoff/clovane.toml
 rf_gain two_tone startup power power_down if_band lo_loop --schematic --samples 0` on the same
-design the same day. Nothing here comes from the model, which is not built yet. Corners: tt
+design the same day. The model's figures follow in their own table. Corners: tt
 (1.8 V, 27 C), ss_cold (1.71 V, −40 C, R and C high), ss_hot (1.71 V, 85 C, R and C high), ff_hot
 (1.89 V, 85 C, R and C low). Each cell reads extracted / schematic.
 
@@ -91,25 +95,68 @@ Each block's shortest bench was also run once at the crossings of the specificat
 transistors with low passives, fast with high, fast and hot at low supply, sf and fs), outside CI.
 Every row held there. doc/crossings.rst has the figures, and the two thin margins it found.
 
-Not yet built, and listed in signoff/pending: the model (the worst-corner IIP3 row, its mismatch
-run and the model/transistor agreement), the logic's bench and flow, the datasheet, and the
-circuit-B and logic faults. The planted faults "LO input stage's power-down gate left out"
-(caught by pd_current) and "drain contacts of one main-pair finger left out" (caught by LVS) are
-built.
+### The model
+
+The model (clovane/model.py) takes its transconductors from the test-mode sweeps at each corner
+and sample, with the back end's DC transfer taken out, re-weights each pair's source-node share
+of its cubic at 2f from an AC run, and adds the back end's own product from a block two-tone
+driven by current at X; its LO is a finite-edge square wave from an LO-buffer run. Its noise
+figure is an estimate from .noise with the LO frozen. Figures from the model bench in the same
+CI run of 2026-12-25 (every block run holds the extracted core):
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +7.59 | +6.72 | +5.67 | +8.47 |
+| conversion gain (dB) | | 8.50 | 9.85 | 8.17 | 6.72 |
+| SSB noise figure, estimate (dB) | stretch ≤ 14 | 17.8 | 16.1 | 19.0 | 19.4 |
+| back end alone, referred to the input (dBm) | ≥ 13 (project row) | +13.03 | **+11.57** | **+7.99** | +14.09 |
+| model's IIP3-optimal code / trimmed code | within 1 step | 4 / 4 | 4 / 4 | 6 / 5 | 4 / 4 |
+| IM3 slope over the fundamental's | 3 expected | 3.18 | 3.17 | 3.19 | 3.10 |
+
+The model's IIP3 at tt lies 0.04 dB from the extracted two-tone (+7.59 against +7.63 dBm; goal
+`model_iip3_error_db`, at most 2 dB). Under mismatch (8 samples at tt) its IIP3 is +7.14 dBm at
+least and +7.37 dBm on average. The back end misses its +13 dBm budget at ss_cold and ss_hot; that
+row stays open in signoff/pending with the attempts recorded in doc/records/back_end_ss_hot.md.
+
+Outside CI, `make code_sweep` and `make slope` ran the transistor two-tone at tt
+(doc/records/): the RF-optimal code is 4, the trimmed code, with the RF null between codes at 4.46
+against a3/b3 = 3.92 (the aim of half a step is missed by 0.04 step), and the product rises
+3.17 dB/dB against the fundamental's 0.996 (ratio 3.18; the model reads 3.18).
+
+### The control logic
+
+The logic bench (Icarus) checks all 256 pin combinations against a reference model with no
+mismatch, and no output is unknown while reset is held from unknown inputs. The kit's stock
+OpenROAD flow routes the decode with no violation; against a 10 ns virtual clock with 2 ns input
+and output delays and a 5% derate the worst setup slack is 3.77 ns slow and 5.24 ns fast, the
+worst hold slack 1.04 ns slow and 0.39 ns fast (same CI run).
+
+### Planted faults
+
+Each is a patch that signoff applies to a copy. All four are caught in CI: the LO input stage's
+power-down gate left out (by `pd_current`), one main-pair finger's drain contacts left out (by
+LVS), the TSEL bits swapped in the decode (by `logic_failures`: 16 mismatches), and decoupling
+capacitors on the auxiliary tails' source nodes, which the DC trim passes while the model's
+optimal code moves from 4 to 6 at tt (by `model_code_gap`: 2 steps at tt, ss_cold and ss_hot).
+
+The datasheet, doc/datasheet.md, gives the pins, modes, test program and every result with its
+run.
 
 ## Commands
 
 Two commands, on a machine with the kit and tools under `$PDK_ROOT`:
 
-    make tt      # the main job: the whole mixer on transistors at typical (trim, CG, IIP3 trimmed and off, power, code)
+    make tt      # the main job: the whole mixer on transistors at typical (trim, CG, IIP3 trimmed and off, power, the model)
     make test    # the tests, then `signoff run` on each configuration in signoff/, then signoff/pending
 
-`.ci/run`, which runs `make test` in a clean clone, took 592 s on 8 cores on 2026-12-25.
+`.ci/run`, which runs `make test` in a clean clone, took 1459 s on 8 cores on 2026-12-25.
 
 `make` alone builds the control logic's netlist (build/clovane_ctrl.spice) and draws the core
 (build/gds/core.gds); both targets do it first, and install the Python packages the project
-imports (numpy, gdstk) and pytest. `make crossings` runs the crossings outside CI and rewrites
-doc/crossings.rst, and `make plots` draws the layout picture.
+imports (numpy, gdstk, matplotlib) and pytest. `make crossings` runs the crossings outside CI and
+rewrites doc/crossings.rst; `make code_sweep`, `make slope` and `make two_tone_corners` write the
+transistor records in doc/records; `make flow` runs the logic's flow alone; `make plots` draws the
+layout picture and the datasheet's plots from the last whole run.
 
 ## Sign-off
 

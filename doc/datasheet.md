@@ -175,9 +175,8 @@ timed in the kit's stock OpenROAD flow against a virtual clock with this budget.
 | Liberty, slow corner | sky130_fd_sc_hd__ss_n40C_1v60 |
 | Liberty, fast corner | sky130_fd_sc_hd__ff_n40C_1v95 |
 
-In one run of the flow bench (`signoff sim signoff/clovane.toml flow`), whose reports are kept as
-the flow bench's test case in tests/cases/flow, the routed design has no violation after detailed
-routing and positive slack at both corners.
+In the CI run of 2026-12-25 (`signoff run signoff/clovane.toml`, flow bench) the routed design
+has no violation after detailed routing and positive slack at both corners.
 
 | figure | limit | slow | fast |
 |---|---|---|---|
@@ -186,7 +185,7 @@ routing and positive slack at both corners.
 
 The logic testbench compares the decode with its reference model at all 256 pin combinations,
 and holds reset with 16384 mixes of 0, 1, X and Z on the other pins. It found no mismatch and no
-unknown output in the project's tests (`python3 -m pytest -q tests`).
+unknown output, in the same CI run (logic bench) and in the project's tests.
 
 ## Results
 
@@ -267,25 +266,74 @@ ff_hot (row core_null_ratio, limit 1 to 6).
 
 ### Model
 
-The model builds polynomial transconductors from the test-mode sweeps at each corner, takes the
-back end's DC transfer out of them, and applies a finite-edge LO and the back end's own
-intermodulation from block runs at the same corner. ngspice has no periodic noise analysis, so the
-noise figure is an estimate from .noise in test mode with the LO frozen, folded as a switching
-mixer folds it.
+The model (clovane/model.py) builds the trimmed transconductor from the test-mode sweeps at each
+corner and sample, to fifth order, after taking out the back end's DC transfer, which a DC sweep
+of current into the core's X nodes (tails off) gives through the static quad, loads, followers,
+test bus and meter. It re-weights the share of each pair's cubic that its source node carries at
+2f, from an AC run into S and SA0 to SA2, and adds the back end's own intermodulation from a block
+two-tone of the core (tails off), LO buffer and loads driven by current at X. The LO is a
+finite-edge square wave with the edges, levels and duty of an LO-buffer run, steered by the quad's
+DC steering curve. ngspice has no periodic noise analysis, so the noise figure is an estimate: the
+output density from .noise in test mode with the LO frozen, the stage before the quad taken at its
+thermal level (at or above 200 MHz, above the pairs' flicker noise) and folded with the mean
+square of the LO's switching function, the back end kept as it is.
 
-Run: not run yet.
+Run: `signoff run signoff/clovane.toml` in CI on 2026-12-25 (model bench; the core is its C-only
+extraction in every block run).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner, stretch ≥ 0 | not run | not run | not run | not run | model |
-| conversion gain, trimmed code (dB) | | not run | not run | not run | not run | model |
-| SSB noise figure, estimate (dB) | stretch ≤ 14 | not run | not run | not run | not run | model |
-| back-end IIP3, referred to the input (dBm) | ≥ 13 | not run | not run | not run | not run | model |
-| model's IIP3-optimal code less the trimmed code (steps) | ≤ 1 | not run | not run | not run | not run | model |
-| IM3 slope over the fundamental's, −35 to −20 dBm | 3 expected | not run | | | | model |
-| IIP3 under mismatch, 8 samples, least (dBm) | ≥ −3 | not run | | | | model |
-| IIP3 under mismatch, 8 samples, mean (dBm) | | not run | | | | model |
-| model IIP3 less the extracted two-tone IIP3 (dB) | within ±2 | not run | | | | model, two_tone |
+| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner, stretch ≥ 0 | +7.59 | +6.72 | +5.67 | +8.47 | model |
+| conversion gain, trimmed code (dB) | | 8.50 | 9.85 | 8.17 | 6.72 | model |
+| SSB noise figure, estimate (dB) | stretch ≤ 14 | 17.8 | 16.1 | 19.0 | 19.4 | model |
+| back-end IIP3, referred to the input (dBm) | ≥ 13 | +13.03 | +11.57 | +7.99 | +14.09 | model |
+| trimmed code (a3/b3) | | 4 (3.92) | 4 (3.67) | 5 (4.94) | 4 (3.85) | model |
+| model's IIP3-optimal code | within 1 of the trimmed code | 4 | 4 | 6 | 4 | model |
+| IM3 slope over the fundamental's, −35 to −20 dBm | 3 expected | 3.18 | 3.17 | 3.19 | 3.10 | model |
+| LO edge, mean 0 to 100 % (ps) | | 59 | 73 | 76 | 53 | model |
+
+Under mismatch (8 fixed-seed samples at tt, same run) the model's IIP3 is +7.14 dBm at least and
++7.37 dBm on average, CG 8.40 to 8.62 dB and NF 17.8 to 17.9 dB, and the trim and the model pick
+code 4 in every sample. The model's IIP3 at tt lies 0.04 dB from the extracted core's two-tone
+(+7.59 against +7.63 dBm, goal model_iip3_error_db, at most 2 dB).
+
+The back end misses its +13 dBm budget at ss_cold and ss_hot. At ss_hot the quad has little
+headroom under the loads. The trimmed mixer still holds +5.67 dBm there, and
+doc/records/back_end_ss_hot.md records what was tried.
+
+The noise estimate at tt splits into 5.3 nV/√Hz from the stage before the quad (termination,
+pairs, tails) and 3.3 nV/√Hz from the back end, both referred to the source EMF, against the
+source's own 1.3 nV/√Hz. The SSB noise figure of an ideal switching mixer with a noiseless
+transconductor would be 3.9 dB.
+
+### Transistor records
+
+These runs are too long for CI and are kept in doc/records with their commands and dates. Each
+simulates the extracted core at tt with two tones of −25 dBm unless it says otherwise.
+
+| record | result |
+|---|---|
+| code sweep (`make code_sweep`) | IIP3 +1.58, +2.46, +3.60, +5.25, +7.63, +7.45, +4.56 and +2.32 dBm at codes 0 to 7. The least product lies between codes at 4.46, 0.54 step from a3/b3 = 3.92 (the aim of half a step is missed), and the trimmed code 4 is the RF-optimal code |
+| slope (`make slope`) | at −30, −25 and −20 dBm the fundamental rises 0.996 dB/dB and the product 3.17 dB/dB, a ratio of 3.18. At −35 dBm the product stands 13 dB above the one-tone floor and is left out |
+| two-tone at every corner (`make two_tone_corners`) | see doc/records/two_tone_corners.md |
+| back end at ss_hot | the attempts on the back end at ss_hot (doc/records/back_end_ss_hot.md) |
+
+The model's IIP3 over the codes at tt (+1.71, +2.57, +3.78, +5.53, +7.86, +6.03, +3.27 and
++1.20 dBm) follows the code sweep within 0.3 dB at codes 0 to 4 and reads 1.1 to 1.4 dB low at
+codes 5 to 7.
+
+### Control logic
+
+Run: `signoff run signoff/clovane.toml` in CI on 2026-12-25 (logic and flow benches).
+
+| figure | limit | value |
+|---|---|---|
+| mismatches against the reference model | 0 | 0 |
+| input vectors checked | ≥ 256 | 256 |
+| unknown outputs while reset is held | 0 | 0 |
+| violations after detailed routing | 0 | 0 |
+| worst setup slack, slow / fast (ns) | ≥ 0 | 3.77 / 5.24 |
+| worst hold slack, slow / fast (ns) | ≥ 0 | 1.04 / 0.39 |
 
 ### Plots
 
@@ -308,4 +356,5 @@ beside the model's curves.
 ![composite cubic against code](plots/trim_c3_code.png)
 
 `make plots` draws these with scripts/plot_datasheet.py from the runs in build/signoff/clovane, and
-the layout with scripts/plot_layout.py.
+the layout with scripts/plot_layout.py. The plots here were drawn from the CI run of 2026-12-25
+and the records in doc/records.

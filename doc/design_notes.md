@@ -1,7 +1,8 @@
 # Clovane design notes
 
-Each failure met while designing, with its cause and its fix. Figures are from schematic runs
-(transistors, estimated wire loads) named beside them; none is from an extracted layout yet.
+Each failure met while designing, with its cause and its fix. Each figure comes from the run
+named beside it: items 1 to 21 from schematic runs (transistors, estimated wire loads), the later
+ones from runs on the extracted core unless they say otherwise.
 
 ## Plan changes
 - **gm_aux has a VDD port** (ports `RFP RFN XP XN VBN EN0 EN1 EN2 VDD VSS`). Each segment's tail
