@@ -54,7 +54,12 @@ def parse_summary(text, bench, corner):
     if len(lines) != 1:
         raise RecordError(f"signoff printed {len(lines)} lines for {bench} at {corner}, not one")
     figures = {}
-    for field in lines[0][len(prefix):].split(","):
+    fields = lines[0][len(prefix):].split(",")
+    # signoff shortens a long line to its first figures and "and N more"
+    shortened = re.fullmatch(r"(.*\S) and \d+ more\s*", fields[-1])
+    if shortened:
+        fields[-1] = shortened.group(1)
+    for field in fields:
         name, equals, value = field.strip().partition("=")
         if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name.strip()):
             raise RecordError(f"{bench} at {corner}: signoff printed {field.strip()!r}, not name=value")
@@ -90,6 +95,18 @@ def read_run(bench, corner, returncode, stdout, log_text):
                 raise RecordError(f"{bench} at {corner}: signoff printed {name}={value:g}, "
                                   f"the bench's log {figures.get(name)}")
         return Run(bench, corner, "measured", figures, "")
+
+    # a bench that ran to its end while signoff judged a row of it unmet is a measured run
+    missed = [line.strip() for line in stdout.splitlines()
+              if line.startswith("row ") and ", missed" in line]
+    exited = f"the command of bench {bench} exited with" in stdout
+    if missed and not exited and log_text is not None and " failed: " not in log_text:
+        summary = parse_summary(stdout, bench, corner)
+        for name, value in summary.items():
+            if name not in figures or not math.isclose(figures[name], value, rel_tol=1e-4, abs_tol=1e-12):
+                raise RecordError(f"{bench} at {corner}: signoff printed {name}={value:g}, "
+                                  f"the bench's log {figures.get(name)}")
+        return Run(bench, corner, "measured", figures, "; ".join(missed))
 
     prefix = f"{bench} {corner}: "
     said = [line.strip().removeprefix(prefix) for line in stdout.splitlines() if line.startswith(prefix)]

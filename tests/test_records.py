@@ -204,3 +204,20 @@ def test_half_step_aim():
     assert not records.within_half_step(4.5, 3.92)
     with pytest.raises(RecordError):
         records.within_half_step(None, 3.92)
+
+
+def test_shortened_summary_and_a_missed_row():
+    print_progress("a shortened summary, and a row that signoff judged missed")
+    log = "iip3_dbm = 6.7174\ncg_db = 9.849\nnf_ssb_db = 16.1218\n"
+    said = ("model ss_cold: iip3_dbm=6.7174, cg_db=9.849 and 1 more\n"
+            "row back_end_iip3, missed on the schematic: 11.5705 dBm (at least 13) at ss_cold\n")
+    assert records.parse_summary(said, "model", "ss_cold") == {"iip3_dbm": 6.7174, "cg_db": 9.849}
+    run = records.read_run("model", "ss_cold", 1, said, log)
+    assert run.status == "measured" and run.figures["nf_ssb_db"] == 16.1218
+    assert "back_end_iip3" in run.reason
+    with pytest.raises(RecordError):
+        records.read_run("model", "ss_cold", 1, said.replace("9.849", "9.949"), log)
+    crashed = records.read_run("model", "ss_cold", 1, said + "model ss_cold: the command of bench model "
+                               "exited with 1: model failed: ngspice failed\n",
+                               log + "model failed: ngspice failed\n")
+    assert crashed.status == "failed"

@@ -121,7 +121,10 @@ row stays open in signoff/pending with the attempts recorded in doc/records/back
 Outside CI, `make code_sweep` and `make slope` ran the transistor two-tone at tt
 (doc/records/): the RF-optimal code is 4, the trimmed code, with the RF null between codes at 4.46
 against a3/b3 = 3.92 (the aim of half a step is missed by 0.04 step), and the product rises
-3.17 dB/dB against the fundamental's 0.996 (ratio 3.18; the model reads 3.18).
+3.17 dB/dB against the fundamental's 0.996 (ratio 3.18; the model reads 3.18). `make
+two_tone_corners` put the transistor two-tone beside the model at every corner: +7.63, +7.32 and
++8.63 dBm at tt, ss_hot and ff_hot against the model's +7.59, +5.67 and +8.47 dBm; at ss_cold the
+transistor product stood only 14.4 dB above its floor, so that bench gave no figure.
 
 ### The control logic
 

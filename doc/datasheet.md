@@ -315,7 +315,7 @@ simulates the extracted core at tt with two tones of −25 dBm unless it says ot
 |---|---|
 | code sweep (`make code_sweep`) | IIP3 +1.58, +2.46, +3.60, +5.25, +7.63, +7.45, +4.56 and +2.32 dBm at codes 0 to 7. The least product lies between codes at 4.46, 0.54 step from a3/b3 = 3.92 (the aim of half a step is missed), and the trimmed code 4 is the RF-optimal code |
 | slope (`make slope`) | at −30, −25 and −20 dBm the fundamental rises 0.996 dB/dB and the product 3.17 dB/dB, a ratio of 3.18. At −35 dBm the product stands 13 dB above the one-tone floor and is left out |
-| two-tone at every corner (`make two_tone_corners`) | see doc/records/two_tone_corners.md |
+| two-tone at every corner (`make two_tone_corners`) | transistor IIP3 at the trimmed code +7.63, +7.32 and +8.63 dBm at tt, ss_hot and ff_hot, against the model's +7.59, +5.67 and +8.47 dBm. At ss_cold the product stood 14.4 dB above the one-tone floor in the 100 to 150 ns window, so the bench gave no figure there (the model reads +6.72 dBm) |
 | back end at ss_hot | the attempts on the back end at ss_hot (doc/records/back_end_ss_hot.md) |
 
 The model's IIP3 over the codes at tt (+1.71, +2.57, +3.78, +5.53, +7.86, +6.03, +3.27 and
