@@ -69,9 +69,10 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        model misses by 3 to 8 dB and the model agreement fails
      - Back end at least +13 dBm input-referred at every corner. The model takes the back end's
        DC transfer out of the test-mode fit and adds its IM3 from a block two-tone
-     - Row ``back_end_iip3`` at every corner (the model bench's block two-tone, current at X).
-       two_tone at the trimmed code and with the auxiliary pair off at tt (row
-       ``iip3_ds_gain``)
+     - Row ``back_end_iip3`` at every corner (the model bench's block two-tone, current at X):
+       met at tt and ff_hot, open at ss_cold and ss_hot (signoff/pending,
+       doc/records/back_end_ss_hot.md). two_tone at the trimmed code and with the auxiliary pair
+       off at tt (row ``iip3_ds_gain``)
    * - R6
      - Conversion gain fails at ff_hot
      - ff_hot, trimmed: R_L ×0.88, gm ×0.87 and a 3.3 to 4 dB cost of the cancellation leave
