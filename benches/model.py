@@ -49,14 +49,20 @@ def load_level(table):
     return (centre(table, "op") + centre(table, "on")) / 2
 
 
+def load_slope(icm, level_curve, bias):
+    """|d level / d icm| of the load nodes at a bias, ohm."""
+    slope = abs(float(np.interp(bias, icm, np.gradient(level_curve, icm))))
+    if not slope > 0:
+        raise BenchError("the load level does not move with the X current")
+    return slope
+
+
 def span_needed(table, icm, level_curve, bias):
     """Differential X current that a sweep spans, with margin: its ATB excursion over the load's
     slope at that bias (the back end must cover the sweep, and no more, to fit well)."""
     y = table["atbp"] - table["atbn"]
-    slope = abs(np.interp(bias, icm, np.gradient(level_curve, icm)))
-    if not slope > 0:
-        raise BenchError("the load level does not move with the X current")
-    return SPAN_MARGIN * float(np.max(np.abs(y - centre(table, "atbp") + centre(table, "atbn")))) / slope
+    excursion = float(np.max(np.abs(y - centre(table, "atbp") + centre(table, "atbn"))))
+    return SPAN_MARGIN * excursion / load_slope(icm, level_curve, bias)
 
 
 def match_bias(icm, level_curve, level):
@@ -262,8 +268,8 @@ def main():
                                             for k, v in icm.items()), flush=True)
     # the block two-tone 5 dB above the transistor two-tone's X current (G_T over the load's
     # slope), so that its product clears the one-tone floor
-    slope = abs(np.interp(i_both, curves[1][0], np.gradient(curves[1][1], curves[1][0])))
-    i_x = abs(gain.g_t) / slope * K_PINS * model.emf_diff(P_AVAIL + BACK_END_DB)
+    i_x = (abs(gain.g_t) / load_slope(*curves[1], i_both) * K_PINS
+           * model.emf_diff(P_AVAIL + BACK_END_DB))
     later = {"tones": pool.submit(back_end_tones, r, "be_tones", i_both, i_x, 1.0),
              "floor": pool.submit(back_end_tones, r, "be_floor", i_both, i_x, 0.0),
              "be": pool.submit(back_end, r, icm),
@@ -308,34 +314,36 @@ def main():
     h_x = y_x.real / y_x
 
     def cg(c1):
-        return model.conversion_gain_db(c1, abs(h_x), conv, abs(t_if[40e6]), 1.0)
+        return model.conversion_gain_db(c1, abs(h_x), conv, abs(t_if[40e6]))
 
     # noise, an estimate: LO frozen, front taken at its thermal level, folded by s(t)
     s_be = be["s_back_end"]
     e_in = model.termination_density(noise["k_if"], temp)
-    runs = []
-    for n in (noise["main"], noise["trim"], noise["seven"]):
+    runs = {}
+    for name in ("main", "trim", "seven"):
+        n = noise[name]
         if not np.allclose(n["freqs"], be["noise_freqs"]):
             raise BenchError("noise runs at different frequencies")
         front = model.white_front(n["freqs"], model.front_density(n["s_out"], s_be,
                                                                   n["gain_emf"], temp))
-        runs.append((n["code"], abs(chains[n["code"]].c[1]), n["gain_emf"][0], front))
-    fit = model.FrontNoise.fit(runs, e_in)
+        runs[name] = (n["code"], abs(chains[n["code"]].c[1]), n["gain_emf"][0], front)
+    fit = model.FrontNoise.fit(list(runs.values()), e_in)
 
     def nf(k):
         c1 = chains[k].c[1]
         return model.nf_ssb_db(fit.density(k, c1), s_be[0], fit.gain(c1), conv, mean_square)
 
-    nf_trim = model.nf_ssb_db(runs[1][3], s_be[0], runs[1][2], conv, mean_square)
+    _, _, gain_trim, front_trim = runs["trim"]
+    nf_trim = model.nf_ssb_db(front_trim, s_be[0], gain_trim, conv, mean_square)
     fund_slope, im3_slope = chain.im3_slope()
-    h_s = main_node.z_2f / main_node.z_low
+    h_s = main_node.h_2f
 
     figures = {
         "iip3_dbm": chain.iip3_dbm(P_AVAIL),
         "cg_db": cg(g["both"][1]),
         "nf_ssb_db": nf_trim,
-        "nf_front_nv": 1e9 * math.sqrt(runs[1][3]),
-        "nf_back_end_nv": 1e9 * math.sqrt(s_be[0]) / runs[1][2],
+        "nf_front_nv": 1e9 * math.sqrt(front_trim),
+        "nf_back_end_nv": 1e9 * math.sqrt(s_be[0]) / gain_trim,
         "back_end_iip3_dbm": chain.back_end_iip3_dbm(P_AVAIL),
         "back_end_floor_margin_db": margin,
         "code": code,

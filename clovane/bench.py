@@ -272,7 +272,7 @@ class Runner:
     def trim(self, kinds=SCHEMATIC_KINDS, probes=None):
         """The test program on transistors: main, aux at 7, pick, both at the code.
         Returns (pick, gain, report) where report holds the R1/R2 figures, with the headroom
-        of the given kinds of HEADROOM_DEVICES."""
+        of the given kinds of HEADROOM_DEVICES; the three sweeps' tables stay in self.sweeps."""
         checks = dict(vdd=self.vdd)
         main = self.sweep("sweep_main", tsel=1, code=0, kinds=kinds, probes=probes)
         aux = self.sweep("sweep_aux", tsel=2, code=7, kinds=kinds, probes=probes)

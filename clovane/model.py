@@ -53,10 +53,6 @@ class BackEnd:
         except MeasureError as exc:
             raise ModelError(f"back-end fit: {exc}") from exc
 
-    @property
-    def transresistance(self):
-        return float(self.forward[1])
-
     def current(self, y):
         """i with B(i) = y: Newton's method on the forward fit, from the inverse fit."""
         y = np.asarray(y, dtype=float)
@@ -108,9 +104,14 @@ class SourceNode:
         return -self.sign * 2.0 * g_s**2 * self.s2**2 / self.gm
 
     @property
+    def h_2f(self):
+        """The node's response at 2 f against DC: v_S(2f) / v_S(0) for the same drive."""
+        return self.z_2f / self.z_low
+
+    @property
     def im3_weight(self):
         """How much of c3_S reaches the 2f1 - f2 product: 1/3 through v_S at 2 f, 2/3 at f2 - f1."""
-        return (self.z_2f / self.z_low) / 3.0 + 2.0 * (self.z_delta / self.z_low) / 3.0
+        return self.h_2f / 3.0 + 2.0 * (self.z_delta / self.z_low) / 3.0
 
 
 def c3_rf(c3_dc, nodes):
@@ -259,9 +260,10 @@ def conversion(s):
     return abs(a1) / 2.0, float(np.mean(s**2))
 
 
-def conversion_gain_db(c1, k_x, conv, transresistance, if_loss):
-    """CG = |c1 h_X(f_RF) conv R_T H_IF(40 MHz)/H_IF(0)|, pins to IF."""
-    return 20.0 * math.log10(abs(c1 * k_x * conv * transresistance * if_loss))
+def conversion_gain_db(c1, share_x, conv, z_if):
+    """CG = |c1 share_X conv Z_IF|, pins to IF: the pairs' current, the share of it that enters
+    the quad at f_RF, the LO's conversion and the X-to-IF transimpedance at the IF."""
+    return 20.0 * math.log10(abs(c1 * share_x * conv * z_if))
 
 
 # ---- noise, with the LO frozen, folded as a switching mixer folds it -------------------------

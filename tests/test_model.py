@@ -111,6 +111,7 @@ def test_source_node_share_of_a_square_law_pair():
 
 def test_source_node_at_rf():
     node = square_law_node()
+    assert node.h_2f == pytest.approx(1.0)
     assert model.c3_rf(-0.0625, [node]) == pytest.approx(-0.0625)
     # a source node shorted at 2f keeps only the two thirds carried at the tone spacing
     shorted = square_law_node(z_2f=0.0)
@@ -153,6 +154,14 @@ def test_conversion_of_an_ideal_square_wave():
     conv, ms = model.conversion(s)
     assert conv == pytest.approx(2 / math.pi, rel=1e-3)
     assert ms == pytest.approx(1.0, abs=1e-3)
+
+
+def test_conversion_gain_known_answer():
+    # 20 mA/V, all of it into the quad, an ideal square wave, 500 ohm to the IF: 16.08 dB
+    assert model.conversion_gain_db(0.02, 1.0, 2 / math.pi, 500.0) == pytest.approx(
+        20 * math.log10(0.02 * 2 / math.pi * 500), abs=1e-12)
+    assert model.conversion_gain_db(0.02, 0.5, 2 / math.pi, -500.0) == pytest.approx(
+        20 * math.log10(0.02 * 2 / math.pi * 500) - 6.0206, abs=1e-4)
 
 
 def test_conversion_of_finite_edges():
