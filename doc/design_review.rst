@@ -126,7 +126,8 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        model reads +12.3 dBm where the truth is +9.7 dBm, beyond the 2 dB agreement
      - The back end's DC transfer leaves the test-mode fit, and its IM3 comes back once, from
        its block two-tone
-     - Not built yet: the model (signoff/pending)
+     - ``tests/test_model.py`` (a known chain against its closed-form IIP3, which fails by more
+       than 1 dB if the back end stays in the fit). Goal ``model_iip3_error_db`` at tt: 0.04 dB
    * - C1
      - The two-tone floor check had 0.4 dB of margin
      - tt, trimmed: product 20.4 dB above the one-tone floor against the bench's 20 dB. The floor

@@ -211,10 +211,14 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     ON. Fix: the share that enters the quad is Re(Y_X)/Y_X at 2.44 GHz (0.97). The model's CG then
     reads 8.50 dB against 8.35 dB from rf_gain on the extracted core.
 32. **The back-end block two-tone read its own settling.** With the window from 10 ns the one-tone
-    floor stood at −76 dBc: the IF's differential level still moved 20 µV between 10 and 17 ns.
-    Fix: window 20–70 ns (floor −94 dBc), and the tones 5 dB above the transistor two-tone's X
-    current (product −66 dBc, 27 dB above its floor). An 8 ps step limit moved the product by
-    0.2 dB from 4 ps and costs 0.6 of the CPU time.
+    floor stood at −76 dBc at tt: the IF's differential level still moved 20 µV between 10 and
+    17 ns. A window from 20 ns brought it to −94 dBc at tt, but at ss_cold and ss_hot the floor
+    still stood at −63 and −76.5 dBc, 3.6 dB above and 18.4 dB below the product, and the bench
+    refused both corners. A 130 ns run at ss_cold showed the floor falling to −81 dBc from 50 ns
+    and −91 dBc from 80 ns. Fix: window 80–130 ns at every corner, the tones 5 dB above the
+    transistor two-tone's X current (at ss_cold the product then stands 26 dB above its floor).
+    An 8 ps step limit moved the product by 0.2 dB from 4 ps at tt and costs 0.6 of the CPU time;
+    16 ps moved it by 0.5 dB at ss_cold and was not taken.
 33. **Bench traps in the model's decks**: .noise needs an AC value on its input source (alter
     acmag before it); a `save` list leaves .noise nothing to write, so it runs first; `ac lin 2`
     between two frequencies gave one point; each .noise with several points leaves a spectrum
@@ -249,6 +253,13 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     (IIP3 +7.63 dBm, +7.45 dBm at code 5), with 0.035 step to spare, and the aim of half a step
     between the nulls is missed. Smaller auxiliary source nodes would shrink both the shift and
     the quadrature part; the design keeps them, since the trimmed code is the RF-optimal one.
+
+37. **The transistor two-tone reads no figure at ss_cold.** `make two_tone_corners` ran CI's
+    two_tone at every corner: at ss_cold the trimmed product stood 14.4 dB above its one-tone
+    floor in the 100–150 ns window, and the bench refused (doc/records/two_tone_corners.md), as
+    the back-end block did before item 32. CI runs two_tone at tt only, where it stands 32 dB
+    above; the window was not moved, so the ss_cold comparison with the model (+6.72 dBm) is
+    missing from the record.
 
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the delay and gating cells inside lo_buffer)
