@@ -152,7 +152,7 @@ Two commands, on a machine with the kit and tools under `$PDK_ROOT`:
     make tt      # the main job: the whole mixer on transistors at typical (trim, CG, IIP3 trimmed and off, power, the model)
     make test    # the tests, then `signoff run` on each configuration in signoff/, then signoff/pending
 
-`.ci/run`, which runs `make test` in a clean clone, took 1484 s on 8 cores on 2026-12-25 (commit c9156ba).
+`.ci/run`, which runs `make test` in a clean clone, took 1324 s on 8 cores on 2026-12-25 (commit 6d11249).
 
 `make` alone builds the control logic's netlist (build/clovane_ctrl.spice) and draws the core
 (build/gds/core.gds); both targets do it first, and install the Python packages the project
