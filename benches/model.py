@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from clovane import measure, model
-from clovane.bench import BenchError, Runner, emit, enables, env, pins, run_bench
+from clovane.bench import BenchError, Runner, emit, enables, env, pins, run_bench, side_by_side
 
 F_LO, F1, F2 = 2.400e9, 2.440e9, 2.460e9
 F_IF, F_IM3 = F1 - F_LO, 2 * F1 - F2 - F_LO
@@ -244,7 +244,7 @@ def source_node(name, table, column, gm, z, sign):
 def main():
     r = Runner(c_bench=1e-12)
     temp = float(env("SIGNOFF_TEMP"))
-    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    pool = ThreadPoolExecutor(max_workers=side_by_side(WORKERS))
 
     # test-mode sweeps and the trim
     print("model: trim sweeps", flush=True)

@@ -5,7 +5,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 
 from clovane import measure
-from clovane.bench import run_bench, BenchError, Runner, emf_peak, emit, pins
+from clovane.bench import run_bench, BenchError, Runner, emf_peak, emit, pins, side_by_side
 
 P_AVAIL = -25.0
 F1, F2, F_LO = 2.440e9, 2.460e9, 2.400e9
@@ -124,7 +124,7 @@ def main(argv=None):
     runs = {tones: (code, a, a), "two_tone_off": (0, a, a), "one_tone_floor": (code, a, 0.0)}
     if args.no_off:
         del runs["two_tone_off"]
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+    with ThreadPoolExecutor(max_workers=side_by_side(len(runs))) as pool:
         jobs = {name: pool.submit(if_tones, r, name, *settings) for name, settings in runs.items()}
         results = {name: job.result() for name, job in jobs.items()}
 

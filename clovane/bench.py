@@ -60,6 +60,16 @@ def env(name):
     return value
 
 
+def side_by_side(runs):
+    """How many ngspice runs a bench starts at once: runs, or fewer where CLOVANE_NGSPICE says so."""
+    limit = os.environ.get("CLOVANE_NGSPICE")
+    if not limit:
+        return runs
+    if not limit.isdigit() or int(limit) < 1:
+        raise BenchError(f"CLOVANE_NGSPICE={limit!r} is not a positive count")
+    return min(runs, int(limit))
+
+
 def emf_peak(p_avail_dbm, r_diff=100.0):
     """Peak EMF a side of a differential source of r_diff ohm that makes p_avail_dbm available.
 

@@ -126,3 +126,15 @@ def test_bench_capacitor_reaches_every_run_and_refuses_nonsense(tmp_path, monkey
     for bad in (0.0, -1e-12, float("nan"), float("inf")):
         with pytest.raises(ValueError):
             bench.Runner(c_bench=bad)
+
+
+def test_side_by_side_runs(monkeypatch):
+    monkeypatch.delenv("CLOVANE_NGSPICE", raising=False)
+    assert bench.side_by_side(4) == 4
+    monkeypatch.setenv("CLOVANE_NGSPICE", "2")
+    assert bench.side_by_side(4) == 2
+    assert bench.side_by_side(1) == 1
+    for garbled in ("0", "-1", "two", "1.5"):
+        monkeypatch.setenv("CLOVANE_NGSPICE", garbled)
+        with pytest.raises(bench.BenchError):
+            bench.side_by_side(4)
