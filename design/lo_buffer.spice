@@ -66,30 +66,20 @@ XM7N Y Y6 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12
 .ends lo_phase
 
 *-------------------------------------------------------------------------------------------------
-* lo_ctrl: kit standard cells
-* GP = NAND(RUNB, HOLD_P) gates LP's S3. EQ = NAND(RUN, RUN delayed by 16 cells) holds the switch
-* across R_f closed while RUN = 0 and for a few ns after it rises.
-* Use dlymetal6s6s_1 for the delay: dlygate4sd3_1 leaks ~ 0.6 uA a cell in power-down at ss, 85 C.
+* lo_ctrl: kit standard cells and an RC delay
+* GP = NAND(RUNB, HOLD_P) gates LP's S3. EQ = NAND(RUN, RUN delayed) holds the switch across R_f
+* closed while RUN = 0 and for ~ 3.3 ns after it rises (4.5 ns at ss, -40 C; 2.6 ns at ff, 85 C).
+* An RC makes the delay: a chain of kit delay cells cost ~ 40% of every transient's CPU time.
 .subckt lo_ctrl RUN HOLD_P GP EQ EQB VDD VSS
 XIRB RUN VSS VSS VDD VDD RUNB sky130_fd_sc_hd__inv_1
 XGP RUNB HOLD_P VSS VSS VDD VDD GP sky130_fd_sc_hd__nand2_1
-XD1 RUN VSS VSS VDD VDD D1 sky130_fd_sc_hd__dlymetal6s6s_1
-XD2 D1 VSS VSS VDD VDD D2 sky130_fd_sc_hd__dlymetal6s6s_1
-XD3 D2 VSS VSS VDD VDD D3 sky130_fd_sc_hd__dlymetal6s6s_1
-XD4 D3 VSS VSS VDD VDD D4 sky130_fd_sc_hd__dlymetal6s6s_1
-XD5 D4 VSS VSS VDD VDD D5 sky130_fd_sc_hd__dlymetal6s6s_1
-XD6 D5 VSS VSS VDD VDD D6 sky130_fd_sc_hd__dlymetal6s6s_1
-XD7 D6 VSS VSS VDD VDD D7 sky130_fd_sc_hd__dlymetal6s6s_1
-XD8 D7 VSS VSS VDD VDD D8 sky130_fd_sc_hd__dlymetal6s6s_1
-XD9 D8 VSS VSS VDD VDD D9 sky130_fd_sc_hd__dlymetal6s6s_1
-XD10 D9 VSS VSS VDD VDD D10 sky130_fd_sc_hd__dlymetal6s6s_1
-XD11 D10 VSS VSS VDD VDD D11 sky130_fd_sc_hd__dlymetal6s6s_1
-XD12 D11 VSS VSS VDD VDD D12 sky130_fd_sc_hd__dlymetal6s6s_1
-XD13 D12 VSS VSS VDD VDD D13 sky130_fd_sc_hd__dlymetal6s6s_1
-XD14 D13 VSS VSS VDD VDD D14 sky130_fd_sc_hd__dlymetal6s6s_1
-XD15 D14 VSS VSS VDD VDD D15 sky130_fd_sc_hd__dlymetal6s6s_1
-XD16 D15 VSS VSS VDD VDD D16 sky130_fd_sc_hd__dlymetal6s6s_1
-XEQ RUN D16 VSS VSS VDD VDD EQ sky130_fd_sc_hd__nand2_1
+* R_D ~ 21 kohm and C_D ~ 0.17 pF: tau ~ 3.6 ns
+XRD RUN D VSS sky130_fd_pr__res_high_po_0p35 l=20 mult=1
+XCD D VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 mult=1
+* squaring pair: its input's slow edge draws crowbar current for ~ 1 ns at each PD release only
+XDA D VSS VSS VDD VDD DB sky130_fd_sc_hd__inv_1
+XDB DB VSS VSS VDD VDD DS sky130_fd_sc_hd__inv_1
+XEQ RUN DS VSS VSS VDD VDD EQ sky130_fd_sc_hd__nand2_1
 XEQB EQ VSS VSS VDD VDD EQB sky130_fd_sc_hd__inv_1
 .ends lo_ctrl
 

@@ -93,7 +93,7 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - ss_cold, res high: the AC-coupled input re-biases through R_f·C_c in about 55 ns, and
        meanwhile LP and LN pulse rail to rail at 20 to 40% duty while the swing reads about 1
      - A switch across each input stage's feedback resistor, closed in power-down and for a few
-       ns after release (kit delay cells). A cycle with LP high outside 40 to 60% of the period
+       ns after release (an RC delay squared by kit inverters). A cycle with LP high outside 40 to 60% of the period
        counts as zero swing
      - startup on the whole circuit at every corner (row ``lo_startup``)
    * - R9

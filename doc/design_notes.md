@@ -116,7 +116,7 @@ of LN has its gate input tied high), so their delays are equal.
 
 In power-down S1 and S2 are held by their RUN footer and a small PMOS pull-up. The switch across
 R_f stays closed while RUN is low and for a few ns after it rises (EQ = NAND(RUN, RUN delayed by
-kit delay cells)), so IN sits at VDD in power-down with no class-A current, and at release S1 is
+an RC and two kit inverters)), so IN sits at VDD in power-down with no class-A current, and at release S1 is
 diode-connected and pulls C_c's inner plate to its trip point in a few ns instead of R_f·C_c. PMOS
 that stand off the full supply in power-down (S3, S5, S7) have L = 0.18 um, since at ff and 85 C an
 L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
@@ -261,8 +261,19 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     above; the window was not moved, so the ss_cold comparison with the model (+6.72 dBm) is
     missing from the record.
 
+## Simulation cost
+38. **The LO hold's delay chain took a third of every transient.** Sixteen dlymetal6s6s_1 cells
+    (192 devices, all static after release) cost about 37% of the CPU time of every whole-circuit
+    transient (rf_gain's one-tone run at tt: 148 s with them, 94 s without), and made ngspice
+    step gmin at each point of a DC sweep (17 to 22 s a sweep, against about 4 s). Fix: R_D =
+    21 kohm (res_high_po) into a 9 x 9 um MIM capacitor, squared by two inverters. The hold reads
+    3.3, 4.5, 4.6 and 2.6 ns after RUN at tt, ss_cold, ss_hot and ff_hot, and startup and
+    power_down print the same swing ratio, VCM_RF, crossing and power-down current as before
+    (`signoff sim signoff/clovane.toml startup power_down --corner tt,ss_cold,ss_hot,ff_hot
+    --samples 0`, schematic lo_buffer).
+
 ## Known limits of the first cut
-- The kit's standard cells (the control logic, and the delay and gating cells inside lo_buffer)
+- The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
   come from the kit's own SPICE, whose transistors carry no junction areas; signoff supplies them
   as they are. Their junction capacitance is missing from the schematic runs.
 - lo_loop rebuilds the LO buffer's top-level wiring around its inner subcircuits (signoff supplies
