@@ -1,11 +1,4 @@
-# Clovane. `make` synthesises the control logic to kit cells as SPICE and draws the core (build/);
-# `make tt` runs the whole mixer at typical and prints its main figures;
-# `make test` runs the project's tests, then `signoff run` on each configuration in signoff/,
-# then prints signoff/pending; `make sizing` regenerates the gm/ID tables;
-# `make plots` draws the layout and the datasheet's plots in doc/plots; `make flow` runs the
-# control logic through the kit's stock OpenROAD flow into build/flow; `make code_sweep`,
-# `make slope` and `make two_tone_corners` write two-tone records in doc/records; `make clean`
-# removes what `make` built.
+# Clovane
 
 PDK_ROOT  ?= /opt/pdk
 KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd

@@ -1,15 +1,4 @@
-"""Measurements on ngspice results: tables, tones, intercepts and polynomial fits.
-
-Every function refuses input it cannot measure (raises MeasureError or a subclass) rather than
-returning a zero, a NaN or a guess.
-
-  read_table(path, columns=None, min_rows=2)  -> dict of numpy arrays by vector name
-  tone(t, y, f, t_start, t_len, dt=1e-12)     -> complex peak amplitude at f (array if f is)
-  iip3_dbm(p_avail_dbm, a_fund, a_im3)        -> input intercept, dBm
-  fit_poly(x, y, order=5, odd=False)          -> coefficients by power, c[k] multiplies x**k
-  db20(x), dbm_from_peak(v_peak, r=50.0)      -> small helpers
-  edges(t, v, period, t_start, periods)       -> levels, 10-90 % edges, duty of a clock
-"""
+"""Clovane measurements."""
 
 import math
 import re

@@ -4,8 +4,11 @@ Clovane design review
 The plan was reviewed before any circuit was drawn, and again when the core was split out for
 layout. Each finding below is a case that breaks the plan, worked through by hand, with the fix
 that went into the design and the test or run of this project that shows it. R rows come from the
-first review, S rows from a second reading of the plan, and C rows from the review of the core
-split, the crossings and mismatch.
+first review, S rows from a second reading of the plan, C rows from the review of the core
+split, the crossings and mismatch, D rows from the review of the work beyond the specification
+(noise, the integrator's figures, gain modes, every block drawn), and T rows from the review of
+the trim rule that tracks the RF optimum. A row whose part is not built yet says so, and stands
+in signoff/pending until it is.
 
 Runs named here are ``signoff sim signoff/clovane.toml BENCH --corner C`` for one bench at one
 corner, and ``signoff run signoff/clovane.toml`` or ``signoff run signoff/core.toml`` for the
@@ -176,3 +179,38 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        decoupling capacitors on the auxiliary tails' source nodes. A capacitor on the main pair's
        source node was tried first and moves no row (design notes, item 34)
      - Fault ``aux_source_decoupling``, caught by ``spec:model_code_gap``
+   * - D1
+     - The low-power mode misses its power ratio of 0.75
+     - tt, 1.8 V: halving the main tail and the auxiliary current saves 4.4 mW of 19.2 mW, and the
+       bleeds save nothing, since their current is part of the tail's: 14.8/19.2 = 0.77
+     - Medium
+     - Not built yet (gain modes). The mode's power row is at most 0.8 of the nominal mode's, with
+       the saving of 4.4 mW stated
+     - Not built yet: power in the low-power mode at tt
+   * - D2
+     - The low-power mode halves the IF pole
+     - R_L doubles while OP keeps its capacitance: 275, 256, 232 and 290 MHz become about 138,
+       128, 116 and 145 MHz, under the 200 MHz limit, and if_band runs in the nominal mode only
+     - High
+     - Not built yet (gain modes). if_band becomes a row in every mode, and half of each IF-pole
+       capacitor switches out with R_B
+     - Not built yet: if_band in both other modes, and a planted fault that leaves the switch out
+   * - D3
+     - The high-linearity mode's +3 dB over the nominal mode cannot be reached at tt
+     - tt: the model's +7.59 dBm and the back end's +13.03 dBm leave the trimmed transconductor
+       alone between +6.5 and +9.05 dBm, so a perfect back end gains at most 1.5 dB
+     - Medium
+     - Not built yet (gain modes). The row stands at ss_hot (model IIP3 at least the nominal
+       mode's + 2 dB), the mode's back end at least +13 dBm at tt and ss_hot, tt a datasheet
+       figure
+     - Not built yet: the model bench in the high-linearity mode at tt and ss_hot
+   * - D4
+     - Degenerated bleeds were checked on the wrong quantity
+     - ss_hot, main sweep at −60 mV: the high side leaves 0.27 V across the bleed, and with
+       R_S ≈ 390 Ω the resistor takes it all, the bleed enters triode and adds its cubic to a3,
+       while the load nodes still pass their 0.1 V margin
+     - High
+     - Not built yet (noise). The bleed's own margin, VDD − V_load − R_S·I_b − abs(Vdsat) at least
+       0.05 V at the ends of the main sweep at ss_cold and ss_hot, is a headroom row; it allows
+       about R_S = 100 Ω today
+     - Not built yet: the headroom bench printing the bleed margin at every corner

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Clovane control logic as kit-cell SPICE
-
-Usage: ctrl_spice.py NETLIST.v KIT_CELLS.spice OUT.spice
-"""
+"""Clovane control logic as kit-cell SPICE"""
 import re
 import sys
 
@@ -53,7 +50,7 @@ def instances(text):
 
 def main(argv):
     if len(argv) != 4:
-        sys.exit(__doc__)
+        sys.exit("usage: ctrl_spice.py NETLIST.v KIT_CELLS.spice OUT.spice")
     netlist, kit, out = argv[1:]
     order = kit_ports(kit)
     lines = []

@@ -1,15 +1,4 @@
-"""gm/ID lookup in the tables of sizing/gmid_sweep.py.
-
-    lookup(device, l_um, corner, gm_id) -> {"id_w": A/um, "ft": Hz, "gds_id": 1/V, "vgs": V, "vdsat": V}
-
-The tables are swept in |Vgs| at |Vds| = 0.6 V, bulk at source, for 4 um fingers (PMOS in
-magnitudes). gm/ID falls as Vgs rises, but not everywhere: the PMOS models have a bump in weak
-inversion. The lookup takes the crossing of the requested gm/ID at the highest Vgs (the
-strongest inversion that gives it) and interpolates between the two swept points around it:
-linearly for Vgs and Vdsat, in the logarithm for ID/W, fT and gds/ID, which vary exponentially
-in weak inversion. A gm/ID the device does not reach in the sweep, or a length or corner not
-tabulated, raises ValueError.
-"""
+"""gm/ID lookup"""
 import functools
 import os
 
@@ -59,6 +48,8 @@ def lookup(device, l_um, corner, gm_id):
     if not lo <= gm_id <= hi:
         raise ValueError(f"gm/ID = {gm_id} is outside {device} L = {l_um} um at {corner}: "
                          f"{lo:.3g} to {hi:.3g} 1/V")
+    # The PMOS models have a bump in weak inversion, so a gm/ID can occur twice: take the
+    # crossing at the highest Vgs, and interpolate ID/W, fT and gds/ID in the logarithm.
     # Highest-Vgs segment [i, i+1] whose gm/ID values bracket the request.
     a, b = g[:-1], g[1:]
     hits = np.nonzero((np.minimum(a, b) <= gm_id) & (gm_id <= np.maximum(a, b)))[0]

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables of SKY130's 1.8 V MOSFETs, from ngspice .dc sweeps of Vgs.
-
-For each corner one ngspice run holds one 4 um, single-finger device of every type and length,
-bulk tied to source, |Vds| = 0.6 V, and sweeps |Vgs| from 0 to the corner's VDD in 20 mV steps.
-The device probes give, at every point,
-    gm/ID  = @m[gm] / @m[id]                      (1/V)
-    ID/W   = @m[id] / W                           (A/um)
-    fT     = @m[gm] / (2 pi @m[cgg])              (Hz)
-    gds/ID = @m[gds] / @m[id]                     (1/V)
-    Vdsat  = @m[vdsat]                            (V)
-The PMOS is written in magnitudes (|Vgs|, |Vds|, |ID|, |Vdsat|). The width is per finger: the
-tables hold for fingers near 4 um (the kit's models are binned in W/nf).
-Tables: sizing/tables/<device>_<corner>.csv, one row per (L, Vgs).
-
-Usage: python3 sizing/gmid_sweep.py [--ngspice ngspice] [--out sizing/tables]
-(PDK_ROOT must point at the kit; `make sizing` runs it.)
-"""
+"""SKY130 gm/ID tables"""
 import argparse
 import math
 import os
@@ -28,6 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from junctions import junctions  # noqa: E402
 
+# The kit's models are binned in W/nf, so the tables hold for fingers near 4 um.
 W_UM = 4.0          # finger width of every swept device
 VDS = 0.6           # |Vds|
 VSTEP = 0.02        # |Vgs| step

@@ -1,16 +1,10 @@
 #!/usr/bin/env python3
-"""Junction areas and perimeters of a fingered SKY130 MOSFET.
-
-The rule is the kit's xschem symbols' default: each finger has W/nf of width, and a
-diffusion strip 0.29 um long between gates; the outer strips alternate source and drain.
-    ad = int((nf+1)/2) * W/nf * 0.29        pd = 2*int((nf+1)/2) * (W/nf + 0.29)
-    as = int((nf+2)/2) * W/nf * 0.29        ps = 2*int((nf+2)/2) * (W/nf + 0.29)
-Usage: python3 sizing/junctions.py W_um NF  ->  prints the SPICE instance parameters.
-"""
+"""SKY130 MOSFET junction areas"""
 import sys
 
 
 def junctions(w_um: float, nf: int) -> dict:
+    # xschem symbols' default: W/nf a finger, 0.29 um strips, outer strips alternate S and D
     if w_um <= 0 or nf < 1:
         raise ValueError("width must be positive and nf at least 1")
     wf = w_um / nf
@@ -26,7 +20,7 @@ def junctions(w_um: float, nf: int) -> dict:
 
 def main(argv):
     if len(argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: python3 sizing/junctions.py W_um NF")
     j = junctions(float(argv[1]), int(argv[2]))
     print(" ".join(f"{k}={v:.4g}" for k, v in j.items()))
 
