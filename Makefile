@@ -55,8 +55,11 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; then the open items. signoff's verdict is its last line.
+# SIGNOFF_JOBS bench commands run at once, each with one ngspice and the flow on one core; two_tone
+# starts three (its command says so), so that at most eight simulators share the eight cores.
+SIGNOFF_JOBS ?= 6
 signoff: $(CTRL_SPICE) $(CORE_GDS)
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; CLOVANE_NGSPICE=1 FLOW_CORES=1 $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$c || exit 1; done
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
 test: pytest signoff

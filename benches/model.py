@@ -18,7 +18,9 @@ STEER_SHARE = 0.25  # steering sweep: differential X current a side, share of th
 K_PINS = 0.49  # pins over EMF at 2.44 GHz, about: the drive estimate only
 BACK_END_DB = 5.0
 SPAN_MARGIN = 1.6  # back-end sweep over the test sweep's own current span
-T_SETTLE, T_LEN, T_STEP = 80e-9, 50e-9, "8p"
+# The block two-tone settles within 20 ns at 27 C and above, but at -40 C its floor still falls
+# until about 80 ns, so the cold corners wait longer.
+T_SETTLE, T_SETTLE_COLD, T_LEN, T_STEP = 40e-9, 80e-9, 50e-9, "8p"
 LO_PERIODS = 10
 FLOOR_MARGIN_DB = 20.0
 WORKERS = 4
@@ -218,18 +220,22 @@ def lo_run(r, code):
     return lo, cross
 
 
-def back_end_tones(r, name, icm, i_tone, it2):
+def settle_time(temp):
+    return T_SETTLE_COLD if temp < 0 else T_SETTLE
+
+
+def back_end_tones(r, name, icm, i_tone, it2, t_settle):
     """Block two-tone: core (tails off), LO buffer and loads, differential current i_tone a
     tone at X; IF tones."""
     it = i_tone / 2
     levels = dict(en_bias=1, en_load=1, en_bleed=1, lo_run=1)
-    control = "\n".join(["save v(ifp) v(ifn)", f"tran 1p {T_SETTLE + T_LEN:.4g} 0 {T_STEP}",
+    control = "\n".join(["save v(ifp) v(ifn)", f"tran 1p {t_settle + T_LEN:.4g} 0 {T_STEP}",
                          "let vif = v(ifp) - v(ifn)", WRITE, f"wrdata {name}.dat vif"])
     r.run(name, pins() + "\n" + enables(r.vdd, **levels) + "\n"
           + x_drive(icm, it1=it, it2=it2 * it), control, open_lo=False)
     t = r.table(f"{name}.dat")
     time = t[next(iter(t))]
-    fund, im3 = measure.tone(time, t["vif"], [F_IF, F_IM3], T_SETTLE, T_LEN)
+    fund, im3 = measure.tone(time, t["vif"], [F_IF, F_IM3], t_settle, T_LEN)
     return 2 * it, complex(fund), complex(im3)
 
 
@@ -270,8 +276,9 @@ def main():
     # slope), so that its product clears the one-tone floor
     i_x = (abs(gain.g_t) / load_slope(*curves[1], i_both) * K_PINS
            * model.emf_diff(P_AVAIL + BACK_END_DB))
-    later = {"tones": pool.submit(back_end_tones, r, "be_tones", i_both, i_x, 1.0),
-             "floor": pool.submit(back_end_tones, r, "be_floor", i_both, i_x, 0.0),
+    t_settle = settle_time(temp)
+    later = {"tones": pool.submit(back_end_tones, r, "be_tones", i_both, i_x, 1.0, t_settle),
+             "floor": pool.submit(back_end_tones, r, "be_floor", i_both, i_x, 0.0, t_settle),
              "be": pool.submit(back_end, r, icm),
              "steer": pool.submit(steering, r, i_both, lo_cross)}
     be, (vd, s_curve) = later["be"].result(), later["steer"].result()

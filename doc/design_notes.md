@@ -272,6 +272,19 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     (`signoff sim signoff/clovane.toml startup power_down --corner tt,ss_cold,ss_hot,ff_hot
     --samples 0`, schematic lo_buffer).
 
+39. **The block two-tone waited 80 ns at every corner.** The 80–130 ns window of item 32 was
+    set by ss_cold, where the one-tone floor's 20 MHz residue still decays with a time constant
+    of about 19 ns (margin 16.9 dB from 50 ns, 26.2 dB from 80 ns). At tt the product read from
+    any window starting between 20 and 80 ns agrees within 0.3 dB and 3° (floor margin 33 dB
+    from 30 ns), at ss_hot within 0.8% from 40 ns and at ff_hot within 0.2% from 20 ns (model
+    bench, each corner's 130 ns runs read in 50 ns windows). A 16 ps step was tried as well: it
+    costs 0.4 s a simulated ns against 0.58 s, but it moved the product at tt by 1.9 dB and 20°
+    and showed a slow settling of its own, so it was not taken. Fix: the window starts at 40 ns
+    at 0 C and above and at 80 ns below, so that every tt run (the corners, the mismatch samples
+    and the fault) saves 40 ns of each block two-tone. The model bench at tt then took 127 CPU
+    seconds against 198, one ngspice at a time, and read IIP3 +7.63 dBm against +7.59 dBm and
+    the back end +13.18 dBm against +13.03 dBm (floor margin 35.0 dB).
+
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
   come from the kit's own SPICE, whose transistors carry no junction areas; signoff supplies them
