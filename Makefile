@@ -4,7 +4,8 @@
 # then prints signoff/pending; `make sizing` regenerates the gm/ID tables;
 # `make plots` draws the layout and the datasheet's plots in doc/plots; `make flow` runs the
 # control logic through the kit's stock OpenROAD flow into build/flow; `make code_sweep`,
-# `make slope` and `make two_tone_corners` write two-tone records in doc/records; `make clean`
+# `make slope` and `make two_tone_corners` write two-tone records in doc/records, `make trim_rule`
+# the model's record of the composite-null trim rule; `make clean`
 # removes what `make` built.
 
 PDK_ROOT  ?= /opt/pdk
@@ -68,11 +69,13 @@ signoff: $(CTRL_SPICE) $(CORE_GDS)
 
 test: pytest signoff
 
-# Each block's shortest bench once at the crossings, outside CI; misses are written into the page,
-# then fail the target. Only the spec check runs: the lock and goals belong to signoff/.
+# Each block's shortest bench and the model once at the crossings, outside CI; misses are written
+# into the page, then fail the target. Only the spec check runs: the lock and goals belong to
+# signoff/. CROSSINGS_JOBS benches run at once, each with up to CLOVANE_NGSPICE ngspice runs.
 .PHONY: crossings
 CROSSINGS := crossings/crossings.toml
-CROSSINGS_RUN := $(SIGNOFF) run $(CROSSINGS) --only spec -j 2
+CROSSINGS_JOBS ?= 2
+CROSSINGS_RUN := $(SIGNOFF) run $(CROSSINGS) --only spec -j $(CROSSINGS_JOBS)
 crossings: deps $(CTRL_SPICE) $(CORE_GDS)
 	@$(CROSSINGS_RUN); status=$$?; \
 	$(PYTHON) scripts/crossings_table.py $(CROSSINGS) build/signoff/crossings doc/crossings.rst \
@@ -89,6 +92,23 @@ RECORDS_OUT ?= build/records
 RECORDS_FLAGS ?=
 code_sweep slope two_tone_corners: deps $(CTRL_SPICE) $(CORE_GDS)
 	$(PYTHON) scripts/records.py $@ --out $(RECORDS_OUT) --command "make $@" $(RECORDS_FLAGS)
+
+# The model bench at the locked corners and at the crossings, one corner a run, TRIM_RULE_JOBS runs at
+# once (each with CLOVANE_NGSPICE ngspice runs, default 1); doc/records/trim_rule.md sets the
+# composite-null rule's code beside the trim's, and the target fails unless the rule is kept there.
+.PHONY: trim_rule
+TRIM_RULE_JOBS ?= 2
+TRIM_RULE_CONFIGS := signoff/clovane.toml:tt,ss_cold,ss_hot,ff_hot \
+  $(CROSSINGS):$(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('$(CROSSINGS)', 'rb'))['corner']))")
+trim_rule: deps $(CTRL_SPICE) $(CORE_GDS)
+	@mkdir -p $(RECORDS_OUT)/trim_rule; for entry in $(TRIM_RULE_CONFIGS); do config=$${entry%%:*}; \
+	  for corner in $$(echo $${entry#*:} | tr , ' '); do echo "$$config $$corner"; done; done | \
+	  CLOVANE_NGSPICE=$${CLOVANE_NGSPICE:-1} xargs -P $(TRIM_RULE_JOBS) -n 2 sh -c \
+	    'echo "trim_rule: model at $$1"; $(SIGNOFF) sim "$$0" model --corner "$$1" --samples 0 \
+	     --out $(RECORDS_OUT)/trim_rule/$$1 > $(RECORDS_OUT)/trim_rule/$$1.log 2>&1 || \
+	     echo "trim_rule: model at $$1 failed, see $(RECORDS_OUT)/trim_rule/$$1.log"'
+	$(PYTHON) scripts/trim_rule_table.py doc/records/trim_rule.md $(RECORDS_OUT)/trim_rule/*/ \
+	  --config signoff/clovane.toml --config $(CROSSINGS) --command "make trim_rule"
 
 sizing:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) sizing/gmid_sweep.py --ngspice $(NGSPICE) --out sizing/tables

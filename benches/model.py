@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from clovane import measure, model
+from clovane import measure, model, trim
 from clovane.bench import BenchError, Runner, emit, enables, env, pins, run_bench, side_by_side
 
 F_LO, F1, F2 = 2.400e9, 2.440e9, 2.460e9
@@ -241,6 +241,31 @@ def source_node(name, table, column, gm, z, sign):
                             impedance(z, F2 - F1), sign)
 
 
+def rule_figures(r, pick, chains, made, swept_chain):
+    """The composite-null rule on its own TSEL=11 sweeps, judged by the model: its IIP3 at the
+    best code less that at the rule's code and at the trimmed code, over the chains of every code
+    and over the chains of the composite sweeps that the rule made."""
+    # a sweep that cannot be read stops the bench; a refusal is a figure
+    try:
+        rule = r.rule(pick, made=made)
+    except trim.BadSweepInput:
+        raise
+    except trim.TrimRefused as exc:
+        print(f"model: rule refused ({exc.reason}): {exc}", flush=True)
+        return {"rule_refused": 1}
+    print(f"model: rule swept codes {', '.join(map(str, rule.swept))}", flush=True)
+    figures = {"rule_refused": 0, "code_rule": rule.code, "k_dc": rule.k_dc,
+               "k_dc_less_ratio": rule.k_dc - pick.ratio, "rule_sweeps": len(rule.sweeps),
+               "rule_residue": rule.residue, "iip3_rule_dbm": chains[rule.code].iip3_dbm(P_AVAIL),
+               "rule_loss_db": model.iip3_loss_db(chains, rule.code, P_AVAIL),
+               "trim_loss_db": model.iip3_loss_db(chains, pick.code, P_AVAIL)}
+    swept = {k: swept_chain(k, r.rule_sweeps[k]) for k in sorted(rule.swept)}
+    for k, ch in swept.items():
+        figures[f"iip3_swept_code{k}_dbm"] = ch.iip3_dbm(P_AVAIL)
+    figures["rule_loss_swept_db"] = model.iip3_loss_db(swept, rule.code, P_AVAIL)
+    return figures
+
+
 def main():
     r = Runner(c_bench=1e-12)
     temp = float(env("SIGNOFF_TEMP"))
@@ -274,6 +299,9 @@ def main():
              "floor": pool.submit(back_end_tones, r, "be_floor", i_both, i_x, 0.0),
              "be": pool.submit(back_end, r, icm),
              "steer": pool.submit(steering, r, i_both, lo_cross)}
+    # the rule's first pair of composite sweeps, behind the block runs
+    k0 = trim.first_pair(pick.ratio)
+    pair = {k: pool.submit(r.composite, k) for k in (k0, k0 + 1) if k != code}
     be, (vd, s_curve) = later["be"].result(), later["steer"].result()
     z, noise = jobs["z"].result(), jobs["noise"].result()
     i_tone, fund_be, im3_be = later["tones"].result()
@@ -368,6 +396,16 @@ def main():
         figures[f"iip3_code{k}_dbm"] = ch.iip3_dbm(P_AVAIL)
         figures[f"cg_code{k}_db"] = cg(ch.c[1])
         figures[f"nf_code{k}_db"] = nf(k)
+    # the composite sweep at another code, with the back end taken out at the trimmed code's
+    # bias, which one code step moves by a unit's current
+    def swept_chain(k, table):
+        g_k = model.transconductor(table["vin"], table["atbp"] - table["atbn"], be["both"])
+        nodes_k = (main_node,) + tuple(n for j, n in enumerate(units) if (k >> j) & 1)
+        return model.Chain(g_k, nodes_k, k_rf, tones, if_phase)
+
+    print("model: composite-null rule", flush=True)
+    figures.update(rule_figures(r, pick, chains, {k: job.result() for k, job in pair.items()},
+                                swept_chain))
     print("model: NF is an estimate from .noise with the LO frozen, folded by the LO's "
           "switching function", flush=True)
     emit(figures)

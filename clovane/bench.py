@@ -303,6 +303,27 @@ class Runner:
         self.sweeps = {"main": main, "aux": aux, "both": both}
         return pick, gain, report
 
+    def composite(self, code, kinds=SCHEMATIC_KINDS):
+        """The TSEL=11 sweep at a code, as the composite-null rule takes it."""
+        return self.sweep(f"sweep_both{code}", tsel=3, code=code, kinds=kinds)
+
+    def rule(self, pick, kinds=SCHEMATIC_KINDS, made=None):
+        """The composite-null rule (trim.rule_code) after trim(): trim()'s sweep at the trimmed
+        code and the sweeps in made ({code: table}) are taken as they are, and any other code
+        the rule asks for is swept here."""
+        if not hasattr(self, "sweeps"):
+            raise BenchError("the rule needs trim()'s sweeps: run trim() first")
+        made = {**(made or {}), pick.code: self.sweeps["both"]}
+
+        def composite(code):
+            if code not in made:
+                made[code] = self.composite(code, kinds)
+            return made[code]
+
+        result = trim.rule_code(pick, composite, vdd=self.vdd)
+        self.rule_sweeps = made
+        return result
+
 
 def load_margin(vdd, table):
     """VDD less the highest load node (columns op and on) over a sweep."""

@@ -210,6 +210,15 @@ def best_code(chains):
     return max(chains, key=lambda k: chains[k].iip3_dbm())
 
 
+def iip3_loss_db(chains, code, p_dbm=-25.0):
+    """The best code's IIP3 less the IIP3 at code, dB, among chains {code: Chain}."""
+    if code not in chains:
+        raise ModelError(f"code {code} is not among the codes {sorted(chains)}")
+    iip3 = {k: chain.iip3_dbm(p_dbm) for k, chain in chains.items()}
+    _finite("IIP3 over the codes", *iip3.values())
+    return max(iip3.values()) - iip3[code]
+
+
 # ---- the LO: a finite-edge square wave through the quad's steering -----------------------------
 
 @dataclass(frozen=True)

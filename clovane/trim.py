@@ -25,6 +25,14 @@ ATB_MIN = 0.25  # lowest single-ended bus level, V
 ATB_HEADROOM = 0.45  # highest single-ended bus level is vdd - this, V
 COLUMNS = ("vin", "atbp", "atbn", "vcm")
 
+# Composite-null rule
+# The composite null lies below a3/b3 on the extracted core (k_DC - a3/b3 = -0.06 to -0.44 over
+# the locked corners), so the first pair is centred that way.
+DEPARTURE = -0.2  # d: typical composite departure, code steps
+RF_OFFSET = 0.2  # delta: RF null over the composite null, code steps
+K_DC_OUTSIDE = 0.25  # farthest k_DC may lie outside the swept codes, code steps
+STEP_MIN = 0.5  # least composite step between the pair, in b3
+
 REASONS = {
     "input": "missing or garbled sweep file",
     "points": "too few sweep points",
@@ -35,6 +43,7 @@ REASONS = {
     "aux_straight": "auxiliary pair wired straight",
     "code_range": "code outside 0..7",
     "no_null": "composite cubic not nulled",
+    "null_outside": "composite null outside the swept codes",
     "degenerate": "zero coefficient",
 }
 
@@ -281,6 +290,107 @@ def gain_at_code(both, b3, *, code=None, residue_max=RESIDUE_MAX, **checks):
     return GainPrediction(g_t=g_t, cg_pred_db=cg, c3=c3, residue=residue, code=code, both=f)
 
 
+@dataclass(frozen=True)
+class RuleTrim:
+    """The composite-null rule's result.
+
+    k_dc: code where the line through the first pair's composite cubics crosses zero.
+    sweeps: {code: SweepFit} of the TSEL=11 sweeps, in the order made. residue: |c3| / |b3| at
+    residue_code, the swept code nearest k_dc. gain: G_T and CG_pred from the sweep at code.
+    """
+
+    code: int
+    k_dc: float
+    sweeps: dict
+    residue: float
+    residue_code: int
+    gain: GainPrediction
+    pick: CodePick
+
+    @property
+    def swept(self):
+        return tuple(self.sweeps)
+
+    @property
+    def g_t(self):
+        return self.gain.g_t
+
+    @property
+    def cg_pred_db(self):
+        return self.gain.cg_pred_db
+
+
+def first_pair(ratio, departure=DEPARTURE, rf_offset=RF_OFFSET):
+    """Lower code k0 of the first two composite sweeps, k0 and k0 + 1 both in 0..7."""
+    k0 = math.floor(ratio + departure + rf_offset)
+    return min(max(k0, 0), CODE_MAX - 1)
+
+
+def rule_code(pick, composite, *, departure=DEPARTURE, rf_offset=RF_OFFSET,
+              residue_max=RESIDUE_MAX, outside_max=K_DC_OUTSIDE, **checks):
+    """Trim on the composite null: sweeps at k0 and k0 + 1, k_DC between them, code
+    round(k_DC + rf_offset), and a third sweep when that code lies outside the pair.
+
+    pick: CodePick from pick_code. composite(code): the TSEL=11 sweep at that code, as a table
+    dict or SweepFit, called once a code. checks: keyword arguments of fit_sweep. Returns
+    RuleTrim. Raises TrimRefused: the sweeps' own reasons; input when composite gives nothing;
+    no_null when the composite cubic steps towards a null by less than STEP_MIN of b3 from k0
+    to k0 + 1, or when its residue at the swept code nearest k_DC exceeds residue_max steps;
+    null_outside when k_DC lies more than outside_max steps outside the swept codes.
+    """
+    b3 = float(pick.b3)
+    if not (math.isfinite(b3) and b3 != 0):
+        raise TrimRefused("degenerate", f"b3 = {b3!r}: no code step to trim with")
+    sweeps = {}
+
+    def sweep_at(code):
+        table = composite(code)
+        if table is None:
+            raise BadSweepInput(f"no composite sweep at code {code}")
+        sweeps[code] = _as_fit(table, f"both{code}", False, checks)
+        return float(sweeps[code].c[3])
+
+    # Composite null from the first pair
+    k0 = first_pair(pick.ratio, departure, rf_offset)
+    c_low, c_high = sweep_at(k0), sweep_at(k0 + 1)
+    step = c_low - c_high
+    if not step / b3 >= STEP_MIN:
+        raise TrimRefused(
+            "no_null",
+            f"composite cubic {c_low:.6g} at code {k0} and {c_high:.6g} at {k0 + 1} does not "
+            f"step towards a null by {STEP_MIN} of b3 = {b3:.6g} a code",
+        )
+    k_dc = k0 + c_low / step
+
+    # Code, and its range check before any third sweep
+    code = min(max(math.floor(k_dc + rf_offset + 0.5), 0), CODE_MAX)
+    low, high = min(k0, code), max(k0 + 1, code)
+    if not low - outside_max <= k_dc <= high + outside_max:
+        raise TrimRefused(
+            "null_outside",
+            f"k_DC = {k_dc:.3f} lies more than {outside_max} step outside codes {low}..{high} "
+            f"(a3/b3 = {pick.ratio:.3f})",
+        )
+    if code not in sweeps:
+        sweep_at(code)
+
+    # Residue at the swept code nearest the null
+    nearest = min(sweeps, key=lambda k: (abs(k - k_dc), abs(sweeps[k].c[3])))
+    residue = abs(float(sweeps[nearest].c[3])) / abs(b3)
+    if residue > residue_max:
+        raise TrimRefused(
+            "no_null",
+            f"composite cubic at code {nearest}, nearest k_DC = {k_dc:.3f}, is {residue:.2f} "
+            f"code steps of |b3| = {abs(b3):.6g}, more than {residue_max}: the null was not "
+            "reached",
+        )
+
+    # Gain from the chosen code's own sweep
+    gain = gain_at_code(sweeps[code], b3, code=code, residue_max=math.inf, **checks)
+    return RuleTrim(code=code, k_dc=k_dc, sweeps=sweeps, residue=residue, residue_code=nearest,
+                    gain=gain, pick=pick)
+
+
 def _finite_float(text):
     try:
         v = float(text)
@@ -289,6 +399,21 @@ def _finite_float(text):
     if not math.isfinite(v):
         raise argparse.ArgumentTypeError(f"{text!r} is not finite")
     return v
+
+
+def _code_file(text):
+    code, eq, path = text.partition("=")
+    if not eq or not path or not code.strip().isdigit() or not 0 <= int(code) <= CODE_MAX:
+        raise argparse.ArgumentTypeError(f"{text!r} is not CODE=FILE with CODE in 0..{CODE_MAX}")
+    return int(code), path
+
+
+class SweepNeeded(Exception):
+    """The rule needs a composite sweep that was not given."""
+
+    def __init__(self, codes):
+        super().__init__(f"codes {codes}")
+        self.codes = codes
 
 
 def _parser():
@@ -317,7 +442,38 @@ def _parser():
     gn.add_argument("--b3", type=_finite_float, required=True, help="b3 from pick, V/V^3")
     gn.add_argument("--code", type=int, default=None, help="the code of the both sweep")
     window(gn)
+    rl = sub.add_parser("rule", help="the composite-null rule: code, k_DC and the gain")
+    rl.add_argument("--main", required=True, help="TSEL=01 sweep table")
+    rl.add_argument("--aux", required=True, help="TSEL=10 sweep table")
+    rl.add_argument("--aux-code", type=int, default=AUX_CODE, help="code of the aux sweep (7)")
+    rl.add_argument("--both", type=_code_file, action="append", default=[], metavar="CODE=FILE",
+                    help="TSEL=11 sweep table at a code; repeat for each code swept")
+    window(rl)
     return p
+
+
+def _run_rule(args, checks):
+    files = {}
+    for code, path in args.both:
+        if code in files:
+            raise ValueError(f"two --both files for code {code}")
+        files[code] = path
+    pick = pick_code(load_sweep(args.main), load_sweep(args.aux), aux_code=args.aux_code,
+                     **checks)
+    k0 = first_pair(pick.ratio)
+    missing = [k for k in (k0, k0 + 1) if k not in files]
+    if missing:
+        raise SweepNeeded(missing)
+
+    def composite(code):
+        if code not in files:
+            raise SweepNeeded([code])
+        return load_sweep(files[code])
+
+    r = rule_code(pick, composite, **checks)
+    return [("code", r.code), ("k_dc", r.k_dc), ("ratio", pick.ratio), ("sweeps", len(r.sweeps)),
+            ("residue", r.residue), ("residue_code", r.residue_code), ("g_t", r.g_t),
+            ("cg_pred_db", r.cg_pred_db), ("b3", pick.b3)]
 
 
 def main(argv=None):
@@ -330,7 +486,9 @@ def main(argv=None):
             raise ValueError(f"ATB window [{checks['atb_min']}, {checks['atb_max']}] is empty")
         if not checks["v_s"] > 0:
             raise ValueError(f"--v-s must be positive, got {checks['v_s']}")
-        if args.cmd == "pick":
+        if args.cmd == "rule":
+            out = _run_rule(args, checks)
+        elif args.cmd == "pick":
             r = pick_code(load_sweep(args.main), load_sweep(args.aux),
                           aux_code=args.aux_code, **checks)
             out = [("code", r.code), ("a1", r.a1), ("a3", r.a3), ("b1", r.b1), ("b3", r.b3)]
@@ -343,6 +501,13 @@ def main(argv=None):
     except BadSweepInput as exc:
         print(f"clovane.trim: bad input: {exc}", file=sys.stderr)
         return 2
+    except SweepNeeded as exc:
+        codes = " and ".join(str(k) for k in exc.codes)
+        print(f"clovane.trim: sweep TSEL=11 at code {codes}, then give it as --both CODE=FILE",
+              file=sys.stderr)
+        for k in exc.codes:
+            print(f"sweep_code = {k}")
+        return 3
     except TrimRefused as exc:
         print(f"clovane.trim: refused ({exc.reason}): {exc}", file=sys.stderr)
         return 1

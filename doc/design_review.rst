@@ -4,8 +4,8 @@ Clovane design review
 The plan was reviewed before any circuit was drawn, and again when the core was split out for
 layout. Each finding below is a case that breaks the plan, worked through by hand, with the fix
 that went into the design and the test or run of this project that shows it. R rows come from the
-first review, S rows from a second reading of the plan, and C rows from the review of the core
-split, the crossings and mismatch.
+first review, S rows from a second reading of the plan, C rows from the review of the core
+split, the crossings and mismatch, and T rows from the review of the composite-null trim rule.
 
 Runs named here are ``signoff sim signoff/clovane.toml BENCH --corner C`` for one bench at one
 corner, and ``signoff run signoff/clovane.toml`` or ``signoff run signoff/core.toml`` for the
@@ -176,3 +176,47 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        decoupling capacitors on the auxiliary tails' source nodes. A capacitor on the main pair's
        source node was tried first and moves no row (design notes, item 34)
      - Fault ``aux_source_decoupling``, caught by ``spec:model_code_gap``
+   * - T1
+     - A large RF offset makes the residue refusal reject good parts
+     - δ = 0.39 (the tt code sweep's offset): a3/b3 = 4.00 gives k_DC = 4.15 and code 5, 0.85
+       step from the composite null, refused although 5 is its RF optimum
+     - Medium
+     - δ = 0.2 (0.13 to 0.25 allowed). The residue is judged at the swept code nearest k_DC, and
+       a k_DC more than 0.25 step outside the swept codes is refused
+     - ``tests/test_trim.py``: the offset's range, rounding on both sides of each boundary, the
+       review's part at δ = 0.2 and 0.39, k_DC just inside and just outside the swept codes
+   * - T2
+     - The chosen code often has no composite sweep
+     - ss_hot: sweeps at 4 and 5 put k_DC at 5.37 and pick 6, unswept. G_T from code 5 overstates
+       CG_pred by 1.3 dB
+     - High
+     - k0 = floor(a3/b3 + d + δ), so that the pair brackets the pick, a third sweep when it
+       does not, and G_T from the chosen code's own sweep. The departure d is −0.2, since the
+       composite null lies below a3/b3 at every locked corner (design notes)
+     - ``tests/test_trim.py``: the four corners' a3/b3 and k_DC bracketed by two sweeps, picks
+       above and below the pair with a third sweep, and a copy of the trim that takes G_T from the
+       neighbour must fail
+   * - T3
+     - The composite fit noise has no budget
+     - 41 points, fifth order: 0.028 step per 10 µV rms. A 16-bit ±2 V meter (18 µV) gives
+       0.05 step, and the ss_hot residue reads 0.63 ± 0.11 against 0.75
+     - Medium
+     - Reading budget of 10 µV rms a point, by averaging
+     - ``tests/test_trim.py``: 200 seeded parts with that noise keep k_DC within 0.1 step, and
+       ten times the noise breaks it
+   * - T4
+     - The top of the range refuses parts that trim today
+     - a3/b3 = 6.8 with ss_hot's departure gives k_DC = 7.23 and code 8, refused, where
+       round(6.8) = 7 passes
+     - Medium
+     - The shifted code is clamped to 0 to 7, and only the residue refuses
+     - ``tests/test_trim.py``: a3/b3 = 6.8 trims to 7, and the bottom of the range to 0
+   * - T5
+     - The keep-or-reject test is fragile at tt
+     - Codes 4 and 5 differ by 0.18 dB there, and with δ = 0.39 tt sits 0.04 step from the
+       rounding boundary
+     - Medium
+     - The rule is kept only if its code's IIP3 is within 0.5 dB of the best code's at every
+       corner with a transistor code sweep, and in the model at every corner and crossing
+     - ``make trim_rule`` (doc/records/trim_rule.md), whose judgement ``tests/test_trim.py``
+       checks on both sides of 0.5 dB and in both orders

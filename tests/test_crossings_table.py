@@ -165,3 +165,37 @@ def test_row_over_several_corners_is_refused(tmp_path):
                       '[[spec]]\nname = "r"\nfigure = "rf_gain.cg_db"\nmin = 3\ncorners = ["a", "b"]\n')
     with pytest.raises(table.CrossingsError, match="one corner"):
         table.load_config(config)
+
+
+# ---- the model's columns
+
+def model_run(corner, figures, status="pass"):
+    rows = [{"name": f"model_code_gap.{corner}", "bench": "model", "figure": "code_gap", "min": None, "max": 1,
+             "unit": "", "corners": [corner], "status": status, "text": "", "value": figures.get("code_gap")}]
+    return {"bench": "model", "corner": corner, "settings": {"process": "ss", "vdd": 1.71, "temp": 85},
+            "figures": figures, "seconds": 200.0, "output": None, "notes": [], "rows": rows}
+
+
+def cells(lines, corner):
+    start = lines.index(f"   * - {corner}")
+    return [line.removeprefix("     - ") for line in lines[start + 1:] if line.startswith("     - ")]
+
+
+def test_model_table_shows_the_rule_beside_its_rows():
+    print("crossings_table: model columns, a run with the rule and one where it refused")
+    ruled = model_run("ss_low_hot", {"code": 5, "code_model": 6, "code_gap": 1, "iip3_code3_dbm": 1.5, "code_rule": 6,
+                                     "k_dc": 5.37, "rule_loss_db": 0.0, "trim_loss_db": 1.25})
+    refused = model_run("ff_high_cold", {"code": 3, "code_model": 3, "code_gap": 0, "rule_refused": 1}, "fail")
+    lines = table.table("model", [ruled, refused])
+    header = cells(lines, "Crossing")
+    assert header[4:12] == ["code_gap (≤ 1)", "code", "code_model", "code_rule", "k_dc", "rule_refused",
+                            "rule_loss_db", "trim_loss_db"]
+    assert not any("iip3_code3" in name for name in header)
+    assert cells(lines, "ss_low_hot")[4:12] == ["1", "5", "6", "6", "5.37", "—", "0", "1.25"]
+    assert cells(lines, "ff_high_cold")[4:12] == ["**0**", "3", "3", "—", "—", "1", "—", "—"]
+
+
+def test_other_benches_show_every_printed_figure(run):
+    _, runs, _, _ = table.collect(run / "crossings.toml", run)
+    header = cells(table.table("startup", [by_place(runs)["startup", "sf_1v71_cold"]]), "Crossing")
+    assert header[5:8] == ["cross_frac", "duty_min", "Run (s)"]

@@ -246,3 +246,33 @@ def test_front_noise_over_codes():
     assert fit.density(4, c1[4]) == pytest.approx(runs[1][3])
     with pytest.raises(model.ModelError):
         model.FrontNoise.fit(runs[:1], e_in)
+
+
+class Known:
+    """A chain with a set IIP3."""
+
+    def __init__(self, iip3):
+        self.iip3 = iip3
+
+    def iip3_dbm(self, p_dbm=-25.0):
+        return self.iip3
+
+
+def test_iip3_loss_against_the_best_code_in_both_orders():
+    chains = {3: Known(5.25), 4: Known(7.63), 5: Known(7.45)}
+    assert model.iip3_loss_db(chains, 4) == 0.0
+    assert model.iip3_loss_db(chains, 5) == pytest.approx(0.18, abs=1e-9)
+    assert model.iip3_loss_db(chains, 3) == pytest.approx(2.38, abs=1e-9)
+    reversed_order = {k: chains[k] for k in (5, 4, 3)}
+    assert model.iip3_loss_db(reversed_order, 5) == pytest.approx(0.18, abs=1e-9)
+    assert model.iip3_loss_db({5: Known(7.45), 4: Known(7.63)}, 5) == pytest.approx(0.18, abs=1e-9)
+    assert model.iip3_loss_db({4: Known(7.45), 5: Known(7.63)}, 4) == pytest.approx(0.18, abs=1e-9)
+
+
+def test_iip3_loss_refuses_a_missing_code_and_a_lost_intercept():
+    with pytest.raises(model.ModelError, match="not among"):
+        model.iip3_loss_db({3: Known(5.0), 4: Known(7.0)}, 6)
+    with pytest.raises(model.ModelError, match="not finite"):
+        model.iip3_loss_db({3: Known(5.0), 4: Known(math.inf)}, 3)
+    with pytest.raises(model.ModelError, match="not finite"):
+        model.iip3_loss_db({3: Known(math.nan), 4: Known(7.0)}, 4)

@@ -1,5 +1,6 @@
 """Trim tests"""
 
+import importlib.util
 import math
 import subprocess
 import sys
@@ -8,15 +9,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from clovane import bench
 from clovane.measure import poly_eval
 from clovane.trim import (
     BadSweepInput,
     SweepFit,
     TrimRefused,
+    first_pair,
     fit_sweep,
     gain_at_code,
     load_sweep,
     pick_code,
+    RF_OFFSET,
+    rule_code,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,11 +32,14 @@ A1, A3, A5 = 2.0, -60.0, 3000.0
 B1, B5 = 0.1, 900.0  # aux per code step; b3 set per test
 
 
-def sweep(c, n=41, v_s=0.060, lo=None, cm=0.8, vcm=None, clip=None, atbp_shift=None):
-    """Table dict of a sweep of y = sum c[k] vin^k, as the trim reads it."""
+def sweep(c, n=41, v_s=0.060, lo=None, cm=0.8, vcm=None, clip=None, atbp_shift=None,
+          noise=None):
+    """Table dict of a sweep of y = sum c[k] vin^k, as the trim reads it; noise is added to y."""
     lo = -v_s if lo is None else lo
     vin = np.linspace(lo, v_s, n)
     y = poly_eval(c, vin)
+    if noise is not None:
+        y = y + noise
     if clip is not None:
         y = np.clip(y, -clip, clip)
     atbp, atbn = cm + y / 2, cm - y / 2
@@ -332,3 +340,376 @@ def test_cli_bad_input_exit_2(tmp_path):
     assert cli("gain", "--both", bth).returncode == 2  # no --b3
     assert cli("pick", "--main", a).returncode == 2  # no --aux
     assert cli("pick", "--main", a, "--aux", a, "--atb-min", 2.0).returncode == 2
+
+
+# ---------------------------------------------------------------- rule_code
+
+# The design's test-mode coefficients at tt (V/V, V/V^3), for the reading-noise cases
+DESIGN_A1, DESIGN_A3, DESIGN_B1, DESIGN_B3 = -5.65, 27.8, -0.345, 7.08
+K_DC_BUDGET = 0.1  # k_DC error from reading noise, steps
+READING_NOISE = 10e-6  # V rms differential a point
+
+
+class Part:
+    """A part whose composite cubic nulls at k_null: c3(k) = scale (k_null - k) b3, with
+    G_T(k) = a1 - k b1. Called with a code, it returns that code's TSEL=11 sweep."""
+
+    def __init__(self, ratio, k_null, scale=1.0, a1=A1, a3=A3, b1=B1, noise=0.0, seed=1):
+        self.b3 = a3 / ratio
+        self.a1, self.b1 = a1, b1
+        self.pick = pick_code(main_sweep(a1=a1, a3=a3), aux_sweep(b1, self.b3))
+        self.k_null, self.scale = k_null, scale
+        self.noise = noise
+        self.rng = np.random.default_rng(seed)
+        self.calls = []
+
+    def g_t(self, code):
+        return self.a1 - code * self.b1
+
+    def __call__(self, code):
+        self.calls.append(code)
+        noise = self.rng.normal(0.0, self.noise, 41) if self.noise else None
+        return both_sweep(self.g_t(code), self.scale * (self.k_null - code) * self.b3,
+                          noise=noise)
+
+
+def rule(part, **kw):
+    r = rule_code(part.pick, part, **kw)
+    assert part.calls == list(r.swept) and len(set(part.calls)) == len(part.calls)
+    return r
+
+
+@pytest.mark.parametrize("ratio,k0", [(3.99, 3), (4.01, 4), (4.49, 4), (0.1, 0), (-0.49, 0),
+                                      (6.4, 6), (6.8, 6), (7.4, 6)])
+def test_first_pair(ratio, k0):
+    assert first_pair(ratio) == k0
+
+
+def test_rule_known_answer():
+    # ss_hot on the extracted core: a3/b3 = 4.94, composite null 0.45 step below
+    part = Part(4.94, 4.49)
+    r = rule(part)
+    assert part.calls == [4, 5]
+    assert r.k_dc == pytest.approx(4.49, abs=1e-4)
+    assert r.code == 5
+    assert r.residue_code == 4 and r.residue == pytest.approx(0.49, abs=1e-4)
+    assert r.g_t == pytest.approx(A1 - 5 * B1, rel=1e-6)
+    assert r.cg_pred_db == pytest.approx(20 * math.log10((A1 - 5 * B1) * 2 / math.pi), abs=1e-5)
+    assert r.gain.code == 5 and r.pick.ratio == pytest.approx(4.94, rel=1e-5)
+
+
+def test_rule_null_above_ratio():
+    # the same part with its null 0.43 step above a3/b3: the pick leaves the pair
+    part = Part(4.94, 5.37)
+    r = rule(part)
+    assert part.calls == [4, 5, 6] and r.code == 6
+    assert r.residue_code == 5 and r.residue == pytest.approx(0.37, abs=1e-4)
+    assert r.g_t == pytest.approx(A1 - 6 * B1, rel=1e-6)
+
+
+@pytest.mark.parametrize("ratio,k_null,code", [(3.92, 3.77, 4), (3.67, 3.40, 4), (4.94, 4.49, 5),
+                                               (3.85, 3.79, 4)])
+def test_rule_pair_brackets_the_corners(ratio, k_null, code):
+    # a3/b3 and k_DC of the model bench at tt, ss_cold, ss_hot and ff_hot
+    part = Part(ratio, k_null)
+    r = rule(part)
+    assert len(r.swept) == 2 and min(r.swept) < k_null < max(r.swept)
+    assert r.code == code and r.code in r.swept
+
+
+def test_rule_null_below_ratio():
+    # tt on the extracted core: a3/b3 = 3.92, composite null 0.15 step below it
+    part = Part(3.92, 3.77)
+    r = rule(part)
+    assert part.calls == [3, 4]
+    assert r.k_dc == pytest.approx(3.77, abs=1e-4)
+    assert r.code == 4 and r.residue_code == 4
+    assert r.residue == pytest.approx(0.23, abs=1e-4)
+
+
+def test_rule_offset_in_the_allowed_range():
+    # 0.13 lets ss_hot reach the model's optimum; above 0.25 good parts land 0.75 step off
+    assert 0.13 <= RF_OFFSET <= 0.25
+
+
+@pytest.mark.parametrize("ratio,k_null,code", [(4.2, 4.29, 4), (4.2, 4.31, 5), (3.3, 3.29, 3),
+                                               (3.3, 3.31, 4)])
+def test_rule_rounds_the_offset_null_on_both_sides(ratio, k_null, code):
+    r = rule(Part(ratio, k_null))
+    assert r.code == code and r.k_dc == pytest.approx(k_null, abs=1e-4)
+
+
+def test_rule_large_offset_part_is_not_refused():
+    # a3/b3 = 4.00 with the null at 4.15: code 4 at the design offset, and still no refusal at
+    # 0.39, since the residue is judged at the swept code nearest k_DC
+    r = rule(Part(4.0, 4.15))
+    assert r.code == 4 and r.residue == pytest.approx(0.15, abs=1e-4)
+    r = rule(Part(4.0, 4.15), rf_offset=0.39)
+    assert r.code == 5 and r.residue_code == 4 and r.residue == pytest.approx(0.15, abs=1e-4)
+    assert r.gain.residue == pytest.approx(0.85, abs=1e-4)
+
+
+@pytest.mark.parametrize("k_null,nearest,code", [(4.32, 4, 5), (4.68, 5, 5)])
+def test_rule_residue_at_nearest_code_both_orders(k_null, nearest, code):
+    # composite step twice b3: 0.64 step at the nearer code, 1.36 at the farther
+    part = Part(4.0, k_null, scale=2.0)
+    r = rule(part)
+    assert r.code == code and r.residue_code == nearest
+    assert r.residue == pytest.approx(0.64, abs=1e-4)
+    assert r.gain.residue == pytest.approx(2 * abs(k_null - code), abs=1e-4)
+
+
+@pytest.mark.parametrize("offset", [0.4, -0.4])
+def test_rule_residue_boundary(offset):
+    k_null = 4.5 + offset  # 0.1 step from the nearer code of the pair 4, 5
+    r = rule(Part(4.0, k_null, scale=0.74 / 0.1))
+    assert r.residue == pytest.approx(0.74, abs=1e-4)
+    e = refused("no_null", rule, Part(4.0, k_null, scale=0.76 / 0.1))
+    assert "null was not reached" in str(e)
+
+
+@pytest.mark.parametrize("k_null,code", [(3.76, 4), (5.24, 5)])
+def test_rule_null_just_inside_the_swept_codes(k_null, code):
+    r = rule(Part(4.0, k_null))
+    assert r.swept == (4, 5) and r.code == code
+
+
+@pytest.mark.parametrize("k_null", [3.74, 5.26])
+def test_rule_null_outside_the_swept_codes(k_null):
+    part = Part(4.0, k_null)
+    e = refused("null_outside", rule_code, part.pick, part)
+    assert f"k_DC = {k_null:.3f}" in str(e)
+    assert part.calls == [4, 5]  # refused before a third sweep
+
+
+def test_rule_third_sweep_above_the_pair():
+    part = Part(4.0, 5.35)
+    r = rule(part)
+    assert part.calls == [4, 5, 6] and r.code == 6
+    assert r.k_dc == pytest.approx(5.35, abs=1e-4)
+    assert r.residue_code == 5
+    check_own_gain(r, part)
+
+
+def test_rule_third_sweep_below_the_pair():
+    part = Part(4.0, 3.28)
+    r = rule(part)
+    assert part.calls == [4, 5, 3] and r.code == 3
+    assert r.residue_code == 3 and r.residue == pytest.approx(0.28, abs=1e-4)
+    check_own_gain(r, part)
+
+
+def check_own_gain(r, part):
+    assert r.g_t == pytest.approx(part.g_t(r.code), rel=1e-6)
+    assert r.gain.both.label == f"both{r.code}"
+
+
+NEIGHBOUR_GAIN = ("sweeps[code], b3, code=code", "sweeps[nearest], b3, code=code")
+
+
+def test_rule_neighbour_gain_is_caught(tmp_path):
+    # G_T taken from the sweep nearest k_DC, on a copy of the module
+    source = (ROOT / "clovane" / "trim.py").read_text()
+    assert source.count(NEIGHBOUR_GAIN[0]) == 1
+    path = tmp_path / "trim_neighbour.py"
+    path.write_text(source.replace(*NEIGHBOUR_GAIN))
+    spec = importlib.util.spec_from_file_location("trim_neighbour", path)
+    planted = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(planted)
+    part = Part(4.0, 5.35)
+    r = planted.rule_code(part.pick, part)
+    assert r.code == 6
+    with pytest.raises(AssertionError):
+        check_own_gain(r, part)
+
+
+def test_rule_top_clamp():
+    # a3/b3 = 6.8 with the composite null 0.43 step above: code 7, no refusal
+    part = Part(6.8, 7.23)
+    r = rule(part)
+    assert part.calls == [6, 7] and r.code == 7
+    assert r.residue_code == 7 and r.residue == pytest.approx(0.23, abs=1e-4)
+    refused("null_outside", rule, Part(6.8, 7.26))
+
+
+def test_rule_bottom_clamp():
+    r = rule(Part(0.3, -0.2))
+    assert r.swept == (0, 1) and r.code == 0
+    refused("null_outside", rule, Part(0.3, -0.26))
+
+
+def test_rule_composite_must_step_towards_a_null():
+    part = Part(4.0, 4.5)
+    flat = lambda code: both_sweep(part.g_t(code), 0.5 * part.b3)
+    refused("no_null", rule_code, part.pick, flat)
+    rule(Part(4.0, 4.5, scale=0.51))
+    refused("no_null", rule, Part(4.0, 4.5, scale=0.49))
+    rising = lambda code: both_sweep(part.g_t(code), (code - 4.5) * part.b3)
+    e = refused("no_null", rule_code, part.pick, rising)
+    assert "does not step towards a null" in str(e)
+
+
+def test_rule_missing_and_garbled_sweeps(tmp_path):
+    part = Part(4.0, 4.5)
+    with pytest.raises(BadSweepInput, match="no composite sweep at code 4"):
+        rule_code(part.pick, lambda code: None)
+    with pytest.raises(BadSweepInput, match="no such file"):
+        rule_code(part.pick, lambda code: load_sweep(tmp_path / f"both{code}.dat"))
+    with pytest.raises(BadSweepInput, match="not a number"):
+        rule_code(part.pick, lambda code: load_sweep(CASES / "sweep_garbled.dat"))
+
+    def garbled(code):
+        t = part(code)
+        if code == 5:
+            t["atbp"] = t["atbp"].copy()
+            t["atbp"][7] = np.inf
+        return t
+
+    with pytest.raises(BadSweepInput, match="both5"):
+        rule_code(part.pick, garbled)
+    refused("points", rule_code, part.pick, lambda code: both_sweep(1.6, 0.0, n=15))
+    refused("atb_window", rule_code, part.pick, lambda code: both_sweep(1.6, 0.0, cm=1.33))
+
+
+def k_dc_errors(noise, parts=200, **kw):
+    """k_DC less the true null over seeded parts like the design at tt; a refusal counts as inf."""
+    errors = []
+    for seed in range(parts):
+        part = Part(DESIGN_A3 / DESIGN_B3, 3.5, a1=DESIGN_A1, a3=DESIGN_A3, b1=DESIGN_B1,
+                    noise=noise, seed=seed)
+        try:
+            errors.append(rule_code(part.pick, part, **kw).k_dc - 3.5)
+        except TrimRefused:
+            errors.append(math.inf)
+    return np.array(errors)
+
+
+def test_rule_reading_noise_budget():
+    print(f"rule: k_DC error over 200 parts at {READING_NOISE * 1e6:.0f} uV rms")
+    errors = k_dc_errors(READING_NOISE)
+    rms = float(np.sqrt(np.mean(errors**2)))
+    assert 0.014 < rms < 0.028  # about 0.028 step per 10 uV, times 0.71 at mid-pair
+    assert np.max(np.abs(errors)) < K_DC_BUDGET
+    print("rule: the same at ten times the noise")
+    loud = k_dc_errors(10 * READING_NOISE)
+    assert np.mean(np.abs(loud) > K_DC_BUDGET) > 0.5
+
+
+class FakeRunner(bench.Runner):
+    """A Runner without ngspice: sweeps come from a Part, and every sweep made is listed."""
+
+    def __init__(self, part):
+        self.vdd = 1.8
+        self.part = part
+        self.made = []
+
+    def sweep(self, label, tsel, code, kinds=bench.SCHEMATIC_KINDS, probes=None):
+        self.made.append((label, tsel, code))
+        return self.part(code)
+
+
+def test_runner_rule_reuses_the_trim_sweep():
+    part = Part(4.0, 5.35)
+    runner = FakeRunner(part)
+    with pytest.raises(bench.BenchError, match="trim"):
+        runner.rule(part.pick)
+    assert part.pick.code == 4
+    runner.sweeps = {"main": None, "aux": None, "both": part(4)}
+    r = runner.rule(part.pick)
+    assert r.code == 6 and r.swept == (4, 5, 6)
+    assert runner.made == [("sweep_both5", 3, 5), ("sweep_both6", 3, 6)]
+    assert set(runner.rule_sweeps) == {4, 5, 6}
+
+
+def rule_files(tmp_path, part, codes):
+    m = write(tmp_path / "main.dat", main_sweep())
+    a = write(tmp_path / "aux.dat", aux_sweep(B1, part.b3))
+    both = [f"{k}={write(tmp_path / f'both{k}.dat', part(k))}" for k in codes]
+    return ["rule", "--main", m, "--aux", a] + [x for b in both for x in ("--both", b)]
+
+
+def test_cli_rule(tmp_path):
+    part = Part(4.0, 4.5)
+    p = cli(*rule_files(tmp_path, part, [4, 5]))
+    assert p.returncode == 0, p.stderr
+    v = parse(p.stdout)
+    assert list(v) == ["code", "k_dc", "ratio", "sweeps", "residue", "residue_code", "g_t",
+                       "cg_pred_db", "b3"]
+    assert v["code"] == 5 and v["k_dc"] == pytest.approx(4.5, abs=1e-4)
+    assert v["ratio"] == pytest.approx(4.0, rel=1e-5) and v["sweeps"] == 2
+    assert v["residue"] == pytest.approx(0.5, abs=1e-4)
+    assert v["g_t"] == pytest.approx(A1 - 5 * B1, rel=1e-6)
+
+
+def test_cli_rule_asks_for_its_sweeps(tmp_path):
+    part = Part(4.0, 5.35)
+    p = cli(*rule_files(tmp_path, part, []))
+    assert p.returncode == 3 and p.stdout == "sweep_code = 4\nsweep_code = 5\n"
+    assert "TSEL=11" in p.stderr
+    p = cli(*rule_files(tmp_path, part, [4]))
+    assert p.returncode == 3 and p.stdout == "sweep_code = 5\n"
+    p = cli(*rule_files(tmp_path, part, [4, 5]))
+    assert p.returncode == 3 and p.stdout == "sweep_code = 6\n"
+    p = cli(*rule_files(tmp_path, part, [4, 5, 6]))
+    assert p.returncode == 0, p.stderr
+    v = parse(p.stdout)
+    assert v["code"] == 6 and v["sweeps"] == 3
+    assert v["g_t"] == pytest.approx(part.g_t(6), rel=1e-6)
+
+
+def test_cli_rule_refusal_and_bad_input(tmp_path):
+    args = rule_files(tmp_path, Part(4.0, 5.26), [4, 5])
+    p = cli(*args)
+    assert p.returncode == 1 and "null_outside" in p.stderr and p.stdout == ""
+    good = rule_files(tmp_path, Part(4.0, 4.5), [4, 5])
+    for both in (f"5={CASES / 'sweep_garbled.dat'}", f"5={tmp_path / 'absent.dat'}"):
+        p = cli(*good[:-2], "--both", both)
+        assert p.returncode == 2 and "bad input" in p.stderr and p.stdout == "", both
+    for both in ("x=a.dat", "8=a.dat", "4", "4="):
+        assert cli(*good, "--both", both).returncode == 2, both
+    p = cli(*good, "--both", f"4={tmp_path / 'both4.dat'}")
+    assert p.returncode == 2 and "two --both files for code 4" in p.stderr
+
+
+# ---------------------------------------------------------------- keep condition
+
+def record_script():
+    spec = importlib.util.spec_from_file_location("trim_rule_table",
+                                                  ROOT / "scripts" / "trim_rule_table.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    return script
+
+
+def keep_row(loss, refused=0):
+    figures = {"code_ratio": 4.0, "code": 4, "code_model": 5, "iip3_dbm": 7.4,
+               "trim_loss_db": 0.2, "rule_refused": refused}
+    if not refused:
+        figures.update(k_dc=4.3, code_rule=5, rule_loss_db=loss, iip3_rule_dbm=7.6 - loss)
+    return figures
+
+
+@pytest.mark.parametrize("loss,status", [(0.0, "kept"), (0.49, "kept"), (0.5, "kept"),
+                                         (0.51, "lost"), (1.3, "lost")])
+def test_keep_condition_at_one_corner(loss, status):
+    assert record_script().judge(keep_row(loss))[0] == status
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.51), (0.51, 0.1)])
+def test_keep_condition_over_the_corners_in_both_orders(order):
+    script = record_script()
+    rows = [{"status": script.judge(keep_row(loss))[0]} for loss in order]
+    assert not script.verdict(rows)
+    assert script.verdict([{"status": script.judge(keep_row(0.1))[0]}] * 2)
+
+
+def test_keep_condition_counts_a_refusal_and_a_lost_figure():
+    script = record_script()
+    assert script.judge(keep_row(0.0, refused=1))[0] == "refused"
+    broken = keep_row(0.1)
+    del broken["rule_loss_db"]
+    assert script.judge(broken)[0] == "failed"
+    assert script.judge({**keep_row(0.1), "rule_loss_db": float("nan")})[0] == "failed"
+    assert script.judge({**keep_row(0.1), "rule_loss_db": -0.2})[0] == "failed"
+    with pytest.raises(script.CrossingsError):
+        script.verdict([])
