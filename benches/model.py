@@ -256,10 +256,11 @@ def rule_figures(r, pick, chains, made, swept_chain):
     print(f"model: rule swept codes {', '.join(map(str, rule.swept))}", flush=True)
     figures = {"rule_refused": 0, "code_rule": rule.code, "k_dc": rule.k_dc,
                "k_dc_less_ratio": rule.k_dc - pick.ratio, "rule_sweeps": len(rule.sweeps),
-               "rule_residue": rule.residue, "iip3_rule_dbm": chains[rule.code].iip3_dbm(P_AVAIL),
+               "rule_residue": rule.residue,
                "rule_loss_db": model.iip3_loss_db(chains, rule.code, P_AVAIL),
                "trim_loss_db": model.iip3_loss_db(chains, pick.code, P_AVAIL)}
     swept = {k: swept_chain(k, r.rule_sweeps[k]) for k in sorted(rule.swept)}
+    figures["iip3_rule_dbm"] = swept[rule.code].iip3_dbm(P_AVAIL)
     for k, ch in swept.items():
         figures[f"iip3_swept_code{k}_dbm"] = ch.iip3_dbm(P_AVAIL)
     figures["rule_loss_swept_db"] = model.iip3_loss_db(swept, rule.code, P_AVAIL)

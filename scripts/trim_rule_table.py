@@ -2,6 +2,7 @@
 """Trim rule record for doc/records/trim_rule.md."""
 
 import argparse
+import datetime
 import math
 import sys
 import tomllib
@@ -14,7 +15,7 @@ from clovane import trim  # noqa: E402
 KEEP_LOSS_DB = 0.5  # the rule's code may give up at most this much IIP3 to the best code
 BENCH = "model"
 NEEDED = ("code_ratio", "code", "code_model", "iip3_dbm", "trim_loss_db", "rule_refused")
-RULE = ("k_dc", "code_rule", "rule_loss_db", "iip3_rule_dbm")
+RULE = ("k_dc", "code_rule", "rule_loss_db", "rule_loss_swept_db")
 COLUMNS = (("a3/b3", "code_ratio", "{:.3f}"), ("k_DC", "k_dc", "{:.3f}"),
            ("trim code", "code", "{:.0f}"), ("rule code", "code_rule", "{:.0f}"),
            ("model-optimal code", "code_model", "{:.0f}"),
@@ -61,6 +62,8 @@ def find_run(folders, corner):
 
 def judge(figures):
     """(status, why) of one run: 'kept' within KEEP_LOSS_DB, 'lost', 'refused' or 'failed'."""
+    if not figures:
+        return "failed", "no figures"
     missing = [name for name in NEEDED if name not in figures]
     if missing:
         return "failed", "no " + ", ".join(missing)
@@ -91,6 +94,9 @@ def collect(corners, folders):
     for name, settings in corners.items():
         figures, seconds, output, notes = find_run(folders, name)
         status, why = judge(figures) if output is not None else ("failed", "no run")
+        # the trimmed IIP3 at the rule's code comes from that code's own composite sweep
+        if status in ("kept", "lost"):
+            figures = {**figures, "iip3_rule_dbm": figures.get(f"iip3_swept_code{figures['code_rule']:.0f}_dbm")}
         said = [note for note in notes if note.startswith(f"{BENCH} failed") or "refused" in note]
         if status in ("failed", "refused") and said:
             why += "; " + "; ".join(said)
@@ -104,6 +110,15 @@ def cell(figures, name, form):
     return "—" if value is None else form.format(value) if math.isfinite(value) else str(value)
 
 
+def dates(rows):
+    times = [row["output"].stat().st_mtime for row in rows if row["output"] is not None]
+    if not times:
+        return "no run"
+    stamp = [datetime.datetime.fromtimestamp(t, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+             for t in (min(times), max(times))]
+    return f"runs ended {stamp[0]} to {stamp[1]}"
+
+
 def page(rows, command, configs):
     kept = verdict(rows)
     judged = [row for row in rows if row["status"] in ("kept", "lost")]
@@ -114,12 +129,16 @@ def page(rows, command, configs):
              f"at k0 and k0 + 1 with k0 = floor(a3/b3 + d + δ), k_DC where the line through their cubics "
              f"crosses zero, and the code round(k_DC + δ), with a third sweep when that code lies outside the "
              f"pair. Here d = {trim.DEPARTURE:g} and δ = {trim.RF_OFFSET:g} code steps. The model's IIP3 over codes 0 to 7 judges both codes: each loss is the best code's IIP3 "
-             "less the IIP3 at that code. The figures come from the model, fed by runs with the core from its "
+             "less the IIP3 at that code, from the model's chains over the codes, which it builds from the "
+             "TSEL=01 and TSEL=10 sweeps. The trimmed IIP3, at the trim's code and at the rule's, comes from "
+             "that code's own TSEL=11 sweep, and the loss over the rule's sweeps compares the codes that the "
+             "rule swept in the same way. The figures come from the model, fed by runs with the core from its "
              f"extraction. The rule is kept in the model only if its loss is at most {KEEP_LOSS_DB} dB at every "
              "corner and crossing.", "",
              "## Runs", "",
              "| item | value |", "|---|---|",
              f"| command | `{command}` |",
+             f"| date | {dates(rows)} |",
              "| bench | `signoff sim CONFIG model --corner CORNER --samples 0`, one corner a run |",
              "| configurations | " + ", ".join(f"`{path}`" for path in configs) + " |", "",
              "## Results", "",
@@ -175,8 +194,9 @@ def main(argv=None):
     # Write the page
     Path(args.out).write_text(page(rows, args.command, args.config))
     kept = verdict(rows)
-    print(f"trim_rule_table: wrote {args.out}; rule {'meets' if kept else 'misses'} the keep condition "
-          f"at {sum(row['status'] == 'kept' for row in rows)} of {len(rows)} corners")
+    print(f"trim_rule_table: wrote {args.out}; the rule is within {KEEP_LOSS_DB} dB at "
+          f"{sum(row['status'] == 'kept' for row in rows)} of {len(rows)} corners, so it "
+          f"{'meets' if kept else 'misses'} the keep condition")
     return 0 if kept else 1
 
 

@@ -685,7 +685,8 @@ def keep_row(loss, refused=0):
     figures = {"code_ratio": 4.0, "code": 4, "code_model": 5, "iip3_dbm": 7.4,
                "trim_loss_db": 0.2, "rule_refused": refused}
     if not refused:
-        figures.update(k_dc=4.3, code_rule=5, rule_loss_db=loss, iip3_rule_dbm=7.6 - loss)
+        figures.update(k_dc=4.3, code_rule=5, rule_loss_db=loss, rule_loss_swept_db=0.0,
+                       iip3_rule_dbm=7.6 - loss)
     return figures
 
 

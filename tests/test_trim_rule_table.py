@@ -31,8 +31,9 @@ def figures(ratio, k_dc, code, rule, best, rule_loss, trim_loss, iip3=7.5, refus
     values = {"iip3_dbm": iip3, "code": code, "code_ratio": ratio, "code_model": best,
               "iip3_code3_dbm": 5.0, "rule_refused": refused}
     if not refused:
-        values.update(code_rule=rule, k_dc=k_dc, iip3_rule_dbm=iip3 + trim_loss - rule_loss,
-                      rule_loss_db=rule_loss, trim_loss_db=trim_loss, rule_loss_swept_db=rule_loss / 2)
+        values.update(code_rule=rule, k_dc=k_dc, iip3_rule_dbm=-99.0, rule_loss_db=rule_loss,
+                      trim_loss_db=trim_loss, rule_loss_swept_db=rule_loss / 2)
+        values[f"iip3_swept_code{rule}_dbm"] = iip3 + trim_loss - rule_loss
     else:
         values.update(trim_loss_db=trim_loss)
     return values
@@ -101,6 +102,7 @@ def test_one_corner_over_the_loss_rejects_the_rule(tmp_path, config, lost):
 def test_refusal_and_missing_run_reject_the_rule(tmp_path, config):
     code, out = make(tmp_path, config, {"tt": figures(4.0, 0, 4, 0, 4, 0, 0.1, refused=1)})
     text = out.read_text()
+    assert table.judge({})[1] == "no figures"
     assert code == 1
     assert "tt (refused: the rule refused the part); ss_hot (failed: no run)" in text
     assert "| tt | tt, 1.8 V, 27 C, typical | 4.000 | — | 4 | — | 4 | — | 0.10 |" in text

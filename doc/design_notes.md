@@ -272,6 +272,38 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     (`signoff sim signoff/clovane.toml startup power_down --corner tt,ss_cold,ss_hot,ff_hot
     --samples 0`, schematic lo_buffer).
 
+## Trim rule
+39. **The composite-null rule's first pair missed the null at ss_cold and ss_hot.** With the
+    pair at k0 = floor(a3/b3 + 0.3 + 0.2), the model bench's rule refused both corners: at
+    ss_cold a3/b3 = 3.67 put the pair at 4 and 5 and k_DC at 3.40, and at ss_hot a3/b3 = 4.94 put
+    it at 5 and 6 and k_DC at 4.49, each more than 0.25 step outside the swept codes. Cause: the
+    composite null lies below a3/b3 at every locked corner (k_DC − a3/b3 = −0.15, −0.25, −0.43
+    and −0.05 at tt, ss_cold, ss_hot and ff_hot), where the bracket assumed +0.3. Fix: d = −0.2,
+    so that the pair is floor(a3/b3) and the code above it. It then brackets k_DC at the four
+    corners and at every crossing where the model bench ran, whose departures reach −0.42
+    (ss, 1.71 V, −40 C, low passives) and +0.32 (ff, 1.89 V, 85 C, high passives). Runs: the
+    model bench at each corner and crossing (`make trim_rule`, doc/records/trim_rule.md).
+
+40. **The rule does not track the model's optimum at ss_hot.** In the model, the rule's code is
+    the trim's at the four locked corners. At ss_hot both pick 5 where the model's chains over
+    the codes peak at 6 (+6.05 against +5.30 dBm, 0.74 dB), and at fs, 1.89 V, 85 C both pick 4
+    where the model peaks at 5 (0.78 dB). The rule gains where round(a3/b3) falls a step low:
+    2.18 dB at ff, 1.89 V, 85 C with high passives, 1.23 and 0.67 dB at sf, −40 C. Cause: at
+    ss_hot the composite null lies at k_DC = 4.51, and round(k_DC + δ) reaches 6 only with an RF
+    offset of 0.99 step or more, far beyond the 0.13 to 0.25 allowed.
+    Note that the model's chains over the codes add the TSEL=01 and TSEL=10 fits, and so carry
+    none of the composite departure. Chains built from the rule's own TSEL=11 sweeps read +4.05
+    and +5.67 dBm at codes 4 and 5 at ss_hot (+3.70 and +5.30 by superposition), and at ff,
+    1.89 V, −40 C they put code 4 1.14 dB above code 3, where superposition prefers 3. No fix
+    yet: the trim stays round(a3/b3), the model bench prints the rule beside it, and the
+    transistor code sweep at ss_hot must show which of the two model readings holds.
+
+41. **The model bench gives no figure at four crossings.** Its back-end block two-tone stood
+    14.5, 15.8, 15.2 and 18.7 dB above the one-tone floor at ss, 1.71 V, 85 C with low passives,
+    and at fs with 1.71 V and −40 C, 1.71 V and 85 C, and 1.89 V and −40 C, short of the 20 dB
+    that the bench requires, so it stopped before the model. The window (80 to 130 ns, item 32)
+    was not moved here, and these crossings are listed with their figures in doc/crossings.rst.
+
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
   come from the kit's own SPICE, whose transistors carry no junction areas; signoff supplies them
