@@ -281,6 +281,9 @@ def main():
     print(f"model: code {code}; bias curves, source nodes, noise, LO", flush=True)
     jobs = {"bias": pool.submit(bias_curves, r), "lo": pool.submit(lo_run, r, code),
             "z": pool.submit(source_nodes, r), "noise": pool.submit(noise_runs, r, code)}
+    # the rule's first pair of composite sweeps, while the LO run holds the other worker
+    k0 = trim.first_pair(pick.ratio)
+    pair = {k: pool.submit(r.composite, k) for k in (k0, k0 + 1) if k != code}
     curves = jobs["bias"].result()
     icm = {}
     for name, bleed in (("both", 1), ("main", 1), ("aux", 0)):
@@ -300,9 +303,6 @@ def main():
              "floor": pool.submit(back_end_tones, r, "be_floor", i_both, i_x, 0.0),
              "be": pool.submit(back_end, r, icm),
              "steer": pool.submit(steering, r, i_both, lo_cross)}
-    # the rule's first pair of composite sweeps, behind the block runs
-    k0 = trim.first_pair(pick.ratio)
-    pair = {k: pool.submit(r.composite, k) for k in (k0, k0 + 1) if k != code}
     be, (vd, s_curve) = later["be"].result(), later["steer"].result()
     z, noise = jobs["z"].result(), jobs["noise"].result()
     i_tone, fund_be, im3_be = later["tones"].result()
