@@ -18,9 +18,9 @@ STEER_SHARE = 0.25  # steering sweep: differential X current a side, share of th
 K_PINS = 0.49  # pins over EMF at 2.44 GHz, about: the drive estimate only
 BACK_END_DB = 5.0
 SPAN_MARGIN = 1.6  # back-end sweep over the test sweep's own current span
-# The block two-tone settles within 20 ns at 27 C and above, but at -40 C its floor still falls
-# until about 80 ns, so the cold corners wait longer.
-T_SETTLE, T_SETTLE_COLD, T_LEN, T_STEP = 40e-9, 80e-9, 50e-9, "8p"
+# The block two-tone settles within 40 ns at 1.8 V and above from 27 C up, but at -40 C its floor
+# still falls until about 80 ns, and at 1.71 V its product still moves, so those runs wait longer.
+T_SETTLE, T_SETTLE_SLOW, T_LEN, T_STEP = 40e-9, 80e-9, 50e-9, "8p"
 LO_PERIODS = 10
 FLOOR_MARGIN_DB = 20.0
 WORKERS = 4
@@ -220,8 +220,8 @@ def lo_run(r, code):
     return lo, cross
 
 
-def settle_time(temp):
-    return T_SETTLE_COLD if temp < 0 else T_SETTLE
+def settle_time(temp, vdd):
+    return T_SETTLE if temp >= 0 and vdd >= 1.8 else T_SETTLE_SLOW
 
 
 def back_end_tones(r, name, icm, i_tone, it2, t_settle):
@@ -305,7 +305,7 @@ def main():
     # slope), so that its product clears the one-tone floor
     i_x = (abs(gain.g_t) / load_slope(*curves[1], i_both) * K_PINS
            * model.emf_diff(P_AVAIL + BACK_END_DB))
-    t_settle = settle_time(temp)
+    t_settle = settle_time(temp, r.vdd)
     later = {"tones": pool.submit(back_end_tones, r, "be_tones", i_both, i_x, 1.0, t_settle),
              "floor": pool.submit(back_end_tones, r, "be_floor", i_both, i_x, 0.0, t_settle),
              "be": pool.submit(back_end, r, icm),

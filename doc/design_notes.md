@@ -279,9 +279,12 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     from 30 ns), at ss_hot within 0.8% from 40 ns and at ff_hot within 0.2% from 20 ns (model
     bench, each corner's 130 ns runs read in 50 ns windows). A 16 ps step was tried as well: it
     costs 0.4 s a simulated ns against 0.58 s, but it moved the product at tt by 1.9 dB and 20°
-    and showed a slow settling of its own, so it was not taken. Fix: the window starts at 40 ns
-    at 0 C and above and at 80 ns below, so that every tt run (the corners, the mismatch samples
-    and the fault) saves 40 ns of each block two-tone. The model bench at tt then took 127 CPU
+    and showed a slow settling of its own, so it was not taken. At the crossings (runs of the
+    trim-rule record, read the same way) the supply matters too: at sf, 1.71 V, 85 C the product
+    from 40 ns lies 9% from the one from 80 ns while its floor margin still reads 21.5 dB, so the
+    margin alone does not show the settling. Fix: the window starts at 40 ns at 1.8 V and above
+    from 0 C up, and at 80 ns otherwise, so that every tt run (the corner, the mismatch samples
+    and the fault) and ff_hot save 40 ns of each block two-tone. The model bench at tt then took 127 CPU
     seconds against 198, one ngspice at a time, and read IIP3 +7.63 dBm against +7.59 dBm and
     the back end +13.18 dBm against +13.03 dBm (floor margin 35.0 dB).
 
