@@ -82,13 +82,19 @@ crossings: deps $(CTRL_SPICE) $(CORE_GDS)
 flow:
 	scripts/flow.sh $(BUILD)/flow
 
-# Two-tone records on the extracted core, outside CI, at most 4 ngspice at once. Each writes its page
+# Two-tone records on the extracted core, outside CI, at most CLOVANE_NGSPICE (else 4) ngspice at once. Each writes its page
 # in doc/records, failures and refusals too, then fails the target if a run or an aim failed.
 .PHONY: code_sweep slope two_tone_corners
+# CORNER (commas between corners) and CODES (code_sweep, for example CODES="4 5 6") narrow a
+# record; code_sweep keeps the page's sections of the corners it did not run.
 RECORDS_OUT ?= build/records
 RECORDS_FLAGS ?=
+CORNER ?=
+CODES ?=
+RECORDS_ARGS = $(if $(CORNER),--corner $(CORNER)) $(if $(strip $(CODES)),--codes "$(CODES)")
+RECORDS_MAKE = make $@$(if $(CORNER), CORNER=$(CORNER))$(if $(strip $(CODES)), CODES='$(strip $(CODES))')
 code_sweep slope two_tone_corners: deps $(CTRL_SPICE) $(CORE_GDS)
-	$(PYTHON) scripts/records.py $@ --out $(RECORDS_OUT) --command "make $@" $(RECORDS_FLAGS)
+	$(PYTHON) scripts/records.py $@ --out $(RECORDS_OUT) --command "$(RECORDS_MAKE)" $(RECORDS_ARGS) $(RECORDS_FLAGS)
 
 sizing:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) sizing/gmid_sweep.py --ngspice $(NGSPICE) --out sizing/tables

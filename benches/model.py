@@ -302,7 +302,8 @@ def main():
     k_rf = noise["k_rf"]
     nodes = (main_node,) + tuple(n for j, n in enumerate(units) if (code >> j) & 1)
     chain = model.Chain(g["both"], nodes, k_rf, tones, if_phase)
-    chains = {k: model.at_code(k, g["main"], g["aux"], main_node, units, k_rf, tones, if_phase)
+    chains = {k: model.at_code(k, g["main"], g["aux"], main_node, units, k_rf, tones, if_phase,
+                               composite=(code, g["both"]))
               for k in model.CODES}
     best = model.best_code(chains)
 

@@ -5,21 +5,36 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 
 from clovane import measure
-from clovane.bench import run_bench, BenchError, Runner, emf_peak, emit, pins, side_by_side
+from clovane.bench import run_bench, BenchError, Runner, emf_peak, emit, env, pins, side_by_side
 
 P_AVAIL = -25.0
 F1, F2, F_LO = 2.440e9, 2.460e9, 2.400e9
 F_FUND, F_IM3 = F1 - F_LO, 2 * F1 - F2 - F_LO  # 40 MHz, 20 MHz
-T_START, T_LEN, T_STOP = 100e-9, 50e-9, 150e-9
+T_LEN = 50e-9
+# Below 0 C the IF's DC level and the load nodes' common mode still settle after the LO starts
+# (a decade in about 35 ns at ss_cold), so the window opens 50 ns later there. The warm corners
+# keep the shorter run, which CI pays for.
+T_START_WARM, T_START_COLD, COLD_C = 100e-9, 150e-9, 0.0
 C_BENCH = 1e-12
 FLOOR_MARGIN_DB = 20.0
 R_LOAD = 10e3  # the fixture's differential IF load
 
 
-def if_tones(r, name, code, a1, a2):
+def window_start(temp_c):
+    """Start of the 50 ns window at a temperature in C (a number or its text)."""
+    try:
+        temp = float(temp_c)
+    except (TypeError, ValueError):
+        temp = math.nan
+    if not math.isfinite(temp):
+        raise BenchError(f"temperature {temp_c!r} is not a number")
+    return T_START_COLD if temp < COLD_C else T_START_WARM
+
+
+def if_tones(r, name, t_start, code, a1, a2):
     control = "\n".join([
         "save v(ifp) v(ifn) v(rfp) v(rfn)",
-        f"tran 1p {T_STOP:.4g} 0 2p",
+        f"tran 1p {t_start + T_LEN:.4g} 0 2p",
         "let vif = v(ifp) - v(ifn)",
         "let vrf = v(rfp) - v(rfn)",
         "set wr_singlescale",
@@ -30,10 +45,10 @@ def if_tones(r, name, code, a1, a2):
     r.run(name, params, control)
     t = r.table(f"{name}.dat")
     time = t[next(iter(t))]
-    v_rf = abs(measure.tone(time, t["vrf"], F1, T_START, T_LEN))
+    v_rf = abs(measure.tone(time, t["vrf"], F1, t_start, T_LEN))
     if not 0.5 * a1 < v_rf < 1.5 * a1:
         raise BenchError(f"{name}: RF at the pins is {v_rf:.4g} V peak, not about {a1:.4g} V")
-    fund, im3 = measure.tone(time, t["vif"], [F_FUND, F_IM3], T_START, T_LEN)
+    fund, im3 = measure.tone(time, t["vif"], [F_FUND, F_IM3], t_start, T_LEN)
     return complex(fund), complex(im3)
 
 
@@ -118,6 +133,7 @@ def main(argv=None):
     p_avail = P_AVAIL if args.power is None else args.power
     code = pick.code if args.code is None else args.code
     a = emf_peak(p_avail)
+    t_start = window_start(env("SIGNOFF_TEMP"))
 
     # run the transients side by side, one ngspice each
     tones = "two_tone_trim" if args.code is None else f"two_tone_code{code}"
@@ -125,7 +141,8 @@ def main(argv=None):
     if args.no_off:
         del runs["two_tone_off"]
     with ThreadPoolExecutor(max_workers=side_by_side(len(runs))) as pool:
-        jobs = {name: pool.submit(if_tones, r, name, *settings) for name, settings in runs.items()}
+        jobs = {name: pool.submit(if_tones, r, name, t_start, *settings)
+                for name, settings in runs.items()}
         results = {name: job.result() for name, job in jobs.items()}
 
     if args.record:

@@ -190,15 +190,29 @@ class Chain:
                 float(np.polyfit(p, 20 * np.log10(im3), 1)[0]))
 
 
-def at_code(code, main, aux7, main_node, unit_nodes, k_in, back_end, if_phase=1.0):
+def at_code(code, main, aux7, main_node, unit_nodes, k_in, back_end, if_phase=1.0,
+            composite=None):
     """The chain at one code from the main and full-code auxiliary sweeps.
 
-    i(v) = i_main(v) + code/7 i_aux7(v); the enabled segments' source nodes join the main's.
-    unit_nodes[j]: segment j's node.
+    i(v) = i_main(v) + code/7 i_aux7(v) + code/k_c d(v); the enabled segments' source nodes join
+    the main's. unit_nodes[j]: segment j's node. composite: (k_c, its composite polynomial), whose
+    departure d from plain superposition at k_c grows with the auxiliary current; None or k_c = 0
+    leaves plain superposition.
     """
     if not 0 <= code <= 7:
         raise ModelError(f"code {code} outside 0..7")
-    c = np.asarray(main, dtype=float) + code / 7.0 * np.asarray(aux7, dtype=float)
+    main, aux7 = np.asarray(main, dtype=float), np.asarray(aux7, dtype=float)
+    c = main + code / 7.0 * aux7
+    if composite is not None:
+        k_c, c_k = composite
+        if not 0 <= k_c <= 7:
+            raise ModelError(f"composite code {k_c} outside 0..7")
+        c_k = np.asarray(c_k, dtype=float)
+        if c_k.shape != c.shape:
+            raise ModelError(f"composite polynomial of {c_k.size} terms, superposition of {c.size}")
+        _finite("composite polynomial", c_k)
+        if k_c > 0:
+            c = c + code / k_c * (c_k - main - k_c / 7.0 * aux7)
     nodes = (main_node,) + tuple(n for j, n in enumerate(unit_nodes) if (int(code) >> j) & 1)
     return Chain(c, nodes, k_in, back_end, if_phase)
 

@@ -227,3 +227,31 @@ def within_half_step(fraction, ratio):
     if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in (fraction, ratio)):
         raise RecordError(f"null {fraction!r} or ratio {ratio!r} is not a number")
     return abs(fraction - ratio) <= HALF_STEP
+
+
+# ---- a page of corner sections
+
+def corner_sections(text, headings):
+    """A record page's sections, one a corner: {corner: its lines, heading first}.
+
+    headings: {corner: the title of its section}. Every second-level heading of the page must be
+    one of them, once, so that a page in another layout is refused rather than dropped.
+    """
+    sections, current = {}, None
+    titles = {title: corner for corner, title in headings.items()}
+    for line in text.splitlines():
+        if line.startswith("## "):
+            title = line[3:].strip()
+            if title not in titles:
+                raise RecordError(f"section {title!r} is not a corner's")
+            current = titles[title]
+            if current in sections:
+                raise RecordError(f"corner {current} has two sections")
+            sections[current] = []
+        if current is not None:
+            sections[current].append(line)
+    for lines in sections.values():
+        while lines and not lines[-1].strip():
+            lines.pop()
+        lines.append("")
+    return sections

@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import os
 import shlex
 import subprocess
 import sys
@@ -26,6 +27,22 @@ NGSPICE_MAX = 4
 # side, CI's two_tone adds the CODE=0 run. The model bench's own parallelism is not known here, so
 # it runs alone.
 WEIGHTS = {"record": 2, "two_tone": 3, "model": NGSPICE_MAX}
+
+
+def ngspice_limit():
+    """CLOVANE_NGSPICE as a count, or None where it is not set."""
+    limit = os.environ.get("CLOVANE_NGSPICE")
+    if not limit:
+        return None
+    if not limit.isdigit() or int(limit) < 1:
+        raise SystemExit(f"records: CLOVANE_NGSPICE={limit!r} is not a positive count")
+    return int(limit)
+
+
+def weight(kind):
+    """ngspice processes a run of this kind holds, with CLOVANE_NGSPICE capping the benches' own."""
+    limit = ngspice_limit()
+    return WEIGHTS[kind] if limit is None else min(WEIGHTS[kind], limit)
 
 
 def say(message):
@@ -58,7 +75,8 @@ class Job:
     def start(self):
         self.started = time.monotonic()
         self.process = subprocess.Popen(self.argv, cwd=ROOT, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True)
+                                        stderr=subprocess.STDOUT, text=True,
+                                        env={**os.environ, "CLOVANE_NGSPICE": str(self.weight)})
 
     def finish(self):
         stdout, _ = self.process.communicate()
@@ -111,9 +129,10 @@ def run_all(jobs, cores, reuse=False):
         return
     waiting, running, done = list(jobs), [], 0
     while waiting or running:
-        while waiting and sum(job.weight for job in running) + min(waiting[0].weight, cores) <= cores:
+        while waiting and (free := cores - sum(job.weight for job in running)) >= 1:
+            # a job that finds fewer cores free than it holds runs its ngspice fewer at a time
             job = waiting.pop(0)
-            job.weight = min(job.weight, cores)
+            job.weight = min(job.weight, free)
             job.start()
             running.append(job)
             say(f"started {job.bench} at {job.corner} ({job.weight} ngspice): {job.command}")
@@ -164,8 +183,8 @@ class Page:
     def text(self, *paragraph):
         self.lines += [" ".join(paragraph), ""]
 
-    def heading(self, title):
-        self.lines += [f"## {title}", ""]
+    def heading(self, title, level=2):
+        self.lines += [f"{'#' * level} {title}", ""]
 
     def table(self, header, rows):
         self.lines.append("| " + " | ".join(header) + " |")
@@ -179,7 +198,7 @@ class Page:
         Path(path).write_text("\n".join(self.lines).rstrip() + "\n")
 
 
-def run_section(page, jobs, command, started, ended, configs, corners):
+def run_section(page, jobs, command, started, ended, configs, corners, level=2, codes=None):
     """The run's facts; returns the cells that every run simulated from their extraction."""
     cells = tomllib.loads((ROOT / configs[0]).read_text()).get("cell", [])
     parasitics = {cell["name"]: cell.get("parasitics", "rc") for cell in cells if "layout" in cell}
@@ -187,8 +206,8 @@ def run_section(page, jobs, command, started, ended, configs, corners):
     extracted, schematic = views[0] if views else ([], [])
     if any(other != views[0] for other in views):
         extracted = []
-    page.heading("Run")
-    page.table(["item", "value"], [
+    page.heading("Run", level)
+    facts = [
         ["command", f"`{command}`"],
         ["script", f"`{shlex.join(['python3', 'scripts/records.py', *sys.argv[1:]])}`"],
         ["date", f"{started} to {ended}"],
@@ -197,20 +216,23 @@ def run_section(page, jobs, command, started, ended, configs, corners):
         ["view", "extracted by Magic: " + (", ".join(f"{name} (parasitics {parasitics.get(name, '?')})"
                                                       for name in extracted) or "none")
          + f"; schematic: {', '.join(schematic)}"],
-    ])
+    ]
+    if codes is not None:
+        facts.insert(5, ["codes", ", ".join(str(code) for code in codes)])
+    page.table(["item", "value"], facts)
     return extracted
 
 
-def runs_section(page, jobs):
-    page.heading("Runs")
+def runs_section(page, jobs, level=2):
+    page.heading("Runs", level)
     page.text("Each run is one `signoff sim` command. Its wall time includes the trim's DC sweeps.")
     page.table(["bench", "corner", "command", "wall time (s)", "result"],
                [[job.bench, job.corner, f"`{job.command}`", f"{job.seconds:.0f}",
                  job.run.status + (f": {job.run.reason}" if job.run.reason else "")] for job in jobs])
 
 
-def figures_section(page, jobs):
-    page.heading("Every figure as printed")
+def figures_section(page, jobs, level=2):
+    page.heading("Every figure as printed", level)
     names = []
     for job in jobs:
         names += [name for name in job.run.figures if name not in names]
@@ -218,8 +240,8 @@ def figures_section(page, jobs):
                [[name, *[show(job.run.figures.get(name), 6) for job in jobs]] for name in names])
 
 
-def failures_section(page, problems):
-    page.heading("Failures and refusals")
+def failures_section(page, problems, level=2):
+    page.heading("Failures and refusals", level)
     if problems:
         page.lines += [f"- {problem}" for problem in problems] + [""]
     else:
@@ -247,7 +269,7 @@ def trim_of(jobs, problems):
 
 def tt_record(args, benches, title, target, *about):
     """Run the benches at tt (or re-read them), and open the page with its run and trim."""
-    jobs = [Job(RECORDS_CONFIG, bench, "tt", WEIGHTS["record"], args.out) for bench in benches]
+    jobs = [Job(RECORDS_CONFIG, bench, "tt", weight("record"), args.out) for bench in benches]
     started = date()
     run_all(jobs, args.cores, args.reuse)
     ended = date()
@@ -265,19 +287,31 @@ def tt_record(args, benches, title, target, *about):
     return jobs, page, problems, extracted, code, ratio
 
 
-def code_sweep(args):
-    jobs, page, problems, extracted, code, ratio = tt_record(
-        args, [f"two_tone_code{code}" for code in records.CODES], "Two-tone code sweep at tt",
-        "code_sweep",
-        "The two tones (2.440 and 2.460 GHz, -25 dBm available each) and the one-tone floor are",
-              "run at every code 0 to 7 on transistors at tt, with the core from its extraction. The",
-              "product is read at 20 MHz in the 100 to 150 ns window. The DC trim runs in each bench",
-              "as in CI, and its code and a3/b3 stand beside the RF-optimal code, the code of the",
-              "least product. The aim is an RF null within half a code step of the DC null a3/b3.")
+def limit_corners():
+    return [entry["name"] for entry in tomllib.loads((ROOT / LIMITS).read_text())["corner"]]
 
-    page.heading("Results")
+
+def chosen_corners(args, default):
+    corners = limit_corners()
+    if not args.corner:
+        return default or corners
+    if unknown := [name for name in args.corner if name not in corners]:
+        raise SystemExit(f"records: unknown corner(s) {unknown}; the limits have {corners}")
+    return args.corner
+
+
+def code_sweep_section(page, args, corner, codes, jobs, started, ended):
+    """One corner's runs, results and RF-optimal code; returns its problems and, for a full sweep,
+    the datasheet's data."""
+    page.heading(corner_text(corner))
+    extracted = run_section(page, jobs, args.command, started, ended, [RECORDS_CONFIG], [corner], 3,
+                            codes)
+    problems = job_problems(jobs, extracted)
+    code, ratio = trim_of(jobs, problems)
+
+    page.heading("Results", 3)
     rows, products = [], {}
-    for number, job in zip(records.CODES, jobs):
+    for number, job in zip(codes, jobs):
         figures = job.run.figures
         if job.run.status == "measured":
             products[number] = complex(figures["im3_re"], figures["im3_im"])
@@ -291,9 +325,9 @@ def code_sweep(args):
               "phasor divided by the 40 MHz one, so that its magnitude is the IM3 in dBc and its",
               "phase is the same reference at every code.")
 
-    page.heading("RF-optimal code")
+    page.heading("RF-optimal code", 3)
     try:
-        optimum = records.rf_optimum(products)
+        optimum = records.rf_optimum(products, codes)
     except RecordError as error:
         problems.append(f"no RF-optimal code: {error}")
         page.text(f"No RF-optimal code could be read: {error}.")
@@ -321,18 +355,65 @@ def code_sweep(args):
         page.text("The aim compares the two nulls, each between codes. With a product linear in code,",
                   "the RF null lies within half a step of the trimmed code exactly when the trimmed code",
                   "is also the RF-optimal one.")
+        if tuple(codes) != records.CODES:
+            page.text(f"Only codes {', '.join(str(k) for k in codes)} were run here, so the least product is",
+                      "the least among them.")
         page.text("The null between codes is the least magnitude of the product interpolated linearly",
                   "in code from the neighbours of the RF-optimal code. It is read only where the",
                   f"product's second difference there stays within {records.LINEARITY_MAX} of its slope,",
                   "which bounds the interpolation's error to 0.06 step.")
-    measured = [(n, job.run.figures) for n, job in zip(records.CODES, jobs) if job.run.status == "measured"]
-    page.data = {"run": f"{args.command or 'scripts/records.py code_sweep'}, {page.started}",
-                 "view": "extracted" if extracted else "schematic", "corner": "tt", "p_dbm": -25,
-                 "trim_code": None if code is None else int(code), "code": [n for n, _ in measured],
-                 "iip3_dbm": [f["iip3_dbm"] for _, f in measured]}
-    failures_section(page, problems)
-    runs_section(page, jobs)
-    figures_section(page, jobs)
+    failures_section(page, problems, 3)
+    runs_section(page, jobs, 3)
+    figures_section(page, jobs, 3)
+
+    data = None
+    measured = [(n, job.run.figures) for n, job in zip(codes, jobs) if job.run.status == "measured"]
+    if corner == "tt" and tuple(codes) == records.CODES:
+        data = {"run": f"{args.command or 'scripts/records.py code_sweep'}, {started}",
+                "view": "extracted" if extracted else "schematic", "corner": "tt", "p_dbm": -25,
+                "trim_code": None if code is None else int(code), "code": [n for n, _ in measured],
+                "iip3_dbm": [f["iip3_dbm"] for _, f in measured]}
+    return [f"{corner}: {problem}" for problem in problems], data
+
+
+def code_sweep(args):
+    page_path = args.page_path
+    corners = chosen_corners(args, ["tt"])
+    codes = tuple(args.codes) if args.codes else records.CODES
+    jobs = {corner: [Job(RECORDS_CONFIG, f"two_tone_code{code}", corner, weight("record"), args.out)
+                     for code in codes] for corner in corners}
+    started = date()
+    run_all([job for corner in corners for job in jobs[corner]], args.cores, args.reuse)
+    ended = date()
+
+    # sections of the corners not run now stay as the page has them
+    order = limit_corners()
+    kept = {}
+    if page_path.is_file():
+        try:
+            kept = records.corner_sections(page_path.read_text(), {name: corner_text(name) for name in order})
+        except RecordError as error:
+            raise SystemExit(f"records: {page_path}: {error}") from None
+
+    page = Page("Two-tone code sweep")
+    page.text("This page is generated by `scripts/records.py` (`make code_sweep`). Each corner's",
+              "section comes from the run it names, and rerunning the target at that corner renews",
+              "the section while the other corners' stay as they are.")
+    page.text("The two tones (2.440 and 2.460 GHz, -25 dBm available each) and the one-tone floor are",
+              "run at each listed code on transistors, with the core from its extraction. The product",
+              "is read at 20 MHz in the window the two-tone bench sets. The DC trim runs in each bench",
+              "as in CI, and its code and a3/b3 stand beside the RF-optimal code, the code of the",
+              "least product. The aim is an RF null within half a code step of the DC null a3/b3.")
+    problems, data = [], None
+    for corner in order:
+        if corner in jobs:
+            first, last = saved_dates(jobs[corner]) if args.reuse else (started, ended)
+            found, corner_data = code_sweep_section(page, args, corner, codes, jobs[corner], first, last)
+            problems += found
+            data = corner_data or data
+        elif corner in kept:
+            page.lines += kept[corner]
+    page.data = data
     return page, problems
 
 
@@ -392,14 +473,9 @@ def slope(args):
 
 
 def two_tone_corners(args):
-    limits = tomllib.loads((ROOT / LIMITS).read_text())
-    corners = [entry["name"] for entry in limits["corner"]]
-    if args.corner:
-        if unknown := [name for name in args.corner if name not in corners]:
-            raise SystemExit(f"records: unknown corner(s) {unknown}; the limits have {corners}")
-        corners = args.corner
-    transistor = [Job(SIGNOFF_CONFIG, "two_tone", corner, WEIGHTS["two_tone"], args.out) for corner in corners]
-    model = [Job(SIGNOFF_CONFIG, "model", corner, WEIGHTS["model"], args.out) for corner in corners]
+    corners = chosen_corners(args, None)
+    transistor = [Job(SIGNOFF_CONFIG, "two_tone", corner, weight("two_tone"), args.out) for corner in corners]
+    model = [Job(SIGNOFF_CONFIG, "model", corner, weight("model"), args.out) for corner in corners]
     jobs = transistor + model
     started = date()
     run_all(jobs, args.cores, args.reuse)
@@ -442,6 +518,16 @@ def two_tone_corners(args):
     return page, problems
 
 
+def codes_list(text):
+    try:
+        codes = [int(word) for word in text.replace(",", " ").split()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of codes") from None
+    if any(code not in records.CODES for code in codes) or codes != sorted(set(codes)):
+        raise argparse.ArgumentTypeError(f"{text!r}: codes must be distinct, ascending and in 0..7")
+    return codes
+
+
 TARGETS = {"code_sweep": code_sweep, "slope": slope, "two_tone_corners": two_tone_corners}
 
 
@@ -450,17 +536,25 @@ def main(argv=None):
     parser.add_argument("target", choices=sorted(TARGETS))
     parser.add_argument("--out", default="build/records", help="folder of the runs (one folder a run)")
     parser.add_argument("--page", help="page to write (default doc/records/TARGET.md)")
-    parser.add_argument("--cores", type=int, default=NGSPICE_MAX, help="ngspice processes at once")
+    parser.add_argument("--cores", type=int, default=None,
+                        help=f"ngspice processes at once (default CLOVANE_NGSPICE, else {NGSPICE_MAX})")
     parser.add_argument("--command", default="", help="the command that started this record, for its page")
-    parser.add_argument("--corner", type=lambda text: text.split(","), help="two_tone_corners: these corners only")
+    parser.add_argument("--corner", type=lambda text: text.split(","),
+                        help="code_sweep and two_tone_corners: these corners only (code_sweep: tt by default)")
+    parser.add_argument("--codes", type=codes_list, help="code_sweep: these codes only, for example 4,5,6")
     parser.add_argument("--reuse", action="store_true",
                         help="read the finished runs in --out instead of running them")
     args = parser.parse_args(argv)
+    if args.cores is None:
+        args.cores = ngspice_limit() or NGSPICE_MAX
     if args.cores < 1:
         parser.error("--cores must be at least 1")
     args.out = str(ROOT / args.out / args.target)
     args.command = args.command or shlex.join(["python3", "scripts/records.py", *sys.argv[1:]])
     page_path = Path(args.page) if args.page else ROOT / "doc" / "records" / f"{args.target}.md"
+    args.page_path = page_path
+    if args.codes and args.target != "code_sweep":
+        parser.error("--codes is for code_sweep only")
 
     say(f"{args.target}: runs in {args.out}, at most {args.cores} ngspice at once")
     page, problems = TARGETS[args.target](args)

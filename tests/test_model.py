@@ -140,6 +140,44 @@ def test_code_sweep_and_best_code_in_both_orders():
         model.best_code({})
 
 
+def test_code_sweep_carries_the_composite_departure():
+    main = np.array([0, 0.02, 0, -2.0, 0, 0])
+    aux7 = np.array([0, -0.007, 0, 3.5, 0, 0])  # null at code 4 by superposition
+    back = model.BackEndTones(1e-3, 0.0)
+    node = square_law_node()
+    units = tuple(square_law_node() for _ in range(3))
+    # the composite at code 4 reads 0.3 step low, so the departure is 0.075 step a code
+    composite = main + 4 / 7 * aux7 - np.array([0, 0, 0, 0.15, 0, 0])
+    chains = {k: model.at_code(k, main, aux7, node, units, 0.5, back, composite=(4, composite))
+              for k in model.CODES}
+    plain = {k: model.at_code(k, main, aux7, node, units, 0.5, back) for k in model.CODES}
+    print("c3 by code: " + ", ".join(f"{k} {chains[k].c[3]:+.4f}" for k in model.CODES))
+    assert chains[0].c == pytest.approx(main)
+    assert chains[4].c == pytest.approx(composite)
+    assert chains[6].c[3] == pytest.approx(plain[6].c[3] - 0.225)
+    assert chains[2].c[3] == pytest.approx(plain[2].c[3] - 0.075)
+    assert chains[6].c[1] == pytest.approx(plain[6].c[1])
+
+    # a departure of the other sign moves the other way
+    raised = main + 4 / 7 * aux7 + np.array([0, 0, 0, 0.15, 0, 0])
+    assert model.at_code(6, main, aux7, node, units, 0.5, back,
+                         composite=(4, raised)).c[3] == pytest.approx(plain[6].c[3] + 0.225)
+
+    # no composite, or one at code 0, leaves plain superposition
+    at_zero = model.at_code(6, main, aux7, node, units, 0.5, back, composite=(0, main + 0.1))
+    assert at_zero.c == pytest.approx(plain[6].c)
+
+
+@pytest.mark.parametrize("composite", [(8, np.zeros(6)), (-1, np.zeros(6)), (4, np.zeros(4)),
+                                       (4, np.array([0, 0.02, 0, np.nan, 0, 0]))])
+def test_code_sweep_refuses_a_bad_composite(composite):
+    main = np.array([0, 0.02, 0, -2.0, 0, 0])
+    aux7 = np.array([0, -0.007, 0, 3.5, 0, 0])
+    with pytest.raises(model.ModelError):
+        model.at_code(5, main, aux7, square_law_node(), (square_law_node(),) * 3, 0.5,
+                      model.BackEndTones(1e-3, 0.0), composite=composite)
+
+
 def test_im3_slope_is_three():
     main = np.array([0, 0.02, 0, -0.1, 0, 0])
     chain = model.Chain(main, (), 0.5, model.BackEndTones(1e-3, 0.0))

@@ -221,3 +221,42 @@ def test_shortened_summary_and_a_missed_row():
                                "exited with 1: model failed: ngspice failed\n",
                                log + "model failed: ngspice failed\n")
     assert crashed.status == "failed"
+
+
+# ---- a page of corner sections
+
+HEADINGS = {"tt": "tt (tt, 1.8 V, 27 C)", "ss_hot": "ss_hot (ss, 1.71 V, 85 C)"}
+PAGE = """# Two-tone code sweep
+
+About the page.
+
+## tt (tt, 1.8 V, 27 C)
+
+### Results
+
+| code | IIP3 |
+
+
+## ss_hot (ss, 1.71 V, 85 C)
+
+### Results
+
+| 5 | 7.32 |
+"""
+
+
+def test_corner_sections_keeps_each_corner_with_its_heading():
+    sections = records.corner_sections(PAGE, HEADINGS)
+    print(f"sections: {sorted(sections)}")
+    assert list(sections) == ["tt", "ss_hot"]
+    assert sections["tt"] == ["## tt (tt, 1.8 V, 27 C)", "", "### Results", "", "| code | IIP3 |", ""]
+    assert sections["ss_hot"][0] == "## ss_hot (ss, 1.71 V, 85 C)"
+    assert sections["ss_hot"][-2:] == ["| 5 | 7.32 |", ""]
+    assert records.corner_sections("# Title\n\nNo corner yet.\n", HEADINGS) == {}
+
+
+@pytest.mark.parametrize("page", [PAGE + "\n## Run\n", PAGE + "\n## tt (tt, 1.8 V, 27 C)\n",
+                                  PAGE.replace("## ss_hot (ss, 1.71 V, 85 C)", "## ss_hot")])
+def test_corner_sections_refuses_another_layout(page):
+    with pytest.raises(RecordError):
+        records.corner_sections(page, HEADINGS)

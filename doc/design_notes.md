@@ -272,6 +272,18 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     (`signoff sim signoff/clovane.toml startup power_down --corner tt,ss_cold,ss_hot,ff_hot
     --samples 0`, schematic lo_buffer).
 
+## Records, second round
+39. **The two-tone floor at ss_cold was the circuit still settling.** A 300 ns run at ss_cold
+    (code 4, the tones and the one-tone floor, 2 ps steps, scratch copy of the bench) read the
+    floor at −76.8, −89.4, −97.6 and −104.0 dBc in windows from 100, 125, 150 and 200 ns, while
+    the product held at −65.0 dBc (±0.3 dB) from 125 ns on. The IF's differential DC level fell
+    by a decade in about 35 ns (−17.5 µV at 100 ns, −21.7 µV at the end) and the load nodes' common
+    mode moved with it. At ss_hot the floor is at −157 dBc in the 100 ns window, so the slow tail
+    belongs to the cold corner. The node that sets it was not isolated, and a finer step was not
+    tried since the floor fell with the window start at a fixed step. Fix: two_tone opens its
+    window at 150 ns below 0 C (a 200 ns run) and keeps 100 ns at the warm corners, so CI's tt
+    run is no longer. The ss_cold margin in the same scratch run is 32.7 dB, as at tt.
+
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
   come from the kit's own SPICE, whose transistors carry no junction areas; signoff supplies them
