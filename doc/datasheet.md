@@ -271,7 +271,9 @@ corner and sample, to fifth order, after taking out the back end's DC transfer, 
 of current into the core's X nodes (tails off) gives through the static quad, loads, followers,
 test bus and meter. It re-weights the share of each pair's cubic that its source node carries at
 2f, from an AC run into S and SA0 to SA2, and adds the back end's own intermodulation from a block
-two-tone of the core (tails off), LO buffer and loads driven by current at X. The LO is a
+two-tone of the core (tails off), LO buffer and loads driven by current at X. Over the codes the
+transconductor is the main sweep plus code/7 of the full-code auxiliary sweep, with the composite
+sweep's departure from that sum at the trimmed code carried in proportion to the code. The LO is a
 finite-edge square wave with the edges, levels and duty of an LO-buffer run, steered by the quad's
 DC steering curve. ngspice has no periodic noise analysis, so the noise figure is an estimate: the
 output density from .noise in test mode with the LO frozen, the stage before the quad taken at its
@@ -313,14 +315,15 @@ simulates the extracted core at tt with two tones of −25 dBm unless it says ot
 
 | record | result |
 |---|---|
-| code sweep (`make code_sweep`) | IIP3 +1.58, +2.46, +3.60, +5.25, +7.63, +7.45, +4.56 and +2.32 dBm at codes 0 to 7. The least product lies between codes at 4.46, 0.54 step from a3/b3 = 3.92 (the aim of half a step is missed), and the trimmed code 4 is the RF-optimal code |
+| code sweep (`make code_sweep`) | IIP3 +1.58, +2.46, +3.60, +5.25, +7.63, +7.45, +4.56 and +2.32 dBm at codes 0 to 7. The least product lies between codes at 4.46, 0.54 step from a3/b3 = 3.92 (the aim of half a step is missed), and the trimmed code 4 is the RF-optimal code. At ss_hot, codes 0, 4, 5 and 6 read +1.08, +5.12, +7.32 and +8.39 dBm, so code 6 beats the trimmed code 5 by 1.07 dB (code 7 was not run). At ff_hot, codes 3, 4 and 5 read +6.55, +8.63 and +8.72 dBm, and the trimmed code 4 lies 0.08 dB below code 5 |
 | slope (`make slope`) | at −30, −25 and −20 dBm the fundamental rises 0.996 dB/dB and the product 3.17 dB/dB, a ratio of 3.18. At −35 dBm the product stands 13 dB above the one-tone floor and is left out |
-| two-tone at every corner (`make two_tone_corners`) | transistor IIP3 at the trimmed code +7.63, +7.32 and +8.63 dBm at tt, ss_hot and ff_hot, against the model's +7.59, +5.67 and +8.47 dBm. At ss_cold the product stood 14.4 dB above the one-tone floor in the 100 to 150 ns window, so the bench gave no figure there (the model reads +6.72 dBm) |
+| two-tone at every corner (`make two_tone_corners`) | transistor IIP3 at the trimmed code +7.63, +7.43, +7.32 and +8.63 dBm at tt, ss_cold, ss_hot and ff_hot, against the model's +7.59, +6.72, +5.67 and +8.47 dBm. At ss_cold the window opens at 150 ns, where the product stands 32.7 dB above the one-tone floor |
 | back end at ss_hot | the attempts on the back end at ss_hot (doc/records/back_end_ss_hot.md) |
 
-The model's IIP3 over the codes at tt (+1.71, +2.57, +3.78, +5.53, +7.86, +6.03, +3.27 and
-+1.20 dBm) follows the code sweep within 0.3 dB at codes 0 to 4 and reads 1.1 to 1.4 dB low at
-codes 5 to 7.
+The model's IIP3 over the codes at tt (+1.71, +2.54, +3.69, +5.31, +7.59, +6.43, +3.75 and
++1.67 dBm, model bench in the two_tone_corners record) follows the code sweep within 0.13 dB at
+codes 0 to 4 and reads 0.65 to 1.02 dB low at codes 5 to 7. At ss_hot it reads +3.93, +5.67 and
++6.11 dBm at codes 4 to 6, 1.2 to 2.3 dB below the transistors, with the same optimal code 6.
 
 ### Control logic
 

@@ -254,12 +254,19 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     between the nulls is missed. Smaller auxiliary source nodes would shrink both the shift and
     the quadrature part; the design keeps them, since the trimmed code is the RF-optimal one.
 
-37. **The transistor two-tone reads no figure at ss_cold.** `make two_tone_corners` ran CI's
-    two_tone at every corner: at ss_cold the trimmed product stood 14.4 dB above its one-tone
-    floor in the 100–150 ns window, and the bench refused (doc/records/two_tone_corners.md), as
-    the back-end block did before item 32. CI runs two_tone at tt only, where it stands 32 dB
-    above; the window was not moved, so the ss_cold comparison with the model (+6.72 dBm) is
-    missing from the record.
+37. **The transistor two-tone read no figure at ss_cold.** `make two_tone_corners` ran CI's
+    two_tone at every corner: at ss_cold the trimmed product stood 14.4 dB above its one-tone floor
+    in the 100–150 ns window, and the bench refused. Cause: the circuit was still settling. A 300
+    ns run at ss_cold (code 4, the tones and the one-tone floor, 2 ps steps, scratch copy of the
+    bench) read the floor at −76.8, −89.4, −97.6 and −104.0 dBc in windows from 100, 125, 150 and
+    200 ns, while the product held at −65.0 dBc (±0.3 dB) from 125 ns on. The IF's differential DC
+    level fell by a decade in about 35 ns (−17.5 µV at 100 ns, −21.7 µV at the end) and the load
+    nodes' common mode moved with it. At ss_hot the floor is at −157 dBc in the 100 ns window, so
+    the slow tail belongs to the cold corner. The node that sets it was not isolated, and a finer
+    step was not tried since the floor fell with the window start at a fixed step. Fix: two_tone
+    opens its window at 150 ns below 0 C (a 200 ns run) and keeps 100 ns at the warm corners, so
+    CI's tt run is no longer. ss_cold then reads +7.43 dBm with the product 32.7 dB above its floor
+    (doc/records/two_tone_corners.md).
 
 ## Simulation cost
 38. **The LO hold's delay chain took a third of every transient.** Sixteen dlymetal6s6s_1 cells
@@ -273,16 +280,33 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     --samples 0`, schematic lo_buffer).
 
 ## Records, second round
-39. **The two-tone floor at ss_cold was the circuit still settling.** A 300 ns run at ss_cold
-    (code 4, the tones and the one-tone floor, 2 ps steps, scratch copy of the bench) read the
-    floor at −76.8, −89.4, −97.6 and −104.0 dBc in windows from 100, 125, 150 and 200 ns, while
-    the product held at −65.0 dBc (±0.3 dB) from 125 ns on. The IF's differential DC level fell
-    by a decade in about 35 ns (−17.5 µV at 100 ns, −21.7 µV at the end) and the load nodes' common
-    mode moved with it. At ss_hot the floor is at −157 dBc in the 100 ns window, so the slow tail
-    belongs to the cold corner. The node that sets it was not isolated, and a finer step was not
-    tried since the floor fell with the window start at a fixed step. Fix: two_tone opens its
-    window at 150 ns below 0 C (a 200 ns run) and keeps 100 ns at the warm corners, so CI's tt
-    run is no longer. The ss_cold margin in the same scratch run is 32.7 dB, as at tt.
+39. **The model's code sweep ignored the composite sweep's departure.** The model's IIP3 at the
+    trimmed code comes from the composite (TSEL=11) polynomial, but its sweep over codes used plain
+    superposition, main + code/7 · aux7, so the two disagreed at the trimmed code itself (+5.30
+    against +5.67 dBm at ss_hot). Against the transistor code sweeps the superposed chains read an
+    in-phase product slope per code about 20% steeper than the transistors' at tt and ss_hot. Fix:
+    each code's polynomial carries the composite's departure at the trimmed code, scaled with the
+    code. A scratch replay of the model bench on the files of its runs at tt and ss_hot puts the
+    rms distance of the complex product from the transistor code sweep at 1.77e-4 instead of
+    2.97e-4 of the fundamental at tt (codes 0 to 7) and at 3.34e-4 instead of 3.74e-4 at ss_hot
+    (codes 4 to 6), and the model's optimal code stays 4 and 6. In the two_tone_corners record the
+    model then reads +6.76, +8.47 and +7.47 dBm at codes 3 to 5 at ff_hot, against +6.55, +8.63 and
+    +8.72 dBm on transistors.
+40. **At ss_hot the model's optimal code is right and its level is low.** The transistor two-tone
+    at ss_hot (`make code_sweep CORNER=ss_hot`, doc/records/code_sweep.md) reads +1.08, +5.12,
+    +7.32 and +8.39 dBm at codes 0, 4, 5 and 6, so code 6, the model's optimum, beats the trim's
+    code 5 by 1.07 dB. The model reads +0.14, +3.93, +5.67 and +6.11 dBm at those codes (model
+    bench at ss_hot in doc/records/two_tone_corners.md). Its product holds about 3e-4 of the
+    fundamental more in quadrature at codes 4 to 6 (its imaginary part −6.41e-4 against −3.38e-4 at
+    code 5), which only the source-node re-weighting can supply: the composite cubic is real and
+    the back end's quadrature is 0.8e-4. At code 0 the model's in-phase product is also 5.9e-4 too
+    large (−30.5e-4 against −24.6e-4). That excess lies in the back end's share (−9.5e-4) or in the
+    main pair's RF cubic, which a code sweep cannot separate, while at tt the model is within
+    0.7e-4 at code 0. The back end's block two-tone was rerun at ss_hot (a scratch copy of its
+    deck) at the X current that the model estimates for the transistor two-tone instead of 5 dB
+    above it, and its ratio (4.07e-4) follows the cubic scaling of the +5 dB run (3.87e-4), so the
+    raised drive is not the cause. Neither term was changed. The model stays pessimistic there
+    (+5.67 against +7.32 dBm at the trimmed code).
 
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)

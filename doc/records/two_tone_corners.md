@@ -8,9 +8,9 @@ CI's two-tone bench (trim, then -25 dBm a tone at the trimmed code and at CODE=0
 
 | item | value |
 |---|---|
-| command | `make two_tone_corners RECORDS_OUT=/tmp/rec-corners RECORDS_FLAGS='--cores 8'` |
-| script | `python3 scripts/records.py two_tone_corners --out /tmp/rec-corners --reuse --command 'make two_tone_corners RECORDS_OUT=/tmp/rec-corners RECORDS_FLAGS='"'"'--cores 8'"'"''` |
-| date | Fri Dec 25 06:52:52 UTC 2026 to Fri Dec 25 07:11:52 UTC 2026 |
+| command | `each run below started by hand into the record's folders (CLOVANE_NGSPICE=1 for every model run and two_tone at tt, 2 for two_tone at the other corners, at most 3 ngspice at once), then read with --reuse` |
+| script | `python3 scripts/records.py two_tone_corners --out /tmp/wt-records/rec --reuse --command 'each run below started by hand into the record'"'"'s folders (CLOVANE_NGSPICE=1 for every model run and two_tone at tt, 2 for two_tone at the other corners, at most 3 ngspice at once), then read with --reuse'` |
+| date | Fri Dec 25 12:27:06 UTC 2026 to Fri Dec 25 12:59:06 UTC 2026 |
 | configuration | `signoff/clovane.toml` (corners from `signoff/clovane.limits.toml`) |
 | corner | tt (tt, 1.8 V, 27 C, passives typical); ss_cold (ss, 1.71 V, -40 C, passives high); ss_hot (ss, 1.71 V, 85 C, passives high); ff_hot (ff, 1.89 V, 85 C, passives low) |
 | view | extracted by Magic: core (parasitics c); schematic: bias, clovane_ctrl, if_load, lo_buffer, rf_term, tails, test_bus |
@@ -19,14 +19,14 @@ CI's two-tone bench (trim, then -25 dBm a tone at the trimmed code and at CODE=0
 
 | corner | code | IIP3 trimmed (dBm) | IIP3 CODE=0 (dBm) | gain of the trim (dB) | floor margin (dB) | transistor run | model IIP3 (dBm) | model less transistor (dB) | model run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C, passives typical) | 4 | 7.628 | 1.579 | 6.049 | 32 | measured | 7.59 | -0.0375 | measured |
-| ss_cold (ss, 1.71 V, -40 C, passives high) | — | — | — | — | — | failed | 6.717 | — | measured |
-| ss_hot (ss, 1.71 V, 85 C, passives high) | 5 | 7.32 | 1.083 | 6.237 | 113 | measured | 5.671 | -1.65 | measured |
-| ff_hot (ff, 1.89 V, 85 C, passives low) | 4 | 8.63 | 3.005 | 5.625 | 81.1 | measured | 8.468 | -0.162 | measured |
+| tt (tt, 1.8 V, 27 C, passives typical) | 4 | 7.627 | 1.579 | 6.048 | 32 | measured | 7.59 | -0.0362 | measured |
+| ss_cold (ss, 1.71 V, -40 C, passives high) | 4 | 7.433 | 0.3623 | 7.07 | 32.7 | measured | 6.717 | -0.715 | measured |
+| ss_hot (ss, 1.71 V, 85 C, passives high) | 5 | 7.321 | 1.083 | 6.238 | 105 | measured | 5.671 | -1.65 | measured |
+| ff_hot (ff, 1.89 V, 85 C, passives low) | 4 | 8.632 | 3.005 | 5.627 | 81.2 | measured | 8.468 | -0.164 | measured |
 
 ## Failures and refusals
 
-- two_tone at ss_cold, failed: the command of bench two_tone exited with 1: two_tone failed: the 20 MHz product at the trimmed code stands 14.4 dB above the one-tone floor, less than 20.0 dB: it would measure the floor; see /tmp/rec-corners/two_tone_corners/two_tone-ss_cold/spec/two_tone/ss_cold/command.log
+None: every run measured.
 
 ## Runs
 
@@ -34,70 +34,70 @@ Each run is one `signoff sim` command. Its wall time includes the trim's DC swee
 
 | bench | corner | command | wall time (s) | result |
 |---|---|---|---|---|
-| two_tone | tt | `signoff sim signoff/clovane.toml two_tone --corner tt --samples 0 -j 1 --out /tmp/rec-corners/two_tone_corners/two_tone-tt` | 366 | measured |
-| two_tone | ss_cold | `signoff sim signoff/clovane.toml two_tone --corner ss_cold --samples 0 -j 1 --out /tmp/rec-corners/two_tone_corners/two_tone-ss_cold` | 376 | failed: the command of bench two_tone exited with 1: two_tone failed: the 20 MHz product at the trimmed code stands 14.4 dB above the one-tone floor, less than 20.0 dB: it would measure the floor; see /tmp/rec-corners/two_tone_corners/two_tone-ss_cold/spec/two_tone/ss_cold/command.log |
-| two_tone | ss_hot | `signoff sim signoff/clovane.toml two_tone --corner ss_hot --samples 0 -j 1 --out /tmp/rec-corners/two_tone_corners/two_tone-ss_hot` | 380 | measured |
-| two_tone | ff_hot | `signoff sim signoff/clovane.toml two_tone --corner ff_hot --samples 0 -j 1 --out /tmp/rec-corners/two_tone_corners/two_tone-ff_hot` | 394 | measured |
-| model | tt | `signoff sim signoff/clovane.toml model --corner tt --samples 0 -j 1 --out /tmp/rec-corners/two_tone_corners/model-tt` | 176 | measured |
-| model | ss_cold | `signoff sim signoff/clovane.toml model --corner ss_cold --samples 0 -j 1 --out /tmp/rec-corners/two_tone_corners/model-ss_cold` | 171 | measured: row nf_model, missed on the schematic: 16.1218 dB (at most 14) at ss_cold; row back_end_iip3, missed on the schematic: 11.5705 dBm (at least 13) at ss_cold |
-| model | ss_hot | `signoff sim signoff/clovane.toml model --corner ss_hot --samples 0 -j 1 --out /tmp/rec-corners/two_tone_corners/model-ss_hot` | 203 | measured: row nf_model, missed on the schematic: 19.0105 dB (at most 14) at ss_hot; row back_end_iip3, missed on the schematic: 7.99085 dBm (at least 13) at ss_hot |
-| model | ff_hot | `signoff sim signoff/clovane.toml model --corner ff_hot --samples 0 -j 1 --out /tmp/rec-corners/two_tone_corners/model-ff_hot` | 197 | measured |
+| two_tone | tt | `signoff sim signoff/clovane.toml two_tone --corner tt --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/two_tone-tt` | 763 | measured |
+| two_tone | ss_cold | `signoff sim signoff/clovane.toml two_tone --corner ss_cold --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/two_tone-ss_cold` | 618 | measured |
+| two_tone | ss_hot | `signoff sim signoff/clovane.toml two_tone --corner ss_hot --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/two_tone-ss_hot` | 530 | measured |
+| two_tone | ff_hot | `signoff sim signoff/clovane.toml two_tone --corner ff_hot --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/two_tone-ff_hot` | 474 | measured |
+| model | tt | `signoff sim signoff/clovane.toml model --corner tt --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/model-tt` | 199 | measured |
+| model | ss_cold | `signoff sim signoff/clovane.toml model --corner ss_cold --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/model-ss_cold` | 200 | measured: row nf_model, missed on the schematic: 16.1218 dB (at most 14) at ss_cold; row back_end_iip3, missed on the schematic: 11.5705 dBm (at least 13) at ss_cold |
+| model | ss_hot | `signoff sim signoff/clovane.toml model --corner ss_hot --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/model-ss_hot` | 184 | measured: row nf_model, missed on the schematic: 19.0105 dB (at most 14) at ss_hot; row back_end_iip3, missed on the schematic: 7.99085 dBm (at least 13) at ss_hot |
+| model | ff_hot | `signoff sim signoff/clovane.toml model --corner ff_hot --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/model-ff_hot` | 184 | measured |
 
 ## Every figure as printed
 
 | figure | two_tone tt | two_tone ss_cold | two_tone ss_hot | two_tone ff_hot | model tt | model ss_cold | model ss_hot | model ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| iip3_trim_dbm | 7.62782 | — | 7.31953 | 8.62964 | — | — | — | — |
-| iip3_off_dbm | 1.57852 | — | 1.08269 | 3.00505 | — | — | — | — |
-| iip3_gain_db | 6.0493 | — | 6.23684 | 5.6246 | — | — | — | — |
-| code | 4 | — | 5 | 4 | 4 | 4 | 5 | 4 |
-| im3_floor_margin_db | 32.0442 | — | 112.86 | 81.0861 | — | — | — | — |
-| im3_trim_dbc | -65.2556 | — | -64.6391 | -67.2593 | — | — | — | — |
-| floor_dbc | -97.3064 | — | -177.507 | -148.351 | — | — | — | — |
-| iip3_dbm | — | — | — | — | 7.59036 | 6.71741 | 5.67071 | 8.4677 |
+| iip3_trim_dbm | 7.62652 | 7.43265 | 7.32073 | 8.63154 | — | — | — | — |
+| iip3_off_dbm | 1.57854 | 0.362346 | 1.08312 | 3.00467 | — | — | — | — |
+| iip3_gain_db | 6.04798 | 7.0703 | 6.23762 | 5.62687 | — | — | — | — |
+| code | 4 | 4 | 5 | 4 | 4 | 4 | 5 | 4 |
+| im3_floor_margin_db | 32.0362 | 32.7131 | 105.218 | 81.1725 | — | — | — | — |
+| im3_trim_dbc | -65.253 | -64.8653 | -64.6415 | -67.2631 | — | — | — | — |
+| floor_dbc | -97.2958 | -97.5818 | -169.868 | -148.441 | — | — | — | — |
+| iip3_dbm | — | — | — | — | 7.59036 | 6.71747 | 5.67071 | 8.4677 |
 | cg_db | — | — | — | — | 8.50256 | 9.84897 | 8.17064 | 6.71881 |
 | nf_ssb_db | — | — | — | — | 17.8458 | 16.1218 | 19.0105 | 19.4114 |
 | nf_front_nv | — | — | — | — | 5.30319 | 4.42412 | 6.18756 | 6.15856 |
 | nf_back_end_nv | — | — | — | — | 3.28376 | 2.60413 | 3.72046 | 4.29208 |
 | back_end_iip3_dbm | — | — | — | — | 13.0255 | 11.5705 | 7.99085 | 14.0857 |
-| back_end_floor_margin_db | — | — | — | — | 40.3757 | 26.1837 | 65.9777 | 71.6618 |
-| code_ratio | — | — | — | — | 3.92338 | 3.67079 | 4.93651 | 3.84813 |
+| back_end_floor_margin_db | — | — | — | — | 40.3757 | 26.1837 | 65.9777 | 71.6137 |
+| code_ratio | — | — | — | — | 3.92338 | 3.67044 | 4.93651 | 3.84813 |
 | code_model | — | — | — | — | 4 | 4 | 6 | 4 |
 | code_gap | — | — | — | — | 0 | 0 | 1 | 0 |
-| im3_slope | — | — | — | — | 3.18008 | 3.17512 | 3.19056 | 3.10187 |
+| im3_slope | — | — | — | — | 3.18008 | 3.17514 | 3.19056 | 3.10187 |
 | fund_slope | — | — | — | — | 1.00017 | 1.00149 | 1.00116 | 1.0003 |
-| slope_ratio | — | — | — | — | 3.17953 | 3.17038 | 3.18685 | 3.10095 |
+| slope_ratio | — | — | — | — | 3.17953 | 3.17041 | 3.18685 | 3.10095 |
 | conv_db | — | — | — | — | -3.93307 | -3.97472 | -3.95175 | -3.93259 |
 | lo_mean_square | — | — | — | — | 0.963689 | 0.919774 | 0.93998 | 0.96453 |
-| lo_edge_ps | — | — | — | — | 59.1734 | 72.5831 | 75.5797 | 53.3828 |
+| lo_edge_ps | — | — | — | — | 59.1735 | 72.5831 | 75.5797 | 53.3828 |
 | lo_duty | — | — | — | — | 0.54365 | 0.529368 | 0.568064 | 0.559205 |
 | lo_cross_v | — | — | — | — | 1.37148 | 1.133 | 1.37147 | 1.57526 |
 | h_s_2f_db | — | — | — | — | -1.752 | -1.5549 | -1.9377 | -2.07549 |
 | h_s_2f_deg | — | — | — | — | -20.322 | -19.0434 | -22.5453 | -21.3395 |
 | c3_source_share | — | — | — | — | 0.677238 | 0.634089 | 0.403115 | 0.652509 |
 | gm_main_ms | — | — | — | — | 17.5457 | 18.7021 | 16.0603 | 16.2088 |
-| a3_over_b3_model | — | — | — | — | 3.506 | 3.20916 | 4.38722 | 3.37232 |
-| iip3_code0_dbm | — | — | — | — | 1.71008 | 0.328798 | 0.143442 | 3.40913 |
+| a3_over_b3_model | — | — | — | — | 3.506 | 3.20886 | 4.38722 | 3.37232 |
+| iip3_code0_dbm | — | — | — | — | 1.71008 | 0.328797 | 0.143442 | 3.40913 |
 | cg_code0_db | — | — | — | — | 10.7043 | 12.1425 | 11.0595 | 8.87523 |
-| nf_code0_db | — | — | — | — | 15.456 | 13.8465 | 15.9817 | 16.9842 |
-| iip3_code1_dbm | — | — | — | — | 2.57285 | 1.26264 | 0.723179 | 4.32239 |
-| cg_code1_db | — | — | — | — | 10.1729 | 11.602 | 10.5435 | 8.3405 |
-| nf_code1_db | — | — | — | — | 15.9791 | 14.3407 | 16.4991 | 17.5144 |
-| iip3_code2_dbm | — | — | — | — | 3.77937 | 2.55258 | 1.44336 | 5.60677 |
-| cg_code2_db | — | — | — | — | 9.60686 | 11.0257 | 9.99483 | 7.77068 |
-| nf_code2_db | — | — | — | — | 16.5411 | 14.8755 | 17.0527 | 18.0831 |
-| iip3_code3_dbm | — | — | — | — | 5.53345 | 4.50079 | 2.36172 | 7.41082 |
-| cg_code3_db | — | — | — | — | 9.00137 | 10.4083 | 9.40916 | 7.16083 |
-| nf_code3_db | — | — | — | — | 17.1468 | 15.4563 | 17.6467 | 18.6955 |
-| iip3_code4_dbm | — | — | — | — | 7.86296 | 6.63721 | 3.70061 | 8.90641 |
-| cg_code4_db | — | — | — | — | 8.35048 | 9.74373 | 8.78113 | 6.50491 |
-| nf_code4_db | — | — | — | — | 17.8022 | 16.0893 | 18.2866 | 19.3575 |
-| iip3_code5_dbm | — | — | — | — | 6.02811 | 4.14652 | 5.30401 | 6.59824 |
-| cg_code5_db | — | — | — | — | 7.64684 | 9.02404 | 8.10412 | 5.79538 |
-| nf_code5_db | — | — | — | — | 18.5145 | 16.7826 | 18.979 | 20.0766 |
-| iip3_code6_dbm | — | — | — | — | 3.27132 | 1.44657 | 6.04568 | 4.13669 |
-| cg_code6_db | — | — | — | — | 6.88113 | 8.23929 | 7.36985 | 5.02269 |
-| nf_code6_db | — | — | — | — | 19.2931 | 17.5463 | 19.732 | 20.8624 |
-| iip3_code7_dbm | — | — | — | — | 1.20132 | -0.578141 | 4.21113 | 2.22406 |
-| cg_code7_db | — | — | — | — | 6.04134 | 7.37653 | 6.56774 | 4.1745 |
-| nf_code7_db | — | — | — | — | 20.1499 | 18.3932 | 20.5562 | 21.7272 |
+| nf_code0_db | — | — | — | — | 15.4918 | 13.8691 | 15.9963 | 17.0488 |
+| iip3_code1_dbm | — | — | — | — | 2.54347 | 1.2809 | 0.748937 | 4.21759 |
+| cg_code1_db | — | — | — | — | 10.2039 | 11.6234 | 10.5536 | 8.38422 |
+| nf_code1_db | — | — | — | — | 16.0216 | 14.3677 | 16.5154 | 17.5844 |
+| iip3_code2_dbm | — | — | — | — | 3.68955 | 2.59808 | 1.50754 | 5.3069 |
+| cg_code2_db | — | — | — | — | 9.67298 | 11.0712 | 10.0163 | 7.86377 |
+| nf_code2_db | — | — | — | — | 16.5854 | 14.9039 | 17.0692 | 18.1519 |
+| iip3_code3_dbm | — | — | — | — | 5.31358 | 4.59189 | 2.48679 | 6.75631 |
+| cg_code3_db | — | — | — | — | 9.10747 | 10.4816 | 9.44357 | 7.31014 |
+| nf_code3_db | — | — | — | — | 17.1872 | 15.4825 | 17.6617 | 18.755 |
+| iip3_code4_dbm | — | — | — | — | 7.59036 | 6.71747 | 3.93312 | 8.4677 |
+| cg_code4_db | — | — | — | — | 8.50256 | 9.84897 | 8.8304 | 6.71881 |
+| nf_code4_db | — | — | — | — | 17.8318 | 16.1087 | 18.2978 | 19.3981 |
+| iip3_code5_dbm | — | — | — | — | 6.43475 | 4.13539 | 5.67071 | 7.46932 |
+| cg_code5_db | — | — | — | — | 7.85234 | 9.16665 | 8.17064 | 6.08426 |
+| nf_code5_db | — | — | — | — | 18.5248 | 16.7895 | 18.9837 | 20.0866 |
+| iip3_code6_dbm | — | — | — | — | 3.74829 | 1.4641 | 6.10846 | 5.18447 |
+| cg_code6_db | — | — | — | — | 7.14948 | 8.42613 | 7.45662 | 5.39967 |
+| nf_code6_db | — | — | — | — | 19.2736 | 17.5333 | 19.7271 | 20.8272 |
+| iip3_code7_dbm | — | — | — | — | 1.67014 | -0.525929 | 3.94466 | 3.24886 |
+| cg_code7_db | — | — | — | — | 6.3847 | 7.61653 | 6.6786 | 4.65648 |
+| nf_code7_db | — | — | — | — | 20.0874 | 18.351 | 20.5374 | 21.6284 |
