@@ -294,19 +294,20 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     +8.72 dBm on transistors.
 40. **At ss_hot the model's optimal code is right and its level is low.** The transistor two-tone
     at ss_hot (`make code_sweep CORNER=ss_hot`, doc/records/code_sweep.md) reads +1.08, +5.12,
-    +7.32 and +8.39 dBm at codes 0, 4, 5 and 6, so code 6, the model's optimum, beats the trim's
-    code 5 by 1.07 dB. The model reads +0.14, +3.93, +5.67 and +6.11 dBm at those codes (model
-    bench at ss_hot in doc/records/two_tone_corners.md). Its product holds about 3e-4 of the
-    fundamental more in quadrature at codes 4 to 6 (its imaginary part −6.41e-4 against −3.38e-4 at
-    code 5), which only the source-node re-weighting can supply: the composite cubic is real and
-    the back end's quadrature is 0.8e-4. At code 0 the model's in-phase product is also 5.9e-4 too
-    large (−30.5e-4 against −24.6e-4). That excess lies in the back end's share (−9.5e-4) or in the
-    main pair's RF cubic, which a code sweep cannot separate, while at tt the model is within
-    0.7e-4 at code 0. The back end's block two-tone was rerun at ss_hot (a scratch copy of its
-    deck) at the X current that the model estimates for the transistor two-tone instead of 5 dB
-    above it, and its ratio (4.07e-4) follows the cubic scaling of the +5 dB run (3.87e-4), so the
-    raised drive is not the cause. Neither term was changed. The model stays pessimistic there
-    (+5.67 against +7.32 dBm at the trimmed code).
+    +7.32, +8.39 and +5.62 dBm at codes 0 and 4 to 7, so code 6, the model's optimum, beats the
+    trim's code 5 by 1.07 dB, and the null between codes lies at 5.74, 0.81 step above a3/b3 =
+    4.94. The model reads +0.14, +3.93, +5.67, +6.11 and +3.94 dBm at those codes (model bench at
+    ss_hot in doc/records/two_tone_corners.md). Its product holds about 3e-4 of the fundamental
+    more in quadrature at codes 4 to 7 (its imaginary part −6.41e-4 against −3.38e-4 at code 5),
+    which only the source-node re-weighting can supply: the composite cubic is real and the back
+    end's quadrature is 0.8e-4. At code 0 the model's in-phase product is also 5.9e-4 too large
+    (−30.5e-4 against −24.6e-4). That excess lies in the back end's share (−9.5e-4) or in the main
+    pair's RF cubic, which a code sweep cannot separate, while at tt the model is within 0.7e-4 at
+    code 0. The back end's block two-tone was rerun at ss_hot (a scratch copy of its deck) at the X
+    current that the model estimates for the transistor two-tone instead of 5 dB above it, and its
+    ratio (4.07e-4) follows the cubic scaling of the +5 dB run (3.87e-4), so the raised drive is
+    not the cause. Neither term was changed. The model stays pessimistic there (+5.67 against +7.32
+    dBm at the trimmed code).
 
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)

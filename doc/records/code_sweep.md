@@ -94,12 +94,12 @@ Each run is one `signoff sim` command. Its wall time includes the trim's DC swee
 
 | item | value |
 |---|---|
-| command | `make code_sweep CORNER=ss_hot CODES='4 5 6', then signoff sim of two_tone_code0 at ss_hot into the same folder, read with --reuse` |
-| script | `python3 scripts/records.py code_sweep --out /tmp/wt-records/rec --corner ss_hot --codes '0 4 5 6' --reuse --command 'make code_sweep CORNER=ss_hot CODES='"'"'4 5 6'"'"', then signoff sim of two_tone_code0 at ss_hot into the same folder, read with --reuse'` |
-| date | Fri Dec 25 11:55:14 UTC 2026 to Fri Dec 25 12:32:02 UTC 2026 |
+| command | `make code_sweep CORNER=ss_hot CODES='4 5 6', then signoff sim of two_tone_code0 and two_tone_code7 at ss_hot into the same folder, read with --reuse` |
+| script | `python3 scripts/records.py code_sweep --out /tmp/wt-records/rec --corner ss_hot --codes '0 4 5 6 7' --reuse --command 'make code_sweep CORNER=ss_hot CODES='"'"'4 5 6'"'"', then signoff sim of two_tone_code0 and two_tone_code7 at ss_hot into the same folder, read with --reuse'` |
+| date | Fri Dec 25 11:55:14 UTC 2026 to Fri Dec 25 13:04:47 UTC 2026 |
 | configuration | `records/records.toml` (corners from `signoff/clovane.limits.toml`) |
 | corner | ss_hot (ss, 1.71 V, 85 C, passives high) |
-| codes | 0, 4, 5, 6 |
+| codes | 0, 4, 5, 6, 7 |
 | view | extracted by Magic: core (parasitics c); schematic: bias, clovane_ctrl, if_load, lo_buffer, rf_term, tails, test_bus |
 
 ### Results
@@ -110,6 +110,7 @@ Each run is one `signoff sim` command. Its wall time includes the trim's DC swee
 | 4 | 5.116 | -60.23 | -157 | 96.7 | -35.92 | -0.0009421 | -0.0002459 | measured |
 | 5 | 7.321 | -64.64 | -169.9 | 105 | -36.59 | -0.0004785 | -0.0003383 | measured |
 | 6 | 8.394 | -66.79 | -180.1 | 113 | -37.32 | 3.361e-05 | -0.0004565 | measured |
+| 7 | 5.617 | -61.23 | -203.6 | 142 | -38.11 | 0.0006194 | -0.0006075 | measured |
 
 Output levels are into the 10 kohm differential load. The product is the 20 MHz phasor divided by the 40 MHz one, so that its magnitude is the IM3 in dBc and its phase is the same reference at every code.
 
@@ -120,21 +121,23 @@ Output levels are into the 10 kohm differential load. The product is the 20 MHz 
 | DC trim code | 5 |
 | DC trim a3/b3 | 4.937 |
 | RF-optimal code (least IM3) | 6 |
-| RF null between codes | none |
-| product at the null (dBc) | — |
-| second difference / slope about the code | — |
-| aim: RF null within half a step of a3/b3 | not determined |
+| RF null between codes | 5.74 |
+| product at the null (dBc) | -67.19 |
+| second difference / slope about the code | 0.143 |
+| RF null less a3/b3 (steps) | +0.806 |
+| aim: RF null within half a step of a3/b3 | missed |
+| RF null less the trimmed code (steps) | +0.742 |
 | RF-optimal code equals the trimmed code | no |
 
 The aim compares the two nulls, each between codes. With a product linear in code, the RF null lies within half a step of the trimmed code exactly when the trimmed code is also the RF-optimal one.
 
-Only codes 0, 4, 5, 6 were run here, so the least product is the least among them.
+Only codes 0, 4, 5, 6, 7 were run here, so the least product is the least among them.
 
 The null between codes is the least magnitude of the product interpolated linearly in code from the neighbours of the RF-optimal code. It is read only where the product's second difference there stays within 0.5 of its slope, which bounds the interpolation's error to 0.06 step.
 
 ### Failures and refusals
 
-- the RF null between codes could not be read: the least product is at code 6, the end of the range: no null between codes
+- the RF null 5.742 lies +0.806 steps from a3/b3 = 4.937, beyond half a step
 
 ### Runs
 
@@ -146,24 +149,25 @@ Each run is one `signoff sim` command. Its wall time includes the trim's DC swee
 | two_tone_code4 | ss_hot | `signoff sim records/records.toml two_tone_code4 --corner ss_hot --samples 0 -j 1 --out /tmp/wt-records/rec/code_sweep/two_tone_code4-ss_hot` | 293 | measured |
 | two_tone_code5 | ss_hot | `signoff sim records/records.toml two_tone_code5 --corner ss_hot --samples 0 -j 1 --out /tmp/wt-records/rec/code_sweep/two_tone_code5-ss_hot` | 581 | measured |
 | two_tone_code6 | ss_hot | `signoff sim records/records.toml two_tone_code6 --corner ss_hot --samples 0 -j 1 --out /tmp/wt-records/rec/code_sweep/two_tone_code6-ss_hot` | 337 | measured |
+| two_tone_code7 | ss_hot | `signoff sim records/records.toml two_tone_code7 --corner ss_hot --samples 0 -j 1 --out /tmp/wt-records/rec/code_sweep/two_tone_code7-ss_hot` | 271 | measured |
 
 ### Every figure as printed
 
-| figure | two_tone_code0 ss_hot | two_tone_code4 ss_hot | two_tone_code5 ss_hot | two_tone_code6 ss_hot |
-|---|---|---|---|---|
-| code | 5 | 5 | 5 | 5 |
-| code_ratio | 4.93651 | 4.93651 | 4.93651 | 4.93651 |
-| run_code | 0 | 4 | 5 | 6 |
-| p_avail_dbm | -25 | -25 | -25 | -25 |
-| fund_out_dbm | -33.6436 | -35.921 | -36.5944 | -37.3212 |
-| im3_out_dbm | -85.8098 | -96.153 | -101.236 | -104.109 |
-| floor_out_dbm | -153.928 | -192.896 | -206.454 | -217.431 |
-| im3_dbc | -52.1662 | -60.232 | -64.6415 | -66.788 |
-| floor_dbc | -120.328 | -156.992 | -169.868 | -180.11 |
-| im3_floor_margin_db | 68.1186 | 96.7434 | 105.218 | 113.322 |
-| im3_re | -0.00246267 | -0.000942084 | -0.000478542 | 3.36085e-05 |
-| im3_im | -8.86987e-05 | -0.000245895 | -0.000338289 | -0.000456485 |
-| iip3_dbm | 1.08312 | 5.11599 | 7.32073 | 8.394 |
+| figure | two_tone_code0 ss_hot | two_tone_code4 ss_hot | two_tone_code5 ss_hot | two_tone_code6 ss_hot | two_tone_code7 ss_hot |
+|---|---|---|---|---|---|
+| code | 5 | 5 | 5 | 5 | 5 |
+| code_ratio | 4.93651 | 4.93651 | 4.93651 | 4.93651 | 4.93651 |
+| run_code | 0 | 4 | 5 | 6 | 7 |
+| p_avail_dbm | -25 | -25 | -25 | -25 | -25 |
+| fund_out_dbm | -33.6436 | -35.921 | -36.5944 | -37.3212 | -38.1102 |
+| im3_out_dbm | -85.8098 | -96.153 | -101.236 | -104.109 | -99.3444 |
+| floor_out_dbm | -153.928 | -192.896 | -206.454 | -217.431 | -241.723 |
+| im3_dbc | -52.1662 | -60.232 | -64.6415 | -66.788 | -61.2341 |
+| floor_dbc | -120.328 | -156.992 | -169.868 | -180.11 | -203.603 |
+| im3_floor_margin_db | 68.1186 | 96.7434 | 105.218 | 113.322 | 142.379 |
+| im3_re | -0.00246267 | -0.000942084 | -0.000478542 | 3.36085e-05 | 0.000619377 |
+| im3_im | -8.86987e-05 | -0.000245895 | -0.000338289 | -0.000456485 | -0.000607463 |
+| iip3_dbm | 1.08312 | 5.11599 | 7.32073 | 8.394 | 5.61707 |
 
 ## ff_hot (ff, 1.89 V, 85 C, passives low)
 
