@@ -315,7 +315,7 @@ simulates the extracted core at tt with two tones of −25 dBm unless it says ot
 
 | record | result |
 |---|---|
-| code sweep (`make code_sweep`) | IIP3 +1.58, +2.46, +3.60, +5.25, +7.63, +7.45, +4.56 and +2.32 dBm at codes 0 to 7. The least product lies between codes at 4.46, 0.54 step from a3/b3 = 3.92 (the aim of half a step is missed), and the trimmed code 4 is the RF-optimal code. At ss_hot, codes 0 and 4 to 7 read +1.08, +5.12, +7.32, +8.39 and +5.62 dBm, so code 6 beats the trimmed code 5 by 1.07 dB, and the null at 5.74 lies 0.81 step above a3/b3 = 4.94 (aim missed). At ff_hot, codes 3, 4 and 5 read +6.55, +8.63 and +8.72 dBm, and the trimmed code 4 lies 0.08 dB below code 5 |
+| code sweep (`make code_sweep`) | IIP3 +1.58, +2.46, +3.60, +5.25, +7.63, +7.45, +4.56 and +2.32 dBm at codes 0 to 7. The least product lies between codes at 4.46, 0.54 step from a3/b3 = 3.92 (the aim of half a step is missed), and the trimmed code 4 is the RF-optimal code. At ss_hot, codes 0 and 4 to 7 read +1.08, +5.12, +7.32, +8.39 and +5.62 dBm, so code 6 beats the trimmed code 5 by 1.07 dB, and the null at 5.74 lies 0.81 step above a3/b3 = 4.94 (aim missed). At ff_hot, codes 3 to 6 read +6.55, +8.63, +8.72 and +6.21 dBm, the trimmed code 4 lies 0.08 dB below code 5, and the null at 4.52 lies 0.67 step above a3/b3 = 3.85 (aim missed) |
 | slope (`make slope`) | at −30, −25 and −20 dBm the fundamental rises 0.996 dB/dB and the product 3.17 dB/dB, a ratio of 3.18. At −35 dBm the product stands 13 dB above the one-tone floor and is left out |
 | two-tone at every corner (`make two_tone_corners`) | transistor IIP3 at the trimmed code +7.63, +7.43, +7.32 and +8.63 dBm at tt, ss_cold, ss_hot and ff_hot, against the model's +7.59, +6.72, +5.67 and +8.47 dBm. At ss_cold the window opens at 150 ns, where the product stands 32.7 dB above the one-tone floor |
 | back end at ss_hot | the attempts on the back end at ss_hot (doc/records/back_end_ss_hot.md) |

@@ -290,8 +290,8 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     rms distance of the complex product from the transistor code sweep at 1.77e-4 instead of
     2.97e-4 of the fundamental at tt (codes 0 to 7) and at 3.34e-4 instead of 3.74e-4 at ss_hot
     (codes 4 to 6), and the model's optimal code stays 4 and 6. In the two_tone_corners record the
-    model then reads +6.76, +8.47 and +7.47 dBm at codes 3 to 5 at ff_hot, against +6.55, +8.63 and
-    +8.72 dBm on transistors.
+    model then reads +6.76, +8.47, +7.47 and +5.18 dBm at codes 3 to 6 at ff_hot, against +6.55,
+    +8.63, +8.72 and +6.21 dBm on transistors.
 40. **At ss_hot the model's optimal code is right and its level is low.** The transistor two-tone
     at ss_hot (`make code_sweep CORNER=ss_hot`, doc/records/code_sweep.md) reads +1.08, +5.12,
     +7.32, +8.39 and +5.62 dBm at codes 0 and 4 to 7, so code 6, the model's optimum, beats the

@@ -175,12 +175,12 @@ Each run is one `signoff sim` command. Its wall time includes the trim's DC swee
 
 | item | value |
 |---|---|
-| command | `make code_sweep CORNER=ff_hot CODES='3 4 5'` |
-| script | `python3 scripts/records.py code_sweep --out /tmp/wt-records/rec --command 'make code_sweep CORNER=ff_hot CODES='"'"'3 4 5'"'"'' --corner ff_hot --codes '3 4 5'` |
-| date | Fri Dec 25 12:16:27 UTC 2026 to Fri Dec 25 12:25:45 UTC 2026 |
+| command | `make code_sweep CORNER=ff_hot CODES='3 4 5', then signoff sim of two_tone_code6 at ff_hot into the same folder, read with --reuse` |
+| script | `python3 scripts/records.py code_sweep --out /tmp/wt-records/rec --corner ff_hot --codes '3 4 5 6' --reuse --command 'make code_sweep CORNER=ff_hot CODES='"'"'3 4 5'"'"', then signoff sim of two_tone_code6 at ff_hot into the same folder, read with --reuse'` |
+| date | Fri Dec 25 12:16:27 UTC 2026 to Fri Dec 25 13:08:37 UTC 2026 |
 | configuration | `records/records.toml` (corners from `signoff/clovane.limits.toml`) |
 | corner | ff_hot (ff, 1.89 V, 85 C, passives low) |
-| codes | 3, 4, 5 |
+| codes | 3, 4, 5, 6 |
 | view | extracted by Magic: core (parasitics c); schematic: bias, clovane_ctrl, if_load, lo_buffer, rf_term, tails, test_bus |
 
 ### Results
@@ -190,6 +190,7 @@ Each run is one `signoff sim` command. Its wall time includes the trim's DC swee
 | 3 | 6.553 | -63.11 | -150 | 86.8 | -38.46 | -0.0006517 | -0.0002538 | measured |
 | 4 | 8.632 | -67.26 | -148.4 | 81.2 | -39.04 | -0.000294 | -0.0003184 | measured |
 | 5 | 8.716 | -67.43 | -146.6 | 79.2 | -39.66 | 9.605e-05 | -0.000414 | measured |
+| 6 | 6.214 | -62.43 | -145.4 | 83 | -40.33 | 0.0005309 | -0.0005384 | measured |
 
 Output levels are into the 10 kohm differential load. The product is the 20 MHz phasor divided by the 40 MHz one, so that its magnitude is the IM3 in dBc and its phase is the same reference at every code.
 
@@ -200,21 +201,23 @@ Output levels are into the 10 kohm differential load. The product is the 20 MHz 
 | DC trim code | 4 |
 | DC trim a3/b3 | 3.848 |
 | RF-optimal code (least IM3) | 5 |
-| RF null between codes | none |
-| product at the null (dBc) | — |
-| second difference / slope about the code | — |
-| aim: RF null within half a step of a3/b3 | not determined |
+| RF null between codes | 4.52 |
+| product at the null (dBc) | -68.42 |
+| second difference / slope about the code | 0.125 |
+| RF null less a3/b3 (steps) | +0.674 |
+| aim: RF null within half a step of a3/b3 | missed |
+| RF null less the trimmed code (steps) | +0.522 |
 | RF-optimal code equals the trimmed code | no |
 
 The aim compares the two nulls, each between codes. With a product linear in code, the RF null lies within half a step of the trimmed code exactly when the trimmed code is also the RF-optimal one.
 
-Only codes 3, 4, 5 were run here, so the least product is the least among them.
+Only codes 3, 4, 5, 6 were run here, so the least product is the least among them.
 
 The null between codes is the least magnitude of the product interpolated linearly in code from the neighbours of the RF-optimal code. It is read only where the product's second difference there stays within 0.5 of its slope, which bounds the interpolation's error to 0.06 step.
 
 ### Failures and refusals
 
-- the RF null between codes could not be read: the least product is at code 5, the end of the range: no null between codes
+- the RF null 4.522 lies +0.674 steps from a3/b3 = 3.848, beyond half a step
 
 ### Runs
 
@@ -222,24 +225,25 @@ Each run is one `signoff sim` command. Its wall time includes the trim's DC swee
 
 | bench | corner | command | wall time (s) | result |
 |---|---|---|---|---|
-| two_tone_code3 | ff_hot | `signoff sim records/records.toml two_tone_code3 --corner ff_hot --samples 0 -j 1 --out /tmp/wt-records/rec/code_sweep/two_tone_code3-ff_hot` | 262 | measured |
-| two_tone_code4 | ff_hot | `signoff sim records/records.toml two_tone_code4 --corner ff_hot --samples 0 -j 1 --out /tmp/wt-records/rec/code_sweep/two_tone_code4-ff_hot` | 522 | measured |
-| two_tone_code5 | ff_hot | `signoff sim records/records.toml two_tone_code5 --corner ff_hot --samples 0 -j 1 --out /tmp/wt-records/rec/code_sweep/two_tone_code5-ff_hot` | 296 | measured |
+| two_tone_code3 | ff_hot | `signoff sim records/records.toml two_tone_code3 --corner ff_hot --samples 0 -j 1 --out /tmp/wt-records/rec/code_sweep/two_tone_code3-ff_hot` | 261 | measured |
+| two_tone_code4 | ff_hot | `signoff sim records/records.toml two_tone_code4 --corner ff_hot --samples 0 -j 1 --out /tmp/wt-records/rec/code_sweep/two_tone_code4-ff_hot` | 521 | measured |
+| two_tone_code5 | ff_hot | `signoff sim records/records.toml two_tone_code5 --corner ff_hot --samples 0 -j 1 --out /tmp/wt-records/rec/code_sweep/two_tone_code5-ff_hot` | 295 | measured |
+| two_tone_code6 | ff_hot | `signoff sim records/records.toml two_tone_code6 --corner ff_hot --samples 0 -j 1 --out /tmp/wt-records/rec/code_sweep/two_tone_code6-ff_hot` | 501 | measured |
 
 ### Every figure as printed
 
-| figure | two_tone_code3 ff_hot | two_tone_code4 ff_hot | two_tone_code5 ff_hot |
-|---|---|---|---|
-| code | 4 | 4 | 4 |
-| code_ratio | 3.84813 | 3.84813 | 3.84813 |
-| run_code | 3 | 4 | 5 |
-| p_avail_dbm | -25 | -25 | -25 |
-| fund_out_dbm | -38.4599 | -39.042 | -39.6644 |
-| im3_out_dbm | -101.566 | -106.305 | -107.097 |
-| floor_out_dbm | -188.402 | -187.478 | -186.31 |
-| im3_dbc | -63.1063 | -67.2631 | -67.433 |
-| floor_dbc | -149.954 | -148.441 | -146.645 |
-| im3_floor_margin_db | 86.8364 | 81.1725 | 79.213 |
-| im3_re | -0.000651659 | -0.000293962 | 9.60482e-05 |
-| im3_im | -0.000253798 | -0.00031841 | -0.000413967 |
-| iip3_dbm | 6.55313 | 8.63154 | 8.71649 |
+| figure | two_tone_code3 ff_hot | two_tone_code4 ff_hot | two_tone_code5 ff_hot | two_tone_code6 ff_hot |
+|---|---|---|---|---|
+| code | 4 | 4 | 4 | 4 |
+| code_ratio | 3.84813 | 3.84813 | 3.84813 | 3.84813 |
+| run_code | 3 | 4 | 5 | 6 |
+| p_avail_dbm | -25 | -25 | -25 | -25 |
+| fund_out_dbm | -38.4599 | -39.042 | -39.6644 | -40.3314 |
+| im3_out_dbm | -101.566 | -106.305 | -107.097 | -102.76 |
+| floor_out_dbm | -188.402 | -187.478 | -186.31 | -185.723 |
+| im3_dbc | -63.1063 | -67.2631 | -67.433 | -62.4285 |
+| floor_dbc | -149.954 | -148.441 | -146.645 | -145.383 |
+| im3_floor_margin_db | 86.8364 | 81.1725 | 79.213 | 82.9629 |
+| im3_re | -0.000651659 | -0.000293962 | 9.60482e-05 | 0.000530856 |
+| im3_im | -0.000253798 | -0.00031841 | -0.000413967 | -0.000538395 |
+| iip3_dbm | 6.55313 | 8.63154 | 8.71649 | 6.21425 |
