@@ -78,7 +78,7 @@ The model bench was run at every crossing on its own (``signoff sim crossings/cr
 model --corner C --samples 0``, doc/records/trim_rule.md), and these runs are not yet in the
 generated tables below. It gave no figure at four crossings, because its back-end block two-tone
 stood 14.5 to 18.7 dB above the one-tone floor, short of the 20 dB it requires (design notes,
-item 41):
+item 42):
 
 .. list-table::
    :header-rows: 1
