@@ -317,9 +317,12 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     Note that the model's chains over the codes add the TSEL=01 and TSEL=10 fits, and so carry
     none of the composite departure. Chains built from the rule's own TSEL=11 sweeps read +4.05
     and +5.67 dBm at codes 4 and 5 at ss_hot (+3.70 and +5.30 by superposition), and at ff,
-    1.89 V, −40 C they put code 4 1.14 dB above code 3, where superposition prefers 3. No fix
-    yet: the trim stays round(a3/b3), the model bench prints the rule beside it, and the
-    transistor code sweep at ss_hot must show which of the two model readings holds.
+    1.89 V, −40 C they put code 4 1.14 dB above code 3, where superposition prefers 3 (item 43
+    carries the departure into the model's chains). The transistor code sweep at ss_hot settles
+    it: code 6 reads +8.39 dBm against +7.32 dBm at the rule's and the trim's code 5, 1.07 dB
+    below the best, beyond the 0.5 dB that keeping the rule needs. The rule is not kept. The
+    trim stays round(a3/b3), the model bench prints the rule beside it, and the row on the
+    model's code gap stays at one step.
 
 42. **The model bench gives no figure at four crossings.** Its back-end block two-tone stood
     14.5, 15.8, 15.2 and 18.7 dB above the one-tone floor at ss, 1.71 V, 85 C with low passives,

@@ -32,6 +32,15 @@ The trim gives no code, and the part fails, when any of these holds:
 | no_null | the composite cubic at the code exceeds 0.75 of one code step's b3 |
 | points, span, input | fewer than 21 points, a sweep that does not span ±60 mV to 10%, or a missing or garbled file |
 
+## Composite-null rule, not used
+
+`python3 -m clovane.trim rule` also implements a rule that sweeps TSEL = 11 at two codes
+bracketing a3/b3, takes the code where the composite cubic crosses zero, and adds a fixed RF
+offset of 0.2 step. It was tried against the RF-optimal code and is not part of this program:
+at ss_hot it picks code 5, as round(a3/b3) does, where the transistor two-tone reads code 6
+1.07 dB better (doc/records/code_sweep.md, doc/records/trim_rule.md). You should store
+round(a3/b3) as above.
+
 ## Command line
 
     python3 -m clovane.trim pick --main MAIN.dat --aux AUX.dat [--vdd 1.8]
