@@ -4,8 +4,8 @@
 # then prints signoff/pending; `make sizing` regenerates the gm/ID tables;
 # `make plots` draws the layout and the datasheet's plots in doc/plots; `make flow` runs the
 # control logic through the kit's stock OpenROAD flow into build/flow; `make code_sweep`,
-# `make slope` and `make two_tone_corners` write two-tone records in doc/records; `make clean`
-# removes what `make` built.
+# `make slope`, `make two_tone_corners` and `make iip2` write two-tone records in doc/records;
+# `make clean` removes what `make` built.
 
 PDK_ROOT  ?= /opt/pdk
 KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -89,6 +89,11 @@ RECORDS_OUT ?= build/records
 RECORDS_FLAGS ?=
 code_sweep slope two_tone_corners: deps $(CTRL_SPICE) $(CORE_GDS)
 	$(PYTHON) scripts/records.py $@ --out $(RECORDS_OUT) --command "make $@" $(RECORDS_FLAGS)
+
+# IIP2 over fixed-seed mismatch samples, 8 at tt and 4 at ss_hot, into doc/records/iip2.md.
+.PHONY: iip2
+iip2: deps $(CTRL_SPICE) $(CORE_GDS)
+	$(PYTHON) scripts/records.py iip2 --out $(RECORDS_OUT) --command "make iip2" $(RECORDS_FLAGS)
 
 sizing:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) sizing/gmid_sweep.py --ngspice $(NGSPICE) --out sizing/tables

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -322,6 +323,91 @@ def headroom(kind, tables):
     if not values:
         raise BenchError(f"no headroom columns for {kind}")
     return min(values)
+
+
+# One tone at the RF pins, read for CG and, from the same run, the port's own figures
+F_RF = 2.440e9
+ONE_TONE_START, ONE_TONE_LEN, ONE_TONE_STOP = 15e-9, 25e-9, 40e-9
+R_REF = 100.0  # the source's differential resistance, the reference of S11
+
+
+@dataclass(frozen=True)
+class OneTone:
+    """A one-tone run's table (time, vif, vrf, irfp, irfn, xp, xn; pin currents flow into the
+    pins), the source's peak EMF a side and the start of the window."""
+
+    name: str
+    table: dict
+    emf: float
+    start: float = ONE_TONE_START
+
+    @property
+    def time(self):
+        return self.table[next(iter(self.table))]
+
+    def phasor(self, column, f):
+        return measure.tone(self.time, self.table[column], f, self.start, ONE_TONE_LEN)
+
+    def cg_db(self):
+        """CG from the IF tone against the RF tone at the pins, both differential."""
+        v_if = abs(self.phasor("vif", F_RF - F_LO))
+        v_rf = abs(self.phasor("vrf", F_RF))
+        # The pins see about half the differential EMF (2 emf) across the 100 ohm termination,
+        # less the input capacitance's share: a reading far from that is no conversion gain.
+        if not 0.5 * self.emf < v_rf < 1.5 * self.emf:
+            raise BenchError(f"{self.name}: RF at the pins is {v_rf:.4g} V peak, not about "
+                             f"{self.emf:.4g} V: the tone did not reach the mixer")
+        return measure.db20(v_if / v_rf)
+
+    def port(self, f):
+        """Pin voltage (differential, as v_p with v_n = 0) and pin currents at f."""
+        return (self.phasor("vrf", f), 0.0, self.phasor("irfp", f), self.phasor("irfn", f))
+
+    def s11_db(self):
+        return measure.db20(measure.reflection(*self.port(F_RF), z0=R_REF))
+
+    def lo_leak_dbm(self):
+        return measure.port_power_dbm(*self.port(F_LO))
+
+    def lo_at_if_dbv(self, harmonic):
+        return measure.dbv_rms(self.phasor("vif", harmonic * F_LO))
+
+    def if_offset_mv(self):
+        return 1e3 * measure.window_mean(self.time, self.table["vif"], self.start, ONE_TONE_LEN)
+
+    def x_min_v(self):
+        win = (self.time >= self.start) & (self.time <= self.start + ONE_TONE_LEN)
+        return float(min(np.min(self.table["xp"][win]), np.min(self.table["xn"][win])))
+
+
+def one_tone(runner, name, code, p_avail_dbm, start=ONE_TONE_START):
+    """One tone of p_avail_dbm available at F_RF, at code, LO running, read in the window from
+    start. The source currents are saved from the RF network's own sources, whose direction runs
+    from the pins into the source."""
+    a = emf_peak(p_avail_dbm)
+    control = "\n".join([
+        "save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xp) v(xdut.xn) i(vsw) i(vt1n)",
+        f"tran 1p {start + ONE_TONE_LEN:.4g} 0 2p",
+        "let vif = v(ifp) - v(ifn)",
+        "let vrf = v(rfp) - v(rfn)",
+        "let irfp = -i(vsw)",
+        "let irfn = -i(vt1n)",
+        "let xp = v(xdut.xp)",
+        "let xn = v(xdut.xn)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.dat vif vrf irfp irfn xp xn",
+    ])
+    runner.run(name, pins(tm=0, code=code)
+               + f"\n.param vsw_v=0 a1={a:.6g} f1={F_RF:.6g} a2=0", control)
+    return read_one_tone(runner.dir / f"{name}.dat", name, a, start)
+
+
+ONE_TONE_COLUMNS = ("vif", "vrf", "irfp", "irfn", "xp", "xn")
+
+
+def read_one_tone(path, name, emf, start=ONE_TONE_START):
+    return OneTone(name, measure.read_table(path, ONE_TONE_COLUMNS), emf, start)
 
 
 def emit(figures):

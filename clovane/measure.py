@@ -9,10 +9,19 @@ returning a zero, a NaN or a guess.
   fit_poly(x, y, order=5, odd=False)          -> coefficients by power, c[k] multiplies x**k
   db20(x), dbm_from_peak(v_peak, r=50.0)      -> small helpers
   edges(t, v, period, t_start, periods)       -> levels, 10-90 % edges, duty of a clock
+  window_mean(t, y, t_start, t_len)           -> mean of y over a window
+  reflection(v_p, v_n, i_p, i_n, z0=100.0)    -> S11 of a differential port from its phasors
+  port_power_dbm(v_p, v_n, i_p, i_n)          -> power at a differential port, bounded above
+  dbv_rms(v_peak)                             -> dB of a sine's rms value against 1 V
+  iip2_dbm(p_avail_dbm, a_fund, a_im2, a_floor) -> second-order intercept, or the bound it proves
+  p1db_dbm({p_avail_dbm: cg_db}, cg_ref_db)   -> input 1 dB compression point
+  least(samples), median(samples)             -> summaries of (value, bound) samples
 """
 
+import cmath
 import math
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -27,6 +36,15 @@ __all__ = [
     "db20",
     "dbm_from_peak",
     "edges",
+    "window_mean",
+    "reflection",
+    "port_power_dbm",
+    "dbv_rms",
+    "Intercept",
+    "iip2_dbm",
+    "p1db_dbm",
+    "least",
+    "median",
 ]
 
 
@@ -318,3 +336,172 @@ def edges(t, v, period, t_start, periods):
         raise MeasureError("a high time of a period or more")
     return {"v_low": v_low, "v_high": v_high, "t_rise": t_rise, "t_fall": t_fall,
             "duty": float(np.mean(high)) / period}
+
+
+def window_mean(t, y, t_start, t_len):
+    """Mean of y(t) over [t_start, t_start + t_len], by the trapezoid rule on the transient's own
+    points, with y linearly interpolated at the window's ends. Refuses a window the data do not
+    cover."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
+        raise MeasureError("t and y must be 1-D, of equal length, with at least 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError("t or y holds NaN or inf")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time points must be strictly increasing")
+    if not (math.isfinite(t_start) and math.isfinite(t_len) and t_len > 0):
+        raise MeasureError(f"window length must be positive, got {t_len!r}")
+    t_end = t_start + t_len
+    if t[0] > t_start or t[-1] < t_end:
+        raise MeasureError(f"data cover [{t[0]:.6g}, {t[-1]:.6g}] s, not the window "
+                           f"[{t_start:.6g}, {t_end:.6g}] s")
+    inside = (t > t_start) & (t < t_end)
+    tw = np.concatenate([[t_start], t[inside], [t_end]])
+    yw = np.interp(tw, t, y)
+    return float(np.sum((yw[1:] + yw[:-1]) * np.diff(tw)) / 2.0 / t_len)
+
+
+def _phasors(*values):
+    out = []
+    for v in values:
+        try:
+            z = complex(v)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{v!r} is not a phasor") from None
+        if not cmath.isfinite(z):
+            raise MeasureError(f"phasor {z!r} is not finite")
+        out.append(z)
+    return out
+
+
+def reflection(v_p, v_n, i_p, i_n, z0=100.0):
+    """Reflection coefficient S11 of a differential port against a z0 ohm differential reference.
+
+    Phasors at one frequency: v_p, v_n the pin voltages, i_p, i_n the currents flowing into the
+    pins. The differential voltage v_p - v_n and current (i_p - i_n) / 2 give the incident wave
+    a = (v + z0 i) / 2 and the reflected b = (v - z0 i) / 2, and S11 = b / a, the same as
+    (Z - z0) / (Z + z0) for Z = v / i. A current of the wrong sign turns a passive port's
+    |S11| < 1 into its inverse. Refuses a port with no incident wave.
+    """
+    v_p, v_n, i_p, i_n = _phasors(v_p, v_n, i_p, i_n)
+    if not (math.isfinite(z0) and z0 > 0):
+        raise MeasureError(f"reference impedance must be positive, got {z0!r}")
+    v = v_p - v_n
+    i = (i_p - i_n) / 2.0
+    incident = (v + z0 * i) / 2.0
+    if incident == 0:
+        raise MeasureError("no incident wave at the port: voltage and current are both zero "
+                           "or the port is -z0")
+    return ((v - z0 * i) / 2.0) / incident
+
+
+def port_power_dbm(v_p, v_n, i_p, i_n):
+    """Differential power at a port at one frequency, in dBm, as |v| |i| / 2 from the phasors of
+    the pin voltages and the pin currents (either direction), v = v_p - v_n, i = (i_p - i_n) / 2.
+
+    Into a resistive source this is the power delivered. It is never below the real power, so a
+    reading that holds the transient's numerical floor bounds the true figure from above.
+    """
+    v_p, v_n, i_p, i_n = _phasors(v_p, v_n, i_p, i_n)
+    power = abs(v_p - v_n) * abs(i_p - i_n) / 4.0
+    if not power > 0:
+        raise MeasureError("no voltage or no current at the port: the power is zero")
+    return 10.0 * math.log10(power / 1e-3)
+
+
+def dbv_rms(v_peak):
+    """dBV of a sine of peak amplitude v_peak: 20 log10 of its rms value against 1 V rms."""
+    return db20(v_peak) - 10.0 * math.log10(2.0)
+
+
+@dataclass(frozen=True)
+class Intercept:
+    """An intercept in dBm; with bound set, the figure proves only intercept >= dbm."""
+
+    dbm: float
+    bound: bool
+    margin_db: float  # the product above the floor
+
+
+def iip2_dbm(p_avail_dbm, a_fund, a_im2, a_floor, margin_db=20.0):
+    """Second-order input intercept from one tone's available power and output amplitudes.
+
+    a_fund is one fundamental, a_im2 the difference product of the two tones, a_floor the same
+    frequency in the one-tone run (the numerical floor), all in the same units. A product at least
+    margin_db above the floor gives IIP2 = P_avail + 20 log10|a_fund / a_im2|. A balanced circuit
+    has no product, so one under the floor plus margin_db reads as the bound it proves,
+    IIP2 >= P_avail + 20 log10|a_fund / a_floor| - margin_db.
+    """
+    if not math.isfinite(p_avail_dbm):
+        raise MeasureError(f"available power {p_avail_dbm!r} is not finite")
+    if not (math.isfinite(margin_db) and margin_db >= 0):
+        raise MeasureError(f"floor margin {margin_db!r} must be a non-negative number")
+    fund, im2, floor = (abs(z) for z in _phasors(a_fund, a_im2, a_floor))
+    if fund == 0 or floor == 0:
+        raise MeasureError("fundamental or floor is zero: the run holds no signal")
+    if fund <= im2:
+        raise MeasureError(f"second-order product |{im2:.6g}| is not below the fundamental "
+                           f"|{fund:.6g}| (arguments swapped?)")
+    above = db20(im2) - db20(floor) if im2 > 0 else -math.inf
+    if above >= margin_db:
+        return Intercept(p_avail_dbm + db20(fund) - db20(im2), False, above)
+    return Intercept(p_avail_dbm + db20(fund) - db20(floor) - margin_db, True, above)
+
+
+def p1db_dbm(points, cg_ref_db):
+    """Input 1 dB compression point from conversion gain against available power.
+
+    points: {p_avail_dbm: cg_db}, in any order; cg_ref_db: the gain at a small-signal reference.
+    The first pair of neighbouring powers, from the lowest up, whose gain crosses cg_ref_db - 1
+    is interpolated linearly in dB. Refuses a sweep that never falls 1 dB and one whose lowest
+    power already has, since the crossing then lies outside the sweep.
+    """
+    try:
+        pairs = sorted((float(p), float(g)) for p, g in dict(points).items())
+        ref = float(cg_ref_db)
+    except (TypeError, ValueError):
+        raise MeasureError(f"points {points!r} or reference {cg_ref_db!r} are not numbers") from None
+    if len(pairs) < 2:
+        raise MeasureError(f"{len(pairs)} point(s): a crossing needs at least 2")
+    if not all(math.isfinite(v) for pair in pairs for v in pair) or not math.isfinite(ref):
+        raise MeasureError("a power or a gain is NaN or inf")
+    target = ref - 1.0
+    if pairs[0][1] <= target:
+        raise MeasureError(f"gain at {pairs[0][0]:g} dBm is already {pairs[0][1] - ref:+.2f} dB "
+                           "from the reference: P1dB lies below the sweep")
+    for (p_a, g_a), (p_b, g_b) in zip(pairs, pairs[1:]):
+        if g_b <= target:
+            return p_a + (target - g_a) * (p_b - p_a) / (g_b - g_a)
+    raise MeasureError(f"gain falls at most {min(g for _, g in pairs) - ref:+.2f} dB up to "
+                       f"{pairs[-1][0]:g} dBm: P1dB lies above the sweep")
+
+
+def _ranked(samples):
+    try:
+        ranked = sorted((float(value), bool(bound)) for value, bound in samples)
+    except (TypeError, ValueError):
+        raise MeasureError(f"samples {samples!r} are not (value, bound) pairs") from None
+    if not ranked:
+        raise MeasureError("no samples")
+    if not all(math.isfinite(value) for value, _ in ranked):
+        raise MeasureError("a sample is NaN or inf")
+    return ranked
+
+
+def least(samples):
+    """Least of (value, bound) samples, where bound means the sample is at least its value.
+
+    Returns (value, bound): a bound when no measured sample shares the least value."""
+    ranked = _ranked(samples)
+    return ranked[0]
+
+
+def median(samples):
+    """Median of (value, bound) samples; returns (value, bound). A bound sample may lie higher,
+    so the median is exact only when every sample up to its rank is measured."""
+    ranked = _ranked(samples)
+    n = len(ranked)
+    values = [value for value, _ in ranked]
+    value = values[n // 2] if n % 2 else (values[n // 2 - 1] + values[n // 2]) / 2.0
+    return value, any(bound for _, bound in ranked[: n // 2 + 1])

@@ -4,6 +4,7 @@ import cmath
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -227,3 +228,40 @@ def within_half_step(fraction, ratio):
     if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in (fraction, ratio)):
         raise RecordError(f"null {fraction!r} or ratio {ratio!r} is not a number")
     return abs(fraction - ratio) <= HALF_STEP
+
+
+# ---- mismatch samples of one bench at one corner
+
+SAMPLE_FOLDER = re.compile(r"(?P<corner>\w+?)_sample_(?P<number>\d+)")
+
+
+def sample_folders(spec_dir, bench, corner):
+    """{sample number: folder} of a `signoff sim --samples N` run, as spec/BENCH/CORNER_sample_N."""
+    folders = {}
+    parent = Path(spec_dir) / bench
+    if not parent.is_dir():
+        raise RecordError(f"{parent}: no runs of {bench}")
+    for path in parent.iterdir():
+        match = SAMPLE_FOLDER.fullmatch(path.name)
+        if match and match["corner"] == corner and path.is_dir():
+            folders[int(match["number"])] = path
+    if not folders:
+        raise RecordError(f"{parent}: no sample of {bench} at {corner}")
+    return dict(sorted(folders.items()))
+
+
+def read_sample(bench, corner, number, log_text, needs):
+    """One sample's run from its bench's log: measured when every figure in needs was printed and
+    the bench said nothing failed, else failed with the bench's own reason."""
+    where = f"{bench} at {corner} sample {number}"
+    if log_text is None:
+        return Run(bench, f"{corner} sample {number}", "failed", {}, f"{where} left no log")
+    figures = parse_log(log_text, where)
+    said = [line.strip() for line in log_text.splitlines() if " failed: " in line]
+    missing = [name for name in needs if name not in figures]
+    if said:
+        return Run(bench, f"{corner} sample {number}", "failed", figures, said[0])
+    if missing:
+        return Run(bench, f"{corner} sample {number}", "failed", figures,
+                   f"{where} printed no {', '.join(missing)}")
+    return Run(bench, f"{corner} sample {number}", "measured", figures, "")

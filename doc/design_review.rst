@@ -175,4 +175,15 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - Fault B is a slip that the trim passes and that moves a model figure past a row:
        decoupling capacitors on the auxiliary tails' source nodes. A capacitor on the main pair's
        source node was tried first and moves no row (design notes, item 34)
-     - Fault ``aux_source_decoupling``, caught by ``spec:model_code_gap``
+     - Fault ``aux_source_decoupling``, caught by ``spec:model_code_gap``   * - D5
+     - A floor rule fails the best parts of one-sided figures
+     - The differential LO at the RF pins is zero in a balanced circuit, so a rule of product
+       at least 20 dB over the floor fails the leakage of a perfect part. With −20 dBm tones and a
+       −97 dBc floor, an IIP2 sample above +57 dBm would abort its bench
+     - Medium
+     - Leakage, bounded from above, is read as measured with the floor in it and no refusal. An
+       IM2 product under the floor plus 20 dB gives the bound it proves, IIP2 ≥ P_avail +
+       P(60 MHz) − floor − 20 dB, and the record marks it
+     - ``tests/test_integrator.py``: leakage under and over the floor, IIP2 measured and bound,
+       least and median of bound samples. Row ``lo_leakage`` (rf_gain) and ``make iip2``
+       (doc/records/iip2.md)
