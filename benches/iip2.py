@@ -8,7 +8,9 @@ from clovane.bench import run_bench, BenchError, Runner, emf_peak, emit, pins, s
 P_AVAIL = -15.0
 F1, F2, F_LO = 2.460e9, 2.500e9, 2.400e9
 F_FUND, F_IM2 = F1 - F_LO, F2 - F1  # 60 MHz, 40 MHz
-T_START, T_LEN, T_STOP = 25e-9, 50e-9, 75e-9
+# Read from 100 ns, as the IIP3 bench does. From 25 ns the IF output was still settling, and the
+# one-tone floor at 40 MHz stood near -86 dBc in most tt samples.
+T_START, T_LEN, T_STOP = 100e-9, 50e-9, 150e-9
 C_BENCH = 1e-12
 FLOOR_MARGIN_DB = 20.0
 R_LOAD = 10e3  # the fixture's differential IF load

@@ -515,7 +515,7 @@ def iip2(args):
     page.text("Each sample is one fixed-seed mismatch draw (seeds 1 to N) on transistors, with the core",
               "from its extraction. The DC trim runs first, as in CI. Two tones of -15 dBm available",
               "at 2.460 and 2.500 GHz give IF tones at 60 and 100 MHz and their second-order beat at",
-              "40 MHz, read in a 50 ns window from 25 ns. The 2.460 GHz tone alone, in the same",
+              "40 MHz, read in a 50 ns window from 100 ns. The 2.460 GHz tone alone, in the same",
               "sample, gives the numerical floor at 40 MHz. IIP2 is P_avail + P(60 MHz) - P(40 MHz).",
               "A product less than 20 dB above the floor is not read. Such a sample gives the bound",
               "that the floor proves, IIP2 ≥ P_avail + P(60 MHz) - floor - 20 dB, marked ≥.")

@@ -317,10 +317,54 @@ simulates the extracted core at tt with two tones of −25 dBm unless it says ot
 | slope (`make slope`) | at −30, −25 and −20 dBm the fundamental rises 0.996 dB/dB and the product 3.17 dB/dB, a ratio of 3.18. At −35 dBm the product stands 13 dB above the one-tone floor and is left out |
 | two-tone at every corner (`make two_tone_corners`) | transistor IIP3 at the trimmed code +7.63, +7.32 and +8.63 dBm at tt, ss_hot and ff_hot, against the model's +7.59, +5.67 and +8.47 dBm. At ss_cold the product stood 14.4 dB above the one-tone floor in the 100 to 150 ns window, so the bench gave no figure there (the model reads +6.72 dBm) |
 | back end at ss_hot | the attempts on the back end at ss_hot (doc/records/back_end_ss_hot.md) |
+| IIP2 over mismatch (`make iip2`) | two tones of −15 dBm at 2.460 and 2.500 GHz: IIP2 +52.5 dBm least and ≥ +60.0 dBm median over 8 fixed-seed samples at tt, +43.2 and +53.6 dBm over 4 at ss_hot (doc/records/iip2.md) |
 
 The model's IIP3 over the codes at tt (+1.71, +2.57, +3.78, +5.53, +7.86, +6.03, +3.27 and
 +1.20 dBm) follows the code sweep within 0.3 dB at codes 0 to 4 and reads 1.1 to 1.4 dB low at
 codes 5 to 7.
+
+### Port, leakage, compression and IIP2
+
+These figures come from transistor runs with the core from its C-only extraction and every other
+block schematic, at the trimmed code, with no mismatch unless the table says so. S11, the LO
+leakage, the LO at IF and the offset are read from rf_gain's own one-tone transient (−25 dBm
+available at 2.440 GHz, 25 ns window from 15 ns), so they cost no extra run.
+
+Runs: `signoff sim signoff/clovane.toml rf_gain --corner tt --samples 0` and the same at ss_hot,
+`signoff sim signoff/clovane.toml p1db --corner tt --samples 0` and the same at ss_hot, and
+`make iip2` (doc/records/iip2.md), all on 2026-12-25. CI runs rf_gain, and so the S11 and
+leakage rows, at every corner, and p1db at tt and ss_hot. ss_cold and ff_hot were not run for
+this table.
+
+| figure | limit | tt | ss_hot | bench |
+|---|---|---|---|---|
+| S11 at 2.44 GHz, 100 Ω differential reference (dB) | ≤ −10 | −17.0 | −15.4 | rf_gain |
+| LO power into the source at the RF pins, 2.400 GHz (dBm) | ≤ −60 | −97.8 | −93.5 | rf_gain |
+| LO at IFP − IFN, 2.4 GHz (dBV) | | −78.7 | −80.7 | rf_gain |
+| LO at IFP − IFN, 4.8 GHz (dBV) | | −115.1 | −107.8 | rf_gain |
+| DC offset at IFP − IFN (mV) | | −0.009 | −0.053 | rf_gain |
+| input P1dB, available power (dBm) | ≥ −10 | −5.72 | −6.16 | p1db |
+| IIP2, least of 8 (tt) and 4 (ss_hot) mismatch samples (dBm) | | +52.5 | +43.2 | iip2 |
+| IIP2, median of the same samples (dBm) | | ≥ +60.0 | +53.6 | iip2 |
+
+S11 is the reflection into the RF pins from the phasors of the pin voltage and the source current
+at 2.44 GHz, with the LO running. The LO leakage is the 2.400 GHz power that the pins deliver
+into the 100 Ω source. Its reading holds the transient's numerical floor as well, so it bounds the
+leakage from above. The offset is the mean of V(IFP) − V(IFN) over the window, without mismatch,
+so it is the design's systematic part only.
+
+P1dB is the available power at which the conversion gain falls 1 dB below its −25 dBm value,
+interpolated between one-tone runs at −9, −7, −5 and −3 dBm. The p1db bench starts its window at
+10 ns, so its gains differ from rf_gain's by up to 0.01 dB. The gain falls 0.32, 0.63, 1.21 and
+2.14 dB at those powers at tt.
+
+IIP2 comes from two tones of −15 dBm available at 2.460 and 2.500 GHz, as P_avail + P(60 MHz)
+− P(40 MHz) at the IF output. A balanced part has no second-order product, so a sample whose
+product stands less than 20 dB above the one-tone floor gives the bound that the floor proves,
+IIP2 ≥ P_avail + P(60 MHz) − floor − 20 dB, marked ≥. Two of the eight tt samples are such
+bounds, so the tt median is a bound too. The samples range from +52.5 to +76.8 dBm at tt and from
++43.2 to +76.8 dBm at ss_hot. The spread is wide because the product comes from mismatch alone. The
+[IIP2 record](records/iip2.md) lists every sample.
 
 ### Control logic
 

@@ -272,6 +272,14 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     (`signoff sim signoff/clovane.toml startup power_down --corner tt,ss_cold,ss_hot,ff_hot
     --samples 0`, schematic lo_buffer).
 
+## Integrator's figures
+39. **The IIP2 floor was the IF output's settling.** With two tones of −15 dBm read in a 25–75 ns
+    window, the one-tone floor at 40 MHz stood at −86 to −87 dBc in four of the first five tt
+    mismatch samples (−122 dBc in the fifth), and fell as the window moved later (−81, −85 and
+    −87 dBc from 15, 20 and 25 ns in sample 2). Only one sample's product stood 20 dB above it, so
+    the others gave bounds near +51 dBm. Fix: the window from 100 ns, as in the IIP3 bench (150 ns
+    transients, about twice the cost of a sample).
+
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
   come from the kit's own SPICE, whose transistors carry no junction areas; signoff supplies them
