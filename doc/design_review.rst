@@ -175,7 +175,8 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - Fault B is a slip that the trim passes and that moves a model figure past a row:
        decoupling capacitors on the auxiliary tails' source nodes. A capacitor on the main pair's
        source node was tried first and moves no row (design notes, item 34)
-     - Fault ``aux_source_decoupling``, caught by ``spec:model_code_gap``   * - D5
+     - Fault ``aux_source_decoupling``, caught by ``spec:model_code_gap``
+   * - D5
      - A floor rule fails the best parts of one-sided figures
      - The differential LO at the RF pins is zero in a balanced circuit, so a rule of product
        at least 20 dB over the floor fails the leakage of a perfect part. With −20 dBm tones and a
