@@ -111,6 +111,11 @@ trim_rule: deps $(CTRL_SPICE) $(CORE_GDS)
 	$(PYTHON) scripts/trim_rule_table.py doc/records/trim_rule.md $(RECORDS_OUT)/trim_rule/*/ \
 	  --config signoff/clovane.toml --config $(CROSSINGS) --command "make trim_rule"
 
+# IIP2 over fixed-seed mismatch samples, 8 at tt and 4 at ss_hot, into doc/records/iip2.md.
+.PHONY: iip2
+iip2: deps $(CTRL_SPICE) $(CORE_GDS)
+	$(PYTHON) scripts/records.py iip2 --out $(RECORDS_OUT) --command "make iip2" $(RECORDS_FLAGS)
+
 sizing:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) sizing/gmid_sweep.py --ngspice $(NGSPICE) --out sizing/tables
 

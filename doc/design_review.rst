@@ -214,6 +214,18 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        0.05 V at the ends of the main sweep at ss_cold and ss_hot, is a headroom row; it allows
        about R_S = 100 Ω today
      - Not built yet: the headroom bench printing the bleed margin at every corner
+   * - D5
+     - A floor rule fails the best parts of one-sided figures
+     - The differential LO at the RF pins is zero in a balanced circuit, so a rule of product
+       at least 20 dB over the floor fails the leakage of a perfect part. With −20 dBm tones and a
+       −97 dBc floor, an IIP2 sample above +57 dBm would abort its bench
+     - Medium
+     - Leakage, bounded from above, is read as measured with the floor in it and no refusal. An
+       IM2 product under the floor plus 20 dB gives the bound it proves, IIP2 ≥ P_avail +
+       P(60 MHz) − floor − 20 dB, and the record marks it
+     - ``tests/test_integrator.py``: leakage under and over the floor, IIP2 measured and bound,
+       least and median of bound samples. Row ``lo_leakage`` (rf_gain) and ``make iip2``
+       (doc/records/iip2.md)
    * - T1
      - A large RF offset makes the residue refusal reject good parts
      - δ = 0.39 (the tt code sweep's offset): a3/b3 = 4.00 gives k_DC = 4.15 and code 5, 0.85
