@@ -58,6 +58,7 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - tt, two tones: the source nodes shunt the 2f part of the pairs' second-order interaction
        by different amounts and phases. The null moves about 0.4 step and about 15% of a3 stays
        in quadrature, so a model without it reads 4 to 5 dB high
+     - High
      - Source nodes kept small (minimum-L main pair, short S and SA routes in the core). The
        model takes each pair's source impedance at 2f from an AC run at the same corner and
        re-weights the share of each pair's cubic that its source node carries
@@ -70,6 +71,7 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        (π/2)² more at DC
      - Quad, loads and followers at about +5 dBm against a trimmed Gm stage near +8 dBm. The
        model misses by 3 to 8 dB and the model agreement fails
+     - High
      - Back end at least +13 dBm input-referred at every corner. The model takes the back end's
        DC transfer out of the test-mode fit and adds its IM3 from a block two-tone
      - Row ``back_end_iip3`` at every corner (the model bench's block two-tone, current at X):
@@ -80,6 +82,7 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - Conversion gain fails at ff_hot
      - ff_hot, trimmed: R_L ×0.88, gm ×0.87 and a 3.3 to 4 dB cost of the cancellation leave
        2.4 to 2.9 dB against the 3 dB limit
+     - High
      - PMOS bleeds carry 35% of the main current so that R_L reaches about 350 Ω. Main pair at
        gm/ID 9 to 10, auxiliary units at about 18
      - rf_gain at every corner on the extracted core (row ``conversion_gain``). The crossing of
@@ -88,6 +91,7 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - A mid-rail LO crossing collapses X, and the LO power was 2.5 times its budget
      - Both quad gates near 0.86 V at each edge, X dips about 0.25 V, and a 110 µm quad is needed
        to hold the pair saturated: about 15 mW of LO drive and 29.7 mW in all
+     - High
      - LO phases overlap and cross at 0.7·VDD or above, so a quad of 36 µm a device serves
      - Row ``power`` at tt. rf_gain prints ``x_min_v``, startup prints ``cross_frac`` at every
        corner and at the sf and fs crossings
@@ -95,6 +99,7 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - Power-down release re-biases the LO input slowly, and the start-up figure could not see it
      - ss_cold, res high: the AC-coupled input re-biases through R_f·C_c in about 55 ns, and
        meanwhile LP and LN pulse rail to rail at 20 to 40% duty while the swing reads about 1
+     - High
      - A switch across each input stage's feedback resistor, closed in power-down and for a few
        ns after release (an RC delay squared by kit inverters). A cycle with LP high outside 40 to 60% of the period
        counts as zero swing
@@ -103,6 +108,7 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - The trimmed two-tone can read the simulator's floor
      - tt, trimmed: the 20 MHz product lies 52 to 60 dB below the tone, where step error and
        leakage leave a −60 to −80 dBc floor
+     - Medium
      - The same run with the 2.440 GHz tone alone gives the floor at 20 MHz. The bench fails
        unless the product stands at least 20 dB above it
      - two_tone at tt prints ``im3_floor_margin_db``
@@ -111,6 +117,7 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - TSEL = 10, CODE = 7: the bleeds' 0.7 mA a side equals the auxiliary current, R_L carries
        nothing, and OP and ON sit at VDD with the bleeds in triode. The fitted cubic is the
        bleeds'
+     - High
      - The bleeds have their own enable (EN_BLEED), on only with the main tail. Keepers of
        0.2 mA a side, on only with the main tail off, hold the loads at least 0.1 V below VDD
        when the auxiliary pair steers most of its current to one side
@@ -119,6 +126,7 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - The trim clamps an impossible code and never checks the null
      - An auxiliary pair wired straight gives a3/b3 of about −4, clamped to 0, and the trim
        passes. A weak pair with a3/b3 = 14 gets code 7 with half of a3 left
+     - High
      - The trim refuses a code outside 0 to 7, an auxiliary b1 of the wrong sign, and a
        composite cubic above 0.75 of one code step's b3
      - ``tests/test_trim.py`` (7.4 and −0.4 accepted, 7.6 and −0.6 refused, a straight pair and
@@ -127,6 +135,7 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - The model counts the followers' cubic twice
      - Followers dominating a +13 dBm back end against a trimmed residue of opposite sign: the
        model reads +12.3 dBm where the truth is +9.7 dBm, beyond the 2 dB agreement
+     - High
      - The back end's DC transfer leaves the test-mode fit, and its IM3 comes back once, from
        its block two-tone
      - ``tests/test_model.py`` (a known chain against its closed-form IIP3, which fails by more
@@ -136,12 +145,14 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - tt, trimmed: product 20.4 dB above the one-tone floor against the bench's 20 dB. The floor
        moved between −58 and −83 dBc across earlier changes, and extraction changes the same
        paths
+     - Low
      - The 20 dB check stays. The floor is lowered by a later window start
      - two_tone on the extracted core prints ``im3_floor_margin_db``
    * - C2
      - A whole-circuit start-up bench would run with both pairs off
      - PD released at 40 ns: the replica's 92 µA charges VCM_RF through a 100 pF bench capacitor
        by 54 mV at 100 ns against about 1.03 V needed, so the quad sees no current
+     - Medium
      - RF pins fed from a floating 50 Ω source with no capacitor to ground. The bench prints
        VCM_RF and the main tail's headroom and fails unless VCM_RF is within 10 mV of its DC value
      - startup at every corner
@@ -149,12 +160,14 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - Row-end dummies sharing an X drain fail LVS, so the layout fault catches nothing
      - Dummies at the row ends share a drain with X and are kept as extra devices by LVS, which
        compares 12 devices after merging
+     - Medium
      - Dummies on their own diffusion with every terminal on VSS
      - ``signoff run signoff/core.toml``: lvs clean, and the layout fault caught by lvs
    * - C4
      - The model counts the load's cubic twice, and X has no port to drive
      - Only the followers leave the test-mode fit, so R_L, the bleeds and the static quad stay in
        it at DC weight and return in the back-end two-tone
+     - High
      - The whole back end's DC transfer leaves the fit. XP and XN are ports of design/core.spice
      - ``tests/test_model.py``: a known chain (cubic transconductor, cubic back end) against its
        closed-form IIP3. Goal ``model_iip3_error_db`` on the extracted core at tt
@@ -162,12 +175,14 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - The crossings named stresses that their benches do not print, and two labels were wrong
      - sf and fs stress the LO overlap, which lo_loop does not print. The least gain is ss, 85 C,
        low passives, since sky130's R and C corners move together
+     - Medium
      - Each crossing has a bench that prints its stress (startup at sf and fs, rf_gain at ss with
        low passives)
      - ``make crossings``, recorded in doc/crossings.rst
    * - C6
      - Wires between blocks lose their capacitance once the core drops its wire loads
      - RF pins 30 fF, LP and LN 15 fF (about 12% of the last LO driver's load), S and SA routes
+     - Medium
      - The estimated capacitors stay in the schematic blocks beside the core: rf_term (RF pins),
        lo_buffer (LP, LN), tails (S, SA), if_load (OP, ON)
      - startup and rf_gain at ss_cold on the extracted core
@@ -175,10 +190,11 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - Circuit fault B cannot register as a failing row
      - A straight-wired segment is refused by the trim, and a refused trim makes the model bench
        exit, which is an error rather than a failed row
+     - Medium
      - Fault B is a slip that the trim passes and that moves a model figure past a row:
        decoupling capacitors on the auxiliary tails' source nodes. A capacitor on the main pair's
        source node was tried first and moves no row (design notes, item 34)
-     - Fault ``aux_source_decoupling``, caught by ``spec:model_code_gap``
+     - Fault ``aux_source_decoupling``, caught by ``spec:model_code_gap_tt``
    * - D1
      - The low-power mode misses its power ratio of 0.75
      - tt, 1.8 V: halving the main tail and the auxiliary current saves 4.4 mW of 19.2 mW, and the
