@@ -56,7 +56,8 @@ pytest: deps
 
 # Every configuration, whole; then the open items. signoff's verdict is its last line.
 # SIGNOFF_JOBS bench commands run at once, each with one ngspice and the flow on one core; two_tone
-# starts three (its command says so), so that at most eight simulators share the eight cores.
+# starts three (its command says so), so that at most eight simulators share the eight cores. Benches
+# that can run ngspice side by side (p1db, model) run one at a time here.
 SIGNOFF_JOBS ?= 6
 signoff: $(CTRL_SPICE) $(CORE_GDS)
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; CLOVANE_NGSPICE=1 FLOW_CORES=1 $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$c || exit 1; done
