@@ -285,8 +285,8 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - The rule is kept only if its code's IIP3 is within 0.5 dB of the best code's at every
        corner with a transistor code sweep, and in the model at every corner and crossing. It
        is not kept: at ss_hot its code 5, the trim's too, lies 1.07 dB below code 6 on
-       transistors and 0.74 dB in the model. The trim stays round(a3/b3), and the model bench
-       prints the rule beside it
+       transistors, and in the model it loses 1.14 dB at ff, 1.89 V, −40 C and 0.95 dB at fs,
+       1.89 V, 85 C. The trim stays round(a3/b3), and the model bench prints the rule beside it
      - ``make code_sweep`` at tt, ss_hot and ff_hot (doc/records/code_sweep.md) and the model at
        every corner and crossing (doc/records/trim_rule.md), whose judgement
        ``tests/test_trim.py`` checks on both sides of 0.5 dB and in both orders

@@ -318,9 +318,12 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     none of the composite departure. Chains built from the rule's own TSEL=11 sweeps read +4.05
     and +5.67 dBm at codes 4 and 5 at ss_hot (+3.70 and +5.30 by superposition), and at ff,
     1.89 V, −40 C they put code 4 1.14 dB above code 3, where superposition prefers 3 (item 43
-    carries the departure into the model's chains). The transistor code sweep at ss_hot settles
-    it: code 6 reads +8.39 dBm against +7.32 dBm at the rule's and the trim's code 5, 1.07 dB
-    below the best, beyond the 0.5 dB that keeping the rule needs. The rule is not kept. The
+    carries the departure into the model's chains). With it, the model's loss at ss_hot falls to
+    0.44 dB, but it reads 1.14 dB at ff, 1.89 V, −40 C and 0.95 dB at fs, 1.89 V, 85 C (model
+    bench at the corners and `make crossings`, doc/records/trim_rule.md). The transistor code
+    sweep at ss_hot settles it: code 6 reads +8.39 dBm against +7.32 dBm at the rule's and the
+    trim's code 5, 1.07 dB below the best, beyond the 0.5 dB that keeping the rule needs. The
+    rule is not kept. The
     trim stays round(a3/b3), the model bench prints the rule beside it, and the row on the
     model's code gap stays at one step.
 
