@@ -35,7 +35,7 @@ Supply 1.71–1.89 V, −40 to 85 °C; LO 2.400 GHz; IF 20–60 MHz; bias from a
 | scripts/draw_core.py | the core's layout (gdstk), written to build/gds/core.gds by `make` |
 | clovane/trim.py, clovane/measure.py | the test program (doc/test_program.md) and the measurements |
 | clovane/model.py | the model of gain, intercept and noise, fed by the model bench's block runs |
-| benches/ | ngspice decks and the command benches (rf_gain, two_tone, model, headroom, core_null, logic, flow) |
+| benches/ | ngspice decks and the command benches (rf_gain, p1db, two_tone, model, headroom, core_null, logic, flow; iip2 for its record) |
 | rtl/tb/, flow/, scripts/flow.sh | the logic's reference model and testbench; its stock OpenROAD flow |
 | records/, scripts/records.py | the transistor two-tone records outside CI (doc/records/) |
 | doc/datasheet.md | the datasheet |
@@ -56,26 +56,30 @@ ss_cold, ss_hot and ff_hot (row `core_null_ratio`, 1 to 6).
 
 ## Results
 
-The extracted column comes from one whole `signoff run signoff/clovane.toml` on 2026-12-25, in
-which every bench that holds the core simulates its C-only extraction, and every other block is
-schematic (transistors with junction areas and estimated wire loads, the control logic as the
-kit's cell transistors). The schematic column comes from `signoff sim signoff/clovane.toml
-rf_gain two_tone startup power power_down if_band lo_loop --schematic --samples 0` on the same
-design the same day. The model's figures follow in their own table. Corners: tt
-(1.8 V, 27 C), ss_cold (1.71 V, −40 C, R and C high), ss_hot (1.71 V, 85 C, R and C high), ff_hot
-(1.89 V, 85 C, R and C low). Each cell reads extracted / schematic.
+The extracted column comes from the whole `signoff run signoff/clovane.toml` of the clean-clone CI
+run of 2026-12-25 (commit 4de4e0f), in which every bench that holds the core simulates its C-only
+extraction, and every other block is schematic (transistors with junction areas and estimated wire
+loads, the control logic as the kit's cell transistors). The schematic column comes from an
+earlier `signoff sim signoff/clovane.toml rf_gain two_tone startup power power_down if_band
+lo_loop --schematic --samples 0` on the same circuits the same day. The model's figures follow in
+their own table. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, −40 C, R and C high), ss_hot (1.71 V,
+85 C, R and C high), ff_hot (1.89 V, 85 C, R and C low). Each cell reads extracted / schematic, or
+extracted alone where no schematic run was made.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
 | conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.35 / 8.46 | 9.12 / 9.23 | 7.88 / 8.03 | 6.61 / 6.71 | rf_gain |
 | trimmed code (a3/b3) | 0…7 | 4 (3.92) / 4 (3.92) | 4 (3.67) / 4 (3.67) | 5 (4.94) / 5 (4.94) | 4 (3.85) / 4 (3.86) | rf_gain |
 | CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.59 / −0.48 | −1.17 / −1.06 | −0.88 / −0.74 | −0.59 / −0.47 | rf_gain |
+| S11 at 2.44 GHz, 100 Ω differential (dB) | ≤ −10 | −17.0 | −15.9 | −15.4 | −17.0 | rf_gain |
+| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −97.8 | −86.1 | −93.5 | −92.9 | rf_gain |
+| input P1dB, available power (dBm) | ≥ −10 | −5.72 | | −6.16 | | p1db |
 | two-tone IIP3, trimmed code (dBm) | — | +7.63 / +8.07 | | | | two_tone |
 | two-tone IIP3, auxiliary pair off (dBm) | — | +1.58 / +1.61 | | | | two_tone |
 | IIP3 gain of the trim (dB) | ≥ 3 | 6.05 / 6.46 | | | | two_tone |
 | 20 MHz product above the one-tone floor (dB) | ≥ 20 | 32.0 / 31.5 | | | | two_tone |
 | power, CODE = 7, LO running (mW) | ≤ 30 | 19.23 / 19.12 | | | | power |
-| power-down current, LO driven (µA) | ≤ 5 | 0.004 / 0.004 | 0.002 / 0.002 | 0.020 / 0.020 | 0.32 / 0.32 | power_down |
+| power-down current, LO driven (µA) | ≤ 5 | 0.004 / 0.004 | 0.001 / 0.002 | 0.020 / 0.020 | 0.32 / 0.32 | power_down |
 | IF pole (MHz) | ≥ 200 | 275 / 276 | 256 / 256 | 232 / 233 | 290 / 291 | if_band |
 | LO swing ratio after start-up | ≥ 0.9 | 1.12 / 1.12 | 1.17 / 1.17 | 1.12 / 1.12 | 1.08 / 1.09 | startup |
 | VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 5.1 / 4.8 | 5.3 / 5.0 | 4.8 / 4.5 | 5.2 / 4.8 | startup |
@@ -87,44 +91,79 @@ test sweeps' headroom comes from the headroom bench on the schematic core at eve
 pair at least 0.20 V, quad 0.17 V, auxiliary units 0.16 V, follower sinks 0.26 V (all at ss_hot),
 and the load nodes stay at least 0.14 V below VDD with the auxiliary pair swept alone.
 
-Under mismatch (4 fixed-seed samples at tt, extracted core), the trim picked code 4 in every
-sample, with a3/b3 of 3.87, 3.89, 4.01 and 3.99, residues of 0.27, 0.24, 0.15 and 0.16 of a code
-step, and CG of 8.40, 8.32, 8.24 and 8.26 dB (row `cg_mismatch`, at least 3 dB).
+S11, the LO leakage, the LO at IF and the IF offset are read from rf_gain's own one-tone
+transient. The leakage reading holds the transient's numerical floor, so it bounds the leakage
+from above. The LO reaches IFP − IFN at −78.7 dBV (2.4 GHz) and −115.1 dBV (4.8 GHz) at tt, and
+at −80.7 to −77.8 dBV (2.4 GHz) at the other corners. The IF offset without mismatch is −0.009 mV
+at tt, and at ss_cold the reading (−0.32 mV) still holds the output's slow settling. P1dB comes
+from one-tone runs at −9, −7, −5 and −3 dBm against the −25 dBm gain: at tt the gain falls 0.32,
+0.63, 1.21 and 2.14 dB there.
 
-Each block's shortest bench was also run once at the crossings of the specification's ranges (slow
-transistors with low passives, fast with high, fast and hot at low supply, sf and fs), outside CI.
-Every row held there. doc/crossings.rst has the figures, and the two thin margins it found.
+Under mismatch (4 fixed-seed samples at tt, extracted core), the trim picked code 4 in every
+sample, with a3/b3 of 3.86, 3.88, 4.01 and 3.99, residues of 0.28, 0.25, 0.15 and 0.16 of a code
+step, and CG of 8.39, 8.38, 8.29 and 8.25 dB (row `cg_mismatch`, at least 3 dB). The IF offset of
+those samples is +2.19, −9.55, −0.67 and +6.50 mV.
+
+Each block's shortest bench and the model bench were also run at the crossings of the
+specification's ranges (slow transistors with low passives, fast with high, fast and hot at low
+supply, sf and fs), outside CI. Every row of the block benches held there. The model bench gives
+no figure at four crossings, where its back-end block two-tone does not clear its floor by 20 dB,
+and at ff, 1.89 V, 85 C with high passives its optimal code lies two steps above the trim's.
+doc/crossings.rst has the figures and the misses, which signoff/pending also lists.
 
 ### The model
 
 The model (clovane/model.py) takes its transconductors from the test-mode sweeps at each corner
 and sample, with the back end's DC transfer taken out, re-weights each pair's source-node share
 of its cubic at 2f from an AC run, and adds the back end's own product from a block two-tone
-driven by current at X; its LO is a finite-edge square wave from an LO-buffer run. Its noise
-figure is an estimate from .noise with the LO frozen. Figures from the model bench in the same
-CI run of 2026-12-25 (every block run holds the extracted core):
+driven by current at X; its LO is a finite-edge square wave from an LO-buffer run. Over the codes
+it carries the composite sweep's departure from plain superposition in proportion to the code.
+Its noise figure is an estimate from .noise with the LO frozen. Figures from the model bench in
+the same CI run (every block run holds the extracted core):
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +7.59 | +6.72 | +5.67 | +8.47 |
+| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +7.63 | +6.72 | +5.67 | +8.47 |
 | conversion gain (dB) | | 8.50 | 9.85 | 8.17 | 6.72 |
 | SSB noise figure, estimate (dB) | stretch ≤ 14 | 17.8 | 16.1 | 19.0 | 19.4 |
-| back end alone, referred to the input (dBm) | ≥ 13 (project row) | +13.03 | **+11.57** | **+7.99** | +14.09 |
+| back end alone, referred to the input (dBm) | ≥ 13 (project row) | +13.18 | **+11.57** | **+7.99** | +14.09 |
 | model's IIP3-optimal code / trimmed code | within 1 step | 4 / 4 | 4 / 4 | 6 / 5 | 4 / 4 |
+| composite-null rule's code (printed, not used) | | 4 | 4 | 5 | 4 |
 | IM3 slope over the fundamental's | 3 expected | 3.18 | 3.17 | 3.19 | 3.10 |
 
-The model's IIP3 at tt lies 0.04 dB from the extracted two-tone (+7.59 against +7.63 dBm; goal
-`model_iip3_error_db`, at most 2 dB). Under mismatch (8 samples at tt) its IIP3 is +7.14 dBm at
-least and +7.37 dBm on average. The back end misses its +13 dBm budget at ss_cold and ss_hot; that
+The model's IIP3 at tt lies 0.001 dB from the extracted two-tone (+7.63 against +7.63 dBm; goal
+`model_iip3_error_db`, at most 2 dB). Under mismatch (8 samples at tt) its IIP3 is +7.22 dBm at
+least and +7.49 dBm on average. The back end misses its +13 dBm budget at ss_cold and ss_hot; that
 row stays open in signoff/pending with the attempts recorded in doc/records/back_end_ss_hot.md.
 
-Outside CI, `make code_sweep` and `make slope` ran the transistor two-tone at tt
-(doc/records/): the RF-optimal code is 4, the trimmed code, with the RF null between codes at 4.46
-against a3/b3 = 3.92 (the aim of half a step is missed by 0.04 step), and the product rises
-3.17 dB/dB against the fundamental's 0.996 (ratio 3.18; the model reads 3.18). `make
-two_tone_corners` put the transistor two-tone beside the model at every corner: +7.63, +7.32 and
-+8.63 dBm at tt, ss_hot and ff_hot against the model's +7.59, +5.67 and +8.47 dBm; at ss_cold the
-transistor product stood only 14.4 dB above its floor, so that bench gave no figure.
+### Transistor records and the trim rule
+
+Outside CI, the transistor two-tone ran at several codes and at every corner (doc/records/). All
+of these figures come from the extracted core.
+
+| record | result |
+|---|---|
+| `make code_sweep`, tt, codes 0 to 7 | RF-optimal code 4, the trimmed code; RF null at 4.46 against a3/b3 = 3.92 |
+| `make code_sweep CORNER=ss_hot`, codes 0 and 4 to 7 | +1.08, +5.12, +7.32, +8.39 and +5.62 dBm: code 6 beats the trimmed code 5 by 1.07 dB; null at 5.74 against a3/b3 = 4.94 |
+| `make code_sweep CORNER=ff_hot`, codes 3 to 6 | +6.55, +8.63, +8.72 and +6.21 dBm: the trimmed code 4 lies 0.08 dB below code 5; null at 4.52 against 3.85 |
+| `make slope`, tt | the product rises 3.17 dB/dB against the fundamental's 0.996 (ratio 3.18; the model reads 3.18) |
+| `make two_tone_corners` | +7.63, +7.43, +7.32 and +8.63 dBm at tt, ss_cold, ss_hot and ff_hot, against the model's +7.59, +6.72, +5.67 and +8.47 dBm |
+| `make iip2`, −15 dBm tones at 2.46 and 2.50 GHz | IIP2 +52.5 dBm least and ≥ +60.0 dBm median over 8 fixed-seed samples at tt, +43.2 and +53.6 dBm over 4 at ss_hot |
+
+At ss_cold the two-tone's window opens at 150 ns, since the circuit still settles after the LO
+starts at −40 C, and the product then stands 32.7 dB above its floor. At ss_hot the model finds
+the RF-optimal code 6 as the transistors do, but it reads 1.2 to 2.3 dB low at codes 4 to 7:
+the source-node re-weighting leaves about 3e-4 of the fundamental in quadrature there, and at
+code 0 an in-phase excess sits either in the back end's share or in the main pair's RF cubic
+(design notes, items 43 and 44).
+
+A composite-null trim rule (TSEL = 11 sweeps that bracket a3/b3, the code where the composite
+cubic crosses zero, plus a fixed RF offset of 0.2 step) was tried against the best code. It is
+not kept: at ss_hot it picks code 5, as round(a3/b3) does, 1.07 dB below the transistors' code 6,
+and in the model it loses 1.14 dB at ff, 1.89 V, −40 C and 0.95 dB at fs, 1.89 V, 85 C
+(doc/records/trim_rule.md, from the model at the corners and `make crossings`). The trim stays
+round(a3/b3), the model bench prints the rule beside it, and the row on the model's code gap
+stays at one step.
 
 ### The control logic
 
@@ -140,7 +179,7 @@ Each is a patch that signoff applies to a copy. All four are caught in CI: the L
 power-down gate left out (by `pd_current`), one main-pair finger's drain contacts left out (by
 LVS), the TSEL bits swapped in the decode (by `logic_failures`: 16 mismatches), and decoupling
 capacitors on the auxiliary tails' source nodes, which the DC trim passes while the model's
-optimal code moves from 4 to 6 at tt (by `model_code_gap`: 2 steps at tt, ss_cold and ss_hot).
+optimal code moves from 4 to 6 at tt (by `model_code_gap_tt`, the code gap at tt alone: 2 steps).
 
 The datasheet, doc/datasheet.md, gives the pins, modes, test program and every result with its
 run.
@@ -152,13 +191,19 @@ Two commands, on a machine with the kit and tools under `$PDK_ROOT`:
     make tt      # the main job: the whole mixer on transistors at typical (trim, CG, IIP3 trimmed and off, power, the model)
     make test    # the tests, then `signoff run` on each configuration in signoff/, then signoff/pending
 
-`.ci/run`, which runs `make test` in a clean clone, took 1324 s on 8 cores on 2026-12-25 (commit 6d11249).
+`.ci/run` builds everything and runs `make test`. `make test` lets signoff run six bench commands
+at once, each with one ngspice (two_tone with three), so that at most eight simulators share the
+eight cores. In a clean clone with nothing else running (commit 4de4e0f, 2026-12-25, empty HOME),
+it took 980 s of wall time and 4527 s of CPU time (user and system, with every child). The spec
+check took 826 s and the faults 128 s, and the longest bench was p1db at tt (285 s, its five
+one-tone runs one at a time), ahead of two_tone (266 s with its three runs side by side).
 
 `make` alone builds the control logic's netlist (build/clovane_ctrl.spice) and draws the core
 (build/gds/core.gds); both targets do it first, and install the Python packages the project
 imports (numpy, gdstk, matplotlib) and pytest. `make crossings` runs the crossings outside CI and
-rewrites doc/crossings.rst; `make code_sweep`, `make slope` and `make two_tone_corners` write the
-transistor records in doc/records; `make flow` runs the logic's flow alone; `make plots` draws the
+rewrites doc/crossings.rst; `make code_sweep` (CORNER and CODES narrow it), `make slope`, `make two_tone_corners` and `make iip2` write
+the transistor records in doc/records, and `make trim_rule` the model's record of the
+composite-null rule; `make flow` runs the logic's flow alone; `make plots` draws the
 layout picture and the datasheet's plots from the last whole run.
 
 ## Sign-off

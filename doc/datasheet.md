@@ -157,7 +157,9 @@ The trim refuses the part, and gives no code, when any of these holds.
 | points, span, input | fewer than 21 points, a sweep short of ±60 mV by more than 10%, or a missing or garbled file |
 
 The [test program](test_program.md) gives the full procedure and the command line of
-`clovane/trim.py`, which implements it.
+`clovane/trim.py`, which implements it. A composite-null rule was also tried as step 3 and not
+kept, since at ss_hot it picks the same code 5 as round(a3/b3), 1.07 dB below the transistors'
+code 6 (doc/records/trim_rule.md). Store round(a3/b3).
 
 ## Control logic
 
@@ -285,19 +287,20 @@ extraction in every block run).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner, stretch ≥ 0 | +7.59 | +6.72 | +5.67 | +8.47 | model |
+| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner, stretch ≥ 0 | +7.63 | +6.72 | +5.67 | +8.47 | model |
 | conversion gain, trimmed code (dB) | | 8.50 | 9.85 | 8.17 | 6.72 | model |
 | SSB noise figure, estimate (dB) | stretch ≤ 14 | 17.8 | 16.1 | 19.0 | 19.4 | model |
-| back-end IIP3, referred to the input (dBm) | ≥ 13 | +13.03 | +11.57 | +7.99 | +14.09 | model |
+| back-end IIP3, referred to the input (dBm) | ≥ 13 | +13.18 | +11.57 | +7.99 | +14.09 | model |
 | trimmed code (a3/b3) | | 4 (3.92) | 4 (3.67) | 5 (4.94) | 4 (3.85) | model |
 | model's IIP3-optimal code | within 1 of the trimmed code | 4 | 4 | 6 | 4 | model |
+| composite-null rule's code, printed and not used | | 4 | 4 | 5 | 4 | model |
 | IM3 slope over the fundamental's, −35 to −20 dBm | 3 expected | 3.18 | 3.17 | 3.19 | 3.10 | model |
 | LO edge, mean 0 to 100 % (ps) | | 59 | 73 | 76 | 53 | model |
 
-Under mismatch (8 fixed-seed samples at tt, same run) the model's IIP3 is +7.14 dBm at least and
-+7.37 dBm on average, CG 8.40 to 8.62 dB and NF 17.8 to 17.9 dB, and the trim and the model pick
-code 4 in every sample. The model's IIP3 at tt lies 0.04 dB from the extracted core's two-tone
-(+7.59 against +7.63 dBm, goal model_iip3_error_db, at most 2 dB).
+Under mismatch (8 fixed-seed samples at tt, same run) the model's IIP3 is +7.22 dBm at least and
++7.49 dBm on average, CG 8.38 to 8.59 dB and NF 17.8 to 17.9 dB, and the trim and the model pick
+code 4 in every sample. The model's IIP3 at tt lies 0.001 dB from the extracted core's two-tone
+(+7.63 against +7.63 dBm, goal model_iip3_error_db, at most 2 dB).
 
 The back end misses its +13 dBm budget at ss_cold and ss_hot. At ss_hot the quad has little
 headroom under the loads. The trimmed mixer still holds +5.67 dBm there, and
@@ -334,22 +337,23 @@ block schematic, at the trimmed code, with no mismatch unless the table says so.
 leakage, the LO at IF and the offset are read from rf_gain's own one-tone transient (−25 dBm
 available at 2.440 GHz, 25 ns window from 15 ns), so they cost no extra run.
 
-Runs: `signoff sim signoff/clovane.toml rf_gain --corner tt --samples 0` and the same at ss_hot,
-`signoff sim signoff/clovane.toml p1db --corner tt --samples 0` and the same at ss_hot, and
-`make iip2` (doc/records/iip2.md), all on 2026-12-25. CI runs rf_gain, and so the S11 and
-leakage rows, at every corner, and p1db at tt and ss_hot. ss_cold and ff_hot were not run for
-this table.
+Runs: the CI run of 2026-12-25 (`signoff run signoff/clovane.toml`, commit 4de4e0f) for rf_gain
+at every corner and p1db at tt and ss_hot, and `make iip2` (doc/records/iip2.md) for IIP2.
 
-| figure | limit | tt | ss_hot | bench |
-|---|---|---|---|---|
-| S11 at 2.44 GHz, 100 Ω differential reference (dB) | ≤ −10 | −17.0 | −15.4 | rf_gain |
-| LO power into the source at the RF pins, 2.400 GHz (dBm) | ≤ −60 | −97.8 | −93.5 | rf_gain |
-| LO at IFP − IFN, 2.4 GHz (dBV) | | −78.7 | −80.7 | rf_gain |
-| LO at IFP − IFN, 4.8 GHz (dBV) | | −115.1 | −107.8 | rf_gain |
-| DC offset at IFP − IFN (mV) | | −0.009 | −0.053 | rf_gain |
-| input P1dB, available power (dBm) | ≥ −10 | −5.72 | −6.16 | p1db |
-| IIP2, least of 8 (tt) and 4 (ss_hot) mismatch samples (dBm) | | +52.5 | +43.2 | iip2 |
-| IIP2, median of the same samples (dBm) | | ≥ +60.0 | +53.6 | iip2 |
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| S11 at 2.44 GHz, 100 Ω differential reference (dB) | ≤ −10 | −17.0 | −15.9 | −15.4 | −17.0 | rf_gain |
+| LO power into the source at the RF pins, 2.400 GHz (dBm) | ≤ −60 | −97.8 | −86.1 | −93.5 | −92.9 | rf_gain |
+| LO at IFP − IFN, 2.4 GHz (dBV) | | −78.7 | −80.3 | −80.7 | −77.8 | rf_gain |
+| LO at IFP − IFN, 4.8 GHz (dBV) | | −115.1 | −88.7 | −107.8 | −119.4 | rf_gain |
+| DC offset at IFP − IFN, no mismatch (mV) | | −0.009 | −0.32 | −0.053 | −0.013 | rf_gain |
+| input P1dB, available power (dBm) | ≥ −10 | −5.72 | | −6.16 | | p1db |
+| IIP2, least of 8 (tt) and 4 (ss_hot) mismatch samples (dBm) | | +52.5 | | +43.2 | | iip2 |
+| IIP2, median of the same samples (dBm) | | ≥ +60.0 | | +53.6 | | iip2 |
+
+Under mismatch (the 4 fixed-seed rf_gain samples at tt of the same CI run) the DC offset at
+IFP − IFN is +2.19, −9.55, −0.67 and +6.50 mV. At ss_cold the window from 15 ns still holds the
+output's slow settling after the LO starts, so the offset and the 4.8 GHz figure there read high.
 
 S11 is the reflection into the RF pins from the phasors of the pin voltage and the source current
 at 2.44 GHz, with the LO running. The LO leakage is the 2.400 GHz power that the pins deliver
@@ -359,7 +363,8 @@ so it is the design's systematic part only.
 
 P1dB is the available power at which the conversion gain falls 1 dB below its −25 dBm value,
 interpolated between one-tone runs at −9, −7, −5 and −3 dBm. The p1db bench starts its window at
-10 ns, so its gains differ from rf_gain's by up to 0.01 dB. The gain falls 0.32, 0.63, 1.21 and
+10 ns, so its gains differ from rf_gain's by up to 0.01 dB. CI runs its one-tone runs one at a
+time; outside CI, CLOVANE_NGSPICE sets how many run side by side. The gain falls 0.32, 0.63, 1.21 and
 2.14 dB at those powers at tt.
 
 IIP2 comes from two tones of −15 dBm available at 2.460 and 2.500 GHz, as P_avail + P(60 MHz)
