@@ -3,39 +3,21 @@
 from concurrent.futures import ThreadPoolExecutor
 
 from clovane import measure
-from clovane.bench import run_bench, BenchError, Runner, emf_peak, emit, pins, side_by_side
+from clovane.bench import run_bench, Runner, emf_peak, emit, rf_tones, side_by_side
 
 P_AVAIL = -15.0
 F1, F2, F_LO = 2.460e9, 2.500e9, 2.400e9
 F_FUND, F_IM2 = F1 - F_LO, F2 - F1  # 60 MHz, 40 MHz
 # Read from 100 ns, as the IIP3 bench does. From 25 ns the IF output was still settling, and the
 # one-tone floor at 40 MHz stood near -86 dBc in most tt samples.
-T_START, T_LEN, T_STOP = 100e-9, 50e-9, 150e-9
+T_START, T_LEN = 100e-9, 50e-9
 C_BENCH = 1e-12
 FLOOR_MARGIN_DB = 20.0
 R_LOAD = 10e3  # the fixture's differential IF load
 
 
 def if_tones(r, name, code, a1, a2):
-    control = "\n".join([
-        "save v(ifp) v(ifn) v(rfp) v(rfn)",
-        f"tran 1p {T_STOP:.4g} 0 2p",
-        "let vif = v(ifp) - v(ifn)",
-        "let vrf = v(rfp) - v(rfn)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.dat vif vrf",
-    ])
-    params = (pins(tm=0, code=code)
-              + f"\n.param vsw_v=0 a1={a1:.6g} f1={F1:.6g} a2={a2:.6g} f2={F2:.6g}")
-    r.run(name, params, control)
-    t = r.table(f"{name}.dat")
-    time = t[next(iter(t))]
-    v_rf = abs(measure.tone(time, t["vrf"], F1, T_START, T_LEN))
-    if not 0.5 * a1 < v_rf < 1.5 * a1:
-        raise BenchError(f"{name}: RF at the pins is {v_rf:.4g} V peak, not about {a1:.4g} V")
-    fund, im2 = measure.tone(time, t["vif"], [F_FUND, F_IM2], T_START, T_LEN)
-    return complex(fund), complex(im2)
+    return rf_tones(r, name, code, a1, a2, F1, F2, (F_FUND, F_IM2), T_START, T_LEN)
 
 
 def main():

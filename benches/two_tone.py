@@ -5,7 +5,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 
 from clovane import measure
-from clovane.bench import run_bench, BenchError, Runner, emf_peak, emit, env, pins, side_by_side
+from clovane.bench import run_bench, BenchError, Runner, emf_peak, emit, env, rf_tones, side_by_side
 
 P_AVAIL = -25.0
 F1, F2, F_LO = 2.440e9, 2.460e9, 2.400e9
@@ -32,24 +32,7 @@ def window_start(temp_c):
 
 
 def if_tones(r, name, t_start, code, a1, a2):
-    control = "\n".join([
-        "save v(ifp) v(ifn) v(rfp) v(rfn)",
-        f"tran 1p {t_start + T_LEN:.4g} 0 2p",
-        "let vif = v(ifp) - v(ifn)",
-        "let vrf = v(rfp) - v(rfn)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.dat vif vrf",
-    ])
-    params = pins(tm=0, code=code) + f"\n.param vsw_v=0 a1={a1:.6g} f1={F1:.6g} a2={a2:.6g} f2={F2:.6g}"
-    r.run(name, params, control)
-    t = r.table(f"{name}.dat")
-    time = t[next(iter(t))]
-    v_rf = abs(measure.tone(time, t["vrf"], F1, t_start, T_LEN))
-    if not 0.5 * a1 < v_rf < 1.5 * a1:
-        raise BenchError(f"{name}: RF at the pins is {v_rf:.4g} V peak, not about {a1:.4g} V")
-    fund, im3 = measure.tone(time, t["vif"], [F_FUND, F_IM3], t_start, T_LEN)
-    return complex(fund), complex(im3)
+    return rf_tones(r, name, code, a1, a2, F1, F2, (F_FUND, F_IM3), t_start, T_LEN)
 
 
 def floor_refusal(margin, where):

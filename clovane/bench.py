@@ -431,6 +431,30 @@ def read_one_tone(path, name, emf, start=ONE_TONE_START):
     return OneTone(name, measure.read_table(path, ONE_TONE_COLUMNS), emf, start)
 
 
+def rf_tones(runner, name, code, a1, a2, f1, f2, f_out, t_start, t_len):
+    """Two RF tones (peak EMF a1 at f1 and a2 at f2 a side) at CODE in normal mode: the IF's
+    complex amplitudes at each frequency of f_out over [t_start, t_start + t_len)."""
+    control = "\n".join([
+        "save v(ifp) v(ifn) v(rfp) v(rfn)",
+        f"tran 1p {t_start + t_len:.4g} 0 2p",
+        "let vif = v(ifp) - v(ifn)",
+        "let vrf = v(rfp) - v(rfn)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.dat vif vrf",
+    ])
+    params = pins(tm=0, code=code) + f"\n.param vsw_v=0 a1={a1:.6g} f1={f1:.6g} a2={a2:.6g} f2={f2:.6g}"
+    runner.run(name, params, control)
+    t = runner.table(f"{name}.dat")
+    time = t[next(iter(t))]
+
+    # the first tone must reach the pins
+    v_rf = abs(measure.tone(time, t["vrf"], f1, t_start, t_len))
+    if not 0.5 * a1 < v_rf < 1.5 * a1:
+        raise BenchError(f"{name}: RF at the pins is {v_rf:.4g} V peak, not about {a1:.4g} V")
+    return tuple(complex(a) for a in measure.tone(time, t["vif"], list(f_out), t_start, t_len))
+
+
 def emit(figures):
     """Print figures as signoff reads them: one `name = number` a line."""
     for name, value in figures.items():

@@ -115,6 +115,22 @@ def read_table(path, columns=None, min_rows=2):
 _MAX_GRID = 20_000_000
 
 
+def waveform(t, y):
+    """t and y as float arrays, refusing what no transient gives: unequal or not 1-D, fewer than 2
+    points, NaN or inf, time not strictly increasing."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape:
+        raise MeasureError(f"t and y must be 1-D and of equal length ({t.shape} vs {y.shape})")
+    if t.size < 2:
+        raise MeasureError("fewer than 2 time points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError("t or y holds NaN or inf")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time points must be strictly increasing")
+    return t, y
+
+
 def tone(t, y, f, t_start, t_len, dt=1e-12):
     """Complex peak amplitude of the component of y(t) at frequency f.
 
@@ -130,17 +146,8 @@ def tone(t, y, f, t_start, t_len, dt=1e-12):
 
     f: a positive frequency (returns a complex) or a sequence of them (returns an array).
     """
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
+    t, y = waveform(t, y)
     freqs = np.atleast_1d(np.asarray(f, dtype=float))
-    if t.ndim != 1 or t.shape != y.shape:
-        raise MeasureError(f"t and y must be 1-D and of equal length ({t.shape} vs {y.shape})")
-    if t.size < 2:
-        raise MeasureError("fewer than 2 time points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise MeasureError("t or y holds NaN or inf")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time points must be strictly increasing")
     if freqs.size == 0 or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
         raise MeasureError(f"frequencies must be positive and finite, got {f!r}")
     if not (math.isfinite(t_len) and t_len > 0 and math.isfinite(t_start)):
@@ -266,12 +273,7 @@ def edges(t, v, period, t_start, periods):
     not cover, a swing under 10 % of the high level, and a period without exactly one rising
     and one falling crossing of each threshold.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasureError("t and v must be 1-D, of equal length, with at least 2 points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("t or v holds NaN or inf")
+    t, v = waveform(t, v)
     if not (isinstance(periods, (int, np.integer)) and periods >= 1 and period > 0):
         raise MeasureError(f"need a positive period and a whole number of periods, got "
                            f"{period!r}, {periods!r}")
@@ -324,14 +326,7 @@ def window_mean(t, y, t_start, t_len):
     """Mean of y(t) over [t_start, t_start + t_len], by the trapezoid rule on the transient's own
     points, with y linearly interpolated at the window's ends. Refuses a window the data do not
     cover."""
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
-        raise MeasureError("t and y must be 1-D, of equal length, with at least 2 points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise MeasureError("t or y holds NaN or inf")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time points must be strictly increasing")
+    t, y = waveform(t, y)
     if not (math.isfinite(t_start) and math.isfinite(t_len) and t_len > 0):
         raise MeasureError(f"window length must be positive, got {t_len!r}")
     t_end = t_start + t_len
