@@ -336,8 +336,17 @@ def main():
     if_phase = (t_if[20e6] / abs(t_if[20e6])) / (t_if[40e6] / abs(t_if[40e6]))
     tones = model.BackEndTones(i_tone, im3_be / fund_be)
     k_rf = noise["k_rf"]
-    nodes = (main_node,) + tuple(n for j, n in enumerate(units) if (code >> j) & 1)
-    chain = model.Chain(g["both"], nodes, k_rf, tones, if_phase)
+
+    def code_chain(k, g_k):
+        return model.Chain(g_k, model.code_nodes(k, main_node, units), k_rf, tones, if_phase)
+
+    # a composite sweep's chain, with the back end taken out at the trimmed code's bias, which one
+    # code step moves by a unit's current
+    def swept_chain(k, table):
+        return code_chain(k, model.transconductor(table["vin"], table["atbp"] - table["atbn"],
+                                                  be["both"]))
+
+    chain = code_chain(code, g["both"])
     chains = {k: model.at_code(k, g["main"], g["aux"], main_node, units, k_rf, tones, if_phase,
                                composite=(code, g["both"]))
               for k in model.CODES}
@@ -405,13 +414,6 @@ def main():
         figures[f"iip3_code{k}_dbm"] = ch.iip3_dbm(P_AVAIL)
         figures[f"cg_code{k}_db"] = cg(ch.c[1])
         figures[f"nf_code{k}_db"] = nf(k)
-    # the composite sweep at another code, with the back end taken out at the trimmed code's
-    # bias, which one code step moves by a unit's current
-    def swept_chain(k, table):
-        g_k = model.transconductor(table["vin"], table["atbp"] - table["atbn"], be["both"])
-        nodes_k = (main_node,) + tuple(n for j, n in enumerate(units) if (k >> j) & 1)
-        return model.Chain(g_k, nodes_k, k_rf, tones, if_phase)
-
     print("model: composite-null rule", flush=True)
     figures.update(rule_figures(r, pick, chains, {k: job.result() for k, job in pair.items()},
                                 swept_chain))

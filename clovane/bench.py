@@ -346,6 +346,18 @@ def headroom(kind, tables):
     return min(values)
 
 
+def check_pins(name, v_rf, emf):
+    """v_rf, the differential peak at the RF pins, if it is about the EMF a side.
+
+    The pins see about half the differential EMF (2 emf) across the 100 ohm termination, less the
+    input capacitance's share: a reading far from that means the tone did not reach the mixer.
+    """
+    if not 0.5 * emf < v_rf < 1.5 * emf:
+        raise BenchError(f"{name}: RF at the pins is {v_rf:.4g} V peak, not about {emf:.4g} V: "
+                         "the tone did not reach the mixer")
+    return v_rf
+
+
 # One tone at the RF pins, read for CG and, from the same run, the port's own figures
 F_RF = 2.440e9
 ONE_TONE_START, ONE_TONE_LEN, ONE_TONE_STOP = 15e-9, 25e-9, 40e-9
@@ -372,12 +384,7 @@ class OneTone:
     def cg_db(self):
         """CG from the IF tone against the RF tone at the pins, both differential."""
         v_if = abs(self.phasor("vif", F_RF - F_LO))
-        v_rf = abs(self.phasor("vrf", F_RF))
-        # The pins see about half the differential EMF (2 emf) across the 100 ohm termination,
-        # less the input capacitance's share: a reading far from that is no conversion gain.
-        if not 0.5 * self.emf < v_rf < 1.5 * self.emf:
-            raise BenchError(f"{self.name}: RF at the pins is {v_rf:.4g} V peak, not about "
-                             f"{self.emf:.4g} V: the tone did not reach the mixer")
+        v_rf = check_pins(self.name, abs(self.phasor("vrf", F_RF)), self.emf)
         return measure.db20(v_if / v_rf)
 
     def port(self, f):
@@ -448,10 +455,7 @@ def rf_tones(runner, name, code, a1, a2, f1, f2, f_out, t_start, t_len):
     t = runner.table(f"{name}.dat")
     time = t[next(iter(t))]
 
-    # the first tone must reach the pins
-    v_rf = abs(measure.tone(time, t["vrf"], f1, t_start, t_len))
-    if not 0.5 * a1 < v_rf < 1.5 * a1:
-        raise BenchError(f"{name}: RF at the pins is {v_rf:.4g} V peak, not about {a1:.4g} V")
+    check_pins(name, abs(measure.tone(time, t["vrf"], f1, t_start, t_len)), a1)
     return tuple(complex(a) for a in measure.tone(time, t["vif"], list(f_out), t_start, t_len))
 
 

@@ -213,8 +213,12 @@ def at_code(code, main, aux7, main_node, unit_nodes, k_in, back_end, if_phase=1.
         _finite("composite polynomial", c_k)
         if k_c > 0:
             c = c + code / k_c * (c_k - main - k_c / 7.0 * aux7)
-    nodes = (main_node,) + tuple(n for j, n in enumerate(unit_nodes) if (int(code) >> j) & 1)
-    return Chain(c, nodes, k_in, back_end, if_phase)
+    return Chain(c, code_nodes(code, main_node, unit_nodes), k_in, back_end, if_phase)
+
+
+def code_nodes(code, main_node, unit_nodes):
+    """The source nodes that conduct at a code: the main pair's and each enabled segment's."""
+    return (main_node,) + tuple(n for j, n in enumerate(unit_nodes) if (int(code) >> j) & 1)
 
 
 def best_code(chains):
