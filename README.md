@@ -147,7 +147,7 @@ of these figures come from the extracted core.
 | `make code_sweep CORNER=ss_hot`, codes 0 and 4 to 7 | +1.08, +5.12, +7.32, +8.39 and +5.62 dBm: code 6 beats the trimmed code 5 by 1.07 dB; null at 5.74 against a3/b3 = 4.94 |
 | `make code_sweep CORNER=ff_hot`, codes 3 to 6 | +6.55, +8.63, +8.72 and +6.21 dBm: the trimmed code 4 lies 0.08 dB below code 5; null at 4.52 against 3.85 |
 | `make slope`, tt | the product rises 3.17 dB/dB against the fundamental's 0.996 (ratio 3.18; the model reads 3.18) |
-| `make two_tone_corners` | +7.63, +7.43, +7.32 and +8.63 dBm at tt, ss_cold, ss_hot and ff_hot, against the model's +7.59, +6.72, +5.67 and +8.47 dBm |
+| `make two_tone_corners` | +7.63, +7.43, +7.32 and +8.63 dBm at tt, ss_cold, ss_hot and ff_hot, against the model's +7.59, +6.72, +5.67 and +8.47 dBm in the same record (its model runs read the back end from 80 ns; CI's reads +7.63 at tt) |
 | `make iip2`, −15 dBm tones at 2.46 and 2.50 GHz | IIP2 +52.5 dBm least and ≥ +60.0 dBm median over 8 fixed-seed samples at tt, +43.2 and +53.6 dBm over 4 at ss_hot |
 
 At ss_cold the two-tone's window opens at 150 ns, since the circuit still settles after the LO
