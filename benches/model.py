@@ -3,10 +3,11 @@
 import json
 import math
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from clovane import measure, model, trim
+from clovane import measure, model, noise, trim
 from clovane.bench import BenchError, Runner, emit, enables, env, pins, run_bench, side_by_side
 
 F_LO, F1, F2 = 2.400e9, 2.440e9, 2.460e9
@@ -25,9 +26,8 @@ LO_PERIODS = 10
 FLOOR_MARGIN_DB = 20.0
 WORKERS = 4
 WRITE = "set wr_singlescale\nset wr_vecnames"
-# .noise from the IF up to where the pairs' flicker has died out; the first point is the IF
-NOISE_SWEEP = "dec 5 40e6 640e6"
-NOISE_POINTS = 7
+# .noise from the IF up, the first point the IF; the summary count splits it device by device
+NOISE_SWEEP = "dec 5 40e6 640e6 1"
 
 
 def x_drive(icm, idc=0.0, it1=0.0, it2=0.0):
@@ -94,13 +94,10 @@ def bias_curves(r):
 
 
 def back_end(r, icm):
-    """The back end's DC transfer at each sweep's bias; at the trimmed code's, its X-to-IF
-    transfer and its own output noise. icm: {sweep: (current a side, bleeds on, differential
-    current span)}."""
+    """The back end's DC transfer at each sweep's bias, and its X-to-IF transfer at the trimmed
+    code's. icm: {sweep: (current a side, bleeds on, differential current span)}."""
     i_both = icm["both"][0]
-    # noise first: a save list leaves the noise analysis nothing to write
-    control = ["alter @idf[acmag] = 1", f"noise v(ifp,ifn) idf {NOISE_SWEEP}", "setplot noise1",
-               WRITE, "wrdata be_noise.dat onoise_spectrum", "ac lin 3 20e6 60e6",
+    control = ["alter @idf[acmag] = 1", WRITE, "ac lin 3 20e6 60e6",
                "let tr = real(v(ifp) - v(ifn))", "let ti = imag(v(ifp) - v(ifn))",
                "wrdata be_ac.dat tr ti", "save v(atbp) v(atbn)"]
     for name, (i, bleed, span_d) in icm.items():
@@ -117,10 +114,6 @@ def back_end(r, icm):
     ac = measure.read_table(r.dir / "be_ac.dat", columns=["tr", "ti"], min_rows=3)
     # per differential X current: i_d = 2 idf
     out["t_if"] = dict(zip((20e6, 40e6, 60e6), (ac["tr"] + 1j * ac["ti"]) / 2))
-    nz = measure.read_table(r.dir / "be_noise.dat", columns=["onoise_spectrum"],
-                            min_rows=NOISE_POINTS)
-    out["noise_freqs"] = nz[next(iter(nz))]
-    out["s_back_end"] = nz["onoise_spectrum"] ** 2
     return out
 
 
@@ -169,28 +162,29 @@ def impedance(z, f):
 
 
 def noise_runs(r, code):
-    """Output density at the IF and gain from the EMF with the LO frozen (test mode) at the
-    trimmed code, main pair alone and code 7; the input divider at 40 MHz and 2.44 GHz."""
+    """Output density at the IF by block and gain from the EMF with the LO frozen (test mode) at
+    the trimmed code, main pair alone and code 7; the input divider at 40 MHz and 2.44 GHz."""
     runs = {"trim": (3, code), "main": (1, 0), "seven": (3, 7)}
-    control = [WRITE, "alter @vsw[acmag] = 1"]
+    control = [WRITE, "set filetype=ascii", "alter @vsw[acmag] = 1"]
     for i, (name, (tsel, k)) in enumerate(runs.items()):
         levels = {"vtsel1": tsel >> 1, "vtsel0": tsel & 1, "vcode2": (k >> 2) & 1,
                   "vcode1": (k >> 1) & 1, "vcode0": k & 1}
         control += [f"alter @{src}[dc] = {v * r.vdd:.6g}" for src, v in levels.items()]
         # each .noise leaves a spectrum plot and a totals plot: noise1, noise3, ... are spectra
         control += [f"noise v(ifp,ifn) vsw {NOISE_SWEEP}", f"setplot noise{2 * i + 1}",
-                    f"wrdata noise_{name}.dat onoise_spectrum inoise_spectrum"]
+                    f"write noise_{name}.raw"]
     control += ["ac lin 3 40e6 2.44e9", "let kr = real(v(rfp) - v(rfn))",
                 "let ki = imag(v(rfp) - v(rfn))", "wrdata k_in.dat kr ki"]
     r.run("noise", pins(tm=1, tsel=3, code=code) + "\n.param vsw_v=0", "\n".join(control))
+    roles = noise.core_roles(Path(env("SIGNOFF_NETLIST")).read_text())
     out = {}
     for name, (_, k) in runs.items():
-        t = measure.read_table(r.dir / f"noise_{name}.dat",
-                               columns=["onoise_spectrum", "inoise_spectrum"],
-                               min_rows=NOISE_POINTS)
-        density, inp = t["onoise_spectrum"], t["inoise_spectrum"]
-        out[name] = {"code": k, "freqs": t[next(iter(t))], "s_out": density**2,
-                     "gain_emf": density / inp}
+        vectors = noise.read_raw(r.dir / f"noise_{name}.raw")
+        if not abs(vectors["frequency"][0] / F_IF - 1) < 1e-6:
+            raise BenchError(f"noise run {name} starts at {vectors['frequency'][0]:.4g} Hz, "
+                             f"not at the IF")
+        gain = vectors["onoise_spectrum"][0] / vectors["inoise_spectrum"][0]
+        out[name] = {"code": k, "groups": noise.group_noise(vectors, roles), "gain_emf": gain}
     k = measure.read_table(r.dir / "k_in.dat", columns=["kr", "ki"], min_rows=3)
     out["k_if"], out["k_rf"] = (complex(k["kr"][i], k["ki"][i]) for i in (0, 2))
     return out
@@ -240,6 +234,19 @@ def back_end_tones(r, name, icm, i_tone, it2, t_settle):
 
 
 # ---- the model ----------------------------------------------------------------------------
+
+def print_noise_table(table):
+    """Each block's share of the IF noise as the estimate counts it, referred to the EMF."""
+    total = sum(t + f for t, f, _ in table.values())
+    print("model: IF noise by block, referred to the EMF (1e-18 V^2/Hz; LO frozen, trimmed "
+          "code)", flush=True)
+    print(f"model: {'block':16s} {'thermal':>8s} {'1/f':>8s} {'share':>6s} {'1/f left out':>12s}",
+          flush=True)
+    for group, (thermal, flicker, dropped) in table.items():
+        print(f"model: {group:16s} {1e18 * thermal:8.2f} {1e18 * flicker:8.2f} "
+              f"{100 * (thermal + flicker) / total:5.1f}% {1e18 * dropped:12.2f}", flush=True)
+    print(f"model: {'total':16s} {1e18 * total:17.2f}", flush=True)
+
 
 def source_node(name, table, column, gm, z, sign):
     s2 = float(measure.fit_poly(table["vin"], table[column], 4)[2])
@@ -311,7 +318,7 @@ def main():
              "be": pool.submit(back_end, r, icm),
              "steer": pool.submit(steering, r, i_both, lo_cross)}
     be, (vd, s_curve) = later["be"].result(), later["steer"].result()
-    z, noise = jobs["z"].result(), jobs["noise"].result()
+    z, static = jobs["z"].result(), jobs["noise"].result()
     i_tone, fund_be, im3_be = later["tones"].result()
     _, _, floor_be = later["floor"].result()
     pool.shutdown()
@@ -335,7 +342,7 @@ def main():
     t_if = be["t_if"]
     if_phase = (t_if[20e6] / abs(t_if[20e6])) / (t_if[40e6] / abs(t_if[40e6]))
     tones = model.BackEndTones(i_tone, im3_be / fund_be)
-    k_rf = noise["k_rf"]
+    k_rf = static["k_rf"]
 
     def code_chain(k, g_k):
         return model.Chain(g_k, model.code_nodes(k, main_node, units), k_rf, tones, if_phase)
@@ -362,25 +369,26 @@ def main():
     def cg(c1):
         return model.conversion_gain_db(c1, abs(h_x), conv, abs(t_if[40e6]))
 
-    # noise, an estimate: LO frozen, front taken at its thermal level, folded by s(t)
-    s_be = be["s_back_end"]
-    e_in = model.termination_density(noise["k_if"], temp)
-    runs = {}
+    # noise, an estimate: LO frozen; the blocks before the quad by their thermal part, folded by
+    # s(t); the quad and the back end whole
+    e_in = model.termination_density(static["k_if"], temp)
+    runs, splits = {}, {}
     for name in ("main", "trim", "seven"):
-        n = noise[name]
-        if not np.allclose(n["freqs"], be["noise_freqs"]):
-            raise BenchError("noise runs at different frequencies")
-        front = model.white_front(n["freqs"], model.front_density(n["s_out"], s_be,
-                                                                  n["gain_emf"], temp))
-        runs[name] = (n["code"], abs(chains[n["code"]].c[1]), n["gain_emf"][0], front)
+        n = static[name]
+        splits[name] = model.NoiseSplit.from_groups(n["groups"])
+        runs[name] = (n["code"], abs(chains[n["code"]].c[1]), n["gain_emf"],
+                      splits[name].front / n["gain_emf"] ** 2)
     fit = model.FrontNoise.fit(list(runs.values()), e_in)
+    s_be = splits["trim"].back_end
 
     def nf(k):
         c1 = chains[k].c[1]
-        return model.nf_ssb_db(fit.density(k, c1), s_be[0], fit.gain(c1), conv, mean_square)
+        return model.nf_ssb_db(fit.density(k, c1), s_be, fit.gain(c1), conv, mean_square)
 
     _, _, gain_trim, front_trim = runs["trim"]
-    nf_trim = model.nf_ssb_db(front_trim, s_be[0], gain_trim, conv, mean_square)
+    nf_trim = model.nf_ssb_db(front_trim, s_be, gain_trim, conv, mean_square)
+    table = model.noise_table(static["trim"]["groups"], gain_trim, mean_square)
+    print_noise_table(table)
     fund_slope, im3_slope = chain.im3_slope()
     h_s = main_node.h_2f
 
@@ -389,7 +397,8 @@ def main():
         "cg_db": cg(g["both"][1]),
         "nf_ssb_db": nf_trim,
         "nf_front_nv": 1e9 * math.sqrt(front_trim),
-        "nf_back_end_nv": 1e9 * math.sqrt(s_be[0]) / gain_trim,
+        "nf_back_end_nv": 1e9 * math.sqrt(s_be) / gain_trim,
+        "nf_dropped_flicker_nv": 1e9 * math.sqrt(splits["trim"].dropped) / gain_trim,
         "back_end_iip3_dbm": chain.back_end_iip3_dbm(P_AVAIL),
         "back_end_floor_margin_db": margin,
         "code": code,
@@ -410,6 +419,10 @@ def main():
         "gm_main_ms": 1e3 * gm_main,
         "a3_over_b3_model": float(g["main"][3]) / (-float(g["aux"][3]) / 7),
     }
+    for group, row in table.items():
+        slug = group.lower().replace(" ", "_")
+        figures[f"noise_{slug}_thermal"] = 1e18 * row[0]
+        figures[f"noise_{slug}_flicker"] = 1e18 * row[1]
     for k, ch in chains.items():
         figures[f"iip3_code{k}_dbm"] = ch.iip3_dbm(P_AVAIL)
         figures[f"cg_code{k}_db"] = cg(ch.c[1])
@@ -417,8 +430,9 @@ def main():
     print("model: composite-null rule", flush=True)
     figures.update(rule_figures(r, pick, chains, {k: job.result() for k, job in pair.items()},
                                 swept_chain))
-    print("model: NF is an estimate from .noise with the LO frozen, folded by the LO's "
-          "switching function", flush=True)
+    print("model: NF is an estimate from .noise with the LO frozen: the termination, pairs and "
+          "tails count by their thermal noise, folded by the LO's switching function; the quad "
+          "and the blocks after it count whole, flicker included", flush=True)
     emit(figures)
     (r.dir / "model.json").write_text(json.dumps(figures, indent=1))
 

@@ -295,42 +295,63 @@ def conversion_gain_db(c1, share_x, conv, z_if):
 
 # ---- noise, with the LO frozen, folded as a switching mixer folds it -------------------------
 
-def front_density(s_static, s_back_end, gain_emf, temp_c):
-    """What the stage before the quad adds, referred to the EMF, V^2/Hz, at each frequency.
+# Blocks before the quad: their noise reaches the IF through the switches, so it folds from every
+# LO harmonic, and their flicker leaves the IF band, since s(t) has no DC part. The source is
+# counted apart, at T0.
+FOLDED = ("termination", "main pair", "auxiliary units", "tails")
 
-    s_static: the chain's output density with the LO frozen; s_back_end: the back end's alone
-    (pairs off, biased by noiseless current); gain_emf: |V_IF / EMF|. The source's own density
-    at the circuit's temperature is taken out.
+
+@dataclass(frozen=True)
+class NoiseSplit:
+    """The static run's IF output density as the estimate counts it, V^2/Hz.
+
+    front: the thermal part of the blocks before the quad (FOLDED); back_end: the whole density
+    of the quad and every block after it, flicker included; dropped: the flicker of FOLDED.
     """
-    s_static, s_back_end, gain_emf = (np.atleast_1d(np.asarray(x, dtype=float))
-                                      for x in (s_static, s_back_end, gain_emf))
-    _finite("noise densities", s_static, s_back_end, gain_emf)
-    front = (s_static - s_back_end) / gain_emf**2 - source_density(1.0, temp_c + 273.15)
-    if np.any(front < 0):
-        raise ModelError("the chain's density is below the back end's and the source's")
-    return front
+
+    front: float
+    back_end: float
+    dropped: float
+
+    @classmethod
+    def from_groups(cls, groups):
+        """groups: {block: GroupNoise} of one static run, the source among them."""
+        missing = set(FOLDED) - set(groups)
+        if missing or "source" not in groups:
+            raise ModelError(f"noise groups lack {sorted(missing | ({'source'} - set(groups)))}")
+        _finite("noise groups", *[(g.thermal, g.flicker) for g in groups.values()])
+        if any(g.thermal < 0 or g.flicker < 0 for g in groups.values()):
+            raise ModelError("a block's noise density is negative")
+        after = [g for name, g in groups.items() if name not in FOLDED and name != "source"]
+        return cls(sum(groups[n].thermal for n in FOLDED),
+                   sum(g.thermal + g.flicker for g in after),
+                   sum(groups[n].flicker for n in FOLDED))
 
 
-def white_front(freqs, front, f_min=200e6):
-    """The front's thermal level: its least density at or above f_min.
-
-    At RF the pairs' flicker noise is gone; in the static run it still rises below about
-    100 MHz, so the folded noise takes the level where the static density has flattened.
-    """
-    freqs, front = np.asarray(freqs, dtype=float), np.asarray(front, dtype=float)
-    above = freqs >= f_min
-    if not np.any(above):
-        raise ModelError(f"no noise point at or above {f_min:.3g} Hz")
-    return float(np.min(front[above]))
+def noise_table(groups, gain_emf, mean_square):
+    """Each block's density as the estimate counts it, referred to the EMF, V^2/Hz:
+    {block: (thermal, flicker counted, flicker dropped)}. The source and FOLDED fold with the
+    LO's mean square and lose their flicker; the rest count whole."""
+    _finite("noise table", gain_emf, mean_square)
+    if not gain_emf > 0 or not mean_square > 0:
+        raise ModelError(f"gain {gain_emf!r} or mean square {mean_square!r} is not positive")
+    table = {}
+    for name, g in groups.items():
+        if name in FOLDED or name == "source":
+            table[name] = (mean_square * g.thermal / gain_emf**2, 0.0, g.flicker / gain_emf**2)
+        else:
+            table[name] = (g.thermal / gain_emf**2, g.flicker / gain_emf**2, 0.0)
+    return table
 
 
 def nf_ssb_db(front_in, s_back_end, gain_emf, conv, mean_square):
     """SSB noise figure at the IF, an estimate from the static (LO frozen) densities.
 
-    front_in: the front's thermal density, EMF-referred (front_density, white_front); it is
-    white at RF and folds from every LO harmonic with the mean square of s(t), as does the
-    source's; the back end (s_back_end, output density) is after the switches and stays; the
-    signal sideband takes conv^2 of the source's 290 K density.
+    front_in: the thermal density of the blocks before the quad, EMF-referred (NoiseSplit.front
+    over the gain squared); it is white at RF and folds from every LO harmonic with the mean
+    square of s(t), as does the source's. s_back_end: the output density of the quad and the
+    blocks after it, flicker included, which the switches do not move. The signal sideband takes
+    conv^2 of the source's 290 K density.
     """
     _finite("noise densities", front_in, s_back_end, gain_emf)
     if front_in < 0 or s_back_end < 0:

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from clovane import measure, model
+from clovane import measure, model, noise
 from clovane.bench import emf_peak
 
 P_LOW = -45.0  # deep in the cubic regime
@@ -257,20 +257,52 @@ def test_nf_of_an_ideal_switching_mixer():
         model.nf_ssb_db(float("nan"), 0.0, 2.0, 2 / math.pi, 1.0)
 
 
-def test_front_density_takes_out_back_end_and_source():
-    k_t = model.source_density(1.0, 300.0)
-    front = model.front_density([9 * k_t * 4], [2 * k_t * 4], [2.0], 300.0 - 273.15)
-    assert front[0] == pytest.approx(6 * k_t)
-    with pytest.raises(model.ModelError):
-        model.front_density([k_t], [k_t], [2.0], 26.85)
+def groups(**densities):
+    """GroupNoise by block from (thermal, flicker) pairs, in 1e-18 V^2/Hz."""
+    return {name.replace("_", " "): noise.GroupNoise(1e-18 * t, 1e-18 * f)
+            for name, (t, f) in densities.items()}
 
 
-def test_white_front_takes_the_flat_level_in_both_orders():
-    freqs = [40e6, 250e6, 400e6, 630e6]
-    assert model.white_front(freqs, [9.0, 3.0, 2.0, 2.5]) == 2.0
-    assert model.white_front(freqs[::-1], [2.5, 2.0, 3.0, 9.0]) == 2.0
+def test_split_drops_the_pairs_flicker_and_keeps_the_back_ends():
+    g = groups(source=(8, 0), termination=(8, 0), main_pair=(77, 270), auxiliary_units=(20, 10),
+               tails=(1, 2), quad=(0.4, 2), bleeds=(25, 0.1), sinks=(5, 2.3))
+    split = model.NoiseSplit.from_groups(g)
+    assert split.front == pytest.approx(106e-18)
+    assert split.back_end == pytest.approx(34.8e-18)
+    assert split.dropped == pytest.approx(282e-18)
+    # the same flicker moved from the main pair to the sinks is counted
+    g2 = groups(source=(8, 0), termination=(8, 0), main_pair=(77, 0), auxiliary_units=(20, 10),
+                tails=(1, 2), quad=(0.4, 2), bleeds=(25, 0.1), sinks=(5, 272.3))
+    split2 = model.NoiseSplit.from_groups(g2)
+    assert split2.front == pytest.approx(split.front)
+    assert split2.back_end == pytest.approx(split.back_end + 270e-18)
     with pytest.raises(model.ModelError):
-        model.white_front([40e6], [1.0])
+        model.NoiseSplit.from_groups(groups(source=(8, 0), termination=(8, 0), quad=(1, 1)))
+    with pytest.raises(model.ModelError):
+        model.NoiseSplit.from_groups(groups(source=(8, 0), termination=(-8, 0), main_pair=(1, 0),
+                                            auxiliary_units=(1, 0), tails=(0, 0)))
+
+
+def test_noise_table_folds_the_front_and_refers_to_the_emf():
+    g = groups(source=(8, 0), termination=(8, 0), main_pair=(80, 200), auxiliary_units=(20, 10),
+               tails=(0, 0), bleeds=(24, 4))
+    table = model.noise_table(g, 2.0, 0.5)
+    assert table["main pair"] == pytest.approx((10e-18, 0.0, 50e-18))
+    assert table["source"] == pytest.approx((1e-18, 0.0, 0.0))
+    assert table["bleeds"] == pytest.approx((6e-18, 1e-18, 0.0))
+    with pytest.raises(model.ModelError):
+        model.noise_table(g, 0.0, 0.5)
+
+
+def test_nf_from_the_split_of_a_known_circuit():
+    # termination equal to the source and a silent rest: 3 dB above the ideal mixer's 3.92 dB
+    k_t0 = model.source_density(1.0, model.T0)
+    g = {"source": noise.GroupNoise(k_t0 * 4, 0.0), "termination": noise.GroupNoise(k_t0 * 4, 0.0),
+         "main pair": noise.GroupNoise(0.0, 50 * k_t0), "auxiliary units": noise.GroupNoise(0, 0),
+         "tails": noise.GroupNoise(0, 0)}
+    split = model.NoiseSplit.from_groups(g)
+    nf = model.nf_ssb_db(split.front / 4, split.back_end, 2.0, 2 / math.pi, 1.0)
+    assert nf == pytest.approx(10 * math.log10(math.pi**2 / 4 * 2), abs=1e-9)
 
 
 def test_front_noise_over_codes():
