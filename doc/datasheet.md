@@ -278,9 +278,10 @@ transconductor is the main sweep plus code/7 of the full-code auxiliary sweep, w
 sweep's departure from that sum at the trimmed code carried in proportion to the code. The LO is a
 finite-edge square wave with the edges, levels and duty of an LO-buffer run, steered by the quad's
 DC steering curve. ngspice has no periodic noise analysis, so the noise figure is an estimate: the
-output density from .noise in test mode with the LO frozen, the stage before the quad taken at its
-thermal level (at or above 200 MHz, above the pairs' flicker noise) and folded with the mean
-square of the LO's switching function, the back end kept as it is.
+output density at the IF from .noise in test mode with the LO frozen, split device by device. The
+termination, the pairs and the tails count by their thermal part alone, folded with the mean
+square of the LO's switching function, because switching moves their flicker noise away from the
+IF. The quad and every block after it count with their whole density, flicker included.
 
 Run: `signoff run signoff/clovane.toml` in CI on 2026-12-25 (model bench; the core is its C-only
 extraction in every block run).

@@ -371,6 +371,17 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     the others gave bounds near +51 dBm. Fix: the window from 100 ns, as in the IIP3 bench (150 ns
     transients, about twice the cost of a sample).
 
+## Noise
+46. **The noise estimate still counted part of the pairs' flicker.** The stage before the quad was
+    taken at its least EMF-referred density at or above 200 MHz (item 30), but ngspice's
+    per-device split of the static run at tt shows the main pair's 1/f at 78% of its own density
+    at 40 MHz and still about a fifth at 640 MHz. A switching function with no DC part moves all
+    of it away from the IF. Fix: .noise runs with a summary count, and the model takes the
+    termination's, the pairs' and the tails' thermal parts device by device (the core's devices
+    grouped by their nets, so that the renumbered extraction reads the same), while the quad and
+    every block after it keep their whole density at the IF. The estimate at tt fell from 17.85 to
+    17.18 dB (model bench, extracted core).
+
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
   come from the kit's own SPICE, whose transistors carry no junction areas; signoff supplies them
