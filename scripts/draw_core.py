@@ -33,6 +33,7 @@ LINE = 300  # met2 gate line height
 CHANNEL = 2800
 TO_RING = 1000
 REACH = 600  # contacts of a column without a strap: this far from its track's centre
+MAIN_HALF = 11  # fingers of each main-pair device in one row (odd: the middle column is S)
 
 
 class Core:
@@ -323,15 +324,15 @@ def dummy_unit(centre):
 
 
 def main_row(left_gate, right_gate):
-    """Main pair row: two halves of 11 fingers on one source, row-end dummies beside."""
+    """Main pair row: two halves of MAIN_HALF fingers on one source, row-end dummies beside."""
     drain = {"RFP": "XP", "RFN": "XN"}
     nets = []
-    for k in range(23):
+    for k in range(2 * MAIN_HALF + 1):
         if k % 2:
             nets.append("S")
         else:
-            nets.append(drain[left_gate] if k < 11 else drain[right_gate])
-    pair = centred(150, [left_gate] * 11 + [right_gate] * 11, nets)
+            nets.append(drain[left_gate] if k < MAIN_HALF else drain[right_gate])
+    pair = centred(150, [left_gate] * MAIN_HALF + [right_gate] * MAIN_HALF, nets)
     dummy_left = Island(0, 150, ["VSS"] * 2, ["VSS"] * 3, dummy=True)
     dummy_left.x0 = pair.x0 - 300 - dummy_left.width
     dummy_right = Island(pair.x0 + pair.width + 300, 150, ["VSS"] * 2, ["VSS"] * 3, dummy=True)
@@ -384,7 +385,7 @@ def draw():
     g5, t5 = draw_row(core, y5, False, main_row("RFN", "RFP"), x_track, extend={"S": -505},
                       strapped=("S",))
     pair = main_row("RFP", "RFN")[1]
-    s_x = [pair.term(k) for k in range(1, 23, 2)]
+    s_x = [pair.term(k) for k in range(1, 2 * MAIN_HALF + 1, 2)]
     core.wire2("S", min(s_x) - 160, centre - 300, max(s_x) + 160, centre + 300)
     for sx in s_x:
         core.cut(VIA1, sx, centre - 160, V1)
