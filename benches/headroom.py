@@ -13,6 +13,7 @@ def main():
         "headroom_aux_v": report["headroom_aux_v"],
         "headroom_sink_v": report["headroom_sink_v"],
         "aux_load_margin_v": report["aux_load_margin_v"],
+        "bleed_margin_v": report["headroom_bleed_v"],
         "code": pick.code,
         "vcm_move_mv": report["vcm_move_mv"],
     })

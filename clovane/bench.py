@@ -26,8 +26,15 @@ HEADROOM_DEVICES = {
     "pair": ["xdut.xcore.xm1", "xdut.xcore.xm2"],
     # first unit of auxiliary segments 0, 1, 2; a sweep watches only the segments its code enables
     "aux": ["xdut.xcore.xa00p", "xdut.xcore.xa10p", "xdut.xcore.xa20p"],
+    # PMOS bleeds, on with the main tail alone
+    "bleed": ["xdut.xload.xmbp", "xdut.xload.xmbn"],
 }
 NFET = "msky130_fd_pr__nfet_01v8"
+# ngspice gives a PFET's vds and vdsat with the type's sign taken out: both are positive for a
+# bleed in saturation, and vds turns negative only if source and drain swap roles. Take vds - vdsat
+# as it stands, because a magnitude would pass a swapped device.
+PFET = "msky130_fd_pr__pfet_01v8"
+DEVICE_MODELS = {"bleed": PFET}
 # Kinds whose devices lie outside the core, in blocks that stay schematic
 SCHEMATIC_KINDS = ("sink",)
 CORE_SCHEMATIC = ROOT / "design" / "core.spice"
@@ -243,7 +250,9 @@ class Runner:
             for i, d in enumerate(HEADROOM_DEVICES[kind]):
                 if kind == "aux" and not (code >> i) & 1:
                     continue  # a disabled segment carries no current: its Vdsat means nothing
-                inst = f"@m.{d}.{NFET}"
+                if kind == "bleed" and not tsel & 1:
+                    continue  # the bleeds are off with the main tail
+                inst = f"@m.{d}.{DEVICE_MODELS.get(kind, NFET)}"
                 saves += [f"{inst}[vds]", f"{inst}[vdsat]"]
                 lets.append(f"let hd_{kind}{i} = {inst}[vds] - {inst}[vdsat]")
                 cols.append(f"hd_{kind}{i}")
@@ -299,7 +308,10 @@ class Runner:
         for kind in kinds:
             # A pair that carries no current in a sweep (the main pair in the aux sweep, the
             # auxiliary pair in the main sweep) has no Vdsat to speak of there.
-            tables = {"pair": [main, both], "aux": [aux, both]}.get(kind, [main, aux, both])
+            # The bleeds are judged in the main sweep, whose ends lift the load nodes highest.
+            # In the both sweep the auxiliary tails pull them lower.
+            tables = {"pair": [main, both], "aux": [aux, both],
+                      "bleed": [main]}.get(kind, [main, aux, both])
             report[f"headroom_{kind}_v"] = headroom(kind, tables)
         self.sweeps = {"main": main, "aux": aux, "both": both}
         return pick, gain, report
@@ -340,10 +352,14 @@ def load_margin(vdd, table):
 def headroom(kind, tables):
     """Least Vds - Vdsat over the sweeps of every device of one kind (columns hd_KIND0, ...);
     a sweep may hold only some of them (the auxiliary segments its code enables)."""
-    values = [float(np.min(t[c])) for t in tables for c in t if c.startswith(f"hd_{kind}")]
-    if not values:
+    columns = [np.asarray(t[c], dtype=float) for t in tables for c in t
+               if c.startswith(f"hd_{kind}")]
+    if not columns or any(c.size == 0 for c in columns):
         raise BenchError(f"no headroom columns for {kind}")
-    return min(values)
+    # Check every point first: min() would pass a NaN by, or stop on it, by its order.
+    if not all(np.all(np.isfinite(c)) for c in columns):
+        raise BenchError(f"headroom of {kind} holds a value that is not finite")
+    return min(float(np.min(c)) for c in columns)
 
 
 def check_pins(name, v_rf, emf):

@@ -138,3 +138,59 @@ def test_side_by_side_runs(monkeypatch):
         monkeypatch.setenv("CLOVANE_NGSPICE", garbled)
         with pytest.raises(bench.BenchError):
             bench.side_by_side(4)
+
+
+def test_bleed_margin_is_the_least_of_either_bleed():
+    # the main sweep's ends: OP high at one end, ON at the other
+    print("bleed margin: least of the two bleeds, in either order")
+    a = _table(hd_bleed0=[0.099, 0.27, 0.45], hd_bleed1=[0.45, 0.27, 0.101])
+    assert bench.headroom("bleed", [a]) == pytest.approx(0.099)
+    b = _table(hd_bleed0=[0.45, 0.27, 0.101], hd_bleed1=[0.099, 0.27, 0.45])
+    assert bench.headroom("bleed", [b]) == pytest.approx(0.099)
+    # a bleed in triode is a negative margin, not its magnitude
+    c = _table(hd_bleed0=[-0.02, 0.3], hd_bleed1=[0.3, 0.01])
+    assert bench.headroom("bleed", [c]) == pytest.approx(-0.02)
+
+
+def test_bleed_margin_without_a_finite_value_fails():
+    print("bleed margin: missing, empty or NaN columns fail")
+    with pytest.raises(bench.BenchError):
+        bench.headroom("bleed", [_table(hd_pair0=[0.3, 0.2])])
+    with pytest.raises(bench.BenchError):
+        bench.headroom("bleed", [_table(hd_bleed0=[], hd_bleed1=[0.2])])
+    # NaN ahead of a small value and behind it: neither order may pass
+    for column in ([float("nan"), 0.2], [0.2, float("nan")]):
+        with pytest.raises(bench.BenchError):
+            bench.headroom("bleed", [_table(hd_bleed0=column, hd_bleed1=[0.3, 0.3])])
+
+
+class DeckRunner(bench.Runner):
+    """A Runner that keeps each sweep's control block and writes a flat table in its place."""
+
+    def __init__(self, folder):
+        self.dir = folder
+        self.vdd = 1.8
+        self.includes = []
+        self.params = ""
+        self.controls = {}
+
+    def run(self, name, params, control, open_lo=None):
+        self.controls[name] = control
+        columns = control.split("wrdata ")[1].split()[1:]
+        rows = [" ".join(["0"] * (len(columns) + 1))] * bench.N_SWEEP
+        (self.dir / f"{name}.dat").write_text(" ".join(["v-sweep"] + columns) + "\n"
+                                              + "\n".join(rows) + "\n")
+
+
+def test_sweep_probes_the_bleeds_as_pfets_with_the_main_tail_only(tmp_path):
+    print("sweep: bleed probes on the PFET model in the main sweep, none in the aux sweep")
+    runner = DeckRunner(tmp_path)
+    main = runner.sweep("main", tsel=1, code=0, kinds=("bleed",))
+    assert {"hd_bleed0", "hd_bleed1"} <= set(main)
+    control = runner.controls["main"]
+    probe = "@m.xdut.xload.xmbp.msky130_fd_pr__pfet_01v8"
+    # taken as ngspice gives them, without a magnitude
+    assert f"let hd_bleed0 = {probe}[vds] - {probe}[vdsat]" in control
+    assert "abs(" not in control
+    aux = runner.sweep("aux", tsel=2, code=7, kinds=("bleed",))
+    assert not any(c.startswith("hd_bleed") for c in aux)
