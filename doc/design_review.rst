@@ -226,10 +226,12 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        R_S ≈ 390 Ω the resistor takes it all, the bleed enters triode and adds its cubic to a3,
        while the load nodes still pass their 0.1 V margin
      - High
-     - Not built yet (noise). The bleed's own margin, VDD − V_load − R_S·I_b − abs(Vdsat) at least
-       0.05 V at the ends of the main sweep at ss_cold and ss_hot, is a headroom row; it allows
-       about R_S = 100 Ω today
-     - Not built yet: the headroom bench printing the bleed margin at every corner
+     - The bleed's own margin, Vsd − abs(Vdsat) read on the device over the main sweep, must be
+       at least 0.05 V at every corner. Read on the device, it takes R_S·I_b out of Vsd by
+       itself. ff_hot sets the limit (0.084 V undegenerated), so R_S is 46 Ω, not the 100 Ω
+       first estimated, and the margin is 0.052 V there
+     - Row ``bleed_margin`` (headroom bench at every corner, schematic core), with its tests in
+       tests/test_bench.py
    * - D5
      - A floor rule fails the best parts of one-sided figures
      - The differential LO at the RF pins is zero in a balanced circuit, so a rule of product

@@ -371,6 +371,17 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     the others gave bounds near +51 dBm. Fix: the window from 100 ns, as in the IIP3 bench (150 ns
     transients, about twice the cost of a sample).
 
+## Noise
+46. **The bleeds' margin allows 46 Ω of source degeneration, not 100 Ω.** The estimate of 100 Ω
+    came from the margin at ss_cold and ss_hot, but undegenerated bleeds have least margin at
+    ff_hot, 0.084 V beyond abs(Vdsat) at the main sweep's ends (0.099, 0.105 and 0.143 V at tt,
+    ss_cold and ss_hot; headroom bench, schematic core). A first cut of 50 Ω left 0.049 V at
+    ff_hot, about 4 mV less than the resistor's own drop predicts. Fix: R_S of 46 Ω (w = 43.6 µm,
+    l = 4.88 µm), with 80 Ω at 4/7 of that width under the bias diode, so that the mirror keeps
+    0.7 mA. The margin is then 0.062, 0.064, 0.101 and 0.052 V at tt, ss_cold, ss_hot and ff_hot.
+    The bleeds' noise referred to the EMF falls from 5.45 to 4.06 × 10⁻¹⁸ V²/Hz at tt, and the
+    model's NF from 17.18 to 16.99 dB (model bench, extracted core).
+
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
   come from the kit's own SPICE, whose transistors carry no junction areas; signoff supplies them
