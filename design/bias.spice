@@ -23,10 +23,7 @@ XCF VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * It has its own 0.4 mA diode, so that the bleeds' ~ 6 pF of gate does not hold up VBPI and the
 * replica.
 XMNB VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-XMPB VBP VBP SPB VDD sky130_fd_pr__pfet_01v8 w=384 l=0.5 nf=96 ad=55.68 as=56.84 pd=411.8 ps=420.4
-* source resistor: ~ 80 ohm, the bleeds' R_S at 4/7 of their width for the 48:84 mirror
-* The same 32 mV drop on both sides keeps the bleeds at 0.7 mA at every corner.
-XRPB VDD SPB VSS sky130_fd_pr__res_high_po w=24.92 l=4.88
+XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=0.5 nf=96 ad=55.68 as=56.84 pd=411.8 ps=420.4
 
 * VCM_RF replica: 44 PMOS units (0.37 mA) into four pair fingers at the main pair's density
 * The four 2.3 kohm in parallel put VCM_RF at Vgs + 0.2 V, so that the main tail keeps 0.2 V of Vds.

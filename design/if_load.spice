@@ -8,13 +8,8 @@ XRLN VDD ON VSS sky130_fd_pr__res_high_po w=5.73 l=4.88
 * bleeds: 84 PMOS mirror units, 0.7 mA a side (35% of the main pair's current)
 * Keep their |Vdsat| (0.13 V at ff_hot) well under the Vsd that the main sweep's high side leaves
 * them: a bleed near triode adds its own cubic to the main pair's and moves the trim.
-XMBP OP VBG SBP VDD sky130_fd_pr__pfet_01v8 w=672 l=0.5 nf=168 ad=97.44 as=98.6 pd=720.7 ps=729.3
-XMBN ON VBG SBN VDD sky130_fd_pr__pfet_01v8 w=672 l=0.5 nf=168 ad=97.44 as=98.6 pd=720.7 ps=729.3
-* bleed source resistors: R_S ~ 46 ohm (41 to 54 ohm over the corners), the loads' length
-* They lower the bleeds' drain noise by 1 + gm R_S. Their drop comes out of the bleeds' Vsd, and
-* 46 ohm is the most that keeps 0.05 V beyond |Vdsat| at the main sweep's ends at ff_hot.
-XRBP VDD SBP VSS sky130_fd_pr__res_high_po w=43.6 l=4.88
-XRBN VDD SBN VSS sky130_fd_pr__res_high_po w=43.6 l=4.88
+XMBP OP VBG VDD VDD sky130_fd_pr__pfet_01v8 w=672 l=0.5 nf=168 ad=97.44 as=98.6 pd=720.7 ps=729.3
+XMBN ON VBG VDD VDD sky130_fd_pr__pfet_01v8 w=672 l=0.5 nf=168 ad=97.44 as=98.6 pd=720.7 ps=729.3
 
 * bleed gate switch: pass VBP when ENBL, clamp to VDD otherwise
 * ENBL follows the main tail, because with the auxiliary pair swept alone the bleeds would carry
