@@ -34,6 +34,8 @@ CHANNEL = 2800
 TO_RING = 1000
 REACH = 600  # contacts of a column without a strap: this far from its track's centre
 MAIN_HALF = 11  # fingers of each main-pair device in one row (odd: the middle column is S)
+AUX_FINGERS = 5  # fingers of each auxiliary device
+QUAD_FINGERS = 9  # fingers of each quad device
 
 
 class Core:
@@ -307,20 +309,21 @@ def draw_ring(core, x0, y0, x1, y1):
 
 
 def unit(centre, order, source):
-    """An auxiliary unit: its RFP and RFN devices, 5 fingers each, on one source in the middle."""
+    """An auxiliary unit: its RFP and RFN devices on one source in the middle."""
     left, right = ("RFP", "RFN") if order == "PN" else ("RFN", "RFP")
     drain = {"RFP": "XN", "RFN": "XP"}
     nets = []
-    for k in range(11):
+    for k in range(2 * AUX_FINGERS + 1):
         if k % 2:
             nets.append(source)
         else:
-            nets.append(drain[left] if k < 5 else drain[right])
-    return centred(250, [left] * 5 + [right] * 5, nets, centre)
+            nets.append(drain[left] if k < AUX_FINGERS else drain[right])
+    return centred(250, [left] * AUX_FINGERS + [right] * AUX_FINGERS, nets, centre)
 
 
 def dummy_unit(centre):
-    return centred(250, ["VSS"] * 10, ["VSS"] * 11, centre, dummy=True)
+    return centred(250, ["VSS"] * 2 * AUX_FINGERS, ["VSS"] * (2 * AUX_FINGERS + 1), centre,
+                   dummy=True)
 
 
 def main_row(left_gate, right_gate):
@@ -340,19 +343,19 @@ def main_row(left_gate, right_gate):
 
 
 def quad_row(left_gate, right_gate, drain):
-    """Quad row: two 9-finger devices on one drain in the middle, X at the row ends."""
+    """Quad row: two devices on one drain in the middle, X at the row ends."""
     nets = []
-    for k in range(19):
+    for k in range(2 * QUAD_FINGERS + 1):
         if k % 2:
             nets.append(drain)
         else:
-            nets.append("XP" if k < 9 else "XN")
-    return [centred(150, [left_gate] * 9 + [right_gate] * 9, nets)]
+            nets.append("XP" if k < QUAD_FINGERS else "XN")
+    return [centred(150, [left_gate] * QUAD_FINGERS + [right_gate] * QUAD_FINGERS, nets)]
 
 
 def draw():
     core = Core()
-    slot = 6290
+    slot = dummy_unit(0).width + 600
     pitch_row = W + CHANNEL
 
     # rows, bottom to top (y of each diffusion's lower edge)
