@@ -228,10 +228,13 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - High
      - The bleed's own margin, Vsd − abs(Vdsat) read on the device over the main sweep, must be
        at least 0.05 V at every corner. Read on the device, it takes R_S·I_b out of Vsd by
-       itself. ff_hot sets the limit (0.084 V undegenerated), so R_S is 46 Ω, not the 100 Ω
-       first estimated, and the margin is 0.052 V there
+       itself. ff_hot sets the limit at the locked corners (0.084 V undegenerated), which allows
+       46 Ω, not the 100 Ω first estimated. At ss, 1.71 V, −40 C with low passives the
+       undegenerated bleeds already have only 0.042 V, and 46 Ω made the trim refuse there, so
+       the bleeds stay undegenerated (doc/records/noise.md, attempt 1)
      - Row ``bleed_margin`` (headroom bench at every corner, schematic core), with its tests in
-       tests/test_bench.py
+       tests/test_bench.py; ``bleed_margin`` rows at the five headroom crossings (``make
+       crossings``)
    * - D5
      - A floor rule fails the best parts of one-sided figures
      - The differential LO at the RF pins is zero in a balanced circuit, so a rule of product

@@ -381,15 +381,28 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     grouped by their nets, so that the renumbered extraction reads the same), while the quad and
     every block after it keep their whole density at the IF. The estimate at tt fell from 17.85 to
     17.18 dB (model bench, extracted core).
-47. **The bleeds' margin allows 46 Ω of source degeneration, not 100 Ω.** The estimate of 100 Ω
-    came from the margin at ss_cold and ss_hot, but undegenerated bleeds have least margin at
-    ff_hot, 0.084 V beyond abs(Vdsat) at the main sweep's ends (0.099, 0.105 and 0.143 V at tt,
-    ss_cold and ss_hot; headroom bench, schematic core). A first cut of 50 Ω left 0.049 V at
-    ff_hot, about 4 mV less than the resistor's own drop predicts. Fix: R_S of 46 Ω (w = 43.6 µm,
-    l = 4.88 µm), with 80 Ω at 4/7 of that width under the bias diode, so that the mirror keeps
-    0.7 mA. The margin is then 0.062, 0.064, 0.101 and 0.052 V at tt, ss_cold, ss_hot and ff_hot.
-    The bleeds' noise referred to the EMF falls from 5.45 to 4.06 × 10⁻¹⁸ V²/Hz at tt, and the
-    model's NF from 17.18 to 16.99 dB (model bench, extracted core).
+47. **The bleeds' margin allows 46 Ω of source degeneration, not 100 Ω, and the crossings allow
+    none.** The estimate of 100 Ω came from the margin at ss_cold and ss_hot, but undegenerated
+    bleeds have least margin at ff_hot among the locked corners, 0.084 V beyond abs(Vdsat) at the
+    main sweep's ends (0.099, 0.105 and 0.143 V at tt, ss_cold and ss_hot; headroom bench,
+    schematic core). R_S of 46 Ω (with 80 Ω at 4/7 of its width under the bias diode, so that the
+    mirror keeps 0.7 mA) left 0.062, 0.064, 0.101 and 0.052 V and took the model's NF at tt from
+    17.18 to 16.99 dB. At the crossings it failed: the trim refused at ss, 1.71 V with low
+    passives (a clipped main sweep at −40 C, a composite residue of 1.64 steps at 85 C), and the
+    margin read 0.039 V at ff, 1.71 V, 85 C, low passives. The undegenerated bleeds read 0.042,
+    0.054 and 0.070 V at those three crossings. Fix: no degeneration, and the crossings carry the
+    bleed margin as a row, so that the miss at ss, 1.71 V, −40 C, low passives is listed.
+48. **Auxiliary units deep in weak inversion lose their cubic at RF.** Units of 14 × 4 µm at
+    L = 0.25 µm on 0.05 mA tails (gm/ID 22 in the tables, 23.1 in the circuit at tt) in place of
+    5 × 4 µm units on 0.125 mA (gm/ID 18) still trim to code 4 at tt and halve the auxiliary gm at
+    the null, and the model's NF at tt falls from 17.20 to 15.87 dB. But the model's IIP3-optimal
+    code moves to 7 at every corner, and the model's IIP3 at the trimmed code falls from +7.83 to
+    +4.23 dBm at tt (two-tone +8.06 to +4.81 dBm). A pair in weak inversion carries more of its
+    cubic through its source node, and a unit's small gm lets its own capacitance shunt SA at
+    2f, so at RF the units give less than 0.6 of their DC b3, which the DC sweeps cannot see.
+    Units of 20 × 4 µm also took S11 to −9.7 dB at ss_hot. Not kept (doc/records/noise.md,
+    attempt 2); units this deep would need a trim rule that carries the null's RF offset. Figures
+    from the schematic core.
 
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
