@@ -2,30 +2,34 @@
 .subckt core RFP RFN XP XN S SA0 SA1 SA2 LP LN OP ON VSS
 * No wire loads here: the wiring comes from the extraction of scripts/draw_core.py's layout.
 
-* main pair: 22 x 4 um at minimum L, gm/ID ~ 10 at 2 mA a side
-XM1 XP RFP S VSS sky130_fd_pr__nfet_01v8 w=88 l=0.15 nf=22 ad=12.76 as=13.92 pd=94.38 ps=103
-XM2 XN RFN S VSS sky130_fd_pr__nfet_01v8 w=88 l=0.15 nf=22 ad=12.76 as=13.92 pd=94.38 ps=103
+* main pair: 33 x 4 um at minimum L, gm/ID ~ 10 at 3 mA a side
+* Width and current are 1.5 times the first cut's at the same density, so that the pair's input
+* noise falls as 1/I and its intercept in dBm stays.
+XM1 XP RFP S VSS sky130_fd_pr__nfet_01v8 w=132 l=0.15 nf=33 ad=19.72 as=19.72 pd=145.86 ps=145.86
+XM2 XN RFN S VSS sky130_fd_pr__nfet_01v8 w=132 l=0.15 nf=33 ad=19.72 as=19.72 pd=145.86 ps=145.86
 
-* auxiliary units: 5 x 4 um at L 0.25, gm/ID ~ 18 at 62.5 uA a side
+* auxiliary units: 7 x 4 um at L 0.25, gm/ID ~ 18 at 87.5 uA a side
+* Seven fingers keep a3/b3 near 3.8 at tt with the main pair at 1.5 times (code 4); eight would
+* take it to about 3.3.
 * Cross-coupled: the RFP device drains into XN. Every unit is its own instance, so that
 * mismatch draws stay independent.
 * segment 0 (1 unit)
-XA00P XN RFP SA0 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XA00N XP RFN SA0 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XA00P XN RFP SA0 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XA00N XP RFN SA0 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 * segment 1 (2 units)
-XA10P XN RFP SA1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XA10N XP RFN SA1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XA11P XN RFP SA1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XA11N XP RFN SA1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XA10P XN RFP SA1 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XA10N XP RFN SA1 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XA11P XN RFP SA1 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XA11N XP RFN SA1 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 * segment 2 (4 units)
-XA20P XN RFP SA2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XA20N XP RFN SA2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XA21P XN RFP SA2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XA21N XP RFN SA2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XA22P XN RFP SA2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XA22N XP RFN SA2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XA23P XN RFP SA2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XA23N XP RFN SA2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XA20P XN RFP SA2 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XA20N XP RFN SA2 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XA21P XN RFP SA2 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XA21N XP RFN SA2 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XA22P XN RFP SA2 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XA22N XP RFN SA2 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XA23P XN RFP SA2 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XA23N XP RFN SA2 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * quad: 9 x 4 um at minimum L, least gate charge for the LO buffer
 XQ1 OP LP XP VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9

@@ -1,31 +1,34 @@
 * Clovane IF load and buffer
 .subckt if_load OP ON IFP IFN VBN VBP EN ENBL VDD VSS
 
-* loads: R_L ~ 350 ohm (59 ohm head and 291 ohm body at 325 ohm/sq)
-XRLP VDD OP VSS sky130_fd_pr__res_high_po w=5.73 l=4.88
-XRLN VDD ON VSS sky130_fd_pr__res_high_po w=5.73 l=4.88
+* loads: R_L ~ 228 ohm at tt, the first cut's over 1.5 with the pair's current times 1.5, so that
+* the load's drop and gm R_L stay
+XRLP VDD OP VSS sky130_fd_pr__res_high_po w=5.73 l=2.82
+XRLN VDD ON VSS sky130_fd_pr__res_high_po w=5.73 l=2.82
 
-* bleeds: 84 PMOS mirror units, 0.7 mA a side (35% of the main pair's current)
+* bleeds: 126 PMOS mirror units, 1.05 mA a side (35% of the main pair's current)
 * Keep their |Vdsat| (0.13 V at ff_hot) well under the Vsd that the main sweep's high side leaves
 * them: a bleed near triode adds its own cubic to the main pair's and moves the trim.
-XMBP OP VBG VDD VDD sky130_fd_pr__pfet_01v8 w=672 l=0.5 nf=168 ad=97.44 as=98.6 pd=720.7 ps=729.3
-XMBN ON VBG VDD VDD sky130_fd_pr__pfet_01v8 w=672 l=0.5 nf=168 ad=97.44 as=98.6 pd=720.7 ps=729.3
+XMBP OP VBG VDD VDD sky130_fd_pr__pfet_01v8 w=1008 l=0.5 nf=252 ad=146.16 as=147.32 pd=1081.08 ps=1089.66
+XMBN ON VBG VDD VDD sky130_fd_pr__pfet_01v8 w=1008 l=0.5 nf=252 ad=146.16 as=147.32 pd=1081.08 ps=1089.66
 
 * bleed gate switch: pass VBP when ENBL, clamp to VDD otherwise
 * ENBL follows the main tail, because with the auxiliary pair swept alone the bleeds would carry
 * all of R_L's current and push OP/ON to the rail. The switch needs its NMOS half: VBP sits 1.2 V
 * below VDD at ss_cold, which a PMOS alone cannot pass.
-XBPS VBP ENBLB VBG VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XBPN VBP ENBL VBG VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 12 um halves against ~ 9 pF of bleed gate
+XBPS VBP ENBLB VBG VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XBPN VBP ENBL VBG VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XBCL VBG ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBIP ENBLB ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBIN ENBLB ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* IF-pole capacitors, ~ 0.45 pF a side
+* IF-pole capacitors, ~ 0.68 pF a side
 * With R_L and the drains they set the IF band, lowest at ss_hot where R and C are high, and they
-* filter the LO feedthrough.
-XCP OP VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* filter the LO feedthrough. They grew with the current (15 um to 18.4 um), which keeps the LO
+* ripple on the loads and the back end's intercept at tt above 13 dBm.
+XCP OP VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 
 * followers: lvt, 0.4 mA at 2.1 uA/um (gm/ID ~ 19), body on source
 * The low current density keeps Vgs near 0.66 V at ss_cold, so that the sinks keep 0.1 V beyond
@@ -41,11 +44,11 @@ XSCL SG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XSIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* keepers: 8 NMOS mirror units (0.2 mA) a side, on with EN and not ENBL
+* keepers: 12 NMOS mirror units (0.3 mA) a side, on with EN and not ENBL, their drop on R_L kept
 * With the auxiliary pair swept alone they keep current in R_L, so that OP/ON stay 0.1 V below VDD
 * when the pair steers most of its current to one side.
-XMKP OP KG VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XMKN ON KG VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMKP OP KG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XMKN ON KG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 * keeper gate: KEEP = NOR(ENB, ENBL), pass VBN, clamp otherwise
 XKNP1 KM ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKNP2 KEEP ENBL KM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,35 +1,35 @@
 * Clovane tails
 .subckt tails S SA0 SA1 SA2 VBN EN EN0 EN1 EN2 VDD VSS
 
-* main tail: 160 units of 4 um / 0.5 um, 25 uA a unit (4 mA)
+* main tail: 240 units of 4 um / 0.5 um, 25 uA a unit (6 mA)
 * Vdsat 0.11 V at ss_cold to 0.17 V hot, so VCM_RF can sit low enough for the LO crossings.
-XMT S TG VSS VSS sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=160 ad=92.8 as=93.96 pd=686.4 ps=695
+XMT S TG VSS VSS sky130_fd_pr__nfet_01v8 w=960 l=0.5 nf=240 ad=139.2 as=140.36 pd=1029.6 ps=1038.18
 * gate switch: pass VBN when enabled, clamp to VSS otherwise
-* 8 um switch against ~ 2.7 pF of tail gate: settles within a few ns after the LO starts
-XMPS VBN EN TG VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 12 um switch against ~ 4 pF of tail gate: settles within a few ns after the LO starts
+XMPS VBN EN TG VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMCL TG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* auxiliary tails: 5 units (0.125 mA) for each auxiliary unit, one instance a unit
+* auxiliary tails: 7 units (0.175 mA) for each auxiliary unit, one instance a unit
 * segment 0
-XT00 SA0 TG0 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XT00 SA0 TG0 VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XPS0 VBN EN0 TG0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCL0 TG0 ENB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP0 ENB0 EN0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN0 ENB0 EN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * segment 1
-XT10 SA1 TG1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XT11 SA1 TG1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XT10 SA1 TG1 VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XT11 SA1 TG1 VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XPS1 VBN EN1 TG1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCL1 TG1 ENB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP1 ENB1 EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN1 ENB1 EN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * segment 2
-XT20 SA2 TG2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XT21 SA2 TG2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XT22 SA2 TG2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XT23 SA2 TG2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XT20 SA2 TG2 VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XT21 SA2 TG2 VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XT22 SA2 TG2 VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XT23 SA2 TG2 VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XPS2 VBN EN2 TG2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCL2 TG2 ENB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP2 ENB2 EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
