@@ -33,7 +33,8 @@ XA23N XP RFN SA2 VSS sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd
 
 * quad: 13 x 4 um at minimum L, the main pair's current at the first cut's density
 * With 9 fingers at 3 mA a side its Vgs took X down by 60 mV: the main pair's cubic grew at ss_hot
-* until the trim refused (composite residue 0.81 step), and CG fell 0.6 dB at ss_cold.
+* until the trim refused (composite residue 0.81 step), and CG fell 0.6 dB at ss_cold. The LO
+* buffer is left as it was, because its last stages at 1.5 times lowered the back end's intercept.
 XQ1 OP LP XP VSS sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
 XQ2 ON LN XP VSS sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
 XQ3 ON LP XN VSS sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06

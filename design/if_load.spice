@@ -25,8 +25,8 @@ XBIN ENBLB ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 
 * IF-pole capacitors, ~ 0.68 pF a side
 * With R_L and the drains they set the IF band, lowest at ss_hot where R and C are high, and they
-* filter the LO feedthrough. They grew with the current (15 um to 18.4 um), which keeps the LO
-* ripple on the loads and the back end's intercept at tt above 13 dBm.
+* filter the LO feedthrough. They grew with the current (15 um to 18.4 um), which keeps the IF
+* pole where it was and gave the back end 0.25 dB of intercept at tt.
 XCP OP VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 

@@ -38,7 +38,7 @@ XM2U X2 RUN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6
 .ends lo_front
 
 *-------------------------------------------------------------------------------------------------
-* lo_phase: S3 to S7 of one phase, a taper into the quad's ~ 115 fF
+* lo_phase: S3 to S7 of one phase, a taper of ~ 3x a stage into the quad's ~ 80 fF
 * The phases overlap on purpose: the gates towards an output rise are sized strong, so that each
 * phase rises early and falls late and X keeps a path through every crossing.
 .subckt lo_phase A G Y VDD VSS
@@ -55,15 +55,14 @@ XM4N Y4 Y3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 * S5: 16 um PMOS against 4 um NMOS, a fast rise into S6
 XM5P Y5 Y4 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM5N Y5 Y4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* S6: 18 um NMOS for the LP rise, 42 um PMOS, into S7's ~ 225 fF of gate
-XM6P Y6 Y5 VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
-XM6N Y6 Y5 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
+* S6: 12 um NMOS for the LP rise, 28 um PMOS, into S7's ~ 150 fF of gate
+XM6P Y6 Y5 VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XM6N Y6 Y5 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * estimated wire load: ~ 50 um of met1 over S7's fingers
 CWY6 Y6 VSS 5f
-* S7: 102 um PMOS and 18 um NMOS, 1.5 times the first cut's with the quad's 13 fingers, so that
-* the edges stay within 40 ps
-XM7P Y Y6 VDD VDD sky130_fd_pr__pfet_01v8 w=102 l=0.18 nf=12 ad=14.79 as=17.26 pd=105.48 ps=123.06
-XM7N Y Y6 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
+* S7: 68 um PMOS for a 39 ps rise into the quad at ss, -40 C, 12 um NMOS for a 35 ps fall
+XM7P Y Y6 VDD VDD sky130_fd_pr__pfet_01v8 w=68 l=0.18 nf=8 ad=9.86 as=12.32 pd=70.32 ps=87.9
+XM7N Y Y6 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 .ends lo_phase
 
 *-------------------------------------------------------------------------------------------------
