@@ -15,14 +15,14 @@ erfn rfn cm sw 0 -0.5
 vlp lp 0 {vdd}
 vln ln 0 0
 
-* loads: 350 ohm a side; the bleeds' 0.7 mA a side, on only with the main tail
-rlp vdd op 350
-rln vdd on 350
-ibp vdd op 0.7m
-ibn vdd on 0.7m
+* loads: 228 ohm a side; the bleeds' 1.05 mA a side, on only with the main tail
+rlp vdd op 228
+rln vdd on 228
+ibp vdd op 1.05m
+ibn vdd on 1.05m
 
-* tails: main 4 mA; auxiliary 0.125 mA a unit (1, 2 and 4 units)
-imain s 0 4m
+* tails: main 6 mA; auxiliary 0.175 mA a unit (1, 2 and 4 units)
+imain s 0 6m
 isa0 sa0 0 0
 isa1 sa1 0 0
 isa2 sa2 0 0
@@ -45,9 +45,9 @@ wrdata main.dat vin vout
 alter imain dc=0
 alter ibp dc=0
 alter ibn dc=0
-alter isa0 dc=0.125m
-alter isa1 dc=0.25m
-alter isa2 dc=0.5m
+alter isa0 dc=0.175m
+alter isa1 dc=0.35m
+alter isa2 dc=0.7m
 dc vsw -0.06 0.0615 0.003
 let vin = v(rfp) - v(rfn)
 let vout = v(op) - v(on)

@@ -82,7 +82,7 @@ def bias_curves(r):
     """Load level against the X current a side, with the bleeds on and off."""
     control = ["save v(xdut.op) v(xdut.on)", WRITE]
     # the bleeds-off curve starts low, since the auxiliary sweep alone may carry 0.05 mA a side
-    for bleed, sweep in ((1, "0.2m 3.2m 0.1m"), (0, "0.05m 3.2m 0.05m")):
+    for bleed, sweep in ((1, "0.2m 4.8m 0.1m"), (0, "0.05m 4.8m 0.05m")):
         control += [f"alter @vb_en_bleed[dc] = {bleed * r.vdd:.6g}", f"dc ixp {sweep}",
                     "let level = (v(xdut.op) + v(xdut.on)) / 2", f"wrdata bias_{bleed}.dat level"]
     r.run("bias", pins() + "\n" + test_mode(r.vdd, 1) + "\n" + x_drive(2e-3),

@@ -2,11 +2,11 @@
 .subckt core RFP RFN XP XN S SA0 SA1 SA2 LP LN OP ON VSS
 * No wire loads here: the wiring comes from the extraction of scripts/draw_core.py's layout.
 
-* main pair: 33 x 4 um at minimum L, gm/ID ~ 10 at 3 mA a side
-* Width and current are 1.5 times the first cut's at the same density, so that the pair's input
-* noise falls as 1/I and its intercept in dBm stays.
-XM1 XP RFP S VSS sky130_fd_pr__nfet_01v8 w=132 l=0.15 nf=33 ad=19.72 as=19.72 pd=145.86 ps=145.86
-XM2 XN RFN S VSS sky130_fd_pr__nfet_01v8 w=132 l=0.15 nf=33 ad=19.72 as=19.72 pd=145.86 ps=145.86
+* main pair: 34 x 4 um at minimum L, gm/ID ~ 10 at 3 mA a side
+* About 1.5 times the first cut's width and current at the same density, so that the pair's input
+* noise falls as 1/I and its intercept in dBm stays. 34 fingers split into two rows of 17 a device.
+XM1 XP RFP S VSS sky130_fd_pr__nfet_01v8 w=136 l=0.15 nf=34 ad=19.72 as=21.51 pd=145.86 ps=159.18
+XM2 XN RFN S VSS sky130_fd_pr__nfet_01v8 w=136 l=0.15 nf=34 ad=19.72 as=21.51 pd=145.86 ps=159.18
 
 * auxiliary units: 7 x 4 um at L 0.25, gm/ID ~ 18 at 87.5 uA a side
 * Seven fingers keep a3/b3 near 3.8 at tt with the main pair at 1.5 times (code 4); eight would

@@ -33,9 +33,9 @@ LINE = 300  # met2 gate line height
 CHANNEL = 2800
 TO_RING = 1000
 REACH = 600  # contacts of a column without a strap: this far from its track's centre
-MAIN_HALF = 11  # fingers of each main-pair device in one row (odd: the middle column is S)
-AUX_FINGERS = 5  # fingers of each auxiliary device
-QUAD_FINGERS = 9  # fingers of each quad device
+MAIN_HALF = 17  # fingers of each main-pair device in one row (odd: the middle column is S)
+AUX_FINGERS = 7  # fingers of each auxiliary device
+QUAD_FINGERS = 13  # fingers of each quad device
 
 
 class Core:

@@ -403,20 +403,19 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     Units of 20 × 4 µm also took S11 to −9.7 dB at ss_hot. Not kept (doc/records/noise.md,
     attempt 2); units this deep would need a trim rule that carries the null's RF offset. Figures
     from the schematic core.
-
-47. **The quad ran short once the main pair carried 3 mA a side.** With the main pair and its tail
+49. **The quad ran short once the main pair carried 3 mA a side.** With the main pair and its tail
     at 1.5 times the current (33 fingers, 6 mA), R_L at 228 ohm and the bleeds at 1.05 mA a side,
     the 9-finger quad's Vgs took X down by about 60 mV. At ss_hot the main pair's cubic grew
     until a3/b3 read 5.84 and the composite at code 6 stood 0.81 of a step from its null, so the
     trim refused, and at ss_cold CG fell 0.57 dB (rf_gain, schematic core). Fix: the quad at 13
     fingers, which puts it back at its first density (ss_hot code 5, residue 0.17 step).
-48. **A stronger LO buffer lowered the back end's intercept.** With the 13-finger quad, S6 and S7
+50. **A stronger LO buffer lowered the back end's intercept.** With the 13-finger quad, S6 and S7
     at 1.5 times kept the LO edges as they were but raised the phases' crossing from 1.34 to 1.41 V
     at tt, and the back end's intercept fell from +13.32 to +13.00 dBm at tt and from +13.44 to
     +12.98 dBm at ff_hot (model bench, schematic core); S7 alone at 1.5 times gave +12.62 and
     +12.50 dBm. Fix: the LO buffer as it was, with the edges about 6 ps slower at tt (38.6 ps) and
     7 ps at ss_hot (47.5 ps) in the startup bench.
-49. **The main tail lost 5 mV through the LO crossings at 6 mA.** With the quad at 13 fingers and
+51. **The main tail lost 5 mV through the LO crossings at 6 mA.** With the quad at 13 fingers and
     the LO buffer as it was, its least Vds − Vdsat read 47.3 mV at tt against 52.0 mV before
     (startup bench, schematic core). Fix: the VCM_RF replica's resistors at 9.3 um instead of
     9 um, which raise VCM_RF by 6 mV: 52.2 mV at tt and 54.8 mV at ss_hot (53.5 mV before).
