@@ -15,14 +15,14 @@ erfn rfn cm sw 0 -0.5
 vlp lp 0 {vdd}
 vln ln 0 0
 
-* loads: 228 ohm a side; the bleeds' 1.05 mA a side, on only with the main tail
-rlp vdd op 228
-rln vdd on 228
-ibp vdd op 1.05m
-ibn vdd on 1.05m
+* loads: 226 ohm a side; the bleeds' 1.08 mA a side, on only with the main tail
+rlp vdd op 226
+rln vdd on 226
+ibp vdd op 1.08m
+ibn vdd on 1.08m
 
-* tails: main 6 mA; auxiliary 0.175 mA a unit (1, 2 and 4 units)
-imain s 0 6m
+* tails: main 6.18 mA; auxiliary 0.175 mA a unit (1, 2 and 4 units)
+imain s 0 6.175m
 isa0 sa0 0 0
 isa1 sa1 0 0
 isa2 sa2 0 0

@@ -1,9 +1,10 @@
 * Clovane tails
 .subckt tails S SA0 SA1 SA2 VBN EN EN0 EN1 EN2 VDD VSS
 
-* main tail: 240 units of 4 um / 0.5 um, 25 uA a unit (6 mA)
+* main tail: 247 units of 4 um / 0.5 um, 25 uA a unit (6.18 mA), the main pair's 34 fingers at
+* the first cut's density
 * Vdsat 0.11 V at ss_cold to 0.17 V hot, so VCM_RF can sit low enough for the LO crossings.
-XMT S TG VSS VSS sky130_fd_pr__nfet_01v8 w=960 l=0.5 nf=240 ad=139.2 as=140.36 pd=1029.6 ps=1038.18
+XMT S TG VSS VSS sky130_fd_pr__nfet_01v8 w=988 l=0.5 nf=247 ad=143.84 as=143.84 pd=1063.92 ps=1063.92
 * gate switch: pass VBN when enabled, clamp to VSS otherwise
 * 12 um switch against ~ 4 pF of tail gate: settles within a few ns after the LO starts
 XMPS VBN EN TG VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16

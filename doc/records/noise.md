@@ -1,0 +1,94 @@
+# Noise figure in the nominal mode
+
+The stretch row asks for an SSB noise figure of at most 14 dB at every corner, from the model. The
+model's noise figure is an estimate from .noise in test mode with the LO frozen: the termination,
+the pairs and the tails count by their thermal part, folded with the mean square of the LO's
+switching function, and the quad and every block after it count whole. Each attempt below is one
+design change chosen from the contributor table, and it must keep the model's IIP3 at 0 dBm or
+more at the worst corner and crossing, every locked and project row, the trimmed code inside 0 to
+7 with a residue under 0.75 step, and the power at tt under 30 mW.
+
+## Contributor table of the starting design
+
+The model bench prints it at every corner. At tt (trimmed code 4, extracted core, `signoff sim
+signoff/clovane.toml model --corner tt --samples 0`), referred to the source EMF in
+10⁻¹⁸ V²/Hz:
+
+| block | thermal | 1/f counted | share | 1/f left out |
+|---|---|---|---|---|
+| source | 1.60 | | 4.7% | |
+| termination | 1.60 | | 4.7% | |
+| main pair | 15.78 | | 46.6% | 57.81 |
+| auxiliary units | 4.08 | | 12.1% | 2.14 |
+| quad | 0.08 | 0.43 | 1.5% | |
+| R_L | 1.93 | | 5.7% | |
+| bleeds | 5.45 | 0.02 | 16.1% | |
+| followers | 1.32 | | 3.9% | |
+| sinks | 1.06 | 0.50 | 4.6% | |
+| every other block | 0.03 | | 0.1% | |
+| total | | | 33.88 | |
+
+Tails, bias lines, the LO buffer, keepers, load switches and the logic read below 0.005. With the
+source and termination fixed at 3.2, 14 dB at tt leaves about 13 for everything else, against
+30.7 today: the main pair alone is over that.
+
+## Starting design
+
+Model bench, extracted core, the estimate above (`signoff sim signoff/clovane.toml model --corner
+C --samples 0`); power from the power bench at tt (CODE = 7, LO running) in CI.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| NF, estimate (dB) | 17.18 | 15.36 | 18.59 | 18.77 |
+| model IIP3 (dBm) | +7.63 | +6.72 | +5.67 | +8.47 |
+| model CG (dB) | 8.50 | 9.85 | 8.17 | 6.72 |
+| trimmed code (a3/b3) | 4 (3.92) | 4 (3.67) | 5 (4.94) | 4 (3.85) |
+| power (mW) | 19.23 | | | |
+
+The estimate before the per-device split (stage before the quad at its least density above
+200 MHz) read 17.85, 16.12, 19.01 and 19.41 dB.
+
+## Attempt 1: bleeds degenerated
+
+Each PMOS bleed got a res_high_po source resistor of 46 Ω (w = 43.6 µm, l = 4.88 µm), and the
+bleeds' bias diode 80 Ω at 4/7 of that width, so that the mirror keeps 0.7 mA a side. 46 Ω is
+what the bleed margin row (at least 0.05 V at every corner) allows: ff_hot has the least margin.
+Model, rf_gain and headroom at every corner, extracted core (headroom on the schematic core):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| NF, estimate (dB) | 16.99 | 15.10 | 18.40 | 18.62 |
+| model IIP3 (dBm) | +7.61 | +6.69 | +5.64 | +8.45 |
+| model CG (dB) | 8.58 | 9.95 | 8.25 | 6.78 |
+| trimmed code (a3/b3) | 4 (3.95) | 4 (3.64) | 5 (4.98) | 4 (3.97) |
+| bleed margin (V) | 0.062 | 0.064 | 0.101 | 0.052 |
+| power (mW) | 19.22 | | | |
+
+The bleeds' share at tt fell from 5.45 to 4.06. Every locked and project row held at the four
+corners. At the crossings (headroom bench, `signoff sim crossings/crossings.toml headroom --corner
+C`) it failed: the trim refused at ss, 1.71 V, low passives (a clipped main sweep at −40 C, a
+composite residue of 1.64 steps at 85 C), and the bleed margin read 0.039 V at ff, 1.71 V, 85 C,
+low passives. Not kept.
+
+## Attempt 2: auxiliary units deeper in weak inversion
+
+The 14 auxiliary devices went from 5 × 4 µm to 14 × 4 µm at L = 0.25 µm, and their tails from
+0.125 mA to 0.05 mA a unit (gm/ID 22 in the tables, 23.1 in the circuit at tt), so that the null
+takes about half the auxiliary gm. Runs on the schematic core (`--schematic`), beside the starting
+design on the schematic core; the attempt's model figures come from a copy of the model bench whose
+bleeds-off bias curve starts at 0.05 mA, since the bench then started at 0.2 mA (mended since).
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| NF, estimate (dB), start / attempt | 17.20 / 15.87 | 15.38 / 14.08 | 18.60 / 16.84 | 18.80 / 17.73 |
+| model IIP3 (dBm) | +7.83 / +4.23 | +6.83 / +3.30 | +5.78 / +4.51 | +8.56 / +6.09 |
+| model CG (dB) | 8.56 / 9.46 | 9.91 / 10.82 | 8.25 / 9.45 | 6.77 / 7.42 |
+| model's optimal code / trimmed code | 4/4 / 7/4 | 4/4 / 7/4 | 6/5 / 7/5 | 4/4 / 7/5 |
+| S11 (dB) | −17.9 / −13.0 | −16.7 / −12.1 | −16.0 / −11.8 | −17.7 / −13.2 |
+| aux-alone load margin (V, at least 0.1) | 0.147 / 0.0995 | 0.144 / 0.0985 | 0.180 / 0.119 | 0.142 / 0.0964 |
+| power at tt (mW) | 19.12 / 18.27 | | | |
+
+The transistor two-tone at tt fell from +8.06 to +4.81 dBm at the trimmed code, so the IIP3 gain
+of the trim fell to 3.34 dB. The model's code gap reads 3, 3, 2 and 2 steps (row at most 1),
+aux_sweep_load_margin misses at three corners, and back_end_iip3 misses at tt and ff_hot as well.
+Units of 20 × 4 µm (gm/ID 22.4) took S11 to −9.7 dB at ss_hot. Not kept (design notes, item 48).
