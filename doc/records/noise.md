@@ -92,3 +92,50 @@ The transistor two-tone at tt fell from +8.06 to +4.81 dBm at the trimmed code, 
 of the trim fell to 3.34 dB. The model's code gap reads 3, 3, 2 and 2 steps (row at most 1),
 aux_sweep_load_margin misses at three corners, and back_end_iip3 misses at tt and ff_hot as well.
 Units of 20 × 4 µm (gm/ID 22.4) took S11 to −9.7 dB at ss_hot. Not kept (design notes, item 48).
+
+## Attempt 3: main pair scaled in current
+
+The main pair and its tail went to about 1.5 times the current at the same density, so that the
+pairs' input-referred noise falls as 1/I and IIP3 in dBm stays. R_L went down by the same factor,
+so that the load's drop and gm·R_L stay, and the bleeds went up with the current (their 35% share).
+The rest followed to keep the rows: the auxiliary units and their tails to 7 fingers and
+0.175 mA a unit (a3/b3 near 4 at tt), the quad to 13 fingers (at 9 fingers its Vgs took X down
+by 60 mV and the trim refused at ss_hot), the keepers to 0.3 mA, the IF-pole capacitors to
+18.4 µm, the tail's gate switch and the bleeds' gate switch to 12 µm, and the VCM_RF replica's
+resistors to 9.3 µm so that the main tail keeps its margin through the LO crossings (design
+notes, items 49 to 51). The LO buffer is unchanged. First judged on the schematic core with a
+33-finger pair at 6 mA (`--schematic`, starting design beside it):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| NF, estimate (dB), start / attempt | 17.20 / 15.64 | 15.38 / 13.80 | 18.60 / 16.91 | 18.79 / 17.30 |
+| model IIP3 (dBm) | +7.83 / +7.51 | +6.83 / +7.01 | +5.78 / +5.78 | +8.56 / +8.35 |
+| model CG (dB) | 8.56 / 8.69 | 9.91 / 10.02 | 8.25 / 8.37 | 6.77 / 6.88 |
+| trimmed code (a3/b3) | 4 (3.92) / 4 (4.14) | 4 (3.67) / 4 (3.89) | 5 (4.94) / 5 (5.28) | 4 (3.86) / 4 (4.04) |
+| back end, referred to the input (dBm) | +13.46 / +13.32 | +11.83 / +10.94 | +8.00 / +8.48 | +13.97 / +13.44 |
+| S11 (dB) | −17.9 / −15.1 | −16.7 / −14.0 | −16.0 / −13.7 | −17.7 / −15.3 |
+| power at tt (mW) | 19.12 / 23.45 | | | |
+
+At tt the transistor two-tone read +7.87 dBm at the trimmed code (+8.06 before), +1.85 dBm with
+the auxiliary pair off, and P1dB −5.66 dBm. The start-up bench's least main-tail margin through
+the LO crossings read 52.2 mV at tt and 54.8 mV at ss_hot (52.0 and 53.5 mV before).
+
+The drawn core splits each main device into two rows of an odd finger count, so the pair has 34
+fingers, and the tail 247 units (6.18 mA), R_L 226 Ω and the bleeds 130 units keep the 33-finger
+design's density. With 34 fingers at 6 mA, a3/b3 at ss_hot rose past 5.5 on the extracted core,
+the trim picked code 6 and refused it (composite residue 0.93 step). Extracted core, model bench
+and rf_gain (`signoff sim signoff/clovane.toml BENCH --corner C --samples 0`):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| NF, estimate (dB) | 15.47 | 13.62 | 16.72 | 17.14 |
+| model IIP3 (dBm) | +7.17 | +6.67 | +5.44 | +8.17 |
+| model CG (dB) | 8.68 | 10.01 | 8.34 | 6.87 |
+| rf_gain CG (dB) | 8.56 | 9.11 | 8.06 | 6.80 |
+| trimmed code (a3/b3), residue | 4 (4.24), 0.10 | 4 (4.00), 0.28 | 5 (5.43), 0.04 | 4 (4.12), 0.09 |
+| model's optimal code | 5 | 4 | 6 | 4 |
+| back end, referred to the input (dBm) | +13.13 | +10.88 | +8.26 | +13.50 |
+| S11 (dB) | −14.2 | −13.2 | −12.9 | −14.5 |
+
+This is the kept design: the NF falls by 1.6 to 1.9 dB at every corner and meets 14 dB at ss_cold
+alone.
