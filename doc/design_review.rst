@@ -6,8 +6,8 @@ layout. Each finding below is a case that breaks the plan, worked through by han
 that went into the design and the test or run of this project that shows it. R rows come from the
 first review, S rows from a second reading of the plan, C rows from the review of the core
 split, the crossings and mismatch, D rows from the review of the work beyond the specification
-(noise, the integrator's figures, gain modes, every block drawn), and T rows from the review of
-the trim rule that tracks the RF optimum. A row whose part is not built yet says so, and stands
+(noise, the integrator's figures, gain modes, every block drawn), T rows from the review of the
+trim rule that tracks the RF optimum, and N rows from the review of the noise estimate. A row whose part is not built yet says so, and stands
 in signoff/pending until it is.
 
 Runs named here are ``signoff sim signoff/clovane.toml BENCH --corner C`` for one bench at one
@@ -295,3 +295,16 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - ``make code_sweep`` at tt, ss_hot and ff_hot (doc/records/code_sweep.md) and the model at
        every corner and crossing (doc/records/trim_rule.md), whose judgement
        ``tests/test_trim.py`` checks on both sides of 0.5 dB and in both orders
+   * - N1
+     - The noise estimate counts the pairs' flicker noise, which switching moves out of the IF
+     - Static run at tt, code 4: the main pair is about 80% of the IF density at 40 MHz, four
+       fifths of it 1/f, and its 1/f is still about a fifth of its density at 640 MHz, where the
+       front's thermal level was taken, so the estimate reads about half a dB high
+     - Medium
+     - .noise runs with a summary count, and the model takes the termination's, pairs' and
+       tails' thermal parts device by device; the quad and the back end keep their whole density
+       (design notes, item 46). On the 22-finger design the estimate fell from 17.85 to 17.18 dB
+       at tt
+     - ``tests/test_noise.py`` (raw-file reader, device split, core roles by net) and
+       ``tests/test_model.py`` (a known thermal and 1/f split: the pairs' 1/f is dropped and the
+       back end's kept); the NF before and after in the README

@@ -15,7 +15,7 @@ Supply 1.71–1.89 V, −40 to 85 °C; LO 2.400 GHz; IF 20–60 MHz; bias from a
     └──────┤ main pair M1/M2 ─┐ XP,XN                                   │
            │ aux units 1:2:4 ─┴─► quad ◄── LP,LN ◄─[lo_buffer]◄─ LOP,LON ├─► OP,ON
            └──── S, SA0..SA2 ──────────────────────────────────────────┘
-                 [tails: 4 mA main, 0.125 mA aux units, gate switches]
+                 [tails: 6.18 mA main, 0.175 mA aux units, gate switches]
  IREF ─[bias: reference diode, 0.4 mA bias lines, VCM_RF replica]
  RSTN PD TM TSEL[1:0] CODE[2:0] ─[clovane_ctrl: SystemVerilog → kit cells]─► enables
  OP,ON ─[if_load: R_L, bleeds, keepers, SF buffer]─► IFP,IFN ─[test_bus]─► ATBP,ATBN
@@ -24,7 +24,7 @@ Supply 1.71–1.89 V, −40 to 85 °C; LO 2.400 GHz; IF 20–60 MHz; bias from a
 | file | block |
 |---|---|
 | design/core.spice | main pair, 14 auxiliary devices and the quad: the drawn core |
-| design/tails.spice | main tail mirror (4 mA) and auxiliary tails 1:2:4, each with its gate switch |
+| design/tails.spice | main tail mirror (6.18 mA) and auxiliary tails 1:2:4, each with its gate switch |
 | design/rf_term.spice | 100 Ω differential termination to the centre tap VCM_RF |
 | design/lo_buffer.spice | LO buffer: coupling, self-biased input stages, overlap, hold gating, taper |
 | design/if_load.spice | res_high_po loads, PMOS bleeds, keepers, IF-pole capacitors, source followers |
@@ -44,13 +44,14 @@ Supply 1.71–1.89 V, −40 to 85 °C; LO 2.400 GHz; IF 20–60 MHz; bias from a
 
 ## The core
 
-The core holds both pairs in common centroid and the quad, drawn by one gdstk script. It is
-34.2 µm × 39.0 µm (1331 µm²) with 106 fF of wiring capacitance in all (`signoff run
-signoff/core.toml`, 2026-12-25). The extracted X nodes carry 25.5 and 26.5 fF, the RF gate nets
-29.1 and 28.2 fF (`signoff extract signoff/core.toml core`). DRC (KLayout and Magic) and LVS are
-clean, and the planted fault that leaves out one main-pair finger's drain contacts is caught by
-LVS. The core alone, with bench tails and loads, nulls at a3/b3 = 3.46, 3.07, 4.26 and 3.20 at tt,
-ss_cold, ss_hot and ff_hot (row `core_null_ratio`, 1 to 6).
+The core holds both pairs in common centroid and the quad, drawn by one gdstk script: the main
+pair as 2 × 34 fingers, the auxiliary units as 14 devices of 7 fingers and the quad as 4 × 13
+fingers. It is 45.0 µm × 39.0 µm (1752 µm²) with 142 fF of wiring capacitance in all (`signoff run
+signoff/core.toml`, 2026-12-25). In its extraction the X nodes carry 33.7 and 35.1 fF, over the
+30 fF budget that the 22-finger pair kept, and the RF gate nets 39.6 and 38.2 fF. DRC (KLayout and
+Magic) and LVS are clean, and the planted fault that leaves out one main-pair finger's drain
+contacts is caught by LVS. The core alone, with bench tails and loads, nulls at a3/b3 = 3.75,
+3.34, 4.65 and 3.43 at tt, ss_cold, ss_hot and ff_hot (row `core_null_ratio`, 1 to 6).
 
 ![core layout](doc/plots/core_layout.png)
 
@@ -135,6 +136,44 @@ The model's IIP3 at tt lies 0.001 dB from the extracted two-tone (+7.63 against 
 `model_iip3_error_db`, at most 2 dB). Under mismatch (8 samples at tt) its IIP3 is +7.22 dBm at
 least and +7.49 dBm on average. The back end misses its +13 dBm budget at ss_cold and ss_hot; that
 row stays open in signoff/pending with the attempts recorded in doc/records/back_end_ss_hot.md.
+
+### Noise
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate: .noise in test mode
+with the LO frozen, split device by device (a summary count on the .noise line). The termination,
+the pairs and the tails count by their thermal part, folded with the mean square of the LO's
+switching function, since switching moves their flicker away from the IF. The quad and every
+block after it count with their whole density. Before the split, the stage before the quad was
+taken at its least density above 200 MHz, and on the 22-finger design the estimate read 17.85,
+16.12, 19.01 and 19.41 dB at tt, ss_cold, ss_hot and ff_hot. With the split the same design read
+17.18, 15.36, 18.59 and 18.77 dB (model bench, extracted core).
+
+Three attempts on the stretch row (14 dB) are recorded in doc/records/noise.md: degenerated bleeds
+(the trim refused at the slow, low-passive crossings), auxiliary units deep in weak inversion (they
+lose their cubic at RF, so the model's optimal code moved to 7), and the main pair scaled in
+current, which is kept. The main pair and its tail now carry 6.18 mA on 34 fingers, R_L is 226 Ω,
+the bleeds, auxiliary units, keepers and quad follow, and the LO buffer is unchanged. The NF falls
+1.6 to 1.9 dB and meets 14 dB at ss_cold alone, so the stretch row stays open at the other
+corners.
+
+Each block's share of the IF noise at tt as the estimate counts it, referred to the source EMF
+(model bench, trimmed code 4, extracted core):
+
+| block | thermal (10⁻¹⁸ V²/Hz) | 1/f counted | share | 1/f left out |
+|---|---|---|---|---|
+| source | 1.58 | | 6.9% | |
+| termination | 1.59 | | 7.0% | |
+| main pair | 9.65 | | 42.3% | 35.25 |
+| auxiliary units | 2.26 | | 9.9% | 1.19 |
+| quad | 0.05 | 0.28 | 1.5% | |
+| R_L | 1.20 | | 5.2% | |
+| bleeds | 3.40 | 0.01 | 15.0% | |
+| followers | 1.26 | | 5.5% | |
+| sinks | 1.02 | 0.48 | 6.5% | |
+| test bus and bench load | 0.03 | | 0.1% | |
+| total | | | 22.82 | |
+
+Tails, bias lines, the LO buffer, keepers, load switches and the logic read below 0.005.
 
 ### Transistor records and the trim rule
 

@@ -20,14 +20,15 @@ kit's standard cells.
     └──────┤ main pair M1/M2 ─┐ XP,XN                                   │
            │ aux units 1:2:4 ─┴─► quad ◄── LP,LN ◄─[lo_buffer]◄─ LOP,LON ├─► OP,ON
            └──── S, SA0..SA2 ──────────────────────────────────────────┘
-                 [tails: 4 mA main, 0.125 mA aux units, gate switches]
+                 [tails: 6.18 mA main, 0.175 mA aux units, gate switches]
  IREF ─[bias: reference diode, 0.4 mA bias lines, VCM_RF replica]
  RSTN PD TM TSEL[1:0] CODE[2:0] ─[clovane_ctrl: SystemVerilog → kit cells]─► enables
  OP,ON ─[if_load: R_L, bleeds, keepers, SF buffer]─► IFP,IFN ─[test_bus]─► ATBP,ATBN
 ```
 
-The main pair runs from a 4 mA tail. The auxiliary pair is split into segments of 1, 2 and 4 units
-of 0.125 mA each, and CODE bit k enables segment k, so the auxiliary current is CODE × 0.125 mA.
+The main pair runs from a 6.18 mA tail. The auxiliary pair is split into segments of 1, 2 and 4
+units of 0.175 mA each, and CODE bit k enables segment k, so the auxiliary current is
+CODE × 0.175 mA.
 The quad is driven by an inverter-chain LO buffer whose two phases overlap, so that the pairs
 always have a path through the quad. The loads are res_high_po resistors with PMOS bleeds that
 carry part of the main pair's current.
