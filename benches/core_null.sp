@@ -21,8 +21,8 @@ rln vdd on 226
 ibp vdd op 1.08m
 ibn vdd on 1.08m
 
-* tails: main 6.18 mA; auxiliary 0.175 mA a unit (1, 2 and 4 units)
-imain s 0 6.175m
+* tails: main 6.55 mA; auxiliary 0.175 mA a unit (1, 2 and 4 units)
+imain s 0 6.55m
 isa0 sa0 0 0
 isa1 sa1 0 0
 isa2 sa2 0 0

@@ -2,9 +2,9 @@
 .subckt core RFP RFN XP XN S SA0 SA1 SA2 LP LN OP ON VSS
 * No wire loads here: the wiring comes from the extraction of scripts/draw_core.py's layout.
 
-* main pair: 34 x 4 um at minimum L, gm/ID ~ 10 at 3 mA a side
-* About 1.5 times the first cut's width and current at the same density, so that the pair's input
-* noise falls as 1/I and its intercept in dBm stays. 34 fingers split into two rows of 17 a device.
+* main pair: 34 x 4 um at minimum L, gm/ID ~ 10 at 3.3 mA a side
+* 1.55 times the first cut's width and 1.64 times its current, so that the pair's input noise
+* falls as 1/I; 34 fingers split into two rows of 17 a device.
 XM1 XP RFP S VSS sky130_fd_pr__nfet_01v8 w=136 l=0.15 nf=34 ad=19.72 as=21.51 pd=145.86 ps=159.18
 XM2 XN RFN S VSS sky130_fd_pr__nfet_01v8 w=136 l=0.15 nf=34 ad=19.72 as=21.51 pd=145.86 ps=159.18
 

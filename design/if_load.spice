@@ -1,12 +1,11 @@
 * Clovane IF load and buffer
 .subckt if_load OP ON IFP IFN VBN VBP EN ENBL VDD VSS
 
-* loads: R_L ~ 226 ohm at tt, the first cut's over 1.54 with the pair's current times 1.54, so
-* that the load's drop and gm R_L stay
+* loads: R_L ~ 226 ohm at tt, the first cut's over 1.54 for 1.64 times the pair's current
 XRLP VDD OP VSS sky130_fd_pr__res_high_po w=5.73 l=2.7
 XRLN VDD ON VSS sky130_fd_pr__res_high_po w=5.73 l=2.7
 
-* bleeds: 130 PMOS mirror units, 1.08 mA a side (35% of the main pair's current)
+* bleeds: 130 PMOS mirror units, 1.08 mA a side (33% of the main pair's current)
 * Keep their |Vdsat| (0.13 V at ff_hot) well under the Vsd that the main sweep's high side leaves
 * them: a bleed near triode adds its own cubic to the main pair's and moves the trim.
 XMBP OP VBG VDD VDD sky130_fd_pr__pfet_01v8 w=1040 l=0.5 nf=260 ad=150.8 as=151.96 pd=1115.4 ps=1123.98

@@ -1,10 +1,11 @@
 * Clovane tails
 .subckt tails S SA0 SA1 SA2 VBN EN EN0 EN1 EN2 VDD VSS
 
-* main tail: 247 units of 4 um / 0.5 um, 25 uA a unit (6.18 mA), the main pair's 34 fingers at
-* the first cut's density
+* main tail: 262 units of 4 um / 0.5 um, 25 uA a unit (6.55 mA)
+* The main pair runs 6% denser than the first cut's, which lowers a3/b3 by about 6%: at 6.18 mA the
+* trim rounded a3/b3 = 5.58 up to 6 at ss, 1.71 V, 85 C, low passives and refused it.
 * Vdsat 0.11 V at ss_cold to 0.17 V hot, so VCM_RF can sit low enough for the LO crossings.
-XMT S TG VSS VSS sky130_fd_pr__nfet_01v8 w=988 l=0.5 nf=247 ad=143.84 as=143.84 pd=1063.92 ps=1063.92
+XMT S TG VSS VSS sky130_fd_pr__nfet_01v8 w=1048 l=0.5 nf=262 ad=151.96 as=153.12 pd=1123.98 ps=1132.56
 * gate switch: pass VBN when enabled, clamp to VSS otherwise
 * 12 um switch against ~ 4 pF of tail gate: settles within a few ns after the LO starts
 XMPS VBN EN TG VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16

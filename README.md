@@ -15,7 +15,7 @@ Supply 1.71–1.89 V, −40 to 85 °C; LO 2.400 GHz; IF 20–60 MHz; bias from a
     └──────┤ main pair M1/M2 ─┐ XP,XN                                   │
            │ aux units 1:2:4 ─┴─► quad ◄── LP,LN ◄─[lo_buffer]◄─ LOP,LON ├─► OP,ON
            └──── S, SA0..SA2 ──────────────────────────────────────────┘
-                 [tails: 6.18 mA main, 0.175 mA aux units, gate switches]
+                 [tails: 6.55 mA main, 0.175 mA aux units, gate switches]
  IREF ─[bias: reference diode, 0.4 mA bias lines, VCM_RF replica]
  RSTN PD TM TSEL[1:0] CODE[2:0] ─[clovane_ctrl: SystemVerilog → kit cells]─► enables
  OP,ON ─[if_load: R_L, bleeds, keepers, SF buffer]─► IFP,IFN ─[test_bus]─► ATBP,ATBN
@@ -24,7 +24,7 @@ Supply 1.71–1.89 V, −40 to 85 °C; LO 2.400 GHz; IF 20–60 MHz; bias from a
 | file | block |
 |---|---|
 | design/core.spice | main pair, 14 auxiliary devices and the quad: the drawn core |
-| design/tails.spice | main tail mirror (6.18 mA) and auxiliary tails 1:2:4, each with its gate switch |
+| design/tails.spice | main tail mirror (6.55 mA) and auxiliary tails 1:2:4, each with its gate switch |
 | design/rf_term.spice | 100 Ω differential termination to the centre tap VCM_RF |
 | design/lo_buffer.spice | LO buffer: coupling, self-biased input stages, overlap, hold gating, taper |
 | design/if_load.spice | res_high_po loads, PMOS bleeds, keepers, IF-pole capacitors, source followers |

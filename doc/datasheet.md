@@ -20,13 +20,13 @@ kit's standard cells.
     └──────┤ main pair M1/M2 ─┐ XP,XN                                   │
            │ aux units 1:2:4 ─┴─► quad ◄── LP,LN ◄─[lo_buffer]◄─ LOP,LON ├─► OP,ON
            └──── S, SA0..SA2 ──────────────────────────────────────────┘
-                 [tails: 6.18 mA main, 0.175 mA aux units, gate switches]
+                 [tails: 6.55 mA main, 0.175 mA aux units, gate switches]
  IREF ─[bias: reference diode, 0.4 mA bias lines, VCM_RF replica]
  RSTN PD TM TSEL[1:0] CODE[2:0] ─[clovane_ctrl: SystemVerilog → kit cells]─► enables
  OP,ON ─[if_load: R_L, bleeds, keepers, SF buffer]─► IFP,IFN ─[test_bus]─► ATBP,ATBN
 ```
 
-The main pair runs from a 6.18 mA tail. The auxiliary pair is split into segments of 1, 2 and 4
+The main pair runs from a 6.55 mA tail. The auxiliary pair is split into segments of 1, 2 and 4
 units of 0.175 mA each, and CODE bit k enables segment k, so the auxiliary current is
 CODE × 0.175 mA.
 The quad is driven by an inverter-chain LO buffer whose two phases overlap, so that the pairs
