@@ -15,9 +15,9 @@ erfn rfn cm sw 0 -0.5
 vlp lp 0 {vdd}
 vln ln 0 0
 
-* loads: 226 ohm a side; the bleeds' 1.08 mA a side, on only with the main tail
-rlp vdd op 226
-rln vdd on 226
+* loads: 213 ohm a side; the bleeds' 1.08 mA a side, on only with the main tail
+rlp vdd op 213
+rln vdd on 213
 ibp vdd op 1.08m
 ibn vdd on 1.08m
 

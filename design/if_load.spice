@@ -1,9 +1,10 @@
 * Clovane IF load and buffer
 .subckt if_load OP ON IFP IFN VBN VBP EN ENBL VDD VSS
 
-* loads: R_L ~ 226 ohm at tt, the first cut's over 1.54 for 1.64 times the pair's current
-XRLP VDD OP VSS sky130_fd_pr__res_high_po w=5.73 l=2.7
-XRLN VDD ON VSS sky130_fd_pr__res_high_po w=5.73 l=2.7
+* loads: R_L ~ 213 ohm at tt, the first cut's over 1.64 with the pair's current times 1.64, so
+* that the load's drop stays and the back end keeps its intercept
+XRLP VDD OP VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+XRLN VDD ON VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
 
 * bleeds: 130 PMOS mirror units, 1.08 mA a side (33% of the main pair's current)
 * Keep their |Vdsat| (0.13 V at ff_hot) well under the Vsd that the main sweep's high side leaves
