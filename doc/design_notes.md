@@ -419,6 +419,18 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     the LO buffer as it was, its least Vds − Vdsat read 47.3 mV at tt against 52.0 mV before
     (startup bench, schematic core). Fix: the VCM_RF replica's resistors at 9.3 um instead of
     9 um, which raise VCM_RF by 6 mV: 52.2 mV at tt and 54.8 mV at ss_hot (53.5 mV before).
+52. **The drawn pair's finger count moved the trim across its rounding edges.** The layout splits
+    each main device into two rows of an odd finger count, so the 33-finger schematic became 34
+    fingers. At 6 mA that lowered the density by 3% and raised a3/b3 at ss_hot from 5.28 to 5.51
+    on the extracted core, and the trim picked code 6 and refused it (composite residue 0.93
+    step). With the tail at 6.18 mA (the 33-finger density) ss_hot read 5.43 and trimmed, but at
+    ss, 1.71 V, 85 C, low passives a3/b3 read 5.58 while the composite null lay at 4.67, so the
+    trim refused there (1.33 steps). Eight tail units an auxiliary unit instead of seven moved
+    a3/b3 by 2% only and took the spread of CG less its prediction to 1.03 dB; auxiliary devices
+    at L = 0.24 µm refused as well. Fix: the main tail at 6.55 mA, 6% denser than the first cut
+    (a3/b3 5.25 there, residue 0.41 step). That raised the load's drop and the back end's own
+    product reached +12.72 dBm at tt against its +13 dBm row, so R_L went to 213 Ω, which keeps
+    the first cut's drop (rf_gain and model bench, extracted core).
 
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
