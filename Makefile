@@ -56,8 +56,9 @@ pytest: deps
 
 # Every configuration, whole; then the open items. signoff's verdict is its last line.
 # SIGNOFF_JOBS bench commands run at once, each with one ngspice and the flow on one core; two_tone
-# starts three (its command says so), so that at most eight simulators share the eight cores. Benches
-# that can run ngspice side by side (p1db, model) run one at a time here.
+# starts three and p1db two (their commands say so). signoff starts runs in the order of the rows,
+# so two_tone ends before p1db starts, and at most eight simulators share the eight cores. The model
+# runs one ngspice at a time here.
 SIGNOFF_JOBS ?= 6
 signoff: $(CTRL_SPICE) $(CORE_GDS)
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; CLOVANE_NGSPICE=1 FLOW_CORES=1 $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$c || exit 1; done
