@@ -26,15 +26,15 @@ XMNB VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 
 XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=0.5 nf=96 ad=55.68 as=56.84 pd=411.8 ps=420.4
 
 * VCM_RF replica: 44 PMOS units (0.37 mA) into four pair fingers at the main pair's density
-* The four 2.37 kohm in parallel put VCM_RF at Vgs + 0.22 V, so that the main tail keeps 0.2 V of Vds.
-* At 6 mA the tail lost 5 mV of its least margin through the LO crossings at tt: 9.3 um bodies
-* instead of 9 um raise VCM_RF by 6 mV and give it back.
+* The four 2.44 kohm in parallel put VCM_RF at Vgs + 0.23 V, so that the main tail keeps 0.2 V of Vds.
+* With the main pair at 6.55 mA the tail lost 5 mV of its least margin through the LO crossings at
+* tt: 9.6 um bodies instead of 9 um raise VCM_RF by about 12 mV and give it back.
 XMPR VCM_RF VBPI VDD VDD sky130_fd_pr__pfet_01v8 w=352 l=0.5 nf=88 ad=51.04 as=52.2 pd=377.5 ps=386.1
 XMNR VCM_RF VCM_RF VSR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XRT1 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.3
-XRT2 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.3
-XRT3 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.3
-XRT4 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.3
+XRT1 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.6
+XRT2 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.6
+XRT3 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.6
+XRT4 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.6
 * centre-tap decoupling
 XCV VCM_RF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
