@@ -57,60 +57,37 @@ contacts is caught by LVS. The core alone, with bench tails and loads, nulls at 
 
 ## Results
 
-The extracted column comes from the whole `signoff run signoff/clovane.toml` of the clean-clone CI
-run of 2026-12-25 (commit 4de4e0f), in which every bench that holds the core simulates its C-only
+The figures come from the whole `signoff run signoff/clovane.toml` of the clean-clone CI run of
+2026-12-25 (commit @COMMIT@), in which every bench that holds the core simulates its C-only
 extraction, and every other block is schematic (transistors with junction areas and estimated wire
-loads, the control logic as the kit's cell transistors). The schematic column comes from an
-earlier `signoff sim signoff/clovane.toml rf_gain two_tone startup power power_down if_band
-lo_loop --schematic --samples 0` on the same circuits the same day. The model's figures follow in
-their own table. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, −40 C, R and C high), ss_hot (1.71 V,
-85 C, R and C high), ff_hot (1.89 V, 85 C, R and C low). Each cell reads extracted / schematic, or
-extracted alone where no schematic run was made.
+loads, the control logic as the kit's cell transistors). The model's figures follow in their own
+table. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, −40 C, R and C high), ss_hot (1.71 V, 85 C, R
+and C high), ff_hot (1.89 V, 85 C, R and C low).
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.35 / 8.46 | 9.12 / 9.23 | 7.88 / 8.03 | 6.61 / 6.71 | rf_gain |
-| trimmed code (a3/b3) | 0…7 | 4 (3.92) / 4 (3.92) | 4 (3.67) / 4 (3.67) | 5 (4.94) / 5 (4.94) | 4 (3.85) / 4 (3.86) | rf_gain |
-| CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.59 / −0.48 | −1.17 / −1.06 | −0.88 / −0.74 | −0.59 / −0.47 | rf_gain |
-| S11 at 2.44 GHz, 100 Ω differential (dB) | ≤ −10 | −17.0 | −15.9 | −15.4 | −17.0 | rf_gain |
-| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −97.8 | −86.1 | −93.5 | −92.9 | rf_gain |
-| input P1dB, available power (dBm) | ≥ −10 | −5.72 | | −6.16 | | p1db |
-| two-tone IIP3, trimmed code (dBm) | — | +7.63 / +8.07 | | | | two_tone |
-| two-tone IIP3, auxiliary pair off (dBm) | — | +1.58 / +1.61 | | | | two_tone |
-| IIP3 gain of the trim (dB) | ≥ 3 | 6.05 / 6.46 | | | | two_tone |
-| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 32.0 / 31.5 | | | | two_tone |
-| power, CODE = 7, LO running (mW) | ≤ 30 | 19.23 / 19.12 | | | | power |
-| power-down current, LO driven (µA) | ≤ 5 | 0.004 / 0.004 | 0.001 / 0.002 | 0.020 / 0.020 | 0.32 / 0.32 | power_down |
-| IF pole (MHz) | ≥ 200 | 275 / 276 | 256 / 256 | 232 / 233 | 290 / 291 | if_band |
-| LO swing ratio after start-up | ≥ 0.9 | 1.12 / 1.12 | 1.17 / 1.17 | 1.12 / 1.12 | 1.08 / 1.09 | startup |
-| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 5.1 / 4.8 | 5.3 / 5.0 | 4.8 / 4.5 | 5.2 / 4.8 | startup |
-| LO phases' crossing (× VDD) | — | 0.75 / 0.75 | 0.70 / 0.70 | 0.80 / 0.80 | 0.82 / 0.82 | startup |
-| LO input loop phase margin (deg) | ≥ 60 | 89 / 89 | 71 / 71 | 82 / 82 | 95 / 95 | lo_loop |
+@EXTRACTED@
 
-The spread of CG less the prediction is 0.58 dB extracted (0.59 schematic), against 1 dB. The
-test sweeps' headroom comes from the headroom bench on the schematic core at every corner: main
-pair at least 0.20 V, quad 0.17 V, auxiliary units 0.16 V, follower sinks 0.26 V (all at ss_hot),
-and the load nodes stay at least 0.14 V below VDD with the auxiliary pair swept alone.
+The spread of CG less the prediction is @SPREAD@ dB, against 1 dB. The test sweeps' headroom comes
+from the headroom bench on the schematic core at every corner: main pair at least @HP@ V, quad
+@HQ@ V, auxiliary units @HA@ V, follower sinks @HS@ V (all at ss_hot), the bleeds' own margin
+@HB@ V (at ff_hot, row `bleed_margin`, at least 0.05 V), and the load nodes stay at least @HL@ V
+below VDD with the auxiliary pair swept alone. The start-up bench's least main-tail margin through
+the LO crossings is within 0.3 mV of the 22-finger design's at tt and ff_hot and 1.2 mV above it
+at ss_hot.
 
 S11, the LO leakage, the LO at IF and the IF offset are read from rf_gain's own one-tone
 transient. The leakage reading holds the transient's numerical floor, so it bounds the leakage
-from above. The LO reaches IFP − IFN at −78.7 dBV (2.4 GHz) and −115.1 dBV (4.8 GHz) at tt, and
-at −80.7 to −77.8 dBV (2.4 GHz) at the other corners. The IF offset without mismatch is −0.009 mV
-at tt, and at ss_cold the reading (−0.32 mV) still holds the output's slow settling. P1dB comes
-from one-tone runs at −9, −7, −5 and −3 dBm against the −25 dBm gain: at tt the gain falls 0.32,
-0.63, 1.21 and 2.14 dB there.
+from above. At ss_cold the offset reading still holds the output's slow settling. P1dB comes
+from one-tone runs at −9, −7, −5 and −3 dBm against the −25 dBm gain: at tt the gain falls
+@P1DROPS@ dB there.
 
 Under mismatch (4 fixed-seed samples at tt, extracted core), the trim picked code 4 in every
-sample, with a3/b3 of 3.86, 3.88, 4.01 and 3.99, residues of 0.28, 0.25, 0.15 and 0.16 of a code
-step, and CG of 8.39, 8.38, 8.29 and 8.25 dB (row `cg_mismatch`, at least 3 dB). The IF offset of
-those samples is +2.19, −9.55, −0.67 and +6.50 mV.
+sample, with a3/b3 of @MMRATIO@, residues of @MMRES@ of a code step, and CG of @MMCG@ dB (row
+`cg_mismatch`, at least 3 dB). The IF offset of those samples is @MMOFF@ mV.
 
 Each block's shortest bench and the model bench were also run at the crossings of the
 specification's ranges (slow transistors with low passives, fast with high, fast and hot at low
-supply, sf and fs), outside CI. Every row of the block benches held there. The model bench gives
-no figure at four crossings, where its back-end block two-tone does not clear its floor by 20 dB,
-and at ff, 1.89 V, 85 C with high passives its optimal code lies two steps above the trim's.
-doc/crossings.rst has the figures and the misses, which signoff/pending also lists.
+supply, sf and fs), outside CI, on this design. @CROSSINGS@ doc/crossings.rst has the figures and
+the misses, which signoff/pending also lists.
 
 ### The model
 
@@ -119,23 +96,16 @@ and sample, with the back end's DC transfer taken out, re-weights each pair's so
 of its cubic at 2f from an AC run, and adds the back end's own product from a block two-tone
 driven by current at X; its LO is a finite-edge square wave from an LO-buffer run. Over the codes
 it carries the composite sweep's departure from plain superposition in proportion to the code.
-Its noise figure is an estimate from .noise with the LO frozen. Figures from the model bench in
-the same CI run (every block run holds the extracted core):
+Its noise figure is an estimate from .noise with the LO frozen (next section). Figures from the
+model bench in the same CI run (every block run holds the extracted core):
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +7.63 | +6.72 | +5.67 | +8.47 |
-| conversion gain (dB) | | 8.50 | 9.85 | 8.17 | 6.72 |
-| SSB noise figure, estimate (dB) | stretch ≤ 14 | 17.8 | 16.1 | 19.0 | 19.4 |
-| back end alone, referred to the input (dBm) | ≥ 13 (project row) | +13.18 | **+11.57** | **+7.99** | +14.09 |
-| model's IIP3-optimal code / trimmed code | within 1 step | 4 / 4 | 4 / 4 | 6 / 5 | 4 / 4 |
-| composite-null rule's code (printed, not used) | | 4 | 4 | 5 | 4 |
-| IM3 slope over the fundamental's | 3 expected | 3.18 | 3.17 | 3.19 | 3.10 |
+@MODEL@
 
-The model's IIP3 at tt lies 0.001 dB from the extracted two-tone (+7.63 against +7.63 dBm; goal
-`model_iip3_error_db`, at most 2 dB). Under mismatch (8 samples at tt) its IIP3 is +7.22 dBm at
-least and +7.49 dBm on average. The back end misses its +13 dBm budget at ss_cold and ss_hot; that
-row stays open in signoff/pending with the attempts recorded in doc/records/back_end_ss_hot.md.
+The model's IIP3 at tt lies @MERR@ dB from the extracted two-tone (@MIIP3@ against @TIIP3@ dBm;
+goal `model_iip3_error_db`, at most 2 dB). Under mismatch (8 samples at tt) its IIP3 is @MMIN@ dBm
+at least and @MMEAN@ dBm on average, and its NF @NFMIN@ to @NFMAX@ dB. The back end misses its
++13 dBm budget at ss_cold and ss_hot; that row stays open in signoff/pending with the attempts
+recorded in doc/records/back_end_ss_hot.md.
 
 ### Noise
 
@@ -151,54 +121,55 @@ taken at its least density above 200 MHz, and on the 22-finger design the estima
 Three attempts on the stretch row (14 dB) are recorded in doc/records/noise.md: degenerated bleeds
 (the trim refused at the slow, low-passive crossings), auxiliary units deep in weak inversion (they
 lose their cubic at RF, so the model's optimal code moved to 7), and the main pair scaled in
-current, which is kept. The main pair and its tail now carry 6.18 mA on 34 fingers, R_L is 226 Ω,
-the bleeds, auxiliary units, keepers and quad follow, and the LO buffer is unchanged. The NF falls
-1.6 to 1.9 dB and meets 14 dB at ss_cold alone, so the stretch row stays open at the other
-corners.
+current, which is kept. The main pair now carries 6.55 mA on 2 × 34 fingers, R_L is 213 Ω, the
+bleeds (1.08 mA a side), auxiliary units (7 fingers on 0.175 mA), keepers and quad (13 fingers)
+follow, the VCM_RF replica sits 12 mV higher, and the LO buffer is unchanged.
+
+| figure (kept design, CI run) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+@KEPT@
+
+The NF falls @NFGAIN@ dB from the 22-finger design and meets 14 dB at ss_cold alone, so the
+stretch row stays open at the other corners, with these figures, in signoff/pending. The power
+costs @DPOWER@ mW at tt.
 
 Each block's share of the IF noise at tt as the estimate counts it, referred to the source EMF
-(model bench, trimmed code 4, extracted core):
+(model bench, trimmed code 4, extracted core, same CI run):
 
 | block | thermal (10⁻¹⁸ V²/Hz) | 1/f counted | share | 1/f left out |
 |---|---|---|---|---|
-| source | 1.58 | | 6.9% | |
-| termination | 1.59 | | 7.0% | |
-| main pair | 9.65 | | 42.3% | 35.25 |
-| auxiliary units | 2.26 | | 9.9% | 1.19 |
-| quad | 0.05 | 0.28 | 1.5% | |
-| R_L | 1.20 | | 5.2% | |
-| bleeds | 3.40 | 0.01 | 15.0% | |
-| followers | 1.26 | | 5.5% | |
-| sinks | 1.02 | 0.48 | 6.5% | |
-| test bus and bench load | 0.03 | | 0.1% | |
-| total | | | 22.82 | |
+@NOISE@
 
 Tails, bias lines, the LO buffer, keepers, load switches and the logic read below 0.005.
 
 ### Transistor records and the trim rule
 
 Outside CI, the transistor two-tone ran at several codes and at every corner (doc/records/). All
-of these figures come from the extracted core.
+of these figures come from the extracted core. The first two rows are of this design; the others
+were run on the 22-finger design before the noise work and were not repeated (doc/records keeps
+them with their dates and commands).
 
 | record | result |
 |---|---|
-| `make code_sweep`, tt, codes 0 to 7 | RF-optimal code 4, the trimmed code; RF null at 4.46 against a3/b3 = 3.92 |
-| `make code_sweep CORNER=ss_hot`, codes 0 and 4 to 7 | +1.08, +5.12, +7.32, +8.39 and +5.62 dBm: code 6 beats the trimmed code 5 by 1.07 dB; null at 5.74 against a3/b3 = 4.94 |
-| `make code_sweep CORNER=ff_hot`, codes 3 to 6 | +6.55, +8.63, +8.72 and +6.21 dBm: the trimmed code 4 lies 0.08 dB below code 5; null at 4.52 against 3.85 |
-| `make slope`, tt | the product rises 3.17 dB/dB against the fundamental's 0.996 (ratio 3.18; the model reads 3.18) |
-| `make two_tone_corners` | +7.63, +7.43, +7.32 and +8.63 dBm at tt, ss_cold, ss_hot and ff_hot, against the model's +7.59, +6.72, +5.67 and +8.47 dBm in the same record (its model runs read the back end from 80 ns; CI's reads +7.63 at tt) |
-| `make iip2`, −15 dBm tones at 2.46 and 2.50 GHz | IIP2 +52.5 dBm least and ≥ +60.0 dBm median over 8 fixed-seed samples at tt, +43.2 and +53.6 dBm over 4 at ss_hot |
+| `make code_sweep CODES="3 4 5"`, tt | IIP3 +5.77, +8.01, +8.41 and +5.70 dBm at codes 3 to 6: the RF-optimal code 5 lies 0.40 dB above the trimmed code 4, and the RF null at 4.59 lies 0.57 step above a3/b3 = 4.02 (the aim of half a step is missed) |
+| `make two_tone_corners` | transistor IIP3 at the trimmed code +8.01, +7.42 and +8.73 dBm at tt, ss_hot and ff_hot, against the model's +7.68, +5.87 and +8.48 dBm in the same record. At ss_cold the product stood 18.0 dB above the one-tone floor, short of the 20 dB the bench requires, so it gives no figure there (the model reads +7.41 dBm) |
+| `make code_sweep`, tt, codes 0 to 7 (22-finger design) | RF-optimal code 4, the trimmed code; RF null at 4.46 against a3/b3 = 3.92 |
+| `make code_sweep CORNER=ss_hot`, codes 0 and 4 to 7 (22-finger design) | +1.08, +5.12, +7.32, +8.39 and +5.62 dBm: code 6 beats the trimmed code 5 by 1.07 dB; null at 5.74 against a3/b3 = 4.94 |
+| `make code_sweep CORNER=ff_hot`, codes 3 to 6 (22-finger design) | +6.55, +8.63, +8.72 and +6.21 dBm: the trimmed code 4 lies 0.08 dB below code 5; null at 4.52 against 3.85 |
+| `make slope`, tt (22-finger design) | the product rises 3.17 dB/dB against the fundamental's 0.996 (ratio 3.18; the model reads 3.18) |
+| `make iip2`, −15 dBm tones at 2.46 and 2.50 GHz (22-finger design) | IIP2 +52.5 dBm least and ≥ +60.0 dBm median over 8 fixed-seed samples at tt, +43.2 and +53.6 dBm over 4 at ss_hot |
 
 At ss_cold the two-tone's window opens at 150 ns, since the circuit still settles after the LO
-starts at −40 C, and the product then stands 32.7 dB above its floor. At ss_hot the model finds
-the RF-optimal code 6 as the transistors do, but it reads 1.2 to 2.3 dB low at codes 4 to 7:
-the source-node re-weighting leaves about 3e-4 of the fundamental in quadrature there, and at
-code 0 an in-phase excess sits either in the back end's share or in the main pair's RF cubic
-(design notes, items 43 and 44).
+starts at −40 C; on the 22-finger design its product stood 32.7 dB above the floor there. At
+ss_hot the model reads 1.55 dB below the transistors at the trimmed code, as it did on the
+22-finger design, where it found the RF-optimal code 6 as the transistors did but read 1.2 to
+2.3 dB low at codes 4 to 7: the source-node re-weighting leaves about 3e-4 of the fundamental in
+quadrature there, and at code 0 an in-phase excess sits either in the back end's share or in the
+main pair's RF cubic (design notes, items 43 and 44).
 
 A composite-null trim rule (TSEL = 11 sweeps that bracket a3/b3, the code where the composite
-cubic crosses zero, plus a fixed RF offset of 0.2 step) was tried against the best code. It is
-not kept: at ss_hot it picks code 5, as round(a3/b3) does, 1.07 dB below the transistors' code 6,
+cubic crosses zero, plus a fixed RF offset of 0.2 step) was tried against the best code on the
+22-finger design. It is not kept: at ss_hot it picks code 5, as round(a3/b3) does, 1.07 dB below the transistors' code 6,
 and in the model it loses 1.14 dB at ff, 1.89 V, −40 C and 0.95 dB at fs, 1.89 V, 85 C
 (doc/records/trim_rule.md, from the model at the corners and `make crossings`). The trim stays
 round(a3/b3), the model bench prints the rule beside it, and the row on the model's code gap
@@ -218,7 +189,8 @@ Each is a patch that signoff applies to a copy. All four are caught in CI: the L
 power-down gate left out (by `pd_current`), one main-pair finger's drain contacts left out (by
 LVS), the TSEL bits swapped in the decode (by `logic_failures`: 16 mismatches), and decoupling
 capacitors on the auxiliary tails' source nodes, which the DC trim passes while the model's
-optimal code moves from 4 to 6 at tt (by `model_code_gap_tt`, the code gap at tt alone: 2 steps).
+optimal code moves from 4 to @FBCODE@ at tt (by `model_code_gap_tt`, the code gap at tt alone:
+@FBGAP@ steps).
 
 The datasheet, doc/datasheet.md, gives the pins, modes, test program and every result with its
 run.
@@ -231,12 +203,14 @@ Two commands, on a machine with the kit and tools under `$PDK_ROOT`:
     make test    # the tests, then `signoff run` on each configuration in signoff/, then signoff/pending
 
 `.ci/run` builds everything and runs `make test`. `make test` lets signoff run six bench commands
-at once, each with one ngspice (two_tone with three), so that at most eight simulators share the
-eight cores. In a clean clone with nothing else running (commit 80a81fd, 2026-12-25, empty HOME),
-it took 829 s of wall time and 4043 s of CPU time (user and system, with every child). The spec
-check took 671 s and the faults 134 s, and the longest bench was p1db at ss_hot (272 s, its five
-one-tone runs one at a time), ahead of two_tone at tt (244 s with its three runs side by side).
-The figures above are the same in that run and in the one of commit 4de4e0f that they name.
+at once, each with one ngspice (two_tone with three and p1db with two), so that at most eight
+simulators share the eight cores. In a clean clone with nothing else running (commit @COMMIT@,
+2026-12-25, empty HOME), it took @CITIME@ s of wall time and @CICPU@ s of CPU time (user and
+system, with every child). The spec check took @SPECTIME@ s and the faults @FAULTTIME@ s. That is
+over the 1000 s that CI aims at: the drawn core of the kept noise design holds about 40% more
+devices than the 22-finger core, and every transient that holds it runs about half as long again
+(the model bench 212 s at tt against 127 s, one ngspice). The model's twelve runs (four corners,
+eight mismatch samples) and the fault run of the model at tt are most of it.
 
 `make` alone builds the control logic's netlist (build/clovane_ctrl.spice) and draws the core
 (build/gds/core.gds); both targets do it first, and install the Python packages the project

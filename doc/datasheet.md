@@ -192,78 +192,54 @@ unknown output, in the same CI run (logic bench) and in the project's tests.
 
 ## Results
 
-Each figure comes from the schematic (transistors with junction areas and estimated wire loads),
-from the extracted layout of the core (C-only extraction, with every other block schematic), or
-from the model. The control logic is simulated as its cells' transistors in every transistor run.
-Each table names the run that made it.
-
-### Schematic
-
-Run: `signoff sim signoff/clovane.toml rf_gain two_tone startup power power_down if_band lo_loop
---schematic --samples 0`, 2026-12-25.
-
-| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.46 | 9.23 | 8.03 | 6.71 | rf_gain |
-| trimmed code (a3/b3) | 0 to 7 | 4 (3.92) | 4 (3.67) | 5 (4.94) | 4 (3.86) | rf_gain |
-| CG less the test-mode prediction (dB) | spread ≤ 1 | −0.48 | −1.06 | −0.74 | −0.47 | rf_gain |
-| two-tone IIP3, trimmed code (dBm) | | +8.07 | | | | two_tone |
-| two-tone IIP3, auxiliary pair off (dBm) | | +1.61 | | | | two_tone |
-| IIP3 gain of the trim (dB) | ≥ 3 | 6.46 | | | | two_tone |
-| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 31.5 | | | | two_tone |
-| power, CODE = 7, LO running (mW) | ≤ 30 | 19.12 | | | | power |
-| power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.002 | 0.020 | 0.32 | power_down |
-| IF pole (MHz) | ≥ 200 | 276 | 256 | 233 | 291 | if_band |
-| LO swing ratio after start-up | ≥ 0.9 | 1.12 | 1.17 | 1.12 | 1.09 | startup |
-| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 4.8 | 5.0 | 4.5 | 4.8 | startup |
-| LO phases' crossing (× VDD) | | 0.75 | 0.70 | 0.80 | 0.82 | startup |
-| LO input loop phase margin (deg) | ≥ 60 | 89 | 71 | 82 | 95 | lo_loop |
-
-The spread of CG less the prediction is 0.59 dB.
-
-The test sweeps' headroom comes from the headroom bench on the schematic core, in the whole run
-`signoff run signoff/clovane.toml` of 2026-12-25. The table gives the least value over the four
-corners.
-
-| figure | limit | least | where | bench |
-|---|---|---|---|---|
-| main pair, Vds − Vdsat (V) | ≥ 0 | 0.20 | ss_hot | headroom |
-| quad, Vds − Vdsat (V) | | 0.17 | ss_hot | headroom |
-| auxiliary units, Vds − Vdsat (V) | | 0.16 | ss_hot | headroom |
-| follower sinks, Vds − Vdsat (V) | ≥ 0.1 | 0.26 | ss_hot | headroom |
-| load nodes below VDD, auxiliary pair alone (V) | ≥ 0.1 | 0.14 | ff_hot | headroom |
+Each figure comes from the extracted layout of the core (C-only extraction, with every other block
+schematic), from the schematic core where a bench probes the core's devices, or from the model.
+The control logic is simulated as its cells' transistors in every transistor run. Each table names
+the run that made it.
 
 ### Extracted core
 
-Run: `signoff run signoff/clovane.toml`, 2026-12-25, in which every bench that holds the core
-simulates its C-only extraction.
+Run: the clean-clone CI run of 2026-12-25 (`signoff run signoff/clovane.toml`, commit @COMMIT@),
+in which every bench that holds the core simulates its C-only extraction. S11, the LO leakage,
+the LO at IF and the offset are read from rf_gain's own one-tone transient (−25 dBm available at
+2.440 GHz, 25 ns window from 15 ns), so they cost no extra run.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.35 | 9.12 | 7.88 | 6.61 | rf_gain |
-| trimmed code (a3/b3) | 0 to 7 | 4 (3.92) | 4 (3.67) | 5 (4.94) | 4 (3.85) | rf_gain |
-| CG less the test-mode prediction (dB) | spread ≤ 1 | −0.59 | −1.17 | −0.88 | −0.59 | rf_gain |
-| two-tone IIP3, trimmed code (dBm) | | +7.63 | | | | two_tone |
-| two-tone IIP3, auxiliary pair off (dBm) | | +1.58 | | | | two_tone |
-| IIP3 gain of the trim (dB) | ≥ 3 | 6.05 | | | | two_tone |
-| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 32.0 | | | | two_tone |
-| power, CODE = 7, LO running (mW) | ≤ 30 | 19.23 | | | | power |
-| power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.002 | 0.020 | 0.32 | power_down |
-| IF pole (MHz) | ≥ 200 | 275 | 256 | 232 | 290 | if_band |
-| LO swing ratio after start-up | ≥ 0.9 | 1.12 | 1.17 | 1.12 | 1.08 | startup |
-| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 5.1 | 5.3 | 4.8 | 5.2 | startup |
-| LO phases' crossing (× VDD) | | 0.75 | 0.70 | 0.80 | 0.82 | startup |
-| LO input loop phase margin (deg) | ≥ 60 | 89 | 71 | 82 | 95 | lo_loop |
+@EXTRACTED@
 
-The spread of CG less the prediction is 0.58 dB.
+The spread of CG less the prediction is @SPREAD@ dB.
+
+S11 is the reflection into the RF pins from the phasors of the pin voltage and the source current
+at 2.44 GHz, with the LO running. The LO leakage is the 2.400 GHz power that the pins deliver
+into the 100 Ω source. Its reading holds the transient's numerical floor as well, so it bounds the
+leakage from above. The offset is the mean of V(IFP) − V(IFN) over the window, without mismatch,
+so it is the design's systematic part only. At ss_cold the window from 15 ns still holds the
+output's slow settling after the LO starts, so the offset and the 4.8 GHz figure there read high.
+
+P1dB is the available power at which the conversion gain falls 1 dB below its −25 dBm value,
+interpolated between one-tone runs at −9, −7, −5 and −3 dBm. The p1db bench starts its window at
+10 ns, so its gains differ from rf_gain's by up to 0.01 dB. The gain falls @P1DROPS@ dB at those
+powers at tt.
 
 Under mismatch (4 fixed-seed samples at tt, in the same run) the trim picked code 4 in every
-sample, with a3/b3 from 3.87 to 4.01, and CG was 8.24 to 8.40 dB against the 3 dB limit.
+sample, with a3/b3 of @MMRATIO@, and CG of @MMCG@ dB against the 3 dB limit. The DC offset at
+IFP − IFN of those samples is @MMOFF@ mV.
 
-The core is 34.2 µm × 39.0 µm (1331 µm²), with 106 fF of wiring capacitance in all. DRC (KLayout
+The test sweeps' headroom comes from the headroom bench on the schematic core, in the same run.
+The table gives the least value over the four corners.
+
+| figure | limit | least | where | bench |
+|---|---|---|---|---|
+| main pair, Vds − Vdsat (V) | ≥ 0 | @HP@ | ss_hot | headroom |
+| quad, Vds − Vdsat (V) | — | @HQ@ | ss_hot | headroom |
+| auxiliary units, Vds − Vdsat (V) | — | @HA@ | ss_hot | headroom |
+| follower sinks, Vds − Vdsat (V) | ≥ 0.1 | @HS@ | ss_hot | headroom |
+| bleeds, Vsd − abs(Vdsat), main pair swept alone (V) | ≥ 0.05 | @HB@ | ff_hot | headroom |
+| load nodes below VDD, auxiliary pair alone (V) | ≥ 0.1 | @HL@ | ff_hot | headroom |
+
+The core is 45.0 µm × 39.0 µm (1752 µm²), with 142 fF of wiring capacitance in all. DRC (KLayout
 and Magic) and LVS are clean in `signoff run signoff/core.toml` of 2026-12-25. The core alone,
-with bench tails and loads, nulls at a3/b3 = 3.46, 3.07, 4.26 and 3.20 at tt, ss_cold, ss_hot and
-ff_hot (row core_null_ratio, limit 1 to 6).
+with bench tails and loads, nulls at a3/b3 = @NULLS@ at tt, ss_cold, ss_hot and ff_hot (row
+core_null_ratio, limit 1 to 6).
 
 ![core layout](plots/core_layout.png)
 
@@ -284,98 +260,56 @@ termination, the pairs and the tails count by their thermal part alone, folded w
 square of the LO's switching function, because switching moves their flicker noise away from the
 IF. The quad and every block after it count with their whole density, flicker included.
 
-Run: `signoff run signoff/clovane.toml` in CI on 2026-12-25 (model bench; the core is its C-only
-extraction in every block run).
+Run: the same CI run (model bench; the core is its C-only extraction in every block run).
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner, stretch ≥ 0 | +7.63 | +6.72 | +5.67 | +8.47 | model |
-| conversion gain, trimmed code (dB) | | 8.50 | 9.85 | 8.17 | 6.72 | model |
-| SSB noise figure, estimate (dB) | stretch ≤ 14 | 17.8 | 16.1 | 19.0 | 19.4 | model |
-| back-end IIP3, referred to the input (dBm) | ≥ 13 | +13.18 | +11.57 | +7.99 | +14.09 | model |
-| trimmed code (a3/b3) | | 4 (3.92) | 4 (3.67) | 5 (4.94) | 4 (3.85) | model |
-| model's IIP3-optimal code | within 1 of the trimmed code | 4 | 4 | 6 | 4 | model |
-| composite-null rule's code, printed and not used | | 4 | 4 | 5 | 4 | model |
-| IM3 slope over the fundamental's, −35 to −20 dBm | 3 expected | 3.18 | 3.17 | 3.19 | 3.10 | model |
-| LO edge, mean 0 to 100 % (ps) | | 59 | 73 | 76 | 53 | model |
+@MODEL@
 
-Under mismatch (8 fixed-seed samples at tt, same run) the model's IIP3 is +7.22 dBm at least and
-+7.49 dBm on average, CG 8.38 to 8.59 dB and NF 17.8 to 17.9 dB, and the trim and the model pick
-code 4 in every sample. The model's IIP3 at tt lies 0.001 dB from the extracted core's two-tone
-(+7.63 against +7.63 dBm, goal model_iip3_error_db, at most 2 dB).
+Under mismatch (8 fixed-seed samples at tt, same run) the model's IIP3 is @MMIN@ dBm at least and
+@MMEAN@ dBm on average and its NF @NFMIN@ to @NFMAX@ dB, and the trim and the model pick code 4 in
+every sample. The model's IIP3 at tt lies @MERR@ dB from the extracted core's two-tone (@MIIP3@
+against @TIIP3@ dBm, goal model_iip3_error_db, at most 2 dB).
 
 The back end misses its +13 dBm budget at ss_cold and ss_hot. At ss_hot the quad has little
-headroom under the loads. The trimmed mixer still holds +5.67 dBm there, and
+headroom under the loads. The trimmed mixer still holds @MSSHOT@ dBm there, and
 doc/records/back_end_ss_hot.md records what was tried.
 
-The noise estimate at tt splits into 5.3 nV/√Hz from the stage before the quad (termination,
-pairs, tails) and 3.3 nV/√Hz from the back end, both referred to the source EMF, against the
-source's own 1.3 nV/√Hz. The SSB noise figure of an ideal switching mixer with a noiseless
-transconductor would be 3.9 dB.
+### Noise
+
+The estimate above splits the IF output density by block. This table gives each block's share at
+tt as the estimate counts it, referred to the source EMF (model bench, trimmed code 4, same run,
+LO frozen). The 1/f noise of the blocks before the quad is shown but left out, since switching
+moves it away from the IF.
+
+| block | thermal (10⁻¹⁸ V²/Hz) | 1/f counted | share | 1/f left out |
+|---|---|---|---|---|
+@NOISE@
+
+Tails, bias lines, the LO buffer, keepers, load switches and the logic read below 0.005. The main
+pair is the largest share, and 14 dB at tt would need the whole to fall to about 0.7 of today's.
+More current in the main pair cuts its share as 1/I but costs power: this design already spends
+@DPOWER@ mW more than the 22-finger design for @NFGAIN@ dB (doc/records/noise.md).
 
 ### Transistor records
 
 These runs are too long for CI and are kept in doc/records with their commands and dates. Each
-simulates the extracted core at tt with two tones of −25 dBm unless it says otherwise.
+simulates the extracted core at tt with two tones of −25 dBm unless it says otherwise. The first
+two are of this design. The others ran on the 22-finger design before the noise work and were not
+repeated.
 
 | record | result |
 |---|---|
-| code sweep (`make code_sweep`) | IIP3 +1.58, +2.46, +3.60, +5.25, +7.63, +7.45, +4.56 and +2.32 dBm at codes 0 to 7. The least product lies between codes at 4.46, 0.54 step from a3/b3 = 3.92 (the aim of half a step is missed), and the trimmed code 4 is the RF-optimal code. At ss_hot, codes 0 and 4 to 7 read +1.08, +5.12, +7.32, +8.39 and +5.62 dBm, so code 6 beats the trimmed code 5 by 1.07 dB, and the null at 5.74 lies 0.81 step above a3/b3 = 4.94 (aim missed). At ff_hot, codes 3 to 6 read +6.55, +8.63, +8.72 and +6.21 dBm, the trimmed code 4 lies 0.08 dB below code 5, and the null at 4.52 lies 0.67 step above a3/b3 = 3.85 (aim missed) |
-| slope (`make slope`) | at −30, −25 and −20 dBm the fundamental rises 0.996 dB/dB and the product 3.17 dB/dB, a ratio of 3.18. At −35 dBm the product stands 13 dB above the one-tone floor and is left out |
-| two-tone at every corner (`make two_tone_corners`) | transistor IIP3 at the trimmed code +7.63, +7.43, +7.32 and +8.63 dBm at tt, ss_cold, ss_hot and ff_hot, against the model's +7.59, +6.72, +5.67 and +8.47 dBm. At ss_cold the window opens at 150 ns, where the product stands 32.7 dB above the one-tone floor |
-| back end at ss_hot | the attempts on the back end at ss_hot (doc/records/back_end_ss_hot.md) |
-| IIP2 over mismatch (`make iip2`) | two tones of −15 dBm at 2.460 and 2.500 GHz: IIP2 +52.5 dBm least and ≥ +60.0 dBm median over 8 fixed-seed samples at tt, +43.2 and +53.6 dBm over 4 at ss_hot (doc/records/iip2.md) |
-
-The model's IIP3 over the codes at tt (+1.71, +2.54, +3.69, +5.31, +7.59, +6.43, +3.75 and
-+1.67 dBm, model bench in the two_tone_corners record) follows the code sweep within 0.13 dB at
-codes 0 to 4 and reads 0.65 to 1.02 dB low at codes 5 to 7. At ss_hot it reads +3.93, +5.67,
-+6.11 and +3.94 dBm at codes 4 to 7, 1.2 to 2.3 dB below the transistors, with the same optimal
-code 6.
-
-### Port, leakage, compression and IIP2
-
-These figures come from transistor runs with the core from its C-only extraction and every other
-block schematic, at the trimmed code, with no mismatch unless the table says so. S11, the LO
-leakage, the LO at IF and the offset are read from rf_gain's own one-tone transient (−25 dBm
-available at 2.440 GHz, 25 ns window from 15 ns), so they cost no extra run.
-
-Runs: the CI run of 2026-12-25 (`signoff run signoff/clovane.toml`, commit 4de4e0f) for rf_gain
-at every corner and p1db at tt and ss_hot, and `make iip2` (doc/records/iip2.md) for IIP2.
-
-| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| S11 at 2.44 GHz, 100 Ω differential reference (dB) | ≤ −10 | −17.0 | −15.9 | −15.4 | −17.0 | rf_gain |
-| LO power into the source at the RF pins, 2.400 GHz (dBm) | ≤ −60 | −97.8 | −86.1 | −93.5 | −92.9 | rf_gain |
-| LO at IFP − IFN, 2.4 GHz (dBV) | | −78.7 | −80.3 | −80.7 | −77.8 | rf_gain |
-| LO at IFP − IFN, 4.8 GHz (dBV) | | −115.1 | −88.7 | −107.8 | −119.4 | rf_gain |
-| DC offset at IFP − IFN, no mismatch (mV) | | −0.009 | −0.32 | −0.053 | −0.013 | rf_gain |
-| input P1dB, available power (dBm) | ≥ −10 | −5.72 | | −6.16 | | p1db |
-| IIP2, least of 8 (tt) and 4 (ss_hot) mismatch samples (dBm) | | +52.5 | | +43.2 | | iip2 |
-| IIP2, median of the same samples (dBm) | | ≥ +60.0 | | +53.6 | | iip2 |
-
-Under mismatch (the 4 fixed-seed rf_gain samples at tt of the same CI run) the DC offset at
-IFP − IFN is +2.19, −9.55, −0.67 and +6.50 mV. At ss_cold the window from 15 ns still holds the
-output's slow settling after the LO starts, so the offset and the 4.8 GHz figure there read high.
-
-S11 is the reflection into the RF pins from the phasors of the pin voltage and the source current
-at 2.44 GHz, with the LO running. The LO leakage is the 2.400 GHz power that the pins deliver
-into the 100 Ω source. Its reading holds the transient's numerical floor as well, so it bounds the
-leakage from above. The offset is the mean of V(IFP) − V(IFN) over the window, without mismatch,
-so it is the design's systematic part only.
-
-P1dB is the available power at which the conversion gain falls 1 dB below its −25 dBm value,
-interpolated between one-tone runs at −9, −7, −5 and −3 dBm. The p1db bench starts its window at
-10 ns, so its gains differ from rf_gain's by up to 0.01 dB. CI runs its one-tone runs one at a
-time; outside CI, CLOVANE_NGSPICE sets how many run side by side. The gain falls 0.32, 0.63, 1.21 and
-2.14 dB at those powers at tt.
+| code sweep (`make code_sweep CODES="3 4 5"`) | IIP3 +5.77, +8.01, +8.41 and +5.70 dBm at codes 3 to 6: the RF-optimal code 5 lies 0.40 dB above the trimmed code 4, and the RF null at 4.59 lies 0.57 step above a3/b3 = 4.02 (the aim of half a step is missed) |
+| two-tone at every corner (`make two_tone_corners`) | transistor IIP3 at the trimmed code +8.01, +7.42 and +8.73 dBm at tt, ss_hot and ff_hot, against the model's +7.68, +5.87 and +8.48 dBm in the same record. At ss_cold the product stood 18.0 dB above the one-tone floor, short of the 20 dB the bench requires, so it gives no figure there (the model reads +7.41 dBm) |
+| code sweep, codes 0 to 7 and at ss_hot and ff_hot (22-finger design) | at tt IIP3 +1.58, +2.46, +3.60, +5.25, +7.63, +7.45, +4.56 and +2.32 dBm at codes 0 to 7, RF null at 4.46 against a3/b3 = 3.92. At ss_hot code 6 beat the trimmed code 5 by 1.07 dB. At ff_hot the trimmed code 4 lay 0.08 dB below code 5 |
+| slope (`make slope`, 22-finger design) | at −30, −25 and −20 dBm the fundamental rose 0.996 dB/dB and the product 3.17 dB/dB, a ratio of 3.18 |
+| back end at ss_hot (22-finger design) | the attempts on the back end at ss_hot (doc/records/back_end_ss_hot.md) |
+| IIP2 over mismatch (`make iip2`, 22-finger design) | two tones of −15 dBm at 2.460 and 2.500 GHz: IIP2 +52.5 dBm least and ≥ +60.0 dBm median over 8 fixed-seed samples at tt, +43.2 and +53.6 dBm over 4 at ss_hot (doc/records/iip2.md) |
 
 IIP2 comes from two tones of −15 dBm available at 2.460 and 2.500 GHz, as P_avail + P(60 MHz)
 − P(40 MHz) at the IF output. A balanced part has no second-order product, so a sample whose
 product stands less than 20 dB above the one-tone floor gives the bound that the floor proves,
-IIP2 ≥ P_avail + P(60 MHz) − floor − 20 dB, marked ≥. Two of the eight tt samples are such
-bounds, so the tt median is a bound too. The samples range from +52.5 to +76.8 dBm at tt and from
-+43.2 to +76.8 dBm at ss_hot. The spread is wide because the product comes from mismatch alone. The
-[IIP2 record](records/iip2.md) lists every sample.
+IIP2 ≥ P_avail + P(60 MHz) − floor − 20 dB, marked ≥. The spread is wide because the product
+comes from mismatch alone. The [IIP2 record](records/iip2.md) lists every sample.
 
 ### Control logic
 
@@ -411,5 +345,5 @@ beside the model's curves.
 ![composite cubic against code](plots/trim_c3_code.png)
 
 `make plots` draws these with scripts/plot_datasheet.py from the runs in build/signoff/clovane, and
-the layout with scripts/plot_layout.py. The plots here were drawn from the CI run of 2026-12-25
+the layout with scripts/plot_layout.py. The plots here were drawn from the CI run of 2026-12-25 (commit @COMMIT@)
 and the records in doc/records.

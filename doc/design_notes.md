@@ -430,7 +430,10 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     at L = 0.24 µm refused as well. Fix: the main tail at 6.55 mA, 6% denser than the first cut
     (a3/b3 5.25 there, residue 0.41 step). That raised the load's drop and the back end's own
     product reached +12.72 dBm at tt against its +13 dBm row, so R_L went to 213 Ω, which keeps
-    the first cut's drop (rf_gain and model bench, extracted core).
+    the first cut's drop (rf_gain and model bench, extracted core). The denser pair's Vgs also
+    took 5 mV from the main tail's least margin through the LO crossings at tt, so the VCM_RF
+    replica's resistors went to 9.6 µm: 50.9, 51.4 and 25.7 mV at tt, ss_hot and ff_hot against
+    51.1, 50.2 and 26.0 mV on the 22-finger design (startup bench, extracted core).
 
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)

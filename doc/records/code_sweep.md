@@ -10,25 +10,22 @@ The two tones (2.440 and 2.460 GHz, -25 dBm available each) and the one-tone flo
 
 | item | value |
 |---|---|
-| command | `make code_sweep RECORDS_OUT=/tmp/clovane-records` |
-| script | `python3 scripts/records.py code_sweep --out /tmp/clovane-records --reuse --command 'make code_sweep RECORDS_OUT=/tmp/clovane-records'` |
-| date | Fri Dec 25 05:39:04 UTC 2026 to Fri Dec 25 06:11:08 UTC 2026 |
+| command | `make code_sweep CODES='3 4 5 6'` |
+| script | `python3 scripts/records.py code_sweep --out build/records --command 'make code_sweep CODES='"'"'3 4 5 6'"'"'' --codes '3 4 5 6' --cores 2 --reuse` |
+| date | Fri Dec 25 19:44:10 UTC 2026 to Fri Dec 25 20:07:30 UTC 2026 |
 | configuration | `records/records.toml` (corners from `signoff/clovane.limits.toml`) |
 | corner | tt (tt, 1.8 V, 27 C, passives typical) |
+| codes | 3, 4, 5, 6 |
 | view | extracted by Magic: core (parasitics c); schematic: bias, clovane_ctrl, if_load, lo_buffer, rf_term, tails, test_bus |
 
 ### Results
 
 | code | IIP3 (dBm) | IM3 (dBc) | floor (dBc) | margin (dB) | fundamental out (dBm) | product re | product im | status |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 1.579 | -53.16 | -94.05 | 40.9 | -34.57 | -0.002194 | -0.0001487 | measured |
-| 1 | 2.457 | -54.91 | -96.56 | 41.6 | -35.07 | -0.001786 | -0.0001834 | measured |
-| 2 | 3.604 | -57.21 | -97.75 | 40.5 | -35.59 | -0.001358 | -0.0002381 | measured |
-| 3 | 5.253 | -60.51 | -97.54 | 37 | -36.15 | -0.0008901 | -0.0003124 | measured |
-| 4 | 7.628 | -65.26 | -97.31 | 32 | -36.74 | -0.0003722 | -0.0003995 | measured |
-| 5 | 7.454 | -64.91 | -98.2 | 33.3 | -37.38 | 0.0002047 | -0.0005302 | measured |
-| 6 | 4.557 | -59.11 | -101.8 | 42.7 | -38.07 | 0.0008553 | -0.0007032 | measured |
-| 7 | 2.321 | -54.64 | -197.3 | 143 | -38.81 | 0.001604 | -0.0009284 | measured |
+| 3 | 5.771 | -61.54 | -88.88 | 27.3 | -36.23 | -0.0007745 | -0.0003181 | measured |
+| 4 | 8.011 | -66.02 | -92.5 | 26.5 | -36.75 | -0.0003485 | -0.0003584 | measured |
+| 5 | 8.414 | -66.83 | -97.65 | 30.8 | -37.3 | 0.0001223 | -0.0004389 | measured |
+| 6 | 5.702 | -61.4 | -105.1 | 43.7 | -37.88 | 0.0006462 | -0.0005533 | measured |
 
 Output levels are into the 10 kohm differential load. The product is the 20 MHz phasor divided by the 40 MHz one, so that its magnitude is the IM3 in dBc and its phase is the same reference at every code.
 
@@ -37,23 +34,25 @@ Output levels are into the 10 kohm differential load. The product is the 20 MHz 
 | figure | value |
 |---|---|
 | DC trim code | 4 |
-| DC trim a3/b3 | 3.923 |
-| RF-optimal code (least IM3) | 4 |
-| RF null between codes | 4.46 |
-| product at the null (dBc) | -66.52 |
-| second difference / slope about the code | 0.131 |
-| RF null less a3/b3 (steps) | +0.541 |
+| DC trim a3/b3 | 4.022 |
+| RF-optimal code (least IM3) | 5 |
+| RF null between codes | 4.59 |
+| product at the null (dBc) | -67.7 |
+| second difference / slope about the code | 0.124 |
+| RF null less a3/b3 (steps) | +0.571 |
 | aim: RF null within half a step of a3/b3 | missed |
-| RF null less the trimmed code (steps) | +0.465 |
-| RF-optimal code equals the trimmed code | yes |
+| RF null less the trimmed code (steps) | +0.593 |
+| RF-optimal code equals the trimmed code | no |
 
 The aim compares the two nulls, each between codes. With a product linear in code, the RF null lies within half a step of the trimmed code exactly when the trimmed code is also the RF-optimal one.
+
+Only codes 3, 4, 5, 6 were run here, so the least product is the least among them.
 
 The null between codes is the least magnitude of the product interpolated linearly in code from the neighbours of the RF-optimal code. It is read only where the product's second difference there stays within 0.5 of its slope, which bounds the interpolation's error to 0.06 step.
 
 ### Failures and refusals
 
-- the RF null 4.465 lies +0.541 steps from a3/b3 = 3.923, beyond half a step
+- the RF null 4.593 lies +0.571 steps from a3/b3 = 4.022, beyond half a step
 
 ### Runs
 
@@ -61,32 +60,28 @@ Each run is one `signoff sim` command. Its wall time includes the trim's DC swee
 
 | bench | corner | command | wall time (s) | result |
 |---|---|---|---|---|
-| two_tone_code0 | tt | `signoff sim records/records.toml two_tone_code0 --corner tt --samples 0 -j 1 --out /tmp/clovane-records/code_sweep/two_tone_code0-tt` | 433 | measured |
-| two_tone_code1 | tt | `signoff sim records/records.toml two_tone_code1 --corner tt --samples 0 -j 1 --out /tmp/clovane-records/code_sweep/two_tone_code1-tt` | 461 | measured |
-| two_tone_code2 | tt | `signoff sim records/records.toml two_tone_code2 --corner tt --samples 0 -j 1 --out /tmp/clovane-records/code_sweep/two_tone_code2-tt` | 421 | measured |
-| two_tone_code3 | tt | `signoff sim records/records.toml two_tone_code3 --corner tt --samples 0 -j 1 --out /tmp/clovane-records/code_sweep/two_tone_code3-tt` | 435 | measured |
-| two_tone_code4 | tt | `signoff sim records/records.toml two_tone_code4 --corner tt --samples 0 -j 1 --out /tmp/clovane-records/code_sweep/two_tone_code4-tt` | 525 | measured |
-| two_tone_code5 | tt | `signoff sim records/records.toml two_tone_code5 --corner tt --samples 0 -j 1 --out /tmp/clovane-records/code_sweep/two_tone_code5-tt` | 513 | measured |
-| two_tone_code6 | tt | `signoff sim records/records.toml two_tone_code6 --corner tt --samples 0 -j 1 --out /tmp/clovane-records/code_sweep/two_tone_code6-tt` | 533 | measured |
-| two_tone_code7 | tt | `signoff sim records/records.toml two_tone_code7 --corner tt --samples 0 -j 1 --out /tmp/clovane-records/code_sweep/two_tone_code7-tt` | 511 | measured |
+| two_tone_code3 | tt | `signoff sim records/records.toml two_tone_code3 --corner tt --samples 0 -j 1 --out /work/main/build/records/code_sweep/two_tone_code3-tt` | 313 | measured |
+| two_tone_code4 | tt | `signoff sim records/records.toml two_tone_code4 --corner tt --samples 0 -j 1 --out /work/main/build/records/code_sweep/two_tone_code4-tt` | 369 | measured |
+| two_tone_code5 | tt | `signoff sim records/records.toml two_tone_code5 --corner tt --samples 0 -j 1 --out /work/main/build/records/code_sweep/two_tone_code5-tt` | 387 | measured |
+| two_tone_code6 | tt | `signoff sim records/records.toml two_tone_code6 --corner tt --samples 0 -j 1 --out /work/main/build/records/code_sweep/two_tone_code6-tt` | 309 | measured |
 
 ### Every figure as printed
 
-| figure | two_tone_code0 tt | two_tone_code1 tt | two_tone_code2 tt | two_tone_code3 tt | two_tone_code4 tt | two_tone_code5 tt | two_tone_code6 tt | two_tone_code7 tt |
-|---|---|---|---|---|---|---|---|---|
-| code | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
-| code_ratio | 3.92338 | 3.92338 | 3.92338 | 3.92338 | 3.92338 | 3.92338 | 3.92338 | 3.92338 |
-| run_code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-| p_avail_dbm | -25 | -25 | -25 | -25 | -25 | -25 | -25 | -25 |
-| fund_out_dbm | -34.5721 | -35.0662 | -35.5907 | -36.1487 | -36.7441 | -37.3818 | -38.0671 | -38.8081 |
-| im3_out_dbm | -87.7292 | -89.9809 | -92.7996 | -96.6555 | -102 | -102.29 | -97.1817 | -93.4495 |
-| floor_out_dbm | -128.588 | -131.598 | -133.315 | -133.669 | -134.044 | -135.59 | -139.894 | -236.182 |
-| im3_dbc | -53.157 | -54.9147 | -57.2089 | -60.5067 | -65.2556 | -64.9083 | -59.1146 | -54.6414 |
-| floor_dbc | -94.054 | -96.5631 | -97.7477 | -97.5359 | -97.3064 | -98.205 | -101.812 | -197.347 |
-| im3_floor_margin_db | 40.8588 | 41.6174 | 40.5153 | 37.0137 | 32.0442 | 33.3 | 42.7122 | 142.733 |
-| im3_re | -0.00219358 | -0.00178644 | -0.00135826 | -0.000890095 | -0.000372221 | 0.000204688 | 0.00085533 | 0.00160394 |
-| im3_im | -0.000148683 | -0.000183445 | -0.000238094 | -0.000312418 | -0.000399503 | -0.000530167 | -0.000703245 | -0.000928369 |
-| iip3_dbm | 1.57852 | 2.45733 | 3.60444 | 5.25336 | 7.62782 | 7.45416 | 4.55729 | 2.32068 |
+| figure | two_tone_code3 tt | two_tone_code4 tt | two_tone_code5 tt | two_tone_code6 tt |
+|---|---|---|---|---|
+| code | 4 | 4 | 4 | 4 |
+| code_ratio | 4.02157 | 4.02157 | 4.02157 | 4.02157 |
+| run_code | 3 | 4 | 5 | 6 |
+| p_avail_dbm | -25 | -25 | -25 | -25 |
+| fund_out_dbm | -36.2289 | -36.7468 | -37.2952 | -37.8772 |
+| im3_out_dbm | -97.7712 | -102.769 | -104.123 | -99.2816 |
+| floor_out_dbm | -125.091 | -129.236 | -134.945 | -143.012 |
+| im3_dbc | -61.5423 | -66.0223 | -66.8277 | -61.4044 |
+| floor_dbc | -88.8766 | -92.4953 | -97.6482 | -105.124 |
+| im3_floor_margin_db | 27.3202 | 26.4664 | 30.8222 | 43.7308 |
+| im3_re | -0.000774513 | -0.000348476 | 0.000122266 | 0.000646194 |
+| im3_im | -0.000318139 | -0.000358419 | -0.000438924 | -0.000553296 |
+| iip3_dbm | 5.77115 | 8.01117 | 8.41383 | 5.7022 |
 
 ## ss_hot (ss, 1.71 V, 85 C, passives high)
 

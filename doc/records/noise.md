@@ -121,21 +121,29 @@ the auxiliary pair off, and P1dB −5.66 dBm. The start-up bench's least main-ta
 the LO crossings read 52.2 mV at tt and 54.8 mV at ss_hot (52.0 and 53.5 mV before).
 
 The drawn core splits each main device into two rows of an odd finger count, so the pair has 34
-fingers, and the tail 247 units (6.18 mA), R_L 226 Ω and the bleeds 130 units keep the 33-finger
-design's density. With 34 fingers at 6 mA, a3/b3 at ss_hot rose past 5.5 on the extracted core,
-the trim picked code 6 and refused it (composite residue 0.93 step). Extracted core, model bench
-and rf_gain (`signoff sim signoff/clovane.toml BENCH --corner C --samples 0`):
+fingers. Two more changes were needed on the extracted core (design notes, item 52). At the
+33-finger density a3/b3 read 5.58 at ss, 1.71 V, 85 C with low passives, and the trim picked
+code 6 and refused it, so the main tail carries 6.55 mA, 6% denser than the first cut. R_L went to
+213 Ω, which keeps the load's drop and the back end's +13 dBm at tt, and the VCM_RF replica's
+resistors to 9.6 µm, which give the main tail back its margin through the LO crossings (50.9,
+51.4 and 25.7 mV at tt, ss_hot and ff_hot against 51.1, 50.2 and 26.0 mV before, startup bench).
+The bleeds stay at 1.08 mA a side (33% of the pair's current). This is the kept design. CI run of
+2026-12-25 (`signoff run signoff/clovane.toml`, commit @COMMIT@), extracted core:
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| NF, estimate (dB) | 15.47 | 13.62 | 16.72 | 17.14 |
-| model IIP3 (dBm) | +7.17 | +6.67 | +5.44 | +8.17 |
-| model CG (dB) | 8.68 | 10.01 | 8.34 | 6.87 |
-| rf_gain CG (dB) | 8.56 | 9.11 | 8.06 | 6.80 |
-| trimmed code (a3/b3), residue | 4 (4.24), 0.10 | 4 (4.00), 0.28 | 5 (5.43), 0.04 | 4 (4.12), 0.09 |
-| model's optimal code | 5 | 4 | 6 | 4 |
-| back end, referred to the input (dBm) | +13.13 | +10.88 | +8.26 | +13.50 |
-| S11 (dB) | −14.2 | −13.2 | −12.9 | −14.5 |
+@KEPT@
 
-This is the kept design: the NF falls by 1.6 to 1.9 dB at every corner and meets 14 dB at ss_cold
-alone.
+Against the starting design the NF falls by @NFGAIN@ dB and meets 14 dB at ss_cold alone, the
+model's worst IIP3 is @MSSHOT@ dBm at ss_hot (+5.67 before), and the power rises by @DPOWER@ mW.
+Every locked and project row holds at the four corners, and the back end's own row keeps the
+misses at ss_cold and ss_hot that it had. At the crossings (`make crossings`, doc/crossings.rst)
+@XSUM@
+
+## Outcome
+
+The stretch row stays missed at tt, ss_hot and ff_hot and stays printed in signoff/pending with
+these figures. At tt the main pair is still the largest share (@MAINSHARE@ of the IF density as
+the estimate counts it). Scaling it further cuts its share as 1/I, but 14 dB at tt needs the
+whole density to fall to about 0.7 of the kept design's, which the 30 mW limit does not allow:
+the kept design already spends @POWER@ mW at tt with CODE = 7.

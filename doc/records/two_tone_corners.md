@@ -8,9 +8,9 @@ CI's two-tone bench (trim, then -25 dBm a tone at the trimmed code and at CODE=0
 
 | item | value |
 |---|---|
-| command | `each run below started by hand into the record's folders (CLOVANE_NGSPICE=1 for every model run and two_tone at tt, 2 for two_tone at the other corners, at most 3 ngspice at once), then read with --reuse` |
-| script | `python3 scripts/records.py two_tone_corners --out /tmp/wt-records/rec --reuse --command 'each run below started by hand into the record'"'"'s folders (CLOVANE_NGSPICE=1 for every model run and two_tone at tt, 2 for two_tone at the other corners, at most 3 ngspice at once), then read with --reuse'` |
-| date | Fri Dec 25 12:27:06 UTC 2026 to Fri Dec 25 12:59:06 UTC 2026 |
+| command | `make two_tone_corners` |
+| script | `python3 scripts/records.py two_tone_corners --out build/records --command 'make two_tone_corners' --cores 5` |
+| date | Fri Dec 25 19:41:39 UTC 2026 to Fri Dec 25 20:09:22 UTC 2026 |
 | configuration | `signoff/clovane.toml` (corners from `signoff/clovane.limits.toml`) |
 | corner | tt (tt, 1.8 V, 27 C, passives typical); ss_cold (ss, 1.71 V, -40 C, passives high); ss_hot (ss, 1.71 V, 85 C, passives high); ff_hot (ff, 1.89 V, 85 C, passives low) |
 | view | extracted by Magic: core (parasitics c); schematic: bias, clovane_ctrl, if_load, lo_buffer, rf_term, tails, test_bus |
@@ -19,14 +19,14 @@ CI's two-tone bench (trim, then -25 dBm a tone at the trimmed code and at CODE=0
 
 | corner | code | IIP3 trimmed (dBm) | IIP3 CODE=0 (dBm) | gain of the trim (dB) | floor margin (dB) | transistor run | model IIP3 (dBm) | model less transistor (dB) | model run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C, passives typical) | 4 | 7.627 | 1.579 | 6.048 | 32 | measured | 7.59 | -0.0362 | measured |
-| ss_cold (ss, 1.71 V, -40 C, passives high) | 4 | 7.433 | 0.3623 | 7.07 | 32.7 | measured | 6.717 | -0.715 | measured |
-| ss_hot (ss, 1.71 V, 85 C, passives high) | 5 | 7.321 | 1.083 | 6.238 | 105 | measured | 5.671 | -1.65 | measured |
-| ff_hot (ff, 1.89 V, 85 C, passives low) | 4 | 8.632 | 3.005 | 5.627 | 81.2 | measured | 8.468 | -0.164 | measured |
+| tt (tt, 1.8 V, 27 C, passives typical) | 4 | 8.011 | 2.204 | 5.807 | 26.5 | measured | 7.684 | -0.327 | measured |
+| ss_cold (ss, 1.71 V, -40 C, passives high) | — | — | — | — | — | failed | 7.408 | — | measured |
+| ss_hot (ss, 1.71 V, 85 C, passives high) | 5 | 7.422 | 1.407 | 6.015 | 121 | measured | 5.874 | -1.55 | measured |
+| ff_hot (ff, 1.89 V, 85 C, passives low) | 4 | 8.728 | 3.464 | 5.264 | 72.4 | measured | 8.482 | -0.246 | measured |
 
 ## Failures and refusals
 
-None: every run measured.
+- two_tone at ss_cold, failed: the command of bench two_tone exited with 1: two_tone failed: the 20 MHz product at the trimmed code stands 18.0 dB above the one-tone floor, less than 20.0 dB: it would measure the floor; see build/records/two_tone_corners/two_tone-ss_cold/spec/two_tone/ss_cold/command.log
 
 ## Runs
 
@@ -34,70 +34,119 @@ Each run is one `signoff sim` command. Its wall time includes the trim's DC swee
 
 | bench | corner | command | wall time (s) | result |
 |---|---|---|---|---|
-| two_tone | tt | `signoff sim signoff/clovane.toml two_tone --corner tt --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/two_tone-tt` | 763 | measured |
-| two_tone | ss_cold | `signoff sim signoff/clovane.toml two_tone --corner ss_cold --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/two_tone-ss_cold` | 618 | measured |
-| two_tone | ss_hot | `signoff sim signoff/clovane.toml two_tone --corner ss_hot --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/two_tone-ss_hot` | 530 | measured |
-| two_tone | ff_hot | `signoff sim signoff/clovane.toml two_tone --corner ff_hot --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/two_tone-ff_hot` | 474 | measured |
-| model | tt | `signoff sim signoff/clovane.toml model --corner tt --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/model-tt` | 199 | measured |
-| model | ss_cold | `signoff sim signoff/clovane.toml model --corner ss_cold --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/model-ss_cold` | 200 | measured: row nf_model, missed on the schematic: 16.1218 dB (at most 14) at ss_cold; row back_end_iip3, missed on the schematic: 11.5705 dBm (at least 13) at ss_cold |
-| model | ss_hot | `signoff sim signoff/clovane.toml model --corner ss_hot --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/model-ss_hot` | 184 | measured: row nf_model, missed on the schematic: 19.0105 dB (at most 14) at ss_hot; row back_end_iip3, missed on the schematic: 7.99085 dBm (at least 13) at ss_hot |
-| model | ff_hot | `signoff sim signoff/clovane.toml model --corner ff_hot --samples 0 -j 1 --out /tmp/wt-records/rec/two_tone_corners/model-ff_hot` | 184 | measured |
+| two_tone | tt | `signoff sim signoff/clovane.toml two_tone --corner tt --samples 0 -j 1 --out /work/main/build/records/two_tone_corners/two_tone-tt` | 444 | measured |
+| two_tone | ss_cold | `signoff sim signoff/clovane.toml two_tone --corner ss_cold --samples 0 -j 1 --out /work/main/build/records/two_tone_corners/two_tone-ss_cold` | 678 | failed: the command of bench two_tone exited with 1: two_tone failed: the 20 MHz product at the trimmed code stands 18.0 dB above the one-tone floor, less than 20.0 dB: it would measure the floor; see build/records/two_tone_corners/two_tone-ss_cold/spec/two_tone/ss_cold/command.log |
+| two_tone | ss_hot | `signoff sim signoff/clovane.toml two_tone --corner ss_hot --samples 0 -j 1 --out /work/main/build/records/two_tone_corners/two_tone-ss_hot` | 813 | measured |
+| two_tone | ff_hot | `signoff sim signoff/clovane.toml two_tone --corner ff_hot --samples 0 -j 1 --out /work/main/build/records/two_tone_corners/two_tone-ff_hot` | 723 | measured |
+| model | tt | `signoff sim signoff/clovane.toml model --corner tt --samples 0 -j 1 --out /work/main/build/records/two_tone_corners/model-tt` | 166 | measured |
+| model | ss_cold | `signoff sim signoff/clovane.toml model --corner ss_cold --samples 0 -j 1 --out /work/main/build/records/two_tone_corners/model-ss_cold` | 172 | measured: row back_end_iip3, missed on the schematic: 10.4064 dBm (at least 13) at ss_cold |
+| model | ss_hot | `signoff sim signoff/clovane.toml model --corner ss_hot --samples 0 -j 1 --out /work/main/build/records/two_tone_corners/model-ss_hot` | 146 | measured: row nf_model, missed on the schematic: 16.5573 dB (at most 14) at ss_hot; row back_end_iip3, missed on the schematic: 8.03462 dBm (at least 13) at ss_hot |
+| model | ff_hot | `signoff sim signoff/clovane.toml model --corner ff_hot --samples 0 -j 1 --out /work/main/build/records/two_tone_corners/model-ff_hot` | 94 | measured |
 
 ## Every figure as printed
 
 | figure | two_tone tt | two_tone ss_cold | two_tone ss_hot | two_tone ff_hot | model tt | model ss_cold | model ss_hot | model ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| iip3_trim_dbm | 7.62652 | 7.43265 | 7.32073 | 8.63154 | — | — | — | — |
-| iip3_off_dbm | 1.57854 | 0.362346 | 1.08312 | 3.00467 | — | — | — | — |
-| iip3_gain_db | 6.04798 | 7.0703 | 6.23762 | 5.62687 | — | — | — | — |
-| code | 4 | 4 | 5 | 4 | 4 | 4 | 5 | 4 |
-| im3_floor_margin_db | 32.0362 | 32.7131 | 105.218 | 81.1725 | — | — | — | — |
-| im3_trim_dbc | -65.253 | -64.8653 | -64.6415 | -67.2631 | — | — | — | — |
-| floor_dbc | -97.2958 | -97.5818 | -169.868 | -148.441 | — | — | — | — |
-| iip3_dbm | — | — | — | — | 7.59036 | 6.71747 | 5.67071 | 8.4677 |
-| cg_db | — | — | — | — | 8.50256 | 9.84897 | 8.17064 | 6.71881 |
-| nf_ssb_db | — | — | — | — | 17.8458 | 16.1218 | 19.0105 | 19.4114 |
-| nf_front_nv | — | — | — | — | 5.30319 | 4.42412 | 6.18756 | 6.15856 |
-| nf_back_end_nv | — | — | — | — | 3.28376 | 2.60413 | 3.72046 | 4.29208 |
-| back_end_iip3_dbm | — | — | — | — | 13.0255 | 11.5705 | 7.99085 | 14.0857 |
-| back_end_floor_margin_db | — | — | — | — | 40.3757 | 26.1837 | 65.9777 | 71.6137 |
-| code_ratio | — | — | — | — | 3.92338 | 3.67044 | 4.93651 | 3.84813 |
+| iip3_trim_dbm | 8.01117 | — | 7.42166 | 8.7279 | — | — | — | — |
+| iip3_off_dbm | 2.20382 | — | 1.40713 | 3.46425 | — | — | — | — |
+| iip3_gain_db | 5.80735 | — | 6.01453 | 5.26365 | — | — | — | — |
+| code | 4 | — | 5 | 4 | 4 | 4 | 5 | 4 |
+| im3_floor_margin_db | 26.4664 | — | 120.89 | 72.3708 | — | — | — | — |
+| im3_trim_dbc | -66.0223 | — | -64.8433 | -67.4558 | — | — | — | — |
+| floor_dbc | -92.4953 | — | -185.743 | -139.832 | — | — | — | — |
+| iip3_dbm | — | — | — | — | 7.68446 | 7.40835 | 5.87419 | 8.48223 |
+| cg_db | — | — | — | — | 8.53276 | 9.83906 | 8.13533 | 6.73146 |
+| nf_ssb_db | — | — | — | — | 15.3124 | 13.466 | 16.5573 | 17.0018 |
+| nf_front_nv | — | — | — | — | 3.6727 | 3.00885 | 4.41518 | 4.2644 |
+| nf_back_end_nv | — | — | — | — | 2.75063 | 2.1473 | 3.10601 | 3.67493 |
+| nf_dropped_flicker_nv | — | — | — | — | 5.93777 | 5.25477 | 5.38346 | 7.06539 |
+| back_end_iip3_dbm | — | — | — | — | 13.142 | 10.4064 | 8.03462 | 13.3554 |
+| back_end_floor_margin_db | — | — | — | — | 26.5913 | 24.2648 | 94.19 | 53.6969 |
+| code_ratio | — | — | — | — | 4.02157 | 3.80491 | 5.29459 | 3.87555 |
 | code_model | — | — | — | — | 4 | 4 | 6 | 4 |
 | code_gap | — | — | — | — | 0 | 0 | 1 | 0 |
-| im3_slope | — | — | — | — | 3.18008 | 3.17514 | 3.19056 | 3.10187 |
-| fund_slope | — | — | — | — | 1.00017 | 1.00149 | 1.00116 | 1.0003 |
-| slope_ratio | — | — | — | — | 3.17953 | 3.17041 | 3.18685 | 3.10095 |
-| conv_db | — | — | — | — | -3.93307 | -3.97472 | -3.95175 | -3.93259 |
-| lo_mean_square | — | — | — | — | 0.963689 | 0.919774 | 0.93998 | 0.96453 |
-| lo_edge_ps | — | — | — | — | 59.1735 | 72.5831 | 75.5797 | 53.3828 |
-| lo_duty | — | — | — | — | 0.54365 | 0.529368 | 0.568064 | 0.559205 |
-| lo_cross_v | — | — | — | — | 1.37148 | 1.133 | 1.37147 | 1.57526 |
-| h_s_2f_db | — | — | — | — | -1.752 | -1.5549 | -1.9377 | -2.07549 |
-| h_s_2f_deg | — | — | — | — | -20.322 | -19.0434 | -22.5453 | -21.3395 |
-| c3_source_share | — | — | — | — | 0.677238 | 0.634089 | 0.403115 | 0.652509 |
-| gm_main_ms | — | — | — | — | 17.5457 | 18.7021 | 16.0603 | 16.2088 |
-| a3_over_b3_model | — | — | — | — | 3.506 | 3.20886 | 4.38722 | 3.37232 |
-| iip3_code0_dbm | — | — | — | — | 1.71008 | 0.328797 | 0.143442 | 3.40913 |
-| cg_code0_db | — | — | — | — | 10.7043 | 12.1425 | 11.0595 | 8.87523 |
-| nf_code0_db | — | — | — | — | 15.4918 | 13.8691 | 15.9963 | 17.0488 |
-| iip3_code1_dbm | — | — | — | — | 2.54347 | 1.2809 | 0.748937 | 4.21759 |
-| cg_code1_db | — | — | — | — | 10.2039 | 11.6234 | 10.5536 | 8.38422 |
-| nf_code1_db | — | — | — | — | 16.0216 | 14.3677 | 16.5154 | 17.5844 |
-| iip3_code2_dbm | — | — | — | — | 3.68955 | 2.59808 | 1.50754 | 5.3069 |
-| cg_code2_db | — | — | — | — | 9.67298 | 11.0712 | 10.0163 | 7.86377 |
-| nf_code2_db | — | — | — | — | 16.5854 | 14.9039 | 17.0692 | 18.1519 |
-| iip3_code3_dbm | — | — | — | — | 5.31358 | 4.59189 | 2.48679 | 6.75631 |
-| cg_code3_db | — | — | — | — | 9.10747 | 10.4816 | 9.44357 | 7.31014 |
-| nf_code3_db | — | — | — | — | 17.1872 | 15.4825 | 17.6617 | 18.755 |
-| iip3_code4_dbm | — | — | — | — | 7.59036 | 6.71747 | 3.93312 | 8.4677 |
-| cg_code4_db | — | — | — | — | 8.50256 | 9.84897 | 8.8304 | 6.71881 |
-| nf_code4_db | — | — | — | — | 17.8318 | 16.1087 | 18.2978 | 19.3981 |
-| iip3_code5_dbm | — | — | — | — | 6.43475 | 4.13539 | 5.67071 | 7.46932 |
-| cg_code5_db | — | — | — | — | 7.85234 | 9.16665 | 8.17064 | 6.08426 |
-| nf_code5_db | — | — | — | — | 18.5248 | 16.7895 | 18.9837 | 20.0866 |
-| iip3_code6_dbm | — | — | — | — | 3.74829 | 1.4641 | 6.10846 | 5.18447 |
-| cg_code6_db | — | — | — | — | 7.14948 | 8.42613 | 7.45662 | 5.39967 |
-| nf_code6_db | — | — | — | — | 19.2736 | 17.5333 | 19.7271 | 20.8272 |
-| iip3_code7_dbm | — | — | — | — | 1.67014 | -0.525929 | 3.94466 | 3.24886 |
-| cg_code7_db | — | — | — | — | 6.3847 | 7.61653 | 6.6786 | 4.65648 |
-| nf_code7_db | — | — | — | — | 20.0874 | 18.351 | 20.5374 | 21.6284 |
+| im3_slope | — | — | — | — | 3.17018 | 3.3216 | 3.19882 | 3.09399 |
+| fund_slope | — | — | — | — | 0.999761 | 1.00074 | 1.00044 | 1.00001 |
+| slope_ratio | — | — | — | — | 3.17094 | 3.31914 | 3.19743 | 3.09396 |
+| conv_db | — | — | — | — | -3.93904 | -4.02145 | -3.97788 | -3.93777 |
+| lo_mean_square | — | — | — | — | 0.954677 | 0.889917 | 0.917658 | 0.956435 |
+| lo_edge_ps | — | — | — | — | 68.8581 | 82.3279 | 87.7182 | 62.6899 |
+| lo_duty | — | — | — | — | 0.549443 | 0.534882 | 0.576954 | 0.565884 |
+| lo_cross_v | — | — | — | — | 1.33916 | 1.11831 | 1.33534 | 1.53618 |
+| h_s_2f_db | — | — | — | — | -1.62113 | -1.41949 | -1.82477 | -1.97816 |
+| h_s_2f_deg | — | — | — | — | -18.6897 | -17.2302 | -20.7634 | -19.9733 |
+| c3_source_share | — | — | — | — | 0.612581 | 0.5515 | 0.283574 | 0.599535 |
+| gm_main_ms | — | — | — | — | 27.8208 | 29.5795 | 25.2681 | 25.685 |
+| a3_over_b3_model | — | — | — | — | 3.63259 | 3.34969 | 4.7019 | 3.43868 |
+| noise_source_thermal | — | — | — | — | 1.58248 | 1.14585 | 1.81505 | 1.89175 |
+| noise_source_flicker | — | — | — | — | 0 | 0 | 0 | 0 |
+| noise_termination_thermal | — | — | — | — | 1.58537 | 1.03467 | 1.56859 | 2.15159 |
+| noise_termination_flicker | — | — | — | — | 0 | 0 | 0 | 0 |
+| noise_main_pair_thermal | — | — | — | — | 9.21082 | 5.77759 | 12.9738 | 12.2798 |
+| noise_main_pair_flicker | — | — | — | — | 0 | 0 | 0 | 0 |
+| noise_auxiliary_units_thermal | — | — | — | — | 2.08119 | 1.2443 | 3.34631 | 2.96145 |
+| noise_auxiliary_units_flicker | — | — | — | — | 0 | 0 | 0 | 0 |
+| noise_tails_thermal | — | — | — | — | 1.0894e-08 | 4.86298e-09 | 2.41461e-08 | 9.0962e-09 |
+| noise_tails_flicker | — | — | — | — | 0 | 0 | 0 | 0 |
+| noise_bias_lines_thermal | — | — | — | — | 5.19864e-08 | 2.4977e-08 | 9.54798e-08 | 1.07917e-07 |
+| noise_bias_lines_flicker | — | — | — | — | 2.12918e-08 | 1.44869e-08 | 2.81442e-08 | 3.41446e-08 |
+| noise_quad_thermal | — | — | — | — | 0.0483651 | 0.0260735 | 0.0725036 | 0.110668 |
+| noise_quad_flicker | — | — | — | — | 0.284447 | 0.184511 | 0.276803 | 0.588847 |
+| noise_lo_buffer_thermal | — | — | — | — | 1.99928e-10 | 1.26751e-10 | 3.65843e-10 | 3.03459e-10 |
+| noise_lo_buffer_flicker | — | — | — | — | 1.14753e-25 | 2.27452e-29 | 6.92479e-23 | 1.08615e-21 |
+| noise_r_l_thermal | — | — | — | — | 1.17422 | 0.680209 | 1.47677 | 2.03598 |
+| noise_r_l_flicker | — | — | — | — | 0 | 0 | 0 | 0 |
+| noise_bleeds_thermal | — | — | — | — | 3.16154 | 2.33612 | 4.18081 | 4.40385 |
+| noise_bleeds_flicker | — | — | — | — | 0.0131713 | 0.0116014 | 0.0158485 | 0.0163547 |
+| noise_followers_thermal | — | — | — | — | 1.30738 | 0.563688 | 1.72289 | 2.9802 |
+| noise_followers_flicker | — | — | — | — | 0.000438808 | 0.000219373 | 0.000516625 | 0.000959267 |
+| noise_sinks_thermal | — | — | — | — | 1.05331 | 0.484921 | 1.40358 | 2.40425 |
+| noise_sinks_flicker | — | — | — | — | 0.491087 | 0.309641 | 0.448278 | 0.893116 |
+| noise_keepers_thermal | — | — | — | — | 8.22893e-08 | 6.95477e-08 | 2.99181e-07 | 7.88412e-07 |
+| noise_keepers_flicker | — | — | — | — | 6.05473e-16 | 1.03847e-21 | 2.40097e-13 | 1.38995e-12 |
+| noise_load_switches_thermal | — | — | — | — | 7.00771e-12 | 1.19973e-12 | 2.34783e-11 | 2.37615e-11 |
+| noise_load_switches_flicker | — | — | — | — | 1.0337e-24 | 2.76556e-24 | 4.73265e-23 | 2.12544e-19 |
+| noise_test_bus_thermal | — | — | — | — | 0.00873637 | 0.00335658 | 0.0157097 | 0.0184968 |
+| noise_test_bus_flicker | — | — | — | — | 9.48104e-10 | 2.68795e-10 | 1.28518e-09 | 1.33461e-09 |
+| noise_logic_thermal | — | — | — | — | 2.53365e-14 | 1.03291e-13 | 1.37076e-13 | 2.33582e-14 |
+| noise_logic_flicker | — | — | — | — | 4.08832e-28 | 9.46594e-29 | 1.10805e-25 | 7.04103e-25 |
+| noise_bench_thermal | — | — | — | — | 0.0232587 | 0.0105449 | 0.0335896 | 0.0524123 |
+| noise_bench_flicker | — | — | — | — | 0 | 0 | 0 | 0 |
+| iip3_code0_dbm | — | — | — | — | 2.15171 | 0.54269 | 0.465524 | 3.79619 |
+| cg_code0_db | — | — | — | — | 10.4453 | 11.8408 | 10.663 | 8.60121 |
+| nf_code0_db | — | — | — | — | 13.3516 | 11.5551 | 13.9655 | 15.0191 |
+| iip3_code1_dbm | — | — | — | — | 2.95779 | 1.44565 | 1.05159 | 4.57024 |
+| cg_code1_db | — | — | — | — | 10.0052 | 11.3819 | 10.2129 | 8.17014 |
+| nf_code1_db | — | — | — | — | 13.7943 | 11.9792 | 14.4169 | 15.471 |
+| iip3_code2_dbm | — | — | — | — | 4.05268 | 2.67625 | 1.78508 | 5.59441 |
+| cg_code2_db | — | — | — | — | 9.54159 | 10.8975 | 9.73825 | 7.71655 |
+| nf_code2_db | — | — | — | — | 14.2653 | 12.4349 | 14.8971 | 15.9489 |
+| iip3_code3_dbm | — | — | — | — | 5.5356 | 4.50423 | 2.71622 | 6.88799 |
+| cg_code3_db | — | — | — | — | 9.05182 | 10.3844 | 9.23611 | 7.23797 |
+| nf_code3_db | — | — | — | — | 14.7671 | 12.9254 | 15.409 | 16.4553 |
+| iip3_code4_dbm | — | — | — | — | 7.68446 | 7.40835 | 4.10487 | 8.48223 |
+| cg_code4_db | — | — | — | — | 8.53276 | 9.83906 | 8.70315 | 6.73146 |
+| nf_code4_db | — | — | — | — | 15.3028 | 13.4544 | 15.9558 | 16.9929 |
+| iip3_code5_dbm | — | — | — | — | 7.19004 | 5.72911 | 5.87419 | 8.01528 |
+| cg_code5_db | — | — | — | — | 7.98071 | 9.25721 | 8.13533 | 6.19359 |
+| nf_code5_db | — | — | — | — | 15.8761 | 14.0263 | 16.5417 | 17.5652 |
+| iip3_code6_dbm | — | — | — | — | 4.73801 | 2.78918 | 7.20689 | 6.059 |
+| cg_code6_db | — | — | — | — | 7.39117 | 8.63357 | 7.52778 | 5.62019 |
+| nf_code6_db | — | — | — | — | 16.4914 | 14.6464 | 17.1713 | 18.1763 |
+| iip3_code7_dbm | — | — | — | — | 2.71432 | 0.689412 | 5.41199 | 4.23262 |
+| cg_code7_db | — | — | — | — | 6.75869 | 7.96166 | 6.87452 | 5.00625 |
+| nf_code7_db | — | — | — | — | 17.1541 | 15.3211 | 17.8507 | 18.8311 |
+| rule_refused | — | — | — | — | 0 | 0 | 0 | 0 |
+| code_rule | — | — | — | — | 4 | 4 | 5 | 4 |
+| k_dc | — | — | — | — | 3.91814 | 3.55386 | 4.8558 | 3.92557 |
+| k_dc_less_ratio | — | — | — | — | -0.103428 | -0.251049 | -0.438794 | 0.0500195 |
+| rule_sweeps | — | — | — | — | 2 | 2 | 2 | 2 |
+| rule_residue | — | — | — | — | 0.0779809 | 0.455397 | 0.141449 | 0.0690226 |
+| rule_loss_db | — | — | — | — | 0 | 0 | 1.3327 | 0 |
+| trim_loss_db | — | — | — | — | 0 | 0 | 1.3327 | 0 |
+| iip3_rule_dbm | — | — | — | — | 7.68446 | 7.40835 | 5.87419 | 8.48223 |
+| iip3_swept_code4_dbm | — | — | — | — | 7.68446 | 7.40835 | — | 8.48223 |
+| iip3_swept_code5_dbm | — | — | — | — | 7.21559 | — | 5.87419 | — |
+| rule_loss_swept_db | — | — | — | — | 0 | 0 | 1.19399 | 0 |
+| iip3_swept_code3_dbm | — | — | — | — | — | 4.4892 | — | 6.85628 |
+| iip3_swept_code6_dbm | — | — | — | — | — | — | 7.06819 | — |
