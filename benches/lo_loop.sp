@@ -43,20 +43,20 @@ cbrk fbp inj 1
 vinj inj 0 dc 0 ac 1
 
 * load: the core at its normal operating point, CODE = 4
-* RF gates from the replica through the termination, bench tails (main 4 mA, segment 2 0.5 mA),
-* the idle segments' sources held by 1 Mohm, R_L and 0.7 mA bleeds a side
+* RF gates from the replica through the termination, bench tails (main 6.55 mA, segment 2 0.7 mA),
+* the idle segments' sources held by 1 Mohm, R_L and 1.08 mA bleeds a side
 iiref vdd iref 100u
 xbias iref vbn vbp vcm_rf vdd vdd 0 bias
 xterm rfp rfn vcm_rf 0 rf_term
 xcore rfp rfn xp xn s sa0 sa1 sa2 lp ln op on 0 core
-its s 0 4m
-its2 sa2 0 0.5m
+its s 0 6.55m
+its2 sa2 0 0.7m
 rts0 sa0 0 1meg
 rts1 sa1 0 1meg
-xrlp vdd op 0 sky130_fd_pr__res_high_po w=5.73 l=4.88
-xrln vdd on 0 sky130_fd_pr__res_high_po w=5.73 l=4.88
-ibp vdd op 0.7m
-ibn vdd on 0.7m
+xrlp vdd op 0 sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrln vdd on 0 sky130_fd_pr__res_high_po w=5.73 l=2.48
+ibp vdd op 1.08m
+ibn vdd on 1.08m
 
 .control
 set num_threads=1

@@ -61,44 +61,36 @@ within about 22 ns of release (design notes, item 24). The load nodes also came 
 VDD with the auxiliary pair swept alone at ss, 1.71 V, −40 C and low passives, 0.6 mV short of
 ``aux_sweep_load_margin``, so the keepers went from 0.15 to 0.2 mA (item 25).
 
-The run recorded below is on the reworked design. Every row of rf_gain, headroom and startup is
-met at every crossing. The least gain is 5.76 dB at ss, 1.71 V, 85 C with low passives. The trim's
-largest residue is 0.65 of a code step (ss, 85 C, low passives, and ff, 1.89 V, 85 C, high
-passives), against the 0.75 at which the trim refuses.
+The run recorded below is on the design kept from the noise work (doc/records/noise.md): the
+main pair at 6.55 mA on 2 × 34 fingers, R_L at 213 Ω and the quad at 13 fingers. The least gain
+is 5.85 dB at ss, 1.71 V, 85 C with low passives. The trim's largest residue is 0.42 of a code
+step there, against the 0.75 at which the trim refuses, and the bleeds keep 0.057 V or more of
+their own margin (row ``bleed_margin``, at least 0.05 V; 0.042 V at ss, 1.71 V, −40 C, low
+passives on the 22-finger design).
 
-Two margins are thin. The LO buffer's overlap shrinks at sf, where the phases cross at 0.52 of VDD
-(1.71 V, −40 C), 0.60 (1.89 V, −40 C) and 0.69 (1.71 V, 85 C), below the 0.7 of VDD that the
-buffer is designed for, and X then dips to 0.47 V through the crossings against 0.64 V at tt. The
-swing ratio still holds at 1.15, and no row bounds the crossing level. The main tail also keeps
-little headroom through the LO crossings in normal mode: 0.012 V at ff, 1.71 V, 85 C with low
-passives, and 0.03 V at sf and fs at 1.71 V, 85 C, where the test sweeps keep 0.27 V or more on the
-pair. Both are listed as findings and bound by no row.
+Two rows miss on this design that the 22-finger design met. With the auxiliary pair swept alone
+at ss, 1.71 V, −40 C and low passives, the load nodes come within 0.0964 V of VDD
+(``aux_sweep_load_margin``, at least 0.1 V; 0.1076 V before), since R_L at 213 Ω gives the 0.3 mA
+keepers less drop. At sf the start-up bench finds VCM_RF 15.5, 11.2 and 12.3 mV from its DC value
+at 1.71 V −40 C, 1.71 V 85 C and 1.89 V −40 C, against 10 mV, so it prints no swing ratio; the
+swing with the pairs unbiased reads 1.11 to 1.13. The larger pair loads the replica's node more,
+and at the locked corners the same figure rose from about 5 to 7 to 8.5 mV. Both stay listed in
+signoff/pending until they are mended.
 
-The model bench runs at every crossing in the same run. It gives no figure at four crossings,
-because its back-end block two-tone stands 14.5 to 18.7 dB above the one-tone floor, short of the
-20 dB it requires (design notes, item 42). Their floors do not settle within the run, so these
-crossings stay listed here.
+Two margins are thin, as before. The LO buffer's overlap shrinks at sf, where the phases cross at
+0.53 of VDD (1.71 V, −40 C), 0.59 (1.89 V, −40 C) and 0.68 (1.71 V, 85 C), below the 0.7 of VDD
+that the buffer is designed for, and X then dips to 0.40 V through the crossings against 0.58 V
+at tt. The main tail keeps little headroom through the LO crossings in normal mode: 0.011 V at
+ff, 1.71 V, 85 C with low passives, and 0.028 to 0.031 V at sf and fs at 1.71 V, 85 C. Both are
+listed as findings and bound by no row.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Back-end product over the floor (dB)
-   * - ss, 1.71 V, 85 C, low passives
-     - 14.5
-   * - fs, 1.71 V, −40 C
-     - 15.8
-   * - fs, 1.71 V, 85 C
-     - 15.2
-   * - fs, 1.89 V, −40 C
-     - 18.7
-
-At the other nine crossings the model's trimmed IIP3 reads +4.09 dBm or more against the −3 dBm
-row. The least is at ff, 1.89 V, 85 C with high passives, where the trim's code 3 lies two steps
-below the model's optimal code 5, so ``model_code_gap`` misses there (2 against 1 step) and the
-trim gives up 2.26 dB of the model's best IIP3 (doc/records/trim_rule.md). The back end's own
-IIP3 misses +13 dBm at eight crossings, from +8.57 dBm at ff, 1.89 V, 85 C with high passives to
-+12.83 dBm at ff, 1.71 V, 85 C with low passives, as it does at ss_cold and ss_hot. It is met
+The model bench runs at every crossing in the same run. It gives no figure at fs, 1.71 V, −40 C,
+where its back-end block two-tone stands 16.3 dB above the one-tone floor, short of the 20 dB it
+requires (design notes, item 42). At the other twelve crossings the model's trimmed IIP3 reads
++5.48 dBm or more against the −3 dBm row (the least at ff, 1.89 V, −40 C with high passives), the
+model's optimal code lies within one step of the trim's, and its NF reads 12.20 to 18.16 dB. The
+back end's own IIP3 misses +13 dBm at eleven crossings, from +9.53 dBm at ff, 1.89 V, 85 C with
+high passives to +12.92 dBm at sf, 1.89 V, −40 C, as it does at ss_cold and ss_hot, and is met
 only at ss, 1.71 V, −40 C with low passives (+13.54 dBm). These figures come from the model, with
 the core from its extraction, and the misses are listed at the end of this page.
 

@@ -230,8 +230,9 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        at least 0.05 V at every corner. Read on the device, it takes R_S·I_b out of Vsd by
        itself. ff_hot sets the limit at the locked corners (0.084 V undegenerated), which allows
        46 Ω, not the 100 Ω first estimated. At ss, 1.71 V, −40 C with low passives the
-       undegenerated bleeds already have only 0.042 V, and 46 Ω made the trim refuse there, so
-       the bleeds stay undegenerated (doc/records/noise.md, attempt 1)
+       undegenerated bleeds had only 0.042 V on the 22-finger design (0.057 V on the kept one),
+       and 46 Ω made the trim refuse there, so the bleeds stay undegenerated
+       (doc/records/noise.md, attempt 1)
      - Row ``bleed_margin`` (headroom bench at every corner, schematic core), with its tests in
        tests/test_bench.py; ``bleed_margin`` rows at the five headroom crossings (``make
        crossings``)

@@ -58,18 +58,40 @@ contacts is caught by LVS. The core alone, with bench tails and loads, nulls at 
 ## Results
 
 The figures come from the whole `signoff run signoff/clovane.toml` of the clean-clone CI run of
-2026-12-25 (commit @COMMIT@), in which every bench that holds the core simulates its C-only
+2026-12-25 (commit c233db1), in which every bench that holds the core simulates its C-only
 extraction, and every other block is schematic (transistors with junction areas and estimated wire
 loads, the control logic as the kit's cell transistors). The model's figures follow in their own
 table. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, −40 C, R and C high), ss_hot (1.71 V, 85 C, R
 and C high), ff_hot (1.89 V, 85 C, R and C low).
 
-@EXTRACTED@
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.43 | 8.96 | 7.84 | 6.68 | rf_gain |
+| trimmed code (a3/b3) | 0…7 | 4 (4.02) | 4 (3.80) | 5 (5.29) | 4 (3.88) | rf_gain |
+| CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.53 | −1.35 | −0.89 | −0.52 | rf_gain |
+| S11 at 2.44 GHz, 100 Ω differential (dB) | ≤ −10 | −14.2 | −13.2 | −12.9 | −14.5 | rf_gain |
+| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.9 | −82.5 | −91.3 | −91.4 | rf_gain |
+| LO at IFP − IFN, 2.4 GHz (dBV) | — | −78.5 | −79.6 | −80.5 | −77.7 | rf_gain |
+| LO at IFP − IFN, 4.8 GHz (dBV) | — | −105.2 | −87.1 | −100.2 | −114.2 | rf_gain |
+| DC offset at IFP − IFN, no mismatch (mV) | — | 0.017 | −0.819 | −0.192 | −0.017 | rf_gain |
+| input P1dB, available power (dBm) | ≥ −10 | −5.40 |  | −6.05 |  | p1db |
+| two-tone IIP3, trimmed code (dBm) | — | +8.01 |  |  |  | two_tone |
+| two-tone IIP3, auxiliary pair off (dBm) | — | +2.20 |  |  |  | two_tone |
+| IIP3 gain of the trim (dB) | ≥ 3 | 5.81 |  |  |  | two_tone |
+| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.5 |  |  |  | two_tone |
+| power, CODE = 7, LO running (mW) | ≤ 30 | 24.51 |  |  |  | power |
+| power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.001 | 0.020 | 0.32 | power_down |
+| IF pole (MHz) | ≥ 200 | 288 | 268 | 246 | 301 | if_band |
+| LO swing ratio after start-up | ≥ 0.9 | 1.11 | 1.15 | 1.11 | 1.08 | startup |
+| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 7.4 | 8.6 | 6.7 | 6.8 | startup |
+| LO phases' crossing (× VDD) | — | 0.74 | 0.68 | 0.78 | 0.81 | startup |
+| main tail, least Vds − Vdsat through the LO crossings (mV) | — | 50.9 | 77.9 | 51.4 | 25.7 | startup |
+| LO input loop phase margin (deg) | ≥ 60 | 89 | 71 | 82 | 95 | lo_loop |
 
-The spread of CG less the prediction is @SPREAD@ dB, against 1 dB. The test sweeps' headroom comes
-from the headroom bench on the schematic core at every corner: main pair at least @HP@ V, quad
-@HQ@ V, auxiliary units @HA@ V, follower sinks @HS@ V (all at ss_hot), the bleeds' own margin
-@HB@ V (at ff_hot, row `bleed_margin`, at least 0.05 V), and the load nodes stay at least @HL@ V
+The spread of CG less the prediction is 0.83 dB, against 1 dB. The test sweeps' headroom comes
+from the headroom bench on the schematic core at every corner: main pair at least 0.16 V, quad
+0.18 V, auxiliary units 0.13 V, follower sinks 0.26 V (all at ss_hot), the bleeds' own margin
+0.100 V (at ff_hot, row `bleed_margin`, at least 0.05 V), and the load nodes stay at least 0.13 V
 below VDD with the auxiliary pair swept alone. The start-up bench's least main-tail margin through
 the LO crossings is within 0.3 mV of the 22-finger design's at tt and ff_hot and 1.2 mV above it
 at ss_hot.
@@ -78,15 +100,19 @@ S11, the LO leakage, the LO at IF and the IF offset are read from rf_gain's own 
 transient. The leakage reading holds the transient's numerical floor, so it bounds the leakage
 from above. At ss_cold the offset reading still holds the output's slow settling. P1dB comes
 from one-tone runs at −9, −7, −5 and −3 dBm against the −25 dBm gain: at tt the gain falls
-@P1DROPS@ dB there.
+0.29, 0.58, 1.11 and 1.98 dB there.
 
 Under mismatch (4 fixed-seed samples at tt, extracted core), the trim picked code 4 in every
-sample, with a3/b3 of @MMRATIO@, residues of @MMRES@ of a code step, and CG of @MMCG@ dB (row
-`cg_mismatch`, at least 3 dB). The IF offset of those samples is @MMOFF@ mV.
+sample, with a3/b3 of 3.96, 3.96, 4.12 and 4.09, residues of 0.14, 0.12, 0.01 and 0.02 of a code step, and CG of 8.42, 8.48, 8.30 and 8.36 dB (row
+`cg_mismatch`, at least 3 dB). The IF offset of those samples is −2.94, −4.72, +3.93 and +2.37 mV.
 
 Each block's shortest bench and the model bench were also run at the crossings of the
 specification's ranges (slow transistors with low passives, fast with high, fast and hot at low
-supply, sf and fs), outside CI, on this design. @CROSSINGS@ doc/crossings.rst has the figures and
+supply, sf and fs), outside CI, on this design. On this design two rows miss there that the 22-finger design met: the load nodes' margin with the
+auxiliary pair swept alone at ss, 1.71 V, −40 C, low passives (0.0964 V against 0.1 V), and
+VCM_RF's distance from its DC value in the start-up bench at three sf crossings (11.2 to 15.5 mV
+against 10 mV). The model bench gives no figure at fs, 1.71 V, −40 C, and the back end's own row
+misses at eleven crossings. doc/crossings.rst has the figures and
 the misses, which signoff/pending also lists.
 
 ### The model
@@ -99,11 +125,20 @@ it carries the composite sweep's departure from plain superposition in proportio
 Its noise figure is an estimate from .noise with the LO frozen (next section). Figures from the
 model bench in the same CI run (every block run holds the extracted core):
 
-@MODEL@
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +7.68 | +7.41 | +5.87 | +8.48 |
+| conversion gain (dB) | — | 8.53 | 9.84 | 8.14 | 6.73 |
+| SSB noise figure, estimate (dB) | stretch ≤ 14 | **15.31** | 13.47 | **16.56** | **17.00** |
+| back end alone, referred to the input (dBm) | ≥ 13 (project row) | +13.14 | **+10.41** | **+8.03** | +13.36 |
+| model's IIP3-optimal code / trimmed code | within 1 step | 4 / 4 | 4 / 4 | 6 / 5 | 4 / 4 |
+| composite-null rule's code (printed, not used) | — | 4 | 4 | 5 | 4 |
+| IM3 slope over the fundamental's | 3 expected | 3.17 | 3.32 | 3.20 | 3.09 |
+| LO edge, mean 0 to 100 % (ps) | — | 69 | 82 | 88 | 63 |
 
-The model's IIP3 at tt lies @MERR@ dB from the extracted two-tone (@MIIP3@ against @TIIP3@ dBm;
-goal `model_iip3_error_db`, at most 2 dB). Under mismatch (8 samples at tt) its IIP3 is @MMIN@ dBm
-at least and @MMEAN@ dBm on average, and its NF @NFMIN@ to @NFMAX@ dB. The back end misses its
+The model's IIP3 at tt lies 0.33 dB from the extracted two-tone (+7.68 against +8.01 dBm;
+goal `model_iip3_error_db`, at most 2 dB). Under mismatch (8 samples at tt) its IIP3 is +7.23 dBm
+at least and +7.48 dBm on average, and its NF 15.29 to 15.38 dB. The back end misses its
 +13 dBm budget at ss_cold and ss_hot; that row stays open in signoff/pending with the attempts
 recorded in doc/records/back_end_ss_hot.md.
 
@@ -127,18 +162,33 @@ follow, the VCM_RF replica sits 12 mV higher, and the LO buffer is unchanged.
 
 | figure (kept design, CI run) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-@KEPT@
+| SSB noise figure, estimate (dB) | 15.31 | 13.47 | 16.56 | 17.00 |
+| model IIP3 (dBm) | +7.68 | +7.41 | +5.87 | +8.48 |
+| model CG (dB) | 8.53 | 9.84 | 8.14 | 6.73 |
+| rf_gain CG (dB) | 8.43 | 8.96 | 7.84 | 6.68 |
+| trimmed code (a3/b3) | 4 (4.02) | 4 (3.80) | 5 (5.29) | 4 (3.88) |
+| power, CODE = 7 (mW) | 24.51 | | | |
 
-The NF falls @NFGAIN@ dB from the 22-finger design and meets 14 dB at ss_cold alone, so the
+The NF falls 1.8 to 2.0 dB from the 22-finger design and meets 14 dB at ss_cold alone, so the
 stretch row stays open at the other corners, with these figures, in signoff/pending. The power
-costs @DPOWER@ mW at tt.
+costs 5.28 mW at tt.
 
 Each block's share of the IF noise at tt as the estimate counts it, referred to the source EMF
 (model bench, trimmed code 4, extracted core, same CI run):
 
 | block | thermal (10⁻¹⁸ V²/Hz) | 1/f counted | share | 1/f left out |
 |---|---|---|---|---|
-@NOISE@
+| source | 1.58 |  | 7.2% |  |
+| termination | 1.59 |  | 7.2% |  |
+| main pair | 9.21 |  | 41.8% | 34.16 |
+| auxiliary units | 2.08 |  | 9.4% | 1.10 |
+| quad | 0.05 | 0.28 | 1.5% |  |
+| R_L | 1.17 |  | 5.3% |  |
+| bleeds | 3.16 | 0.01 | 14.4% |  |
+| followers | 1.31 |  | 5.9% |  |
+| sinks | 1.05 | 0.49 | 7.0% |  |
+| test bus and bench load | 0.03 | | 0.1% | |
+| total | | | 22.03 | |
 
 Tails, bias lines, the LO buffer, keepers, load switches and the logic read below 0.005.
 
@@ -189,8 +239,8 @@ Each is a patch that signoff applies to a copy. All four are caught in CI: the L
 power-down gate left out (by `pd_current`), one main-pair finger's drain contacts left out (by
 LVS), the TSEL bits swapped in the decode (by `logic_failures`: 16 mismatches), and decoupling
 capacitors on the auxiliary tails' source nodes, which the DC trim passes while the model's
-optimal code moves from 4 to @FBCODE@ at tt (by `model_code_gap_tt`, the code gap at tt alone:
-@FBGAP@ steps).
+optimal code moves from 4 to 6 at tt (by `model_code_gap_tt`, the code gap at tt alone:
+2 steps).
 
 The datasheet, doc/datasheet.md, gives the pins, modes, test program and every result with its
 run.
@@ -204,12 +254,12 @@ Two commands, on a machine with the kit and tools under `$PDK_ROOT`:
 
 `.ci/run` builds everything and runs `make test`. `make test` lets signoff run six bench commands
 at once, each with one ngspice (two_tone with three and p1db with two), so that at most eight
-simulators share the eight cores. In a clean clone with nothing else running (commit @COMMIT@,
-2026-12-25, empty HOME), it took @CITIME@ s of wall time and @CICPU@ s of CPU time (user and
-system, with every child). The spec check took @SPECTIME@ s and the faults @FAULTTIME@ s. That is
+simulators share the eight cores. In a clean clone with nothing else running (commit c233db1,
+2026-12-25, empty HOME), it took 1092 s of wall time and 6406 s of CPU time (user and
+system, with every child). The spec check took 867 s and the faults 198 s. That is
 over the 1000 s that CI aims at: the drawn core of the kept noise design holds about 40% more
 devices than the 22-finger core, and every transient that holds it runs about half as long again
-(the model bench 212 s at tt against 127 s, one ngspice). The model's twelve runs (four corners,
+(the model bench at tt takes about 210 CPU-s against 127 before). The model's twelve runs (four corners,
 eight mismatch samples) and the fault run of the model at tt are most of it.
 
 `make` alone builds the control logic's netlist (build/clovane_ctrl.spice) and draws the core

@@ -199,14 +199,36 @@ the run that made it.
 
 ### Extracted core
 
-Run: the clean-clone CI run of 2026-12-25 (`signoff run signoff/clovane.toml`, commit @COMMIT@),
+Run: the clean-clone CI run of 2026-12-25 (`signoff run signoff/clovane.toml`, commit c233db1),
 in which every bench that holds the core simulates its C-only extraction. S11, the LO leakage,
 the LO at IF and the offset are read from rf_gain's own one-tone transient (−25 dBm available at
 2.440 GHz, 25 ns window from 15 ns), so they cost no extra run.
 
-@EXTRACTED@
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.43 | 8.96 | 7.84 | 6.68 | rf_gain |
+| trimmed code (a3/b3) | 0…7 | 4 (4.02) | 4 (3.80) | 5 (5.29) | 4 (3.88) | rf_gain |
+| CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.53 | −1.35 | −0.89 | −0.52 | rf_gain |
+| S11 at 2.44 GHz, 100 Ω differential (dB) | ≤ −10 | −14.2 | −13.2 | −12.9 | −14.5 | rf_gain |
+| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.9 | −82.5 | −91.3 | −91.4 | rf_gain |
+| LO at IFP − IFN, 2.4 GHz (dBV) | — | −78.5 | −79.6 | −80.5 | −77.7 | rf_gain |
+| LO at IFP − IFN, 4.8 GHz (dBV) | — | −105.2 | −87.1 | −100.2 | −114.2 | rf_gain |
+| DC offset at IFP − IFN, no mismatch (mV) | — | 0.017 | −0.819 | −0.192 | −0.017 | rf_gain |
+| input P1dB, available power (dBm) | ≥ −10 | −5.40 |  | −6.05 |  | p1db |
+| two-tone IIP3, trimmed code (dBm) | — | +8.01 |  |  |  | two_tone |
+| two-tone IIP3, auxiliary pair off (dBm) | — | +2.20 |  |  |  | two_tone |
+| IIP3 gain of the trim (dB) | ≥ 3 | 5.81 |  |  |  | two_tone |
+| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.5 |  |  |  | two_tone |
+| power, CODE = 7, LO running (mW) | ≤ 30 | 24.51 |  |  |  | power |
+| power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.001 | 0.020 | 0.32 | power_down |
+| IF pole (MHz) | ≥ 200 | 288 | 268 | 246 | 301 | if_band |
+| LO swing ratio after start-up | ≥ 0.9 | 1.11 | 1.15 | 1.11 | 1.08 | startup |
+| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 7.4 | 8.6 | 6.7 | 6.8 | startup |
+| LO phases' crossing (× VDD) | — | 0.74 | 0.68 | 0.78 | 0.81 | startup |
+| main tail, least Vds − Vdsat through the LO crossings (mV) | — | 50.9 | 77.9 | 51.4 | 25.7 | startup |
+| LO input loop phase margin (deg) | ≥ 60 | 89 | 71 | 82 | 95 | lo_loop |
 
-The spread of CG less the prediction is @SPREAD@ dB.
+The spread of CG less the prediction is 0.83 dB.
 
 S11 is the reflection into the RF pins from the phasors of the pin voltage and the source current
 at 2.44 GHz, with the LO running. The LO leakage is the 2.400 GHz power that the pins deliver
@@ -217,28 +239,28 @@ output's slow settling after the LO starts, so the offset and the 4.8 GHz figure
 
 P1dB is the available power at which the conversion gain falls 1 dB below its −25 dBm value,
 interpolated between one-tone runs at −9, −7, −5 and −3 dBm. The p1db bench starts its window at
-10 ns, so its gains differ from rf_gain's by up to 0.01 dB. The gain falls @P1DROPS@ dB at those
+10 ns, so its gains differ from rf_gain's by up to 0.01 dB. The gain falls 0.29, 0.58, 1.11 and 1.98 dB at those
 powers at tt.
 
 Under mismatch (4 fixed-seed samples at tt, in the same run) the trim picked code 4 in every
-sample, with a3/b3 of @MMRATIO@, and CG of @MMCG@ dB against the 3 dB limit. The DC offset at
-IFP − IFN of those samples is @MMOFF@ mV.
+sample, with a3/b3 of 3.96, 3.96, 4.12 and 4.09, and CG of 8.42, 8.48, 8.30 and 8.36 dB against the 3 dB limit. The DC offset at
+IFP − IFN of those samples is −2.94, −4.72, +3.93 and +2.37 mV.
 
 The test sweeps' headroom comes from the headroom bench on the schematic core, in the same run.
 The table gives the least value over the four corners.
 
 | figure | limit | least | where | bench |
 |---|---|---|---|---|
-| main pair, Vds − Vdsat (V) | ≥ 0 | @HP@ | ss_hot | headroom |
-| quad, Vds − Vdsat (V) | — | @HQ@ | ss_hot | headroom |
-| auxiliary units, Vds − Vdsat (V) | — | @HA@ | ss_hot | headroom |
-| follower sinks, Vds − Vdsat (V) | ≥ 0.1 | @HS@ | ss_hot | headroom |
-| bleeds, Vsd − abs(Vdsat), main pair swept alone (V) | ≥ 0.05 | @HB@ | ff_hot | headroom |
-| load nodes below VDD, auxiliary pair alone (V) | ≥ 0.1 | @HL@ | ff_hot | headroom |
+| main pair, Vds − Vdsat (V) | ≥ 0 | 0.16 | ss_hot | headroom |
+| quad, Vds − Vdsat (V) | — | 0.18 | ss_hot | headroom |
+| auxiliary units, Vds − Vdsat (V) | — | 0.13 | ss_hot | headroom |
+| follower sinks, Vds − Vdsat (V) | ≥ 0.1 | 0.26 | ss_hot | headroom |
+| bleeds, Vsd − abs(Vdsat), main pair swept alone (V) | ≥ 0.05 | 0.100 | ff_hot | headroom |
+| load nodes below VDD, auxiliary pair alone (V) | ≥ 0.1 | 0.13 | ff_hot | headroom |
 
 The core is 45.0 µm × 39.0 µm (1752 µm²), with 142 fF of wiring capacitance in all. DRC (KLayout
 and Magic) and LVS are clean in `signoff run signoff/core.toml` of 2026-12-25. The core alone,
-with bench tails and loads, nulls at a3/b3 = @NULLS@ at tt, ss_cold, ss_hot and ff_hot (row
+with bench tails and loads, nulls at a3/b3 = 3.58, 3.17, 4.46 and 3.30 at tt, ss_cold, ss_hot and ff_hot (row
 core_null_ratio, limit 1 to 6).
 
 ![core layout](plots/core_layout.png)
@@ -262,15 +284,24 @@ IF. The quad and every block after it count with their whole density, flicker in
 
 Run: the same CI run (model bench; the core is its C-only extraction in every block run).
 
-@MODEL@
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +7.68 | +7.41 | +5.87 | +8.48 |
+| conversion gain (dB) | — | 8.53 | 9.84 | 8.14 | 6.73 |
+| SSB noise figure, estimate (dB) | stretch ≤ 14 | **15.31** | 13.47 | **16.56** | **17.00** |
+| back end alone, referred to the input (dBm) | ≥ 13 (project row) | +13.14 | **+10.41** | **+8.03** | +13.36 |
+| model's IIP3-optimal code / trimmed code | within 1 step | 4 / 4 | 4 / 4 | 6 / 5 | 4 / 4 |
+| composite-null rule's code (printed, not used) | — | 4 | 4 | 5 | 4 |
+| IM3 slope over the fundamental's | 3 expected | 3.17 | 3.32 | 3.20 | 3.09 |
+| LO edge, mean 0 to 100 % (ps) | — | 69 | 82 | 88 | 63 |
 
-Under mismatch (8 fixed-seed samples at tt, same run) the model's IIP3 is @MMIN@ dBm at least and
-@MMEAN@ dBm on average and its NF @NFMIN@ to @NFMAX@ dB, and the trim and the model pick code 4 in
-every sample. The model's IIP3 at tt lies @MERR@ dB from the extracted core's two-tone (@MIIP3@
-against @TIIP3@ dBm, goal model_iip3_error_db, at most 2 dB).
+Under mismatch (8 fixed-seed samples at tt, same run) the model's IIP3 is +7.23 dBm at least and
++7.48 dBm on average and its NF 15.29 to 15.38 dB, and the trim and the model pick code 4 in
+every sample. The model's IIP3 at tt lies 0.33 dB from the extracted core's two-tone (+7.68
+against +8.01 dBm, goal model_iip3_error_db, at most 2 dB).
 
 The back end misses its +13 dBm budget at ss_cold and ss_hot. At ss_hot the quad has little
-headroom under the loads. The trimmed mixer still holds @MSSHOT@ dBm there, and
+headroom under the loads. The trimmed mixer still holds +5.87 dBm there, and
 doc/records/back_end_ss_hot.md records what was tried.
 
 ### Noise
@@ -282,12 +313,22 @@ moves it away from the IF.
 
 | block | thermal (10⁻¹⁸ V²/Hz) | 1/f counted | share | 1/f left out |
 |---|---|---|---|---|
-@NOISE@
+| source | 1.58 |  | 7.2% |  |
+| termination | 1.59 |  | 7.2% |  |
+| main pair | 9.21 |  | 41.8% | 34.16 |
+| auxiliary units | 2.08 |  | 9.4% | 1.10 |
+| quad | 0.05 | 0.28 | 1.5% |  |
+| R_L | 1.17 |  | 5.3% |  |
+| bleeds | 3.16 | 0.01 | 14.4% |  |
+| followers | 1.31 |  | 5.9% |  |
+| sinks | 1.05 | 0.49 | 7.0% |  |
+| test bus and bench load | 0.03 | | 0.1% | |
+| total | | | 22.03 | |
 
 Tails, bias lines, the LO buffer, keepers, load switches and the logic read below 0.005. The main
 pair is the largest share, and 14 dB at tt would need the whole to fall to about 0.7 of today's.
 More current in the main pair cuts its share as 1/I but costs power: this design already spends
-@DPOWER@ mW more than the 22-finger design for @NFGAIN@ dB (doc/records/noise.md).
+5.28 mW more than the 22-finger design for 1.8 to 2.0 dB (doc/records/noise.md).
 
 ### Transistor records
 
@@ -326,9 +367,10 @@ Run: `signoff run signoff/clovane.toml` in CI on 2026-12-25 (logic and flow benc
 
 ### Plots
 
-Each plot's title names the run and the view it shows. Where the transistor records of the code
-sweep and the slope (two-tone on transistors at tt) exist in doc/records, their points are drawn
-beside the model's curves.
+Each plot's title names the run and the view it shows. `make plots` draws the transistor records
+of the code sweep and the slope (doc/records/code_sweep.json and slope.json) beside the model's
+curves. Those two files are of the 22-finger design, so the plots here were drawn without them
+(`--records` pointed at an empty folder).
 
 ![IIP3 against code](plots/iip3_code.png)
 
@@ -345,5 +387,5 @@ beside the model's curves.
 ![composite cubic against code](plots/trim_c3_code.png)
 
 `make plots` draws these with scripts/plot_datasheet.py from the runs in build/signoff/clovane, and
-the layout with scripts/plot_layout.py. The plots here were drawn from the CI run of 2026-12-25 (commit @COMMIT@)
-and the records in doc/records.
+the layout with scripts/plot_layout.py. The plots here were drawn from the CI run of 2026-12-25
+(commit c233db1).

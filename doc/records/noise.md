@@ -128,22 +128,31 @@ code 6 and refused it, so the main tail carries 6.55 mA, 6% denser than the firs
 resistors to 9.6 µm, which give the main tail back its margin through the LO crossings (50.9,
 51.4 and 25.7 mV at tt, ss_hot and ff_hot against 51.1, 50.2 and 26.0 mV before, startup bench).
 The bleeds stay at 1.08 mA a side (33% of the pair's current). This is the kept design. CI run of
-2026-12-25 (`signoff run signoff/clovane.toml`, commit @COMMIT@), extracted core:
+2026-12-25 (`signoff run signoff/clovane.toml`, commit c233db1), extracted core:
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-@KEPT@
+| SSB noise figure, estimate (dB) | 15.31 | 13.47 | 16.56 | 17.00 |
+| model IIP3 (dBm) | +7.68 | +7.41 | +5.87 | +8.48 |
+| model CG (dB) | 8.53 | 9.84 | 8.14 | 6.73 |
+| rf_gain CG (dB) | 8.43 | 8.96 | 7.84 | 6.68 |
+| trimmed code (a3/b3) | 4 (4.02) | 4 (3.80) | 5 (5.29) | 4 (3.88) |
+| power, CODE = 7 (mW) | 24.51 | | | |
 
-Against the starting design the NF falls by @NFGAIN@ dB and meets 14 dB at ss_cold alone, the
-model's worst IIP3 is @MSSHOT@ dBm at ss_hot (+5.67 before), and the power rises by @DPOWER@ mW.
+Against the starting design the NF falls by 1.8 to 2.0 dB and meets 14 dB at ss_cold alone, the
+model's worst IIP3 is +5.87 dBm at ss_hot (+5.67 before), and the power rises by 5.28 mW.
 Every locked and project row holds at the four corners, and the back end's own row keeps the
 misses at ss_cold and ss_hot that it had. At the crossings (`make crossings`, doc/crossings.rst)
-@XSUM@
+the trim's largest residue is 0.42 step and the model's IIP3 +5.48 dBm at the least, but two
+rows miss that the 22-finger design met: the load nodes' margin with the auxiliary pair swept
+alone at ss, 1.71 V, −40 C, low passives (0.0964 V against 0.1 V), and VCM_RF's distance from its
+DC value in the start-up bench at three sf crossings (11.2 to 15.5 mV against 10 mV). Both are
+listed in signoff/pending, to be mended before the design is released.
 
 ## Outcome
 
 The stretch row stays missed at tt, ss_hot and ff_hot and stays printed in signoff/pending with
-these figures. At tt the main pair is still the largest share (@MAINSHARE@ of the IF density as
+these figures. At tt the main pair is still the largest share (41.8% of the IF density as
 the estimate counts it). Scaling it further cuts its share as 1/I, but 14 dB at tt needs the
 whole density to fall to about 0.7 of the kept design's, which the 30 mW limit does not allow:
-the kept design already spends @POWER@ mW at tt with CODE = 7.
+the kept design already spends 24.51 mW at tt with CODE = 7.
