@@ -9,8 +9,8 @@ XM1 XP RFP S VSS sky130_fd_pr__nfet_01v8 w=136 l=0.15 nf=34 ad=19.72 as=21.51 pd
 XM2 XN RFN S VSS sky130_fd_pr__nfet_01v8 w=136 l=0.15 nf=34 ad=19.72 as=21.51 pd=145.86 ps=159.18
 
 * auxiliary units: 7 x 4 um at L 0.25, gm/ID ~ 18 at 87.5 uA a side
-* Seven fingers keep a3/b3 near 3.8 at tt with the main pair at 1.5 times (code 4); eight would
-* take it to about 3.3.
+* Seven fingers keep a3/b3 near 4.0 at tt with the main pair at 6.55 mA (code 4); eight would
+* take it to about 3.5.
 * Cross-coupled: the RFP device drains into XN. Every unit is its own instance, so that
 * mismatch draws stay independent.
 * segment 0 (1 unit)
