@@ -55,13 +55,15 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; then the open items. signoff's verdict is its last line.
-# SIGNOFF_JOBS bench commands run at once, each with one ngspice and the flow on one core; two_tone
-# starts three and p1db two (their commands say so). signoff starts runs in the order of the rows,
-# so two_tone ends before p1db starts, and at most eight simulators share the eight cores. The model
-# runs one ngspice at a time here.
+# SIGNOFF_JOBS bench commands run at once, each with one ngspice of its own and the flow on one
+# core; SHARED_SLOTS more ngspice runs are lent to whichever bench has runs waiting (two_tone,
+# p1db and the model start theirs side by side), so that at most eight simulators share the eight
+# cores.
 SIGNOFF_JOBS ?= 6
+SHARED_SLOTS ?= 2
 signoff: $(CTRL_SPICE) $(CORE_GDS)
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; CLOVANE_NGSPICE=1 FLOW_CORES=1 $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$c || exit 1; done
+	@rm -rf $(BUILD)/slots
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; CLOVANE_SHARED_SLOTS=$(abspath $(BUILD))/slots:$(SHARED_SLOTS) FLOW_CORES=1 $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$c || exit 1; done
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
 test: pytest signoff

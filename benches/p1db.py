@@ -7,7 +7,7 @@ from clovane.bench import run_bench, Runner, emit, one_tone, side_by_side
 
 P_REF = -25.0
 POWERS = (-9.0, -7.0, -5.0, -3.0)
-MAX_RUNS = 4
+MAX_RUNS = 5
 
 # Start the window at 10 ns, 5 ns before rf_gain's, to shorten each run to 35 ns. P1dB reads gain
 # drops, and at tt and ss_hot those from a 10 ns start lie within 0.006 dB of a 15 ns start (P1dB

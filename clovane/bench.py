@@ -1,10 +1,14 @@
 """Clovane command-bench decks and the trim sequence on transistors."""
 
+import fcntl
 import math
 import os
 import re
 import subprocess
 import sys
+import threading
+import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +19,9 @@ from clovane import measure, trim
 ROOT = Path(__file__).resolve().parent.parent
 F_LO = 2.400e9
 V_S = 0.060  # half span of the test sweep at the pins, V
+# Step limit of the RF transients: 4 ps moved CG, S11, LO leakage, P1dB and two-tone IIP3 by at
+# most 0.01 dB from 2 ps at tt (extracted core) and halves the two-tone runs.
+RF_STEP = "4p"
 N_SWEEP = 41
 
 # Devices whose headroom (Vds - Vdsat) the trim sweeps report (design-review R1): the follower
@@ -76,6 +83,56 @@ def side_by_side(runs):
     if not limit.isdigit() or int(limit) < 1:
         raise BenchError(f"CLOVANE_NGSPICE={limit!r} is not a positive count")
     return min(runs, int(limit))
+
+
+# A bench command holds one ngspice of its own; CLOVANE_SHARED_SLOTS = "DIR:N" lends it N more,
+# shared by every bench through lock files DIR/slot0 .. slotN-1, so that the runs of all benches
+# together stay within signoff's job count plus N. Unset, a bench runs what side_by_side() allows.
+_OWN = threading.Lock()
+SLOT_POLL = 0.2  # s between tries while every slot is held
+
+
+def shared_slots():
+    """(directory, count) from CLOVANE_SHARED_SLOTS, or None where it is not set."""
+    value = os.environ.get("CLOVANE_SHARED_SLOTS")
+    if not value:
+        return None
+    folder, _, count = value.rpartition(":")
+    if not folder or not count.isdigit():
+        raise BenchError(f"CLOVANE_SHARED_SLOTS={value!r} is not DIR:COUNT")
+    return Path(folder), int(count)
+
+
+@contextmanager
+def ngspice_slot(own=_OWN):
+    """Hold the bench's own slot or a free shared one while an ngspice run lasts."""
+    slots = shared_slots()
+    if slots is None:
+        yield "unshared"
+        return
+    folder, count = slots
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        if own.acquire(blocking=False):
+            try:
+                yield "own"
+            finally:
+                own.release()
+            return
+        for k in range(count):
+            handle = open(folder / f"slot{k}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield f"slot{k}"
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
 
 
 def emf_peak(p_avail_dbm, r_diff=100.0):
@@ -221,8 +278,9 @@ class Runner:
         text = netlist(params + self.params, f"Clovane bench run {name}", self.includes, open_lo)
         deck.write_text(text + "\n.control\nset num_threads=1\n" + control + "\n.endc\n.end\n")
         log = self.dir / f"{name}.log"
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,
-                              capture_output=True, text=True)
+        with ngspice_slot():
+            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,
+                                  capture_output=True, text=True)
         log.write_text(proc.stdout + proc.stderr)
         bad = [l for l in (proc.stdout + proc.stderr).splitlines()
                if re.search(r"\berror\b", l, re.I) and "warning" not in l.lower()]
@@ -431,7 +489,7 @@ def one_tone(runner, name, code, p_avail_dbm, start=ONE_TONE_START):
     a = emf_peak(p_avail_dbm)
     control = "\n".join([
         "save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xp) v(xdut.xn) i(vsw) i(vt1n)",
-        f"tran 1p {start + ONE_TONE_LEN:.4g} 0 2p",
+        f"tran 1p {start + ONE_TONE_LEN:.4g} 0 {RF_STEP}",
         "let vif = v(ifp) - v(ifn)",
         "let vrf = v(rfp) - v(rfn)",
         "let irfp = -i(vsw)",
@@ -459,7 +517,7 @@ def rf_tones(runner, name, code, a1, a2, f1, f2, f_out, t_start, t_len):
     complex amplitudes at each frequency of f_out over [t_start, t_start + t_len)."""
     control = "\n".join([
         "save v(ifp) v(ifn) v(rfp) v(rfn)",
-        f"tran 1p {t_start + t_len:.4g} 0 2p",
+        f"tran 1p {t_start + t_len:.4g} 0 {RF_STEP}",
         "let vif = v(ifp) - v(ifn)",
         "let vrf = v(rfp) - v(rfn)",
         "set wr_singlescale",

@@ -35,8 +35,10 @@ XRT1 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.6
 XRT2 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.6
 XRT3 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.6
 XRT4 VSR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.6
-* centre-tap decoupling
-XCV VCM_RF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* centre-tap decoupling, ~ 4.6 pF
+* The pairs' gates feed 2·f_LO back into the centre tap: with 1.8 pF the 34-finger pair left
+* 11 to 15.5 mV of ripple on VCM_RF at sf, 1.71 V; 4.6 pF keeps it near 7 mV at worst.
+XCV VCM_RF VSS sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 
 * power-down clamps: NMOS lines to VSS, PMOS lines to VDD
 XCLI IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

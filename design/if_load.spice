@@ -44,11 +44,12 @@ XSCL SG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XSIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* keepers: 12 NMOS mirror units (0.3 mA) a side, on with EN and not ENBL, their drop on R_L kept
+* keepers: 14 NMOS mirror units (0.35 mA) a side, on with EN and not ENBL
 * With the auxiliary pair swept alone they keep current in R_L, so that OP/ON stay 0.1 V below VDD
-* when the pair steers most of its current to one side.
-XMKP OP KG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-XMKN ON KG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+* when the pair steers most of its current to one side; 12 units left 0.096 V at ss, 1.71 V,
+* -40 C with low passives once R_L fell to 213 ohm.
+XMKP OP KG VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+XMKN ON KG VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
 * keeper gate: KEEP = NOR(ENB, ENBL), pass VBN, clamp otherwise
 XKNP1 KM ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKNP2 KEEP ENBL KM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

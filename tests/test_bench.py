@@ -140,6 +140,49 @@ def test_side_by_side_runs(monkeypatch):
             bench.side_by_side(4)
 
 
+def test_shared_slots_bound_the_runs(tmp_path, monkeypatch):
+    print("shared slots: the own slot, then each shared one; a third run waits for a release")
+    import threading
+    monkeypatch.setenv("CLOVANE_SHARED_SLOTS", f"{tmp_path / 'slots'}:1")
+    own = threading.Lock()
+    with bench.ngspice_slot(own) as first:
+        assert first == "own"
+        with bench.ngspice_slot(own) as second:
+            assert second == "slot0"
+            got, done = [], threading.Event()
+
+            def third():
+                with bench.ngspice_slot(own) as name:
+                    got.append(name)
+                done.set()
+
+            worker = threading.Thread(target=third)
+            worker.start()
+            assert not done.wait(3 * bench.SLOT_POLL)
+            assert got == []
+        assert done.wait(10 * bench.SLOT_POLL)
+        worker.join()
+        assert got == ["slot0"]
+    # another process's hold on the shared slot counts too
+    import fcntl
+    with open(tmp_path / "slots" / "slot0", "a") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        with bench.ngspice_slot(own):
+            assert not own.acquire(blocking=False)
+            assert bench.shared_slots() == (tmp_path / "slots", 1)
+
+
+def test_shared_slots_unset_or_garbled(monkeypatch):
+    monkeypatch.delenv("CLOVANE_SHARED_SLOTS", raising=False)
+    assert bench.shared_slots() is None
+    with bench.ngspice_slot() as name:
+        assert name == "unshared"
+    for garbled in ("/tmp/slots", "/tmp/slots:", ":2", "/tmp/slots:two", "/tmp/slots:-1"):
+        monkeypatch.setenv("CLOVANE_SHARED_SLOTS", garbled)
+        with pytest.raises(bench.BenchError):
+            bench.shared_slots()
+
+
 def test_bleed_margin_is_the_least_of_either_bleed():
     # the main sweep's ends: OP high at one end, ON at the other
     print("bleed margin: least of the two bleeds, in either order")
