@@ -58,7 +58,7 @@ contacts is caught by LVS. The core alone, with bench tails and loads, nulls at 
 ## Results
 
 The figures come from the whole `signoff run signoff/clovane.toml` of the clean-clone CI run of
-2026-12-25 (commit c233db1), in which every bench that holds the core simulates its C-only
+2026-12-25 (commit d8a2343), in which every bench that holds the core simulates its C-only
 extraction, and every other block is schematic (transistors with junction areas and estimated wire
 loads, the control logic as the kit's cell transistors). The model's figures follow in their own
 table. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, −40 C, R and C high), ss_hot (1.71 V, 85 C, R
@@ -70,22 +70,22 @@ and C high), ff_hot (1.89 V, 85 C, R and C low).
 | trimmed code (a3/b3) | 0…7 | 4 (4.02) | 4 (3.80) | 5 (5.29) | 4 (3.88) | rf_gain |
 | CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.53 | −1.35 | −0.89 | −0.52 | rf_gain |
 | S11 at 2.44 GHz, 100 Ω differential (dB) | ≤ −10 | −14.2 | −13.2 | −12.9 | −14.5 | rf_gain |
-| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.9 | −82.5 | −91.3 | −91.4 | rf_gain |
+| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.9 | −82.4 | −91.3 | −91.4 | rf_gain |
 | LO at IFP − IFN, 2.4 GHz (dBV) | — | −78.5 | −79.6 | −80.5 | −77.7 | rf_gain |
-| LO at IFP − IFN, 4.8 GHz (dBV) | — | −105.2 | −87.1 | −100.2 | −114.2 | rf_gain |
-| DC offset at IFP − IFN, no mismatch (mV) | — | 0.017 | −0.819 | −0.192 | −0.017 | rf_gain |
-| input P1dB, available power (dBm) | ≥ −10 | −5.40 |  | −6.05 |  | p1db |
-| two-tone IIP3, trimmed code (dBm) | — | +8.01 |  |  |  | two_tone |
-| two-tone IIP3, auxiliary pair off (dBm) | — | +2.20 |  |  |  | two_tone |
-| IIP3 gain of the trim (dB) | ≥ 3 | 5.81 |  |  |  | two_tone |
-| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.5 |  |  |  | two_tone |
+| LO at IFP − IFN, 4.8 GHz (dBV) | — | −105.3 | −87.1 | −100.2 | −114.2 | rf_gain |
+| DC offset at IFP − IFN, no mismatch (mV) | — | 0.017 | −0.826 | −0.192 | −0.017 | rf_gain |
+| input P1dB, available power (dBm) | ≥ −10 | −5.41 |  | −6.06 |  | p1db |
+| two-tone IIP3, trimmed code (dBm) | — | +8.02 |  |  |  | two_tone |
+| two-tone IIP3, auxiliary pair off (dBm) | — | +2.21 |  |  |  | two_tone |
+| IIP3 gain of the trim (dB) | ≥ 3 | 5.82 |  |  |  | two_tone |
+| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.3 |  |  |  | two_tone |
 | power, CODE = 7, LO running (mW) | ≤ 30 | 24.51 |  |  |  | power |
 | power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.001 | 0.020 | 0.32 | power_down |
 | IF pole (MHz) | ≥ 200 | 288 | 268 | 246 | 301 | if_band |
 | LO swing ratio after start-up | ≥ 0.9 | 1.11 | 1.15 | 1.11 | 1.08 | startup |
-| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 7.4 | 8.6 | 6.7 | 6.8 | startup |
+| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 3.4 | 4.7 | 4.0 | 3.3 | startup |
 | LO phases' crossing (× VDD) | — | 0.74 | 0.68 | 0.78 | 0.81 | startup |
-| main tail, least Vds − Vdsat through the LO crossings (mV) | — | 50.9 | 77.9 | 51.4 | 25.7 | startup |
+| main tail, least Vds − Vdsat through the LO crossings (mV) | — | 50.2 | 74.5 | 49.3 | 25.0 | startup |
 | LO input loop phase margin (deg) | ≥ 60 | 89 | 71 | 82 | 95 | lo_loop |
 
 The spread of CG less the prediction is 0.83 dB, against 1 dB. The test sweeps' headroom comes
@@ -93,8 +93,8 @@ from the headroom bench on the schematic core at every corner: main pair at leas
 0.18 V, auxiliary units 0.13 V, follower sinks 0.26 V (all at ss_hot), the bleeds' own margin
 0.100 V (at ff_hot, row `bleed_margin`, at least 0.05 V), and the load nodes stay at least 0.13 V
 below VDD with the auxiliary pair swept alone. The start-up bench's least main-tail margin through
-the LO crossings is within 0.3 mV of the 22-finger design's at tt and ff_hot and 1.2 mV above it
-at ss_hot.
+the LO crossings is within 1 mV of the 22-finger design's at tt and ff_hot and 0.9 mV below it
+at ss_hot. VCM_RF's decoupling grew from 1.8 to 4.6 pF, which halves its ripple at 2·f_LO.
 
 S11, the LO leakage, the LO at IF and the IF offset are read from rf_gain's own one-tone
 transient. The leakage reading holds the transient's numerical floor, so it bounds the leakage
@@ -108,12 +108,16 @@ sample, with a3/b3 of 3.96, 3.96, 4.12 and 4.09, residues of 0.14, 0.12, 0.01 an
 
 Each block's shortest bench and the model bench were also run at the crossings of the
 specification's ranges (slow transistors with low passives, fast with high, fast and hot at low
-supply, sf and fs), outside CI, on this design. On this design two rows miss there that the 22-finger design met: the load nodes' margin with the
-auxiliary pair swept alone at ss, 1.71 V, −40 C, low passives (0.0964 V against 0.1 V), and
-VCM_RF's distance from its DC value in the start-up bench at three sf crossings (11.2 to 15.5 mV
-against 10 mV). The model bench gives no figure at fs, 1.71 V, −40 C, and the back end's own row
-misses at eleven crossings. doc/crossings.rst has the figures and
-the misses, which signoff/pending also lists.
+supply, sf and fs), outside CI, with `make crossings` on commit c233db1. Two rows missed there that
+the 22-finger design met: the load nodes' margin with the auxiliary pair swept alone at ss, 1.71 V,
+−40 C, low passives (0.0964 V against 0.1 V), and VCM_RF's distance from its DC value in the
+start-up bench at three sf crossings (11.2 to 15.5 mV against 10 mV). The keepers then went from 12
+to 14 units and VCM_RF's decoupling from 1.8 to 4.6 pF. Single runs at those crossings then read
+0.1055 V (headroom bench, ss, 1.71 V, −40 C, low passives) and 7.1, 5.2 and 5.6 mV (start-up
+bench at sf, 1.71 V, −40 C, 1.71 V, 85 C and 1.89 V, −40 C). The rest of `make crossings` was
+not rerun on this change. The model bench gives no figure at fs, 1.71 V, −40 C, and the back end's
+own row misses at eleven crossings. doc/crossings.rst has the figures of the c233db1 run, and
+signoff/pending lists the misses.
 
 ### The model
 
@@ -127,18 +131,18 @@ model bench in the same CI run (every block run holds the extracted core):
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +7.68 | +7.41 | +5.87 | +8.48 |
+| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +7.72 | +7.46 | +5.91 | +8.53 |
 | conversion gain (dB) | — | 8.53 | 9.84 | 8.14 | 6.73 |
 | SSB noise figure, estimate (dB) | stretch ≤ 14 | **15.31** | 13.47 | **16.56** | **17.00** |
-| back end alone, referred to the input (dBm) | ≥ 13 (project row) | +13.14 | **+10.41** | **+8.03** | +13.36 |
+| back end alone, referred to the input (dBm) | ≥ 13 (project row) | +13.16 | **+10.42** | **+8.05** | +13.37 |
 | model's IIP3-optimal code / trimmed code | within 1 step | 4 / 4 | 4 / 4 | 6 / 5 | 4 / 4 |
 | composite-null rule's code (printed, not used) | — | 4 | 4 | 5 | 4 |
 | IM3 slope over the fundamental's | 3 expected | 3.17 | 3.32 | 3.20 | 3.09 |
 | LO edge, mean 0 to 100 % (ps) | — | 69 | 82 | 88 | 63 |
 
-The model's IIP3 at tt lies 0.33 dB from the extracted two-tone (+7.68 against +8.01 dBm;
-goal `model_iip3_error_db`, at most 2 dB). Under mismatch (8 samples at tt) its IIP3 is +7.23 dBm
-at least and +7.48 dBm on average, and its NF 15.29 to 15.38 dB. The back end misses its
+The model's IIP3 at tt lies 0.30 dB from the extracted two-tone (+7.72 against +8.02 dBm;
+goal `model_iip3_error_db`, at most 2 dB). Under mismatch (8 samples at tt) its IIP3 is +7.26 dBm
+at least and +7.52 dBm on average, and its NF 15.29 to 15.38 dB. The back end misses its
 +13 dBm budget at ss_cold and ss_hot; that row stays open in signoff/pending with the attempts
 recorded in doc/records/back_end_ss_hot.md.
 
@@ -163,7 +167,7 @@ follow, the VCM_RF replica sits 12 mV higher, and the LO buffer is unchanged.
 | figure (kept design, CI run) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | SSB noise figure, estimate (dB) | 15.31 | 13.47 | 16.56 | 17.00 |
-| model IIP3 (dBm) | +7.68 | +7.41 | +5.87 | +8.48 |
+| model IIP3 (dBm) | +7.72 | +7.46 | +5.91 | +8.53 |
 | model CG (dB) | 8.53 | 9.84 | 8.14 | 6.73 |
 | rf_gain CG (dB) | 8.43 | 8.96 | 7.84 | 6.68 |
 | trimmed code (a3/b3) | 4 (4.02) | 4 (3.80) | 5 (5.29) | 4 (3.88) |
@@ -195,7 +199,7 @@ Tails, bias lines, the LO buffer, keepers, load switches and the logic read belo
 ### Transistor records and the trim rule
 
 Outside CI, the transistor two-tone ran at several codes and at every corner (doc/records/). All
-of these figures come from the extracted core. The first two rows are of this design; the others
+of these figures come from the extracted core. The first two rows are of this design at commit c233db1, before the keepers and VCM_RF's decoupling grew (which moved the model's IIP3 by at most 0.05 dB in CI); the others
 were run on the 22-finger design before the noise work and were not repeated (doc/records keeps
 them with their dates and commands).
 
@@ -253,14 +257,15 @@ Two commands, on a machine with the kit and tools under `$PDK_ROOT`:
     make test    # the tests, then `signoff run` on each configuration in signoff/, then signoff/pending
 
 `.ci/run` builds everything and runs `make test`. `make test` lets signoff run six bench commands
-at once, each with one ngspice (two_tone with three and p1db with two), so that at most eight
-simulators share the eight cores. In a clean clone with nothing else running (commit c233db1,
-2026-12-25, empty HOME), it took 1092 s of wall time and 6406 s of CPU time (user and
-system, with every child). The spec check took 867 s and the faults 198 s. That is
-over the 1000 s that CI aims at: the drawn core of the kept noise design holds about 40% more
-devices than the 22-finger core, and every transient that holds it runs about half as long again
-(the model bench at tt takes about 210 CPU-s against 127 before). The model's twelve runs (four corners,
-eight mismatch samples) and the fault run of the model at tt are most of it.
+at once, each with one ngspice of its own, and lends two more ngspice runs through lock files in
+build/slots to whichever bench has runs waiting (two_tone, p1db and the model start theirs side by
+side), so that at most eight simulators share the eight cores. The RF transients take steps of at
+most 4 ps, which moved CG, S11, LO leakage, P1dB and the two-tone IIP3 by at most 0.01 dB from
+2 ps at tt. In a clean clone with nothing else running (commit d8a2343, 2026-12-25, empty HOME),
+`.ci/run` took 640 s of wall time and 4001 s of CPU time (user and system, with every child). The
+spec check took 521 s and the faults 94 s. The longest bench commands are the model (twelve of 94 to 191 s
+each, four corners and eight mismatch samples, with borrowed runs side by side), two_tone at tt
+(161 s, three runs side by side) and p1db (133 and 113 s at tt and ss_hot).
 
 `make` alone builds the control logic's netlist (build/clovane_ctrl.spice) and draws the core
 (build/gds/core.gds); both targets do it first, and install the Python packages the project

@@ -199,7 +199,7 @@ the run that made it.
 
 ### Extracted core
 
-Run: the clean-clone CI run of 2026-12-25 (`signoff run signoff/clovane.toml`, commit c233db1),
+Run: the clean-clone CI run of 2026-12-25 (`signoff run signoff/clovane.toml`, commit d8a2343),
 in which every bench that holds the core simulates its C-only extraction. S11, the LO leakage,
 the LO at IF and the offset are read from rf_gain's own one-tone transient (−25 dBm available at
 2.440 GHz, 25 ns window from 15 ns), so they cost no extra run.
@@ -210,22 +210,22 @@ the LO at IF and the offset are read from rf_gain's own one-tone transient (−2
 | trimmed code (a3/b3) | 0…7 | 4 (4.02) | 4 (3.80) | 5 (5.29) | 4 (3.88) | rf_gain |
 | CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.53 | −1.35 | −0.89 | −0.52 | rf_gain |
 | S11 at 2.44 GHz, 100 Ω differential (dB) | ≤ −10 | −14.2 | −13.2 | −12.9 | −14.5 | rf_gain |
-| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.9 | −82.5 | −91.3 | −91.4 | rf_gain |
+| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.9 | −82.4 | −91.3 | −91.4 | rf_gain |
 | LO at IFP − IFN, 2.4 GHz (dBV) | — | −78.5 | −79.6 | −80.5 | −77.7 | rf_gain |
-| LO at IFP − IFN, 4.8 GHz (dBV) | — | −105.2 | −87.1 | −100.2 | −114.2 | rf_gain |
-| DC offset at IFP − IFN, no mismatch (mV) | — | 0.017 | −0.819 | −0.192 | −0.017 | rf_gain |
-| input P1dB, available power (dBm) | ≥ −10 | −5.40 |  | −6.05 |  | p1db |
-| two-tone IIP3, trimmed code (dBm) | — | +8.01 |  |  |  | two_tone |
-| two-tone IIP3, auxiliary pair off (dBm) | — | +2.20 |  |  |  | two_tone |
-| IIP3 gain of the trim (dB) | ≥ 3 | 5.81 |  |  |  | two_tone |
-| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.5 |  |  |  | two_tone |
+| LO at IFP − IFN, 4.8 GHz (dBV) | — | −105.3 | −87.1 | −100.2 | −114.2 | rf_gain |
+| DC offset at IFP − IFN, no mismatch (mV) | — | 0.017 | −0.826 | −0.192 | −0.017 | rf_gain |
+| input P1dB, available power (dBm) | ≥ −10 | −5.41 |  | −6.06 |  | p1db |
+| two-tone IIP3, trimmed code (dBm) | — | +8.02 |  |  |  | two_tone |
+| two-tone IIP3, auxiliary pair off (dBm) | — | +2.21 |  |  |  | two_tone |
+| IIP3 gain of the trim (dB) | ≥ 3 | 5.82 |  |  |  | two_tone |
+| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.3 |  |  |  | two_tone |
 | power, CODE = 7, LO running (mW) | ≤ 30 | 24.51 |  |  |  | power |
 | power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.001 | 0.020 | 0.32 | power_down |
 | IF pole (MHz) | ≥ 200 | 288 | 268 | 246 | 301 | if_band |
 | LO swing ratio after start-up | ≥ 0.9 | 1.11 | 1.15 | 1.11 | 1.08 | startup |
-| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 7.4 | 8.6 | 6.7 | 6.8 | startup |
+| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 3.4 | 4.7 | 4.0 | 3.3 | startup |
 | LO phases' crossing (× VDD) | — | 0.74 | 0.68 | 0.78 | 0.81 | startup |
-| main tail, least Vds − Vdsat through the LO crossings (mV) | — | 50.9 | 77.9 | 51.4 | 25.7 | startup |
+| main tail, least Vds − Vdsat through the LO crossings (mV) | — | 50.2 | 74.5 | 49.3 | 25.0 | startup |
 | LO input loop phase margin (deg) | ≥ 60 | 89 | 71 | 82 | 95 | lo_loop |
 
 The spread of CG less the prediction is 0.83 dB.
@@ -256,7 +256,7 @@ The table gives the least value over the four corners.
 | auxiliary units, Vds − Vdsat (V) | — | 0.13 | ss_hot | headroom |
 | follower sinks, Vds − Vdsat (V) | ≥ 0.1 | 0.26 | ss_hot | headroom |
 | bleeds, Vsd − abs(Vdsat), main pair swept alone (V) | ≥ 0.05 | 0.100 | ff_hot | headroom |
-| load nodes below VDD, auxiliary pair alone (V) | ≥ 0.1 | 0.13 | ff_hot | headroom |
+| load nodes below VDD, auxiliary pair alone (V) | ≥ 0.1 | 0.136 | ff_hot | headroom |
 
 The core is 45.0 µm × 39.0 µm (1752 µm²), with 142 fF of wiring capacitance in all. DRC (KLayout
 and Magic) and LVS are clean in `signoff run signoff/core.toml` of 2026-12-25. The core alone,
@@ -286,22 +286,22 @@ Run: the same CI run (model bench; the core is its C-only extraction in every bl
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +7.68 | +7.41 | +5.87 | +8.48 |
+| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +7.72 | +7.46 | +5.91 | +8.53 |
 | conversion gain (dB) | — | 8.53 | 9.84 | 8.14 | 6.73 |
 | SSB noise figure, estimate (dB) | stretch ≤ 14 | **15.31** | 13.47 | **16.56** | **17.00** |
-| back end alone, referred to the input (dBm) | ≥ 13 (project row) | +13.14 | **+10.41** | **+8.03** | +13.36 |
+| back end alone, referred to the input (dBm) | ≥ 13 (project row) | +13.16 | **+10.42** | **+8.05** | +13.37 |
 | model's IIP3-optimal code / trimmed code | within 1 step | 4 / 4 | 4 / 4 | 6 / 5 | 4 / 4 |
 | composite-null rule's code (printed, not used) | — | 4 | 4 | 5 | 4 |
 | IM3 slope over the fundamental's | 3 expected | 3.17 | 3.32 | 3.20 | 3.09 |
 | LO edge, mean 0 to 100 % (ps) | — | 69 | 82 | 88 | 63 |
 
-Under mismatch (8 fixed-seed samples at tt, same run) the model's IIP3 is +7.23 dBm at least and
-+7.48 dBm on average and its NF 15.29 to 15.38 dB, and the trim and the model pick code 4 in
-every sample. The model's IIP3 at tt lies 0.33 dB from the extracted core's two-tone (+7.68
-against +8.01 dBm, goal model_iip3_error_db, at most 2 dB).
+Under mismatch (8 fixed-seed samples at tt, same run) the model's IIP3 is +7.26 dBm at least and
++7.52 dBm on average and its NF 15.29 to 15.38 dB, and the trim and the model pick code 4 in
+every sample. The model's IIP3 at tt lies 0.30 dB from the extracted core's two-tone (+7.72
+against +8.02 dBm, goal model_iip3_error_db, at most 2 dB).
 
 The back end misses its +13 dBm budget at ss_cold and ss_hot. At ss_hot the quad has little
-headroom under the loads. The trimmed mixer still holds +5.87 dBm there, and
+headroom under the loads. The trimmed mixer still holds +5.91 dBm there, and
 doc/records/back_end_ss_hot.md records what was tried.
 
 ### Noise
@@ -334,7 +334,7 @@ More current in the main pair cuts its share as 1/I but costs power: this design
 
 These runs are too long for CI and are kept in doc/records with their commands and dates. Each
 simulates the extracted core at tt with two tones of −25 dBm unless it says otherwise. The first
-two are of this design. The others ran on the 22-finger design before the noise work and were not
+two are of this design at commit c233db1, before the keepers and VCM_RF's decoupling grew (which moved the model's IIP3 by at most 0.05 dB in CI). The others ran on the 22-finger design before the noise work and were not
 repeated.
 
 | record | result |
@@ -388,4 +388,4 @@ curves. Those two files are of the 22-finger design, so the plots here were draw
 
 `make plots` draws these with scripts/plot_datasheet.py from the runs in build/signoff/clovane, and
 the layout with scripts/plot_layout.py. The plots here were drawn from the CI run of 2026-12-25
-(commit c233db1).
+(commit d8a2343).

@@ -434,6 +434,15 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     took 5 mV from the main tail's least margin through the LO crossings at tt, so the VCM_RF
     replica's resistors went to 9.6 µm: 50.9, 51.4 and 25.7 mV at tt, ss_hot and ff_hot against
     51.1, 50.2 and 26.0 mV on the 22-finger design (startup bench, extracted core).
+53. **The keepers left 0.0964 V at the slow, cold, low-passive crossing again.** With R_L at 213 Ω
+    the 0.3 mA keepers drop less, and with the auxiliary pair swept alone the load nodes came within
+    0.0964 V of VDD at ss, 1.71 V, −40 C, R and C low (`make crossings`). Fix: 14 keeper units
+    (0.35 mA a side), 0.1055 V there (headroom bench).
+54. **VCM_RF's ripple read as unsettled.** After the main pair grew to 34 fingers, the start-up
+    bench found VCM_RF 11.2 to 15.5 mV from its DC value at three sf crossings, so it printed no
+    swing ratio there. The average over the last ten LO cycles sat on the DC value: the deviation
+    was ripple at 2·f_LO that the pair's gates feed into the centre tap. Fix: VCM_RF's decoupling
+    from 1.8 to 4.6 pF (48 µm MIM), 7.1, 5.2 and 5.6 mV at those crossings and 3.4 mV at tt.
 
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)

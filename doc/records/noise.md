@@ -146,8 +146,13 @@ misses at ss_cold and ss_hot that it had. At the crossings (`make crossings`, do
 the trim's largest residue is 0.42 step and the model's IIP3 +5.48 dBm at the least, but two
 rows miss that the 22-finger design met: the load nodes' margin with the auxiliary pair swept
 alone at ss, 1.71 V, −40 C, low passives (0.0964 V against 0.1 V), and VCM_RF's distance from its
-DC value in the start-up bench at three sf crossings (11.2 to 15.5 mV against 10 mV). Both are
-listed in signoff/pending, to be mended before the design is released.
+DC value in the start-up bench at three sf crossings (11.2 to 15.5 mV against 10 mV).
+
+Both were mended afterwards: the keepers went from 12 to 14 units (0.35 mA a side), and VCM_RF's
+decoupling from 1.8 to 4.6 pF, since the ripple was 2·f_LO from the larger pair's gates, not
+settling. Single runs at those crossings read 0.1055 V (headroom bench) and 7.1, 5.2 and 5.6 mV
+(start-up bench). In the clean-clone CI run of commit d8a2343 the NF, CG and codes read as above,
+and the model's IIP3 +7.72, +7.46, +5.91 and +8.53 dBm at tt, ss_cold, ss_hot and ff_hot.
 
 ## Outcome
 
