@@ -80,6 +80,14 @@ crossings: deps $(CTRL_SPICE) $(CORE_GDS)
 	$(PYTHON) scripts/crossings_table.py $(CROSSINGS) build/signoff/crossings doc/crossings.rst \
 	  --command "$(CROSSINGS_RUN)" || status=1; exit $$status
 
+# Every gain mode at the locked corners (rf_gain, model, if_band, power at tt) and at the crossings
+# (rf_gain, model), outside CI, MODES_JOBS runs at once with one ngspice each; failures and
+# refusals go into doc/records/modes.md too, then fail the target.
+.PHONY: modes
+MODES_JOBS ?= 8
+modes: deps $(CTRL_SPICE) $(CORE_GDS)
+	$(PYTHON) scripts/modes.py --jobs $(MODES_JOBS) --command "make modes"$(if $(CORNER), --corner $(CORNER))
+
 # The control logic through the stock flow, timed at the slow and fast corners (build/flow).
 flow:
 	scripts/flow.sh $(BUILD)/flow

@@ -2,6 +2,9 @@
 .include design/clovane.spice
 .param lo_amp=0.3 lo_f=2.4e9
 .param rstn_v=1 pd_v=0 tm_v=0 tsel1_v=0 tsel0_v=0 code2_v=1 code1_v=0 code0_v=0
+* gain mode 0, 1 or 2 (MODE = 00, 01, 10); signoff's at = {mode = N} sets it after this line
+.param mode=0
+.param mode1_v={floor(mode / 2 + 0.25)} mode0_v={mode - 2 * floor(mode / 2 + 0.25)}
 
 * supply
 vvdd vdd 0 {vdd}
@@ -39,7 +42,10 @@ rtsel0 s_tsel0 tsel0 1k
 rcode2 s_code2 code2 1k
 rcode1 s_code1 code1 1k
 rcode0 s_code0 code0 1k
+rmode1 s_mode1 mode1 1k
+rmode0 s_mode0 mode0 1k
 
 * the mixer on its pins
 * The RF source is the deck's own. RFP/RFN are DC-biased on chip by the termination's centre tap.
-xdut vdd 0 rfp rfn lop lon ifp ifn atbp atbn iref rstn pd tm tsel1 tsel0 code2 code1 code0 clovane
+xdut vdd 0 rfp rfn lop lon ifp ifn atbp atbn iref rstn pd tm tsel1 tsel0 code2 code1 code0 mode1 mode0
++ clovane

@@ -46,9 +46,9 @@ vinj inj 0 dc 0 ac 1
 * RF gates from the replica through the termination, bench tails (main 6.55 mA, segment 2 0.7 mA),
 * the idle segments' sources held by 1 Mohm, R_L and 1.08 mA bleeds a side
 iiref vdd iref 100u
-xbias iref vbn vbp vcm_rf vdd vdd 0 bias
+xbias iref vbn vbp vba vcm_rf vdd 0 vdd 0 bias
 xterm rfp rfn vcm_rf 0 rf_term
-xcore rfp rfn xp xn s sa0 sa1 sa2 lp ln op on 0 core
+xcore rfp rfn xp xn s s sa0 sa1 sa2 lp ln op on 0 core
 its s 0 6.55m
 its2 sa2 0 0.7m
 rts0 sa0 0 1meg

@@ -8,12 +8,13 @@ from pathlib import Path
 import numpy as np
 
 from clovane import measure, model, noise, trim
-from clovane.bench import BenchError, Runner, emit, enables, env, pins, run_bench, side_by_side
+from clovane.bench import (BenchError, Runner, bench_mode, bleed_sources, emit, enables, env,
+                           main_halves, pins, run_bench, side_by_side)
 
 F_LO, F1, F2 = 2.400e9, 2.440e9, 2.460e9
 F_IF, F_IM3 = F1 - F_LO, 2 * F1 - F2 - F_LO
 P_AVAIL = -25.0
-SOURCE_PROBES = {"vs": "xdut.s", "vsa0": "xdut.sa0", "vsa1": "xdut.sa1", "vsa2": "xdut.sa2"}
+SOURCE_PROBES = {"vs": "xdut.sma", "vsa0": "xdut.sa0", "vsa1": "xdut.sa1", "vsa2": "xdut.sa2"}
 SEGMENT_UNITS = (1, 2, 4)
 STEER_SHARE = 0.25  # steering sweep: differential X current a side, share of the bias
 K_PINS = 0.49  # pins over EMF at 2.44 GHz, about: the drive estimate only
@@ -83,7 +84,8 @@ def bias_curves(r):
     control = ["save v(xdut.op) v(xdut.on)", WRITE]
     # the bleeds-off curve starts low, since the auxiliary sweep alone may carry 0.05 mA a side
     for bleed, sweep in ((1, "0.2m 4.8m 0.1m"), (0, "0.05m 4.8m 0.05m")):
-        control += [f"alter @vb_en_bleed[dc] = {bleed * r.vdd:.6g}", f"dc ixp {sweep}",
+        control += [f"alter @{src}[dc] = {bleed * r.vdd:.6g}" for src in bleed_sources()]
+        control += [f"dc ixp {sweep}",
                     "let level = (v(xdut.op) + v(xdut.on)) / 2", f"wrdata bias_{bleed}.dat level"]
     r.run("bias", pins() + "\n" + test_mode(r.vdd, 1) + "\n" + x_drive(2e-3),
           "\n".join(control), open_lo=False)
@@ -103,7 +105,8 @@ def back_end(r, icm):
                "wrdata be_ac.dat tr ti", "save v(atbp) v(atbn)"]
     for name, (i, bleed, span_d) in icm.items():
         span = span_d / 2
-        control += [f"alter @ixp[dc] = {i:.6g}", f"alter @vb_en_bleed[dc] = {bleed * r.vdd:.6g}",
+        control += [f"alter @{src}[dc] = {bleed * r.vdd:.6g}" for src in bleed_sources()]
+        control += [f"alter @ixp[dc] = {i:.6g}",
                     f"dc idf {-span:.6g} {span * 1.0001:.6g} {span / 15:.6g}",
                     "let y = v(atbp) - v(atbn)", f"wrdata be_{name}.dat y"]
     r.run("be", pins() + "\n" + test_mode(r.vdd, 1) + "\n" + x_drive(i_both),
@@ -134,12 +137,13 @@ def steering(r, icm, v_cm):
 
 
 def source_nodes(r):
-    """Impedance into S, SA0..SA2 and across X, test mode at code 7, by AC current injection."""
-    nodes = ("s", "sa0", "sa1", "sa2", "x")
+    """Impedance into SMA (half A's source), SA0..SA2 and across X, test mode at code 7, by AC
+    current injection."""
+    nodes = ("sma", "sa0", "sa1", "sa2", "x")
     lines = [f"ii_{n} 0 {n} dc 0 ac 0" for n in nodes[:-1]] + ["ii_x xp xn dc 0 ac 0"]
     levels = dict(en_bias=1, en_main=1, en_aux0=1, en_aux1=1, en_aux2=1, en_load=1,
                   en_bleed=1, lo_hold_p=1, tg=1)
-    control = ["save v(s) v(sa0) v(sa1) v(sa2) v(xp) v(xn)", WRITE]
+    control = ["save v(sma) v(sa0) v(sa1) v(sa2) v(xp) v(xn)", WRITE]
     for n in nodes:
         probe = "v(xp) - v(xn)" if n == "x" else f"v({n})"
         control += [f"alter @ii_{n}[acmag] = 1", "ac dec 40 1e6 1e10",
@@ -335,7 +339,10 @@ def main():
     gm_main, gm_unit = float(g["main"][1]), -float(g["aux"][1]) / 7
     if not (gm_main > 0 and gm_unit > 0):
         raise BenchError(f"transconductances {gm_main:.4g}, {gm_unit:.4g} A/V: wrong sign")
-    main_node = source_node("s", sweeps["main"], "vs", gm_main, z["s"], 1)
+    # the halves in the mode share the sweep's curvature: as one node, their impedance in parallel
+    halves = main_halves(bench_mode())
+    z_main = (z["sma"][0], z["sma"][1] / halves)
+    main_node = source_node("s", sweeps["main"], "vs", gm_main, z_main, 1)
     units = tuple(source_node(f"sa{j}", sweeps["aux"], f"vsa{j}", SEGMENT_UNITS[j] * gm_unit,
                               z[f"sa{j}"], -1) for j in range(3))
 

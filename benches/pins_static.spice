@@ -8,3 +8,5 @@ vtsel0 s_tsel0 0 {tsel0_v*vdd}
 vcode2 s_code2 0 {code2_v*vdd}
 vcode1 s_code1 0 {code1_v*vdd}
 vcode0 s_code0 0 {code0_v*vdd}
+vmode1 s_mode1 0 {mode1_v*vdd}
+vmode0 s_mode0 0 {mode0_v*vdd}

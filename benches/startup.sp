@@ -32,7 +32,7 @@ rmn atbn 0 1meg
 cmp atbp 0 2p
 cmn atbn 0 2p
 
-* control: PD high through the ramp, falls at 40 ns; normal mode, CODE = 4
+* control: PD high through the ramp, falls at 40 ns; normal mode, MODE = 00, CODE = 4
 vrstn s_rstn 0 dc {vdd} pwl(0 0 20n {vdd})
 vpd s_pd 0 dc 0 pwl(0 0 20n {vdd} 40n {vdd} 40.1n 0)
 vlow s_low 0 0
@@ -45,12 +45,15 @@ rtsel0 s_low tsel0 1k
 rcode2 s_code2 code2 1k
 rcode1 s_low code1 1k
 rcode0 s_low code0 1k
+rmode1 s_low mode1 1k
+rmode0 s_low mode0 1k
 
-xdut vdd 0 rfp rfn lop lon ifp ifn atbp atbn iref rstn pd tm tsel1 tsel0 code2 code1 code0 clovane
+xdut vdd 0 rfp rfn lop lon ifp ifn atbp atbn iref rstn pd tm tsel1 tsel0 code2 code1 code0 mode1 mode0
++ clovane
 
 .control
 set num_threads=1
-save v(xdut.lp) v(xdut.ln) v(vdd) v(xdut.xp) v(xdut.xn) v(xdut.s) v(xdut.vcm_rf) v(xdut.lo_run) v(xdut.xlo.eq) @m.xdut.xtails.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+save v(xdut.lp) v(xdut.ln) v(vdd) v(xdut.xp) v(xdut.xn) v(xdut.sma) v(xdut.vcm_rf) v(xdut.lo_run) v(xdut.xlo.eq) @m.xdut.xtails.xmta.msky130_fd_pr__nfet_01v8[vdsat]
 
 * VCM_RF at DC
 op
@@ -95,7 +98,7 @@ let vcm_dev = 1e3*abs(vcm_hi - vcm_dc)
 if abs(vcm_lo - vcm_dc) > abs(vcm_hi - vcm_dc)
   let vcm_dev = 1e3*abs(vcm_lo - vcm_dc)
 end
-let tail_room = v(xdut.s) - @m.xdut.xtails.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_room = v(xdut.sma) - @m.xdut.xtails.xmta.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran tail_min min tail_room from=$&t_last to=100n
 meas tran xp_min min v(xdut.xp) from=$&t_last to=100n
 meas tran xn_min min v(xdut.xn) from=$&t_last to=100n

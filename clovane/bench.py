@@ -30,7 +30,7 @@ N_SWEEP = 41
 HEADROOM_DEVICES = {
     "sink": ["xdut.xload.xmsp", "xdut.xload.xmsn"],
     "quad": ["xdut.xcore.xq1", "xdut.xcore.xq3"],
-    "pair": ["xdut.xcore.xm1", "xdut.xcore.xm2"],
+    "pair": ["xdut.xcore.xm1a", "xdut.xcore.xm2a"],
     # first unit of auxiliary segments 0, 1, 2; a sweep watches only the segments its code enables
     "aux": ["xdut.xcore.xa00p", "xdut.xcore.xa10p", "xdut.xcore.xa20p"],
     # PMOS bleeds, on with the main tail alone
@@ -150,9 +150,37 @@ def top_without_includes():
 
 
 # The control logic's outputs, and the nets that an open top brings out as ports.
-ENABLES = ("en_bias", "en_main", "en_aux0", "en_aux1", "en_aux2", "en_load", "en_bleed",
-           "lo_run", "lo_hold_p", "tg", "tgb")
-OPEN_NETS = ENABLES + ("xp", "xn", "s", "sa0", "sa1", "sa2", "lp", "ln")
+ENABLES = ("en_bias", "en_main_a", "en_main_b", "en_aux0", "en_aux1", "en_aux2", "aux_half",
+           "en_load", "en_bleed_a", "en_bleed_b", "en_rb", "lo_run", "lo_hold_p", "tg", "tgb")
+OPEN_NETS = ENABLES + ("xp", "xn", "sma", "smb", "sa0", "sa1", "sa2", "lp", "ln")
+
+# Gain modes by the value of MODE[1:0]; 3 decodes as nominal.
+MODES = {0: "nominal", 1: "low power", 2: "low gain", 3: "nominal"}
+# Enables that the mode splits: a bench asks for the pair or the bleeds as one.
+MODE_ENABLES = ("en_main", "en_bleed")
+
+
+def bench_mode(value=None):
+    """The gain mode of a run: signoff's at = {mode = N} (SIGNOFF_MODE), else 0 (nominal)."""
+    text = os.environ.get("SIGNOFF_MODE", "") if value is None else str(value)
+    if text == "":
+        return 0
+    try:
+        number = float(text)
+    except ValueError:
+        number = math.nan
+    if number not in MODES:
+        raise BenchError(f"gain mode {text!r} is not one of {sorted(MODES)}")
+    return int(number)
+
+
+def half_only(mode):
+    """Whether a mode runs half A of the main pair alone (MODE = 01 or 10)."""
+    return bench_mode(mode) in (1, 2)
+
+
+def main_halves(mode):
+    return 1 if half_only(mode) else 2
 
 
 def open_top(lo_detached=False):
@@ -204,15 +232,31 @@ def fixture(open_lo=None):
     return "\n".join(out)
 
 
-def enables(vdd, **levels):
-    """Bench sources on the opened logic outputs: each at 0 or vdd, TGB the complement of TG."""
-    unknown = set(levels) - set(ENABLES)
+def enables(vdd, mode=None, **levels):
+    """Bench sources on the opened logic outputs: each at 0 or vdd, TGB the complement of TG.
+    en_main and en_bleed stand for both halves, which the gain mode splits as the logic does;
+    EN_RB and AUX_HALF follow the mode while the bias is on."""
+    unknown = set(levels) - set(ENABLES) - set(MODE_ENABLES)
     if unknown:
         raise ValueError(f"no such enable: {sorted(unknown)}")
+    mode = bench_mode(mode)
+    full = not half_only(mode)
     values = {n: 0 for n in ENABLES}
-    values.update({k: int(bool(v)) for k, v in levels.items()})
+    values.update({k: int(bool(v)) for k, v in levels.items() if k in ENABLES})
+    for name in MODE_ENABLES:
+        if name in levels:
+            values[f"{name}_a"] = int(bool(levels[name]))
+            values[f"{name}_b"] = int(bool(levels[name]) and full)
+    if values["en_bias"]:
+        values["en_rb"] = int(mode != 1)
+        values["aux_half"] = int(not full)
     values["tgb"] = 1 - values["tg"]
     return "\n".join(f"vb_{n} {n} 0 {values[n] * vdd:.6g}" for n in ENABLES)
+
+
+def bleed_sources(mode=None):
+    """The bench sources on the bleed enables that a mode turns on with the main pair."""
+    return ["vb_en_bleed_a"] + ([] if half_only(bench_mode(mode)) else ["vb_en_bleed_b"])
 
 
 def pins(tm=0, tsel=0, code=0, pd=0, rstn=1):
@@ -229,9 +273,9 @@ def defines_subckt(text, name):
     return bool(pattern.search(text))
 
 
-def netlist(params, source, extra_includes=(), open_lo=None):
+def netlist(params, source, extra_includes=(), open_lo=None, mode=None):
     """The bench circuit: header, cells, own includes, top, fixture, pins, RF network, then
-    parameter values. open_lo: see fixture()."""
+    parameter values and the gain mode (else the run's own). open_lo: see fixture()."""
     pins_static = (ROOT / "benches" / "pins_static.spice").read_text()
     return "\n".join([
         f"* {source}",
@@ -242,15 +286,17 @@ def netlist(params, source, extra_includes=(), open_lo=None):
         pins_static,
         RF_NETWORK,
         params,
+        f".param mode={bench_mode(mode)}",
     ])
 
 
 class Runner:
     """Writes decks into the run folder and runs ngspice on them, one thread a run."""
 
-    def __init__(self, schematic_core=False, c_bench=None):
-        self.dir = Path(env("SIGNOFF_DIR"))
+    def __init__(self, schematic_core=False, c_bench=None, mode=None, folder=None):
+        self.dir = Path(env("SIGNOFF_DIR")) / (folder or "")
         self.vdd = float(env("SIGNOFF_VDD"))
+        self.mode = bench_mode(mode)
         self.includes = []
         self.params = ""
         if c_bench is not None:
@@ -273,9 +319,13 @@ class Runner:
         (self.dir / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
 
-    def run(self, name, params, control, open_lo=None):
+    def run(self, name, params, control, open_lo=None, edit=None):
+        """One ngspice run of the bench circuit; edit, if given, rewrites the netlist's text."""
         deck = self.dir / f"{name}.sp"
-        text = netlist(params + self.params, f"Clovane bench run {name}", self.includes, open_lo)
+        text = netlist(params + self.params, f"Clovane bench run {name}", self.includes, open_lo,
+                       self.mode)
+        if edit is not None:
+            text = edit(text)
         deck.write_text(text + "\n.control\nset num_threads=1\n" + control + "\n.endc\n.end\n")
         log = self.dir / f"{name}.log"
         with ngspice_slot():

@@ -10,7 +10,8 @@ from clovane.measure import MeasureError
 # Noise sources that ngspice's BSIM4 reports for each MOSFET with .noise's summary count
 MOS_SOURCES = frozenset({"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps",
                          "rbsb", "rd", "rg", "rs"})
-CORE_PORTS = ("RFP", "RFN", "XP", "XN", "S", "SA0", "SA1", "SA2", "LP", "LN", "OP", "ON", "VSS")
+CORE_PORTS = ("RFP", "RFN", "XP", "XN", "SMA", "SMB", "SA0", "SA1", "SA2", "LP", "LN", "OP", "ON",
+              "VSS")
 
 # Blocks in the order of the IF path, with the if_load devices by instance prefix
 TOP_BLOCKS = {"xterm": "termination", "xtails": "tails", "xbias": "bias lines",
@@ -175,7 +176,7 @@ def core_roles(netlist):
         ends = {drain, source}
         if gate in ("LP", "LN"):
             role = "quad"
-        elif gate in ("RFP", "RFN") and "S" in ends:
+        elif gate in ("RFP", "RFN") and ends & {"SMA", "SMB"}:
             role = "main pair"
         elif gate in ("RFP", "RFN") and ends & {"SA0", "SA1", "SA2"}:
             role = "auxiliary units"

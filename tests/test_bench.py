@@ -237,3 +237,40 @@ def test_sweep_probes_the_bleeds_as_pfets_with_the_main_tail_only(tmp_path):
     assert "abs(" not in control
     aux = runner.sweep("aux", tsel=2, code=7, kinds=("bleed",))
     assert not any(c.startswith("hd_bleed") for c in aux)
+
+
+def _levels(text):
+    return {l.split()[1]: float(l.split()[3]) for l in text.splitlines()}
+
+
+def test_enables_follow_the_gain_mode(monkeypatch):
+    print("enables: the mode splits the pair and the bleeds, and sets EN_RB and AUX_HALF")
+    monkeypatch.delenv("SIGNOFF_MODE", raising=False)
+    on = dict(en_bias=1, en_main=1, en_bleed=1, en_load=1, lo_run=1)
+    nominal = _levels(bench.enables(1.8, **on))
+    assert [nominal[n] for n in ("en_main_a", "en_main_b", "en_bleed_a", "en_bleed_b",
+                                 "en_rb", "aux_half")] == [1.8, 1.8, 1.8, 1.8, 1.8, 0]
+    low_power = _levels(bench.enables(1.8, mode=1, **on))
+    assert [low_power[n] for n in ("en_main_a", "en_main_b", "en_bleed_a", "en_bleed_b",
+                                   "en_rb", "aux_half")] == [1.8, 0, 1.8, 0, 0, 1.8]
+    low_gain = _levels(bench.enables(1.8, mode=2, **on))
+    assert [low_gain[n] for n in ("en_main_a", "en_main_b", "en_rb", "aux_half")] == [1.8, 0, 1.8, 1.8]
+    assert _levels(bench.enables(1.8, mode=3, **on)) == nominal
+    # the mode comes from signoff's at = {mode = N} when not given
+    monkeypatch.setenv("SIGNOFF_MODE", "1.0")
+    assert _levels(bench.enables(1.8, **on)) == low_power
+    assert bench.bleed_sources() == ["vb_en_bleed_a"]
+    assert bench.bleed_sources(0) == ["vb_en_bleed_a", "vb_en_bleed_b"]
+    # power-down: nothing on, whatever the mode
+    assert set(_levels(bench.enables(1.8, mode=1)).values()) - {0.0} == {1.8}  # TGB only
+    assert _levels(bench.enables(1.8, mode=1))["tgb"] == 1.8
+
+
+def test_gain_mode_unset_or_garbled(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_MODE", raising=False)
+    assert bench.bench_mode() == 0
+    assert [bench.main_halves(m) for m in (0, 1, 2, 3)] == [2, 1, 1, 2]
+    for garbled in ("1.5", "x", "4", "-1", "nan"):
+        monkeypatch.setenv("SIGNOFF_MODE", garbled)
+        with pytest.raises(bench.BenchError):
+            bench.bench_mode()

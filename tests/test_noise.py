@@ -7,9 +7,9 @@ import pytest
 from clovane import noise
 
 CORE = """* core
-.subckt core RFP RFN XP XN S SA0 SA1 SA2 LP LN OP ON VSS
+.subckt core RFP RFN XP XN SMA SMB SA0 SA1 SA2 LP LN OP ON VSS
 X0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25
-X1 S RFN XN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X1 SMA RFN XN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 X2 XP RFN SA2 VSS sky130_fd_pr__nfet_01v8
 + w=4 l=0.25
 X4 ON LN XP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
@@ -106,7 +106,7 @@ def test_core_roles_from_the_nets():
     roles = noise.core_roles("* cells\n" + CORE)
     assert roles == {"x0": "dummy", "x1": "main pair", "x2": "auxiliary units", "x4": "quad"}
     with pytest.raises(noise.NoiseError):
-        noise.core_roles(CORE.replace("X1 S RFN XN", "X1 OP RFN XN"))
+        noise.core_roles(CORE.replace("X1 SMA RFN XN", "X1 OP RFN XN"))
     with pytest.raises(noise.NoiseError):
         noise.core_roles("* nothing\n")
     with pytest.raises(noise.NoiseError):
@@ -119,7 +119,7 @@ def test_groups_by_block():
     assert noise.group_of("xdut.xload.xmbp", roles) == "bleeds"
     assert noise.group_of("xdut.xload.xrlp", roles) == "R_L"
     assert noise.group_of("xdut.xload.xbps", roles) == "load switches"
-    assert noise.group_of("xdut.xtails.xmt", roles) == "tails"
+    assert noise.group_of("xdut.xtails.xmta", roles) == "tails"
     assert noise.group_of("rsrcn", roles) == "source"
     assert noise.group_of("rifd", roles) == "bench"
     with pytest.raises(noise.NoiseError):
