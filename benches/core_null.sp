@@ -21,13 +21,14 @@ rln vdd on 213
 ibp vdd op 1.08m
 ibn vdd on 1.08m
 
-* tails: main 6.55 mA; auxiliary 0.175 mA a unit (1, 2 and 4 units)
-imain s 0 6.55m
+* tails: main 6.55 mA, half on each of A and B; auxiliary 0.175 mA a unit (1, 2 and 4 units)
+imaina sma 0 3.275m
+imainb smb 0 3.275m
 isa0 sa0 0 0
 isa1 sa1 0 0
 isa2 sa2 0 0
 
-xcore rfp rfn xp xn s sa0 sa1 sa2 lp ln op on 0 core
+xcore rfp rfn xp xn sma smb sa0 sa1 sa2 lp ln op on 0 core
 
 .control
 set num_threads=1
@@ -42,7 +43,8 @@ let vout = v(op) - v(on)
 wrdata main.dat vin vout
 
 * sweep the auxiliary pair alone at code 7, the bleeds off with the main tail
-alter imain dc=0
+alter imaina dc=0
+alter imainb dc=0
 alter ibp dc=0
 alter ibn dc=0
 alter isa0 dc=0.175m

@@ -1,12 +1,18 @@
 * Clovane core
-.subckt core RFP RFN XP XN S SA0 SA1 SA2 LP LN OP ON VSS
+.subckt core RFP RFN XP XN SMA SMB SA0 SA1 SA2 LP LN OP ON VSS
 * No wire loads here: the wiring comes from the extraction of scripts/draw_core.py's layout.
 
 * main pair: 34 x 4 um at minimum L, gm/ID ~ 10 at 3.3 mA a side
 * 1.55 times the first cut's width and 1.64 times its current, so that the pair's input noise
-* falls as 1/I; 34 fingers split into two rows of 17 a device.
-XM1 XP RFP S VSS sky130_fd_pr__nfet_01v8 w=136 l=0.15 nf=34 ad=19.72 as=21.51 pd=145.86 ps=159.18
-XM2 XN RFN S VSS sky130_fd_pr__nfet_01v8 w=136 l=0.15 nf=34 ad=19.72 as=21.51 pd=145.86 ps=159.18
+* falls as 1/I. Two equal halves of 17 fingers a device on their own sources, so that a mode can
+* run half A alone; their source columns alternate along both rows of the layout, so that either
+* half alone keeps the common centroid.
+* half A
+XM1A XP RFP SMA VSS sky130_fd_pr__nfet_01v8 w=68 l=0.15 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22
+XM2A XN RFN SMA VSS sky130_fd_pr__nfet_01v8 w=68 l=0.15 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22
+* half B
+XM1B XP RFP SMB VSS sky130_fd_pr__nfet_01v8 w=68 l=0.15 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22
+XM2B XN RFN SMB VSS sky130_fd_pr__nfet_01v8 w=68 l=0.15 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22
 
 * auxiliary units: 7 x 4 um at L 0.25, gm/ID ~ 18 at 87.5 uA a side
 * Seven fingers keep a3/b3 near 4.0 at tt with the main pair at 6.55 mA (code 4); eight would

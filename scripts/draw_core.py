@@ -33,7 +33,9 @@ LINE = 300  # met2 gate line height
 CHANNEL = 2800
 TO_RING = 1000
 REACH = 600  # contacts of a column without a strap: this far from its track's centre
-MAIN_HALF = 17  # fingers of each main-pair device in one row (odd: the middle column is S)
+# Fingers of each main-pair device in one row. Keep it at 4k + 1, so that the middle column is
+# a source and each half gets k of the other source columns a side.
+MAIN_HALF = 17
 AUX_FINGERS = 7  # fingers of each auxiliary device
 QUAD_FINGERS = 13  # fingers of each quad device
 
@@ -326,13 +328,19 @@ def dummy_unit(centre):
                    dummy=True)
 
 
-def main_row(left_gate, right_gate):
-    """Main pair row: two halves of MAIN_HALF fingers on one source, row-end dummies beside."""
+def main_row(left_gate, right_gate, middle):
+    """Main pair row: two devices of MAIN_HALF fingers, row-end dummies beside.
+
+    Source columns alternate between the halves' sources SMA and SMB, with SMA at the row's
+    ends; the middle column, which the two devices share, takes the source in middle.
+    """
     drain = {"RFP": "XP", "RFN": "XN"}
     nets = []
     for k in range(2 * MAIN_HALF + 1):
-        if k % 2:
-            nets.append("S")
+        if k == MAIN_HALF:
+            nets.append(middle)
+        elif k % 2:
+            nets.append("SMA" if (k - MAIN_HALF) % 4 == 0 else "SMB")
         else:
             nets.append(drain[left_gate] if k < MAIN_HALF else drain[right_gate])
     pair = centred(150, [left_gate] * MAIN_HALF + [right_gate] * MAIN_HALF, nets)
@@ -381,19 +389,22 @@ def draw():
     g3, t3 = draw_row(core, y3, False, top_aux, aux_tracks_top, lined=sources)
     g6, t6 = draw_row(core, y6, True, bottom_aux, aux_tracks_bottom, lined=sources)
 
-    # main pair: A B over B A, sources joined across the gap between the rows
+    # main pair: M1 M2 over M2 M1, source columns alternating SMA and SMB
+    # The rows match column for column but in the middle, where the upper row has SMA and the
+    # lower SMB, so each half has 9 fingers a device in one row and 8 in the other, about one
+    # centroid. Each row's met2 track takes one source, and the other's straps run across the
+    # gap into the facing row's.
     x_track = {"XP": (2500, 600, "island"), "XN": (2500, 600, "island")}
-    g4, t4 = draw_row(core, y4, True, main_row("RFP", "RFN"), x_track, extend={"S": -505},
-                      strapped=("S",))
-    g5, t5 = draw_row(core, y5, False, main_row("RFN", "RFP"), x_track, extend={"S": -505},
-                      strapped=("S",))
-    pair = main_row("RFP", "RFN")[1]
-    s_x = [pair.term(k) for k in range(1, 2 * MAIN_HALF + 1, 2)]
-    core.wire2("S", min(s_x) - 160, centre - 300, max(s_x) + 160, centre + 300)
-    for sx in s_x:
-        core.cut(VIA1, sx, centre - 160, V1)
-        core.cut(VIA1, sx, centre + 160, V1)
-    core.label(MET2, "S", 0, centre)
+    halves = ("SMA", "SMB")
+    across = -(y4 - y5 - W) - 200
+    g4, t4 = draw_row(core, y4, True, main_row("RFP", "RFN", "SMA"),
+                      dict(x_track, SMA=(500, 700, "row")), extend={"SMB": across},
+                      strapped=halves)
+    g5, t5 = draw_row(core, y5, False, main_row("RFN", "RFP", "SMB"),
+                      dict(x_track, SMB=(500, 700, "row")), extend={"SMA": across},
+                      strapped=halves)
+    core.label(MET2, "SMA", 0, t4["SMA"][0][2])
+    core.label(MET2, "SMB", 0, t5["SMB"][0][2])
 
     # quad: columns M1 M2 (XP) and M4 M3 (XN), so that M1 and M3 (LP) and M2 and M4 (LN)
     # sit on diagonals; OP in the upper row, ON in the lower, LO lines between
