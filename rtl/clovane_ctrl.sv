@@ -1,20 +1,25 @@
 // Clovane mode decode
 
 module clovane_ctrl (
-    input  logic       RSTN,      // active-low reset: forces power-down
-    input  logic       PD,        // power-down
-    input  logic       TM,        // test mode: LO held, IF on the test bus
-    input  logic [1:0] TSEL,      // test select: [0] main pair, [1] auxiliary pair
-    input  logic [2:0] CODE,      // linearisation code: auxiliary segments 1:2:4
-    output logic       EN_BIAS,   // bias block on
-    output logic       EN_MAIN,   // main pair's tail on
-    output logic [2:0] EN_AUX,    // auxiliary segments' tails on
-    output logic       EN_LOAD,   // IF followers and their sinks on
-    output logic       EN_BLEED,  // load's PMOS bleeds on
-    output logic       LO_RUN,    // LO buffer running, its input stage biased
-    output logic       LO_HOLD_P, // LO phase P held high while the LO is not running
-    output logic       TG,        // test bus transmission gates on
-    output logic       TGB        // complement of TG
+    input  logic       RSTN,       // active-low reset: forces power-down
+    input  logic       PD,         // power-down
+    input  logic       TM,         // test mode: LO held, IF on the test bus
+    input  logic [1:0] TSEL,       // test select: [0] main pair, [1] auxiliary pair
+    input  logic [2:0] CODE,       // linearisation code: auxiliary segments 1:2:4
+    input  logic [1:0] MODE,       // gain mode: 00 nominal, 01 low power, 10 low gain, 11 nominal
+    output logic       EN_BIAS,    // bias block on
+    output logic       EN_MAIN_A,  // main pair's half A tail on
+    output logic       EN_MAIN_B,  // main pair's half B tail on
+    output logic [2:0] EN_AUX,     // auxiliary segments' tails on
+    output logic       AUX_HALF,   // auxiliary tails at half current
+    output logic       EN_LOAD,    // IF followers and their sinks on
+    output logic       EN_BLEED_A, // load's PMOS bleeds, half A, on
+    output logic       EN_BLEED_B, // load's PMOS bleeds, half B, on
+    output logic       EN_RB,      // load resistor R_B switched in
+    output logic       LO_RUN,     // LO buffer running, its input stage biased
+    output logic       LO_HOLD_P,  // LO phase P held high while the LO is not running
+    output logic       TG,         // test bus transmission gates on
+    output logic       TGB         // complement of TG
 );
 
   logic on;      // reset released and not powered down
@@ -22,15 +27,22 @@ module clovane_ctrl (
   logic test;    // on, LO held, test bus on
   logic main_on; // main pair's tail on in this mode
   logic aux_on;  // auxiliary segments follow CODE in this mode
+  logic half;    // gain mode runs half A alone, auxiliary tails at half current
 
   // Decode the modes combinationally: the mode pins are static, so there is no clock or state
   //
-  //   mode        pins                    EN_BIAS EN_MAIN  EN_AUX              EN_LOAD EN_BLEED LO_RUN LO_HOLD_P TG
-  //   reset       RSTN=0 (overrides all)  0       0        000                 0       0        0      0         0
-  //   power-down  PD=1                    0       0        000                 0       0        0      0         0
-  //   normal      TM=0                    1       1        CODE                1       1        1      0         0
-  //   test        TM=1                    1       TSEL[0]  CODE & {3{TSEL[1]}} 1       TSEL[0]  0      1         1
-  //   TGB = ~TG
+  //   state       pins                    EN_BIAS EN_MAIN_A EN_AUX              EN_LOAD LO_RUN LO_HOLD_P TG
+  //   reset       RSTN=0 (overrides all)  0       0         000                 0       0      0         0
+  //   power-down  PD=1                    0       0         000                 0       0      0         0
+  //   normal      TM=0                    1       1         CODE                1       1      0         0
+  //   test        TM=1                    1       TSEL[0]   CODE & {3{TSEL[1]}} 1       0      1         1
+  //   TGB = ~TG, EN_BLEED_A = EN_MAIN_A
+  //
+  //   gain mode   MODE    EN_MAIN_B  AUX_HALF  EN_RB  (while on)
+  //   nominal     00, 11  EN_MAIN_A  0         1
+  //   low power   01      0          1         0
+  //   low gain    10      0          1         1
+  //   EN_BLEED_B = EN_MAIN_B
   //
   // Gate every output by 'on', so that a low RSTN forces a known value on every output even when
   // the other pins are X (X & 0 = 0 in simulation).
@@ -40,17 +52,22 @@ module clovane_ctrl (
   assign test    = on & TM;
   assign main_on = normal | (test & TSEL[0]);
   assign aux_on  = normal | (test & TSEL[1]);
+  assign half    = MODE[1] ^ MODE[0];
 
-  assign EN_BIAS   = on;
-  assign EN_LOAD   = on;
-  assign EN_MAIN   = main_on;
-  // EN_BLEED follows the main tail: with the auxiliary pair swept alone, the bleeds would carry
-  // all of R_L's current.
-  assign EN_BLEED  = main_on;
-  assign EN_AUX    = CODE & {3{aux_on}};
-  assign LO_RUN    = normal;
-  assign LO_HOLD_P = test;
-  assign TG        = test;
-  assign TGB       = ~test;
+  assign EN_BIAS    = on;
+  assign EN_LOAD    = on;
+  assign EN_MAIN_A  = main_on;
+  assign EN_MAIN_B  = main_on & ~half;
+  // The bleeds follow their half's tail: with the auxiliary pair swept alone, the bleeds would
+  // carry all of R_L's current.
+  assign EN_BLEED_A = main_on;
+  assign EN_BLEED_B = main_on & ~half;
+  assign EN_AUX     = CODE & {3{aux_on}};
+  assign AUX_HALF   = on & half;
+  assign EN_RB      = on & ~(~MODE[1] & MODE[0]);
+  assign LO_RUN     = normal;
+  assign LO_HOLD_P  = test;
+  assign TG         = test;
+  assign TGB        = ~test;
 
 endmodule

@@ -12,12 +12,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import logic  # noqa: E402
 
-CLEAN = """logic: 256 pin combinations checked
-logic: 16384 reset vectors with unknown inputs checked
+CLEAN = """logic: 1024 pin combinations checked
+logic: 262144 reset vectors with unknown inputs checked
 failures = 3
-vectors = 256
+vectors = 1024
 reset_unknowns = 7
-reset_vectors = 16384
+reset_vectors = 262144
 logic: done
 """
 
@@ -37,8 +37,8 @@ def figures(stdout):
 
 
 def test_parse_reads_each_count():
-    assert logic.parse(CLEAN) == {"failures": 3, "vectors": 256, "reset_unknowns": 7,
-                                  "reset_vectors": 16384}
+    assert logic.parse(CLEAN) == {"failures": 3, "vectors": 1024, "reset_unknowns": 7,
+                                  "reset_vectors": 262144}
 
 
 @pytest.mark.parametrize("name", logic.FIGURES)
@@ -56,7 +56,7 @@ def test_parse_refuses_a_garbled_count(value):
 
 def test_parse_refuses_a_count_printed_twice():
     with pytest.raises(BenchError, match="twice"):
-        logic.parse(CLEAN.replace("vectors = 256\n", "vectors = 256\nvectors = 0\n"))
+        logic.parse(CLEAN.replace("vectors = 1024\n", "vectors = 1024\nvectors = 0\n"))
 
 
 def test_parse_refuses_a_run_that_stopped_early():
@@ -67,8 +67,8 @@ def test_parse_refuses_a_run_that_stopped_early():
 def test_clean_decode_passes(tmp_path):
     code, out = bench(tmp_path)
     assert code == 0
-    assert figures(out) == {"failures": 0, "vectors": 256, "reset_unknowns": 0,
-                            "reset_vectors": 16384}
+    assert figures(out) == {"failures": 0, "vectors": 1024, "reset_unknowns": 0,
+                            "reset_vectors": 262144}
 
 
 def decode_copy(tmp_path, old, new):
@@ -82,17 +82,28 @@ def decode_copy(tmp_path, old, new):
 
 def test_complement_from_a_pin_is_counted(tmp_path):
     # TGB from TM instead of the gated test mode: wrong whenever TM = 1 while the decode is off
-    # (96 of 256 combinations, 4096 reset vectors), unknown for the 8192 reset vectors whose TM
-    # is X or Z.
-    rtl = decode_copy(tmp_path, "assign TGB       = ~test;", "assign TGB       = ~TM;")
+    # (384 of 1024 combinations, 65536 reset vectors), unknown for the 131072 reset vectors whose
+    # TM is X or Z.
+    rtl = decode_copy(tmp_path, "assign TGB        = ~test;", "assign TGB        = ~TM;")
     code, out = bench(tmp_path / "run", "--rtl", str(rtl))
     assert code == 0
-    assert figures(out) == {"failures": 96 + 4096 + 8192, "vectors": 256,
-                            "reset_unknowns": 8192, "reset_vectors": 16384}
+    assert figures(out) == {"failures": 384 + 65536 + 131072, "vectors": 1024,
+                            "reset_unknowns": 131072, "reset_vectors": 262144}
+
+
+def test_spare_mode_runs_as_nominal(tmp_path):
+    # Running MODE = 11 as a half mode sets AUX_HALF wrongly in the 64 of 1024 combinations that
+    # are on with MODE = 11. The reset test still sees every output gated.
+    rtl = decode_copy(tmp_path, "assign half    = MODE[1] ^ MODE[0];",
+                      "assign half    = MODE[1] | MODE[0];")
+    code, out = bench(tmp_path / "run", "--rtl", str(rtl))
+    assert code == 0
+    assert figures(out) == {"failures": 64, "vectors": 1024, "reset_unknowns": 0,
+                            "reset_vectors": 262144}
 
 
 def test_compile_error_fails_with_no_figure(tmp_path):
-    rtl = decode_copy(tmp_path, "assign TGB       = ~test;", "assign TGB       = ~test")
+    rtl = decode_copy(tmp_path, "assign TGB        = ~test;", "assign TGB        = ~test")
     code, out = bench(tmp_path / "run", "--rtl", str(rtl))
     assert code != 0
     assert figures(out) == {}

@@ -6,44 +6,70 @@ module clovane_ctrl_model (
     input  logic       TM,
     input  logic [1:0] TSEL,
     input  logic [2:0] CODE,
+    input  logic [1:0] MODE,
     output logic       EN_BIAS,
-    output logic       EN_MAIN,
+    output logic       EN_MAIN_A,
+    output logic       EN_MAIN_B,
     output logic [2:0] EN_AUX,
+    output logic       AUX_HALF,
     output logic       EN_LOAD,
-    output logic       EN_BLEED,
+    output logic       EN_BLEED_A,
+    output logic       EN_BLEED_B,
+    output logic       EN_RB,
     output logic       LO_RUN,
     output logic       LO_HOLD_P,
     output logic       TG,
     output logic       TGB
 );
 
-  typedef enum logic [1:0] {RESET, POWER_DOWN, NORMAL, TEST} mode_t;
+  typedef enum logic [1:0] {RESET, POWER_DOWN, NORMAL, TEST} state_t;
+  typedef enum logic [1:0] {NOMINAL, LOW_POWER, LOW_GAIN} gain_t;
 
-  mode_t mode;
+  state_t state;
+  gain_t  gain;
+  logic   both_halves, aux_half, load_b;
 
-  // Pick the mode in priority order: reset, power-down, then TM
+  // Pick the state in priority order: reset, power-down, then TM
   always_comb begin
     if (RSTN !== 1'b1)
-      mode = RESET;
+      state = RESET;
     else if (PD !== 1'b0)
-      mode = POWER_DOWN;
+      state = POWER_DOWN;
     else if (TM === 1'b0)
-      mode = NORMAL;
+      state = NORMAL;
     else
-      mode = TEST;
+      state = TEST;
   end
 
-  // Drive the outputs from the mode table
+  // Pick the gain mode, taking the spare code 11 as nominal
   always_comb begin
-    {EN_BIAS, EN_MAIN, EN_AUX, EN_LOAD, EN_BLEED, LO_RUN, LO_HOLD_P, TG, TGB} = 11'b0_0_000_0_0_0_0_0_1;
-    case (mode)
+    case (MODE)
+      2'b01:   gain = LOW_POWER;
+      2'b10:   gain = LOW_GAIN;
+      default: gain = NOMINAL;
+    endcase
+  end
+
+  // Look up the gain mode's main halves, auxiliary current and load
+  always_comb begin
+    case (gain)
+      LOW_POWER: {both_halves, aux_half, load_b} = 3'b0_1_0;
+      LOW_GAIN:  {both_halves, aux_half, load_b} = 3'b0_1_1;
+      default:   {both_halves, aux_half, load_b} = 3'b1_0_1;
+    endcase
+  end
+
+  // Drive the outputs from the state table, then apply the gain mode
+  always_comb begin
+    {EN_BIAS, EN_MAIN_A, EN_MAIN_B, EN_AUX, AUX_HALF, EN_LOAD, EN_BLEED_A, EN_BLEED_B, EN_RB,
+     LO_RUN, LO_HOLD_P, TG, TGB} = 15'b0_0_0_000_0_0_0_0_0_0_0_0_1;
+    case (state)
       NORMAL: begin
-        EN_BIAS  = 1'b1;
-        EN_MAIN  = 1'b1;
-        EN_AUX   = CODE;
-        EN_LOAD  = 1'b1;
-        EN_BLEED = 1'b1;
-        LO_RUN   = 1'b1;
+        EN_BIAS   = 1'b1;
+        EN_MAIN_A = 1'b1;
+        EN_AUX    = CODE;
+        EN_LOAD   = 1'b1;
+        LO_RUN    = 1'b1;
       end
       TEST: begin
         EN_BIAS   = 1'b1;
@@ -52,19 +78,27 @@ module clovane_ctrl_model (
         TG        = 1'b1;
         TGB       = 1'b0;
         case (TSEL)
-          2'b01: EN_MAIN = 1'b1;
+          2'b01: EN_MAIN_A = 1'b1;
           2'b10: EN_AUX = CODE;
           2'b11: begin
-            EN_MAIN = 1'b1;
-            EN_AUX  = CODE;
+            EN_MAIN_A = 1'b1;
+            EN_AUX    = CODE;
           end
           default: ;
         endcase
-        // The bleeds follow the main tail, so they are off in an auxiliary-alone sweep
-        EN_BLEED = EN_MAIN;
       end
       default: ;
     endcase
+
+    if (state == NORMAL || state == TEST) begin
+      EN_MAIN_B = EN_MAIN_A & both_halves;
+      AUX_HALF  = aux_half;
+      EN_RB     = load_b;
+    end
+
+    // The bleeds follow their half's tail, so they are off in an auxiliary-alone sweep
+    EN_BLEED_A = EN_MAIN_A;
+    EN_BLEED_B = EN_MAIN_B;
   end
 
 endmodule

@@ -2,12 +2,15 @@
 
 module clovane_ctrl_tb;
 
-  localparam int OUTPUTS = 11;
-  localparam logic [OUTPUTS-1:0] RESET_VALUE = 11'b0_0_000_0_0_0_0_0_1;
+  localparam int PINS = 10;
+  localparam int OUTPUTS = 15;
+  localparam logic [OUTPUTS-1:0] RESET_VALUE = 15'b0_0_0_000_0_0_0_0_0_0_0_0_1;
 
   logic       rstn, pd, tm;
   logic [1:0] tsel;
   logic [2:0] code;
+  logic [1:0] mode;
+  logic [PINS-2:0] others;
 
   logic [OUTPUTS-1:0] dut_out, model_out;
 
@@ -17,17 +20,19 @@ module clovane_ctrl_tb;
   int reset_unknowns = 0;
 
   clovane_ctrl dut (
-      .RSTN(rstn), .PD(pd), .TM(tm), .TSEL(tsel), .CODE(code),
-      .EN_BIAS(dut_out[10]), .EN_MAIN(dut_out[9]), .EN_AUX(dut_out[8:6]),
-      .EN_LOAD(dut_out[5]), .EN_BLEED(dut_out[4]), .LO_RUN(dut_out[3]),
-      .LO_HOLD_P(dut_out[2]), .TG(dut_out[1]), .TGB(dut_out[0])
+      .RSTN(rstn), .PD(pd), .TM(tm), .TSEL(tsel), .CODE(code), .MODE(mode),
+      .EN_BIAS(dut_out[14]), .EN_MAIN_A(dut_out[13]), .EN_MAIN_B(dut_out[12]),
+      .EN_AUX(dut_out[11:9]), .AUX_HALF(dut_out[8]), .EN_LOAD(dut_out[7]),
+      .EN_BLEED_A(dut_out[6]), .EN_BLEED_B(dut_out[5]), .EN_RB(dut_out[4]),
+      .LO_RUN(dut_out[3]), .LO_HOLD_P(dut_out[2]), .TG(dut_out[1]), .TGB(dut_out[0])
   );
 
   clovane_ctrl_model model (
-      .RSTN(rstn), .PD(pd), .TM(tm), .TSEL(tsel), .CODE(code),
-      .EN_BIAS(model_out[10]), .EN_MAIN(model_out[9]), .EN_AUX(model_out[8:6]),
-      .EN_LOAD(model_out[5]), .EN_BLEED(model_out[4]), .LO_RUN(model_out[3]),
-      .LO_HOLD_P(model_out[2]), .TG(model_out[1]), .TGB(model_out[0])
+      .RSTN(rstn), .PD(pd), .TM(tm), .TSEL(tsel), .CODE(code), .MODE(mode),
+      .EN_BIAS(model_out[14]), .EN_MAIN_A(model_out[13]), .EN_MAIN_B(model_out[12]),
+      .EN_AUX(model_out[11:9]), .AUX_HALF(model_out[8]), .EN_LOAD(model_out[7]),
+      .EN_BLEED_A(model_out[6]), .EN_BLEED_B(model_out[5]), .EN_RB(model_out[4]),
+      .LO_RUN(model_out[3]), .LO_HOLD_P(model_out[2]), .TG(model_out[1]), .TGB(model_out[0])
   );
 
   // Compare the decode with the model, printing the first few misses
@@ -35,8 +40,8 @@ module clovane_ctrl_tb;
     if (dut_out !== model_out) begin
       failures++;
       if (failures <= 8)
-        $display("miss (%s): RSTN PD TM TSEL CODE %b %b %b %b %b, decode %b, model %b",
-                 phase, rstn, pd, tm, tsel, code, dut_out, model_out);
+        $display("miss (%s): RSTN PD TM TSEL CODE MODE %b %b %b %b %b %b, decode %b, model %b",
+                 phase, rstn, pd, tm, tsel, code, mode, dut_out, model_out);
     end
   endtask
 
@@ -52,23 +57,24 @@ module clovane_ctrl_tb;
 
   initial begin
     // Apply every pin combination
-    for (int pins = 0; pins < 256; pins++) begin
-      {rstn, pd, tm, tsel, code} = pins[7:0];
+    for (int pins = 0; pins < 2 ** PINS; pins++) begin
+      {rstn, pd, tm, tsel, code, mode} = pins[PINS-1:0];
       #1;
       compare("decode");
       vectors++;
     end
     $display("logic: %0d pin combinations checked", vectors);
 
-    // Hold reset with every mix of 0, 1, X and Z on the other seven pins
+    // Hold reset with every mix of 0, 1, X and Z on the other nine pins
     rstn = 1'b0;
-    for (int mix = 0; mix < 4 ** 7; mix++) begin
-      {pd, tm, tsel, code} = {level(mix % 4), level(mix / 4 % 4), level(mix / 16 % 4),
-                              level(mix / 64 % 4), level(mix / 256 % 4), level(mix / 1024 % 4),
-                              level(mix / 4096 % 4)};
+    for (int mix = 0; mix < 4 ** (PINS - 1); mix++) begin
+      for (int pin = 0; pin < PINS - 1; pin++)
+        others[pin] = level((mix >> 2 * pin) % 4);
+      {pd, tm, tsel, code, mode} = others;
       #1;
-      for (int bit_index = 0; bit_index < OUTPUTS; bit_index++)
-        if ($isunknown(dut_out[bit_index])) reset_unknowns++;
+      if ($isunknown(dut_out))
+        for (int bit_index = 0; bit_index < OUTPUTS; bit_index++)
+          if ($isunknown(dut_out[bit_index])) reset_unknowns++;
       if (model_out !== RESET_VALUE) begin
         failures++;
         $display("model error: reset value %b", model_out);
