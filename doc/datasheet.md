@@ -56,6 +56,8 @@ carry part of the main pair's current.
 | CODE2 | input | digital | 0 or VDD | linearisation code, auxiliary segment of 4 units |
 | CODE1 | input | digital | 0 or VDD | linearisation code, auxiliary segment of 2 units |
 | CODE0 | input | digital | 0 or VDD | linearisation code, auxiliary segment of 1 unit |
+| MODE1 | input | digital | 0 or VDD | gain mode, high bit |
+| MODE0 | input | digital | 0 or VDD | gain mode, low bit |
 
 RFP and RFN are DC-biased on chip by the termination's centre tap (VCM_RF), so you must couple the
 RF source through capacitors, or drive the pins from a floating source. A source with a DC path
@@ -118,6 +120,26 @@ voltage V(ATBP) − V(ATBN) is a DC image of the transconductors. TSEL picks the
 
 The load's PMOS bleeds follow the main tail. With the auxiliary pair swept alone they are off, and
 small keepers hold current in the loads, so that the load nodes stay below VDD.
+
+### Gain modes
+
+MODE[1:0] selects one of three gain modes. The main pair is built as two equal halves, A and B,
+each with its own tail and source node, interleaved in the core so that half A alone keeps the
+matching. The load R_L is two resistors of 2·R_L in parallel a side, R_A and R_B, and R_B has a
+PMOS switch at its VDD end. Half of each IF-pole capacitor switches out with R_B, so that the IF
+pole holds when R_L doubles. The bleeds are split in halves that follow the main halves, so they
+carry the same share of the tail current in every mode. The auxiliary tails take their gate from
+a bias line of their own, whose reference halves when only half A runs.
+
+| mode | MODE1 | MODE0 | main halves | auxiliary current | load | bleeds |
+|---|---|---|---|---|---|---|
+| nominal | 0 | 0 | A and B | full | R_A ∥ R_B = R_L | A and B |
+| low power | 0 | 1 | A | half | R_A = 2·R_L | A |
+| low gain, high linearity | 1 | 0 | A | half | R_A ∥ R_B = R_L | A |
+| nominal (spare code) | 1 | 1 | A and B | full | R_L | A and B |
+
+Test mode runs in the selected mode, so the test program trims each mode on its own sweeps. Store
+one code for each mode and set MODE and CODE together.
 
 ### Power-down release
 

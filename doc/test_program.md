@@ -18,6 +18,13 @@ read y with a meter of 1 MΩ or more. Fit each sweep to fifth order (`clovane/tr
 | 3 | none | code = round(a3/b3) |
 | 4 | TSEL = 11 at the code | G_T = c1, predicted gain CG_pred = 20·log10(G_T·2/π) |
 
+## Gain modes
+
+Run the four steps once in each gain mode that the system will use, with MODE held at that mode
+throughout: test mode runs in the selected mode, so the sweeps see the halves, auxiliary current
+and load of that mode. Store one code for each mode (three codes in all), and have the system set
+MODE and CODE together. A part that refuses in any mode it will use is refused.
+
 ## Refusals
 
 The trim gives no code, and the part fails, when any of these holds:
