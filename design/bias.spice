@@ -1,5 +1,5 @@
 * Clovane bias
-.subckt bias IREF VBN VBP VCM_RF EN VDD VSS
+.subckt bias IREF VBN VBP VBA VCM_RF EN HALF VDD VSS
 
 * Each line that drives heavy gates runs at 0.4 mA, so that it slews its gate charge within a few
 * ns of power-down release.
@@ -18,6 +18,17 @@ XMND VBND VBND VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44
 * 250 ohm and 1.8 pF against the tails' kick-back when the LO starts
 XRF VBND VBN VSS sky130_fd_pr__res_high_po w=5.73 l=3.37
 XCF VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* VBA for the auxiliary tails: 24 PMOS units into an 8-unit NMOS diode, VBN's density at 0.2 mA
+* Their 49 units of gate are light, and kick the diode back no harder than the main tails kick VBN
+* through its filter, so VBA has none.
+XMPA VBA VBPI VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
+XMNA VBA VBA VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* HALF: a 4-unit sink on VBND takes half of the diode's current, so every auxiliary tail carries half
+* The PMOS side stays on: a gate switch there would kick VBPI, and so VBN and VCM_RF, at each mode
+* change, and an NMOS switch in its drain could not pass VBA at ss_cold.
+XMNH SINK VBND VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSH VBA HALF SINK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VBP for the bleeds alone
 * It has its own 0.4 mA diode, so that the bleeds' ~ 6 pF of gate does not hold up VBPI and the
@@ -44,6 +55,7 @@ XCV VCM_RF VSS sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 XCLI IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCLD VBND ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCLN VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLA VBA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCLQ VBPI EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCLP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

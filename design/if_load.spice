@@ -1,34 +1,67 @@
 * Clovane IF load and buffer
-.subckt if_load OP ON IFP IFN VBN VBP EN ENBL VDD VSS
+.subckt if_load OP ON IFP IFN VBN VBP EN ENBLA ENBLB ENRB VDD VSS
 
 * loads: R_L ~ 213 ohm at tt, the first cut's over 1.64 with the pair's current times 1.64, so
 * that the load's drop stays and the back end keeps its intercept
-XRLP VDD OP VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
-XRLN VDD ON VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+* R_L is R_A in parallel with R_B, each two of the 213 ohm units in series, so that R_A || R_B
+* equals R_L at every corner
+XRLA1P VDD MIDAP VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+XRLA2P MIDAP OP VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+XRLA1N VDD MIDAN VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+XRLA2N MIDAN ON VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+XRLB1P RBP MIDBP VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+XRLB2P MIDBP OP VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+XRLB1N RBN MIDBN VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+XRLB2N MIDBN ON VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+* R_B switches at the VDD end, on with ENRB: 6.6 ohm at ss_hot, which lowers OP by 4 mV at code 7
+* No wider: in mode 01 their 0.21 pF of drain still loads OP through R_B at the IF pole, and
+* 800 um took the block's pole there from 253 to 237 MHz at ss_hot.
+XSBP RBP RBG VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=150 ad=87 as=88.16 pd=643.5 ps=652.08
+XSBN RBN RBG VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=150 ad=87 as=88.16 pd=643.5 ps=652.08
+* RBG = not ENRB, 4 um PMOS against ~ 1 pF of switch gate
+XRIP RBG ENRB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRIN RBG ENRB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bleeds: 130 PMOS mirror units, 1.08 mA a side (33% of the main pair's current)
+* bleeds: two halves of 65 PMOS mirror units, 1.08 mA a side together (33% of the main pair's current)
 * Keep their |Vdsat| (0.13 V at ff_hot) well under the Vsd that the main sweep's high side leaves
 * them: a bleed near triode adds its own cubic to the main pair's and moves the trim.
-XMBP OP VBG VDD VDD sky130_fd_pr__pfet_01v8 w=1040 l=0.5 nf=260 ad=150.8 as=151.96 pd=1115.4 ps=1123.98
-XMBN ON VBG VDD VDD sky130_fd_pr__pfet_01v8 w=1040 l=0.5 nf=260 ad=150.8 as=151.96 pd=1115.4 ps=1123.98
+* Each half follows its main tail half, so that the bleeds take the same share in every mode.
+XMBPA OP VGA VDD VDD sky130_fd_pr__pfet_01v8 w=520 l=0.5 nf=130 ad=75.4 as=76.56 pd=557.7 ps=566.28
+XMBNA ON VGA VDD VDD sky130_fd_pr__pfet_01v8 w=520 l=0.5 nf=130 ad=75.4 as=76.56 pd=557.7 ps=566.28
+XMBPB OP VGB VDD VDD sky130_fd_pr__pfet_01v8 w=520 l=0.5 nf=130 ad=75.4 as=76.56 pd=557.7 ps=566.28
+XMBNB ON VGB VDD VDD sky130_fd_pr__pfet_01v8 w=520 l=0.5 nf=130 ad=75.4 as=76.56 pd=557.7 ps=566.28
 
-* bleed gate switch: pass VBP when ENBL, clamp to VDD otherwise
-* ENBL follows the main tail, because with the auxiliary pair swept alone the bleeds would carry
-* all of R_L's current and push OP/ON to the rail. The switch needs its NMOS half: VBP sits 1.2 V
-* below VDD at ss_cold, which a PMOS alone cannot pass.
-* 12 um halves against ~ 9 pF of bleed gate
-XBPS VBP ENBLB VBG VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XBPN VBP ENBL VBG VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XBCL VBG ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBIP ENBLB ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBIN ENBLB ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* bleed gate switches: pass VBP when enabled, clamp to VDD otherwise
+* The enables follow the main tail halves, because with the auxiliary pair swept alone the bleeds
+* would carry all of R_L's current and push OP/ON to the rail. The switch needs its NMOS half: VBP
+* sits 1.2 V below VDD at ss_cold, which a PMOS alone cannot pass.
+* 12 um halves against ~ 4.5 pF of bleed gate each
+* half A
+XBPSA VBP OFFBLA VGA VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XBPNA VBP ENBLA VGA VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XBCLA VGA ENBLA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBIPA OFFBLA ENBLA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBINA OFFBLA ENBLA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* half B
+XBPSB VBP OFFBLB VGB VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XBPNB VBP ENBLB VGB VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XBCLB VGB ENBLB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBIPB OFFBLB ENBLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBINB OFFBLB ENBLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * IF-pole capacitors, ~ 0.68 pF a side
 * With R_L and the drains they set the IF band, lowest at ss_hot where R and C are high, and they
 * filter the LO feedthrough. They grew with the current (15 um to 18.4 um), which keeps the IF
 * pole where it was and gave the back end 0.25 dB of intercept at tt.
-XCP OP VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+* Each is two halves of 12.97 um, the 18.4 um capacitor's value at tt. The second half switches
+* out with R_B, so that the pole stays above 200 MHz when R_L doubles.
+XCAP OP VSS sky130_fd_pr__cap_mim_m3_1 w=12.97 l=12.97
+XCAN ON VSS sky130_fd_pr__cap_mim_m3_1 w=12.97 l=12.97
+XCBP OP CBP sky130_fd_pr__cap_mim_m3_1 w=12.97 l=12.97
+XCBN ON CBN sky130_fd_pr__cap_mim_m3_1 w=12.97 l=12.97
+* switches at the bottom plates, on with ENRB: 64 ohm at ss_hot, 12 fF off
+XSCP CBP ENRB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XSCN CBN ENRB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * followers: lvt, 0.4 mA at 2.1 uA/um (gm/ID ~ 19), body on source
 * The low current density keeps Vgs near 0.66 V at ss_cold, so that the sinks keep 0.1 V beyond
@@ -40,21 +73,21 @@ XMSP IFP SG VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd
 XMSN IFN SG VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 * sink gate switch: pass VBN when EN, clamp to VSS otherwise
 XSPS VBN EN SG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSCL SG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSCL SG OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSIP OFF EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSIN OFF EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* keepers: 14 NMOS mirror units (0.35 mA) a side, on with EN and not ENBL
+* keepers: 14 NMOS mirror units (0.35 mA) a side, on with EN and not ENBLA
 * With the auxiliary pair swept alone they keep current in R_L, so that OP/ON stay 0.1 V below VDD
 * when the pair steers most of its current to one side; 12 units left 0.096 V at ss, 1.71 V,
 * -40 C with low passives once R_L fell to 213 ohm.
 XMKP OP KG VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
 XMKN ON KG VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
-* keeper gate: KEEP = NOR(ENB, ENBL), pass VBN, clamp otherwise
-XKNP1 KM ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKNP2 KEEP ENBL KM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKNN1 KEEP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XKNN2 KEEP ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* keeper gate: KEEP = NOR(OFF, ENBLA), pass VBN, clamp otherwise
+XKNP1 KM OFF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKNP2 KEEP ENBLA KM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKNN1 KEEP OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKNN2 KEEP ENBLA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XKIP KEEPB KEEP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKIN KEEPB KEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XKPS VBN KEEP KG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
