@@ -47,5 +47,4 @@ rmode0 s_mode0 mode0 1k
 
 * the mixer on its pins
 * The RF source is the deck's own. RFP/RFN are DC-biased on chip by the termination's centre tap.
-xdut vdd 0 rfp rfn lop lon ifp ifn atbp atbn iref rstn pd tm tsel1 tsel0 code2 code1 code0 mode1 mode0
-+ clovane
+xdut vdd 0 rfp rfn lop lon ifp ifn atbp atbn iref rstn pd tm tsel1 tsel0 code2 code1 code0 mode1 mode0 clovane

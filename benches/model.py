@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from clovane import measure, model, noise, trim
-from clovane.bench import (BenchError, Runner, bench_mode, bleed_sources, emit, enables, env,
+from clovane.bench import (BenchError, Runner, bench_mode, bleed_levels, emit, enables, env,
                            main_halves, pins, run_bench, side_by_side)
 
 F_LO, F1, F2 = 2.400e9, 2.440e9, 2.460e9
@@ -41,7 +41,7 @@ def x_drive(icm, idc=0.0, it1=0.0, it2=0.0):
 
 
 def test_mode(vdd, bleed):
-    return enables(vdd, en_bias=1, en_load=1, en_bleed=bleed, lo_hold_p=1, tg=1)
+    return enables(vdd, en_bias=1, en_load=1, en_bleed=bleed, en_keep=1 - bleed, lo_hold_p=1, tg=1)
 
 
 def centre(table, column):
@@ -84,7 +84,7 @@ def bias_curves(r):
     control = ["save v(xdut.op) v(xdut.on)", WRITE]
     # the bleeds-off curve starts low, since the auxiliary sweep alone may carry 0.05 mA a side
     for bleed, sweep in ((1, "0.2m 4.8m 0.1m"), (0, "0.05m 4.8m 0.05m")):
-        control += [f"alter @{src}[dc] = {bleed * r.vdd:.6g}" for src in bleed_sources()]
+        control += bleed_levels(r.vdd, bleed)
         control += [f"dc ixp {sweep}",
                     "let level = (v(xdut.op) + v(xdut.on)) / 2", f"wrdata bias_{bleed}.dat level"]
     r.run("bias", pins() + "\n" + test_mode(r.vdd, 1) + "\n" + x_drive(2e-3),
@@ -105,7 +105,7 @@ def back_end(r, icm):
                "wrdata be_ac.dat tr ti", "save v(atbp) v(atbn)"]
     for name, (i, bleed, span_d) in icm.items():
         span = span_d / 2
-        control += [f"alter @{src}[dc] = {bleed * r.vdd:.6g}" for src in bleed_sources()]
+        control += bleed_levels(r.vdd, bleed)
         control += [f"alter @ixp[dc] = {i:.6g}",
                     f"dc idf {-span:.6g} {span * 1.0001:.6g} {span / 15:.6g}",
                     "let y = v(atbp) - v(atbn)", f"wrdata be_{name}.dat y"]
@@ -315,8 +315,10 @@ def main():
                                             for k, v in icm.items()), flush=True)
     # the block two-tone 5 dB above the transistor two-tone's X current (G_T over the load's
     # slope), so that its product clears the one-tone floor
+    # The half modes carry half the X current at the same RF power; the block two-tone keeps the
+    # nominal mode's drive there, or the low-gain mode's product sank to 13 dB above the floor.
     i_x = (abs(gain.g_t) / load_slope(*curves[1], i_both) * K_PINS
-           * model.emf_diff(P_AVAIL + BACK_END_DB))
+           * model.emf_diff(P_AVAIL + BACK_END_DB) * 2 / main_halves(bench_mode()))
     t_settle = settle_time(temp, r.vdd)
     later = {"tones": pool.submit(back_end_tones, r, "be_tones", i_both, i_x, 1.0, t_settle),
              "floor": pool.submit(back_end_tones, r, "be_floor", i_both, i_x, 0.0, t_settle),

@@ -34,7 +34,7 @@ HEADROOM_DEVICES = {
     # first unit of auxiliary segments 0, 1, 2; a sweep watches only the segments its code enables
     "aux": ["xdut.xcore.xa00p", "xdut.xcore.xa10p", "xdut.xcore.xa20p"],
     # PMOS bleeds, on with the main tail alone
-    "bleed": ["xdut.xload.xmbp", "xdut.xload.xmbn"],
+    "bleed": ["xdut.xload.xmbpa", "xdut.xload.xmbna"],
 }
 NFET = "msky130_fd_pr__nfet_01v8"
 # ngspice gives a PFET's vds and vdsat with the type's sign taken out: both are positive for a
@@ -151,7 +151,8 @@ def top_without_includes():
 
 # The control logic's outputs, and the nets that an open top brings out as ports.
 ENABLES = ("en_bias", "en_main_a", "en_main_b", "en_aux0", "en_aux1", "en_aux2", "aux_half",
-           "en_load", "en_bleed_a", "en_bleed_b", "en_rb", "lo_run", "lo_hold_p", "tg", "tgb")
+           "en_load", "en_bleed_a", "en_bleed_b", "en_rb", "en_keep", "lo_run", "lo_hold_p", "tg",
+           "tgb")
 OPEN_NETS = ENABLES + ("xp", "xn", "sma", "smb", "sa0", "sa1", "sa2", "lp", "ln")
 
 # Gain modes by the value of MODE[1:0]; 3 decodes as nominal.
@@ -234,8 +235,8 @@ def fixture(open_lo=None):
 
 def enables(vdd, mode=None, **levels):
     """Bench sources on the opened logic outputs: each at 0 or vdd, TGB the complement of TG.
-    en_main and en_bleed stand for both halves, which the gain mode splits as the logic does;
-    EN_RB and AUX_HALF follow the mode while the bias is on."""
+    en_main and en_bleed stand for both halves, which the gain mode splits as the logic does (low
+    gain runs without bleeds); EN_RB and AUX_HALF follow the mode while the bias is on."""
     unknown = set(levels) - set(ENABLES) - set(MODE_ENABLES)
     if unknown:
         raise ValueError(f"no such enable: {sorted(unknown)}")
@@ -245,7 +246,7 @@ def enables(vdd, mode=None, **levels):
     values.update({k: int(bool(v)) for k, v in levels.items() if k in ENABLES})
     for name in MODE_ENABLES:
         if name in levels:
-            values[f"{name}_a"] = int(bool(levels[name]))
+            values[f"{name}_a"] = int(bool(levels[name]) and (name == "en_main" or mode != 2))
             values[f"{name}_b"] = int(bool(levels[name]) and full)
     if values["en_bias"]:
         values["en_rb"] = int(mode != 1)
@@ -256,7 +257,15 @@ def enables(vdd, mode=None, **levels):
 
 def bleed_sources(mode=None):
     """The bench sources on the bleed enables that a mode turns on with the main pair."""
-    return ["vb_en_bleed_a"] + ([] if half_only(bench_mode(mode)) else ["vb_en_bleed_b"])
+    mode = bench_mode(mode)
+    return ([] if mode == 2 else ["vb_en_bleed_a"]) + ([] if half_only(mode) else ["vb_en_bleed_b"])
+
+
+def bleed_levels(vdd, bleed, mode=None):
+    """alter lines for a bench run with the main pair's bleeds on (bleed = 1) or, as in the
+    auxiliary pair's sweep, off with the keepers on in their place."""
+    lines = [f"alter @{src}[dc] = {bleed * vdd:.6g}" for src in bleed_sources(mode)]
+    return lines + [f"alter @vb_en_keep[dc] = {(1 - bleed) * vdd:.6g}"]
 
 
 def pins(tm=0, tsel=0, code=0, pd=0, rstn=1):

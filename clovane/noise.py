@@ -16,7 +16,7 @@ CORE_PORTS = ("RFP", "RFN", "XP", "XN", "SMA", "SMB", "SA0", "SA1", "SA2", "LP",
 # Blocks in the order of the IF path, with the if_load devices by instance prefix
 TOP_BLOCKS = {"xterm": "termination", "xtails": "tails", "xbias": "bias lines",
               "xlo": "LO buffer", "xtb": "test bus", "xctrl": "logic"}
-LOAD_PREFIXES = (("xra", "R_L"), ("xrb", "R_L"), ("xmb", "bleeds"), ("xmf", "followers"),
+LOAD_PREFIXES = (("xrl", "R_L"), ("xmb", "bleeds"), ("xmf", "followers"),
                  ("xms", "sinks"), ("xmk", "keepers"))
 SOURCE_RESISTORS = ("rsrcp", "rsrcn")
 GROUPS = ("source", "termination", "main pair", "auxiliary units", "tails", "bias lines", "quad",

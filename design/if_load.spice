@@ -1,5 +1,5 @@
 * Clovane IF load and buffer
-.subckt if_load OP ON IFP IFN VBN VBP EN ENBLA ENBLB ENRB VDD VSS
+.subckt if_load OP ON IFP IFN VBN VBP EN ENBLA ENBLB ENRB ENKEEP VDD VSS
 
 * loads: R_L ~ 213 ohm at tt, the first cut's over 1.64 with the pair's current times 1.64, so
 * that the load's drop stays and the back end keeps its intercept
@@ -13,11 +13,11 @@ XRLB1P RBP MIDBP VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
 XRLB2P MIDBP OP VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
 XRLB1N RBN MIDBN VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
 XRLB2N MIDBN ON VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
-* R_B switches at the VDD end, on with ENRB: 6.6 ohm at ss_hot, which lowers OP by 4 mV at code 7
-* No wider: in mode 01 their 0.21 pF of drain still loads OP through R_B at the IF pole, and
-* 800 um took the block's pole there from 253 to 237 MHz at ss_hot.
-XSBP RBP RBG VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=150 ad=87 as=88.16 pd=643.5 ps=652.08
-XSBN RBN RBG VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=150 ad=87 as=88.16 pd=643.5 ps=652.08
+* R_B switches at the VDD end, on with ENRB: 10 ohm at ss_hot, which lowers OP by about 6 mV
+* No wider: in mode 01 their drain still loads OP through R_B at the IF pole, and 600 um took
+* the mixer's pole there from 181 to 173 MHz at ss_hot with half the capacitor switched.
+XSBP RBP RBG VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=100 ad=58 as=59.16 pd=429 ps=437.6
+XSBN RBN RBG VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=100 ad=58 as=59.16 pd=429 ps=437.6
 * RBG = not ENRB, 4 um PMOS against ~ 1 pF of switch gate
 XRIP RBG ENRB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRIN RBG ENRB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -49,19 +49,17 @@ XBCLB VGB ENBLB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XBIPB OFFBLB ENBLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBINB OFFBLB ENBLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* IF-pole capacitors, ~ 0.68 pF a side
+* IF-pole capacitors, ~ 0.68 pF a side, switched out with R_B
 * With R_L and the drains they set the IF band, lowest at ss_hot where R and C are high, and they
 * filter the LO feedthrough. They grew with the current (15 um to 18.4 um), which keeps the IF
 * pole where it was and gave the back end 0.25 dB of intercept at tt.
-* Each is two halves of 12.97 um, the 18.4 um capacitor's value at tt. The second half switches
-* out with R_B, so that the pole stays above 200 MHz when R_L doubles.
-XCAP OP VSS sky130_fd_pr__cap_mim_m3_1 w=12.97 l=12.97
-XCAN ON VSS sky130_fd_pr__cap_mim_m3_1 w=12.97 l=12.97
-XCBP OP CBP sky130_fd_pr__cap_mim_m3_1 w=12.97 l=12.97
-XCBN ON CBN sky130_fd_pr__cap_mim_m3_1 w=12.97 l=12.97
-* switches at the bottom plates, on with ENRB: 64 ohm at ss_hot, 12 fF off
-XSCP CBP ENRB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XSCN CBN ENRB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* The capacitor is only about half of OP's 1.4 pF, so with R_L doubled in mode 01 switching out
+* half of it left the pole at 173 MHz at ss_hot: the whole capacitor goes out with R_B.
+XCP OP CBP sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+XCN ON CBN sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+* bottom-plate switches, on with ENRB: ~ 45 ohm, a zero well above 2.4 GHz
+XSCP CBP ENRB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XSCN CBN ENRB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * followers: lvt, 0.4 mA at 2.1 uA/um (gm/ID ~ 19), body on source
 * The low current density keeps Vgs near 0.66 V at ss_cold, so that the sinks keep 0.1 V beyond
@@ -77,20 +75,16 @@ XSCL SG OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XSIP OFF EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSIN OFF EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* keepers: 14 NMOS mirror units (0.35 mA) a side, on with EN and not ENBLA
+* keepers: 14 NMOS mirror units (0.35 mA) a side, on with ENKEEP (main pair off)
 * With the auxiliary pair swept alone they keep current in R_L, so that OP/ON stay 0.1 V below VDD
 * when the pair steers most of its current to one side; 12 units left 0.096 V at ss, 1.71 V,
 * -40 C with low passives once R_L fell to 213 ohm.
 XMKP OP KG VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
 XMKN ON KG VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
-* keeper gate: KEEP = NOR(OFF, ENBLA), pass VBN, clamp otherwise
-XKNP1 KM OFF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKNP2 KEEP ENBLA KM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKNN1 KEEP OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XKNN2 KEEP ENBLA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XKIP KEEPB KEEP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKIN KEEPB KEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XKPS VBN KEEP KG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* keeper gate: pass VBN with ENKEEP, clamp otherwise
+XKIP KEEPB ENKEEP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKIN KEEPB ENKEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKPS VBN ENKEEP KG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKCL KG KEEPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads: ~ 160 um of met1 on OP/ON, ~ 150 um to the IF pads

@@ -118,9 +118,10 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        nothing, and OP and ON sit at VDD with the bleeds in triode. The fitted cubic is the
        bleeds'
      - High
-     - The bleeds have their own enable (EN_BLEED), on only with the main tail. Keepers of
-       0.2 mA a side, on only with the main tail off, hold the loads at least 0.1 V below VDD
-       when the auxiliary pair steers most of its current to one side
+     - The bleeds have their own enables (EN_BLEED_A and EN_BLEED_B), on only with their half
+       of the main tail. Keepers of 0.35 mA a side, on only with the main tail off (EN_KEEP),
+       hold the loads at least 0.1 V below VDD when the auxiliary pair steers most of its
+       current to one side
      - Row ``aux_sweep_load_margin`` (at least 0.1 V) at every corner
    * - S2
      - The trim clamps an impossible code and never checks the null

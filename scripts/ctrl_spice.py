@@ -6,8 +6,8 @@ import sys
 TOP = "clovane_ctrl"
 # Ports in the order that design/clovane.spice instantiates them
 PORTS = ("RSTN PD TM TSEL1 TSEL0 CODE2 CODE1 CODE0 MODE1 MODE0 EN_BIAS EN_MAIN_A EN_MAIN_B "
-         "EN_AUX2 EN_AUX1 EN_AUX0 AUX_HALF EN_LOAD EN_BLEED_A EN_BLEED_B EN_RB LO_RUN LO_HOLD_P "
-         "TG TGB VDD VSS").split()
+         "EN_AUX2 EN_AUX1 EN_AUX0 AUX_HALF EN_LOAD EN_BLEED_A EN_BLEED_B EN_RB EN_KEEP LO_RUN "
+         "LO_HOLD_P TG TGB VDD VSS").split()
 POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 

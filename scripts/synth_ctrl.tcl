@@ -27,7 +27,7 @@ foreach pat $dont_use { lappend abc_args -dont_use $pat }
 abc -liberty $liberty {*}$abc_args
 opt_clean -purge
 
-# Outputs that carry the same function (EN_BIAS/EN_LOAD, EN_MAIN_A/EN_BLEED_A, EN_MAIN_B/EN_BLEED_B,
+# Outputs that carry the same function (EN_BIAS/EN_LOAD, EN_MAIN_B/EN_BLEED_B,
 # LO_HOLD_P/TG) are one net after mapping; give each such output its own buffer, so no port is a
 # bare alias.
 insbuf -buf sky130_fd_sc_hd__buf_2 A X

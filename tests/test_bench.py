@@ -231,7 +231,7 @@ def test_sweep_probes_the_bleeds_as_pfets_with_the_main_tail_only(tmp_path):
     main = runner.sweep("main", tsel=1, code=0, kinds=("bleed",))
     assert {"hd_bleed0", "hd_bleed1"} <= set(main)
     control = runner.controls["main"]
-    probe = "@m.xdut.xload.xmbp.msky130_fd_pr__pfet_01v8"
+    probe = "@m.xdut.xload.xmbpa.msky130_fd_pr__pfet_01v8"
     # taken as ngspice gives them, without a magnitude
     assert f"let hd_bleed0 = {probe}[vds] - {probe}[vdsat]" in control
     assert "abs(" not in control
@@ -254,13 +254,22 @@ def test_enables_follow_the_gain_mode(monkeypatch):
     assert [low_power[n] for n in ("en_main_a", "en_main_b", "en_bleed_a", "en_bleed_b",
                                    "en_rb", "aux_half")] == [1.8, 0, 1.8, 0, 0, 1.8]
     low_gain = _levels(bench.enables(1.8, mode=2, **on))
-    assert [low_gain[n] for n in ("en_main_a", "en_main_b", "en_rb", "aux_half")] == [1.8, 0, 1.8, 1.8]
+    assert [low_gain[n] for n in ("en_main_a", "en_main_b", "en_bleed_a", "en_bleed_b", "en_rb",
+                                  "aux_half")] == [1.8, 0, 0, 0, 1.8, 1.8]
     assert _levels(bench.enables(1.8, mode=3, **on)) == nominal
     # the mode comes from signoff's at = {mode = N} when not given
     monkeypatch.setenv("SIGNOFF_MODE", "1.0")
     assert _levels(bench.enables(1.8, **on)) == low_power
     assert bench.bleed_sources() == ["vb_en_bleed_a"]
     assert bench.bleed_sources(0) == ["vb_en_bleed_a", "vb_en_bleed_b"]
+    assert bench.bleed_sources(2) == []
+    # bleeds off: the keepers in their place, in every mode
+    assert bench.bleed_levels(1.8, 0, 0) == ["alter @vb_en_bleed_a[dc] = 0",
+                                             "alter @vb_en_bleed_b[dc] = 0",
+                                             "alter @vb_en_keep[dc] = 1.8"]
+    assert bench.bleed_levels(1.8, 1, 2) == ["alter @vb_en_keep[dc] = 0"]
+    assert bench.bleed_levels(1.8, 1, 1) == ["alter @vb_en_bleed_a[dc] = 1.8",
+                                             "alter @vb_en_keep[dc] = 0"]
     # power-down: nothing on, whatever the mode
     assert set(_levels(bench.enables(1.8, mode=1)).values()) - {0.0} == {1.8}  # TGB only
     assert _levels(bench.enables(1.8, mode=1))["tgb"] == 1.8

@@ -25,9 +25,9 @@ VECTORS = {
     M1: [3.0, 3.0],
     M1 + ".1overf": [2.0, 1.0],
     M1 + ".id": [math.sqrt(5), math.sqrt(8)],
-    "onoise_r.xdut.xload.xra1p.rbody": [math.sqrt(8), math.sqrt(8)],
-    "onoise_r.xdut.xload.xra1p.rbody_thermal": [math.sqrt(8), math.sqrt(8)],
-    "onoise_r.xdut.xload.xra1p.rhead": [math.sqrt(3), math.sqrt(3)],
+    "onoise_r.xdut.xload.xrla1p.rbody": [math.sqrt(8), math.sqrt(8)],
+    "onoise_r.xdut.xload.xrla1p.rbody_thermal": [math.sqrt(8), math.sqrt(8)],
+    "onoise_r.xdut.xload.xrla1p.rhead": [math.sqrt(3), math.sqrt(3)],
     "onoise_rsrcp": [math.sqrt(2), math.sqrt(2)],
     "onoise_rsrcp_thermal": [math.sqrt(2), math.sqrt(2)],
     "onoise_rsrcp_1overf": [0.0, 0.0],
@@ -82,10 +82,10 @@ def test_raw_file_refuses_garbled_input(tmp_path):
 
 def test_device_powers_add_and_keep_the_flicker_apart():
     devices = noise.device_noise(arrays(VECTORS))
-    assert set(devices) == {"xdut.xcore.x1", "xdut.xload.xra1p", "rsrcp"}
+    assert set(devices) == {"xdut.xcore.x1", "xdut.xload.xrla1p", "rsrcp"}
     total, flicker = devices["xdut.xcore.x1"]
     assert total == pytest.approx([9.0, 9.0]) and flicker == pytest.approx([4.0, 1.0])
-    assert devices["xdut.xload.xra1p"][0] == pytest.approx([11.0, 11.0])
+    assert devices["xdut.xload.xrla1p"][0] == pytest.approx([11.0, 11.0])
     assert devices["rsrcp"][1] == pytest.approx([0.0, 0.0])
 
 
@@ -117,8 +117,8 @@ def test_groups_by_block():
     roles = noise.core_roles(CORE)
     assert noise.group_of("xdut.xcore.x2", roles) == "auxiliary units"
     assert noise.group_of("xdut.xload.xmbp", roles) == "bleeds"
-    assert noise.group_of("xdut.xload.xra1p", roles) == "R_L"
-    assert noise.group_of("xdut.xload.xrb2n", roles) == "R_L"
+    assert noise.group_of("xdut.xload.xrla1p", roles) == "R_L"
+    assert noise.group_of("xdut.xload.xrlb2n", roles) == "R_L"
     assert noise.group_of("xdut.xload.xsbp", roles) == "load switches"
     assert noise.group_of("xdut.xload.xbps", roles) == "load switches"
     assert noise.group_of("xdut.xtails.xmta", roles) == "tails"

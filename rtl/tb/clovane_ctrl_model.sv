@@ -16,6 +16,7 @@ module clovane_ctrl_model (
     output logic       EN_BLEED_A,
     output logic       EN_BLEED_B,
     output logic       EN_RB,
+    output logic       EN_KEEP,
     output logic       LO_RUN,
     output logic       LO_HOLD_P,
     output logic       TG,
@@ -27,7 +28,7 @@ module clovane_ctrl_model (
 
   state_t state;
   gain_t  gain;
-  logic   both_halves, aux_half, load_b;
+  logic   both_halves, aux_half, load_b, bleeds;
 
   // Pick the state in priority order: reset, power-down, then TM
   always_comb begin
@@ -53,16 +54,16 @@ module clovane_ctrl_model (
   // Look up the gain mode's main halves, auxiliary current and load
   always_comb begin
     case (gain)
-      LOW_POWER: {both_halves, aux_half, load_b} = 3'b0_1_0;
-      LOW_GAIN:  {both_halves, aux_half, load_b} = 3'b0_1_1;
-      default:   {both_halves, aux_half, load_b} = 3'b1_0_1;
+      LOW_POWER: {both_halves, aux_half, load_b, bleeds} = 4'b0_1_0_1;
+      LOW_GAIN:  {both_halves, aux_half, load_b, bleeds} = 4'b0_1_1_0;
+      default:   {both_halves, aux_half, load_b, bleeds} = 4'b1_0_1_1;
     endcase
   end
 
   // Drive the outputs from the state table, then apply the gain mode
   always_comb begin
     {EN_BIAS, EN_MAIN_A, EN_MAIN_B, EN_AUX, AUX_HALF, EN_LOAD, EN_BLEED_A, EN_BLEED_B, EN_RB,
-     LO_RUN, LO_HOLD_P, TG, TGB} = 15'b0_0_0_000_0_0_0_0_0_0_0_0_1;
+     EN_KEEP, LO_RUN, LO_HOLD_P, TG, TGB} = 16'b0_0_0_000_0_0_0_0_0_0_0_0_0_1;
     case (state)
       NORMAL: begin
         EN_BIAS   = 1'b1;
@@ -96,9 +97,11 @@ module clovane_ctrl_model (
       EN_RB     = load_b;
     end
 
-    // The bleeds follow their half's tail, so they are off in an auxiliary-alone sweep
-    EN_BLEED_A = EN_MAIN_A;
+    // The bleeds follow their half's tail, so they are off in an auxiliary-alone sweep, and the
+    // keepers take their place there; low gain runs without bleeds
+    EN_BLEED_A = EN_MAIN_A & bleeds;
     EN_BLEED_B = EN_MAIN_B;
+    EN_KEEP    = EN_LOAD & ~EN_MAIN_A;
   end
 
 endmodule

@@ -3,8 +3,8 @@
 module clovane_ctrl_tb;
 
   localparam int PINS = 10;
-  localparam int OUTPUTS = 15;
-  localparam logic [OUTPUTS-1:0] RESET_VALUE = 15'b0_0_0_000_0_0_0_0_0_0_0_0_1;
+  localparam int OUTPUTS = 16;
+  localparam logic [OUTPUTS-1:0] RESET_VALUE = 16'b0_0_0_000_0_0_0_0_0_0_0_0_0_1;
 
   logic       rstn, pd, tm;
   logic [1:0] tsel;
@@ -21,17 +21,17 @@ module clovane_ctrl_tb;
 
   clovane_ctrl dut (
       .RSTN(rstn), .PD(pd), .TM(tm), .TSEL(tsel), .CODE(code), .MODE(mode),
-      .EN_BIAS(dut_out[14]), .EN_MAIN_A(dut_out[13]), .EN_MAIN_B(dut_out[12]),
-      .EN_AUX(dut_out[11:9]), .AUX_HALF(dut_out[8]), .EN_LOAD(dut_out[7]),
-      .EN_BLEED_A(dut_out[6]), .EN_BLEED_B(dut_out[5]), .EN_RB(dut_out[4]),
+      .EN_BIAS(dut_out[15]), .EN_MAIN_A(dut_out[14]), .EN_MAIN_B(dut_out[13]),
+      .EN_AUX(dut_out[12:10]), .AUX_HALF(dut_out[9]), .EN_LOAD(dut_out[8]),
+      .EN_BLEED_A(dut_out[7]), .EN_BLEED_B(dut_out[6]), .EN_RB(dut_out[5]), .EN_KEEP(dut_out[4]),
       .LO_RUN(dut_out[3]), .LO_HOLD_P(dut_out[2]), .TG(dut_out[1]), .TGB(dut_out[0])
   );
 
   clovane_ctrl_model model (
       .RSTN(rstn), .PD(pd), .TM(tm), .TSEL(tsel), .CODE(code), .MODE(mode),
-      .EN_BIAS(model_out[14]), .EN_MAIN_A(model_out[13]), .EN_MAIN_B(model_out[12]),
-      .EN_AUX(model_out[11:9]), .AUX_HALF(model_out[8]), .EN_LOAD(model_out[7]),
-      .EN_BLEED_A(model_out[6]), .EN_BLEED_B(model_out[5]), .EN_RB(model_out[4]),
+      .EN_BIAS(model_out[15]), .EN_MAIN_A(model_out[14]), .EN_MAIN_B(model_out[13]),
+      .EN_AUX(model_out[12:10]), .AUX_HALF(model_out[9]), .EN_LOAD(model_out[8]),
+      .EN_BLEED_A(model_out[7]), .EN_BLEED_B(model_out[6]), .EN_RB(model_out[5]), .EN_KEEP(model_out[4]),
       .LO_RUN(model_out[3]), .LO_HOLD_P(model_out[2]), .TG(model_out[1]), .TGB(model_out[0])
   );
 

@@ -231,7 +231,7 @@ stays at one step.
 
 ### The control logic
 
-The logic bench (Icarus) checks all 256 pin combinations against a reference model with no
+The logic bench (Icarus) checks all 1024 pin combinations against a reference model with no
 mismatch, and no output is unknown while reset is held from unknown inputs. The kit's stock
 OpenROAD flow routes the decode with no violation; against a 10 ns virtual clock with 2 ns input
 and output delays and a 5% derate the worst setup slack is 3.77 ns slow and 5.24 ns fast, the

@@ -103,7 +103,7 @@ outputs are then known even when the other pins float.
 
 | mode | pins | main tail | auxiliary segments | LO at the quad | test bus |
 |---|---|---|---|---|---|
-| normal | RSTN = 1, PD = 0, TM = 0 | on | CODE | running | off |
+| normal | RSTN = 1, PD = 0, TM = 0 | on (MODE selects the halves) | CODE | running | off |
 | power-down | RSTN = 1, PD = 1 | off | off | held, LP = LN = 0 | off |
 | reset | RSTN = 0 | off | off | held, LP = LN = 0 | off |
 | test | RSTN = 1, PD = 0, TM = 1 | TSEL0 | CODE if TSEL1 | held, LP = 1, LN = 0 | on |
@@ -118,24 +118,27 @@ voltage V(ATBP) − V(ATBN) is a DC image of the transconductors. TSEL picks the
 | 1 | 0 | off | CODE | auxiliary pair swept alone at CODE = 7 |
 | 1 | 1 | on | CODE | both pairs at the trimmed code |
 
-The load's PMOS bleeds follow the main tail. With the auxiliary pair swept alone they are off, and
-small keepers hold current in the loads, so that the load nodes stay below VDD.
+The load's PMOS bleeds follow their half of the main tail, and stay off in the low-gain mode,
+whose halved load drop would leave them no headroom. With the auxiliary pair swept alone they are
+off, and small keepers hold current in the loads, so that the load nodes stay below VDD.
 
 ### Gain modes
 
 MODE[1:0] selects one of three gain modes. The main pair is built as two equal halves, A and B,
 each with its own tail and source node, interleaved in the core so that half A alone keeps the
 matching. The load R_L is two resistors of 2·R_L in parallel a side, R_A and R_B, and R_B has a
-PMOS switch at its VDD end. Half of each IF-pole capacitor switches out with R_B, so that the IF
-pole holds when R_L doubles. The bleeds are split in halves that follow the main halves, so they
-carry the same share of the tail current in every mode. The auxiliary tails take their gate from
+PMOS switch at its VDD end. The IF-pole capacitors switch out with R_B, so that the IF pole holds
+when R_L doubles. The bleeds are split in halves that follow the main halves, so they carry the
+same share of the tail current in the nominal and low-power modes. In the low-gain mode R_L
+carries half the current, so the bleeds stay off, and the load's drop is about three quarters of
+the nominal mode's, which gives the quad more headroom. The auxiliary tails take their gate from
 a bias line of their own, whose reference halves when only half A runs.
 
 | mode | MODE1 | MODE0 | main halves | auxiliary current | load | bleeds |
 |---|---|---|---|---|---|---|
 | nominal | 0 | 0 | A and B | full | R_A ∥ R_B = R_L | A and B |
 | low power | 0 | 1 | A | half | R_A = 2·R_L | A |
-| low gain, high linearity | 1 | 0 | A | half | R_A ∥ R_B = R_L | A |
+| low gain, high linearity | 1 | 0 | A | half | R_A ∥ R_B = R_L | off |
 | nominal (spare code) | 1 | 1 | A and B | full | R_L | A and B |
 
 Test mode runs in the selected mode, so the test program trims each mode on its own sweeps. Store
@@ -208,8 +211,8 @@ has no violation after detailed routing and positive slack at both corners.
 | worst setup slack (ns) | ≥ 0 | 3.77 (EN_AUX[1]) | 5.24 (EN_AUX[0]) |
 | worst hold slack (ns) | ≥ 0 | 1.04 (EN_BLEED) | 0.39 (EN_BLEED) |
 
-The logic testbench compares the decode with its reference model at all 256 pin combinations,
-and holds reset with 16384 mixes of 0, 1, X and Z on the other pins. It found no mismatch and no
+The logic testbench compares the decode with its reference model at all 1024 pin combinations,
+and holds reset with 262144 mixes of 0, 1, X and Z on the other pins. It found no mismatch and no
 unknown output, in the same CI run (logic bench) and in the project's tests.
 
 ## Results

@@ -444,6 +444,29 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     was ripple at 2·f_LO that the pair's gates feed into the centre tap. Fix: VCM_RF's decoupling
     from 1.8 to 4.6 pF (48 µm MIM), 7.1, 5.2 and 5.6 mV at those crossings and 3.4 mV at tt.
 
+## Gain modes
+55. **VBA's first switch could not pass the line.** The auxiliary tails' own bias line first
+    halved its reference by NMOS switches in the drains of two PMOS groups. At ss_cold a 1.71 V
+    gate could not pass VBA (0.81 V): an auxiliary unit fell to 0.053 mA and the half-to-full
+    ratio read 0.667 (block deck). Fix: the PMOS side is never switched; with HALF high a 4-unit
+    sink switched onto the diode's node takes half of its current. Ratio 0.513 to 0.517 at the
+    four corners.
+56. **The auxiliary tails followed HALF slowly at ss_cold.** With 1 µm gate switches segment 2
+    took 37 ns to follow a HALF change and 89 ns after power-down release. Fix: switches of 1, 2
+    and 4 µm, scaled with the segments: 5 ns and 20 ns.
+57. **Half the IF-pole capacitor was not enough in the low-power mode.** The capacitor is only
+    about half of OP's 1.4 pF, so with R_L doubled and half of it switched out the pole read
+    173 MHz at ss_hot (if_band, mode 01, extracted core), and R_B's switch loads OP through R_B
+    with its drain. Fix: the whole capacitor goes out with R_B, and the R_B switch is 400 µm
+    rather than 600 µm: 231 MHz at ss_hot in mode 01, 238 MHz in mode 00.
+58. **The low-gain mode's trim refused.** With the load's drop halved, the main sweep's high side
+    left the bleeds about 0.13 V of Vsd at tt, under their Vdsat, and their triode cubic doubled
+    the main pair's c3 (23.8 against about 12 expected): the composite cubic stood 2.02 code
+    steps from the null (rf_gain, MODE = 10, tt). Fix: the bleeds stay off in the low-gain mode,
+    and the keepers get their own enable from the logic (EN_KEEP, on only while the main pair is
+    off), since the old one, the bleed enable's complement, would have turned them on there.
+    The trim then picks code 3 at tt (a3/b3 2.78, residue 0.30 step).
+
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
   come from the kit's own SPICE, whose transistors carry no junction areas; signoff supplies them
