@@ -17,8 +17,8 @@ T_SETTLE = 100e-9
 T_READ = 25e-9  # one IF period
 EDGE = 100e-12
 # Both windows of a step come from the same run, so the step limit's error cancels between them:
-# 8 ps, as the model's block two-tone, halves the run against the RF benches' 4 ps.
-STEP = "8p"
+# 16 ps, a quarter of the RF benches' runs (0.001 dB at ss_cold with 8 ps).
+STEP = "16p"
 PINS = ("mode1", "mode0", "code2", "code1", "code0")
 
 
@@ -58,27 +58,20 @@ def settle_errors(time, vif, sequence=SEQUENCE):
     return out
 
 
-def main():
-    # trim each mode on its own test-mode sweeps, as the tester stores a code a mode
-    modes = sorted(set(SEQUENCE))
-    with ThreadPoolExecutor(max_workers=side_by_side(len(modes))) as pool:
-        jobs = {m: pool.submit(Runner(mode=m, folder=f"trim_mode{m}").trim) for m in modes}
-        codes = {m: job.result()[0].code for m, job in jobs.items()}
-    print("mode_change: codes " + ", ".join(f"{MODES[m]} {codes[m]}" for m in modes), flush=True)
-
-    # one tone with the LO running, MODE and CODE stepped together
+def step_run(k, pair, codes, a):
+    """One step from pair[0] to pair[1]: the IF tone's settling, as settle_errors() reads it."""
     r = Runner()
-    a = emf_peak(P_AVAIL)
-    t_stop = step_times()[-1] + T_SETTLE + 2 * T_READ
+    t_stop = step_times(pair)[-1] + T_SETTLE + 2 * T_READ
+    name = f"step{k + 1}"
     control = "\n".join([
         "save v(ifp) v(ifn)",
         f"tran 1p {t_stop:.4g} 0 {STEP}",
         "let vif = v(ifp) - v(ifn)",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata steps.dat vif",
+        f"wrdata {name}.dat vif",
     ])
-    sources = pin_sources(r.vdd, SEQUENCE, codes)
+    sources = pin_sources(r.vdd, pair, codes)
 
     def edit(deck):
         for line in sources:
@@ -90,10 +83,25 @@ def main():
         return deck
 
     params = pins(tm=0) + f"\n.param vsw_v=0 a1={a:.6g} f1={F_RF:.6g} a2=0"
-    r.run("steps", params, control, edit=edit)
-    table = r.table("steps.dat")
-    time = table[next(iter(table))]
-    results = settle_errors(time, table["vif"])
+    r.run(name, params, control, edit=edit)
+    table = r.table(f"{name}.dat")
+    return settle_errors(table[next(iter(table))], table["vif"], pair)[0]
+
+
+def main():
+    # trim each mode on its own test-mode sweeps, as the tester stores a code a mode
+    modes = sorted(set(SEQUENCE))
+    with ThreadPoolExecutor(max_workers=side_by_side(len(modes))) as pool:
+        jobs = {m: pool.submit(Runner(mode=m, folder=f"trim_mode{m}").trim) for m in modes}
+        codes = {m: job.result()[0].code for m, job in jobs.items()}
+    print("mode_change: codes " + ", ".join(f"{MODES[m]} {codes[m]}" for m in modes), flush=True)
+
+    # one tone with the LO running, MODE and CODE stepped together, a run for each step
+    a = emf_peak(P_AVAIL)
+    steps = list(zip(SEQUENCE, SEQUENCE[1:]))
+    with ThreadPoolExecutor(max_workers=side_by_side(len(steps))) as pool:
+        jobs = [pool.submit(step_run, k, pair, codes, a) for k, pair in enumerate(steps)]
+        results = [job.result() for job in jobs]
 
     figures = {f"code_mode{m}": codes[m] for m in modes}
     for k, (early, late, err) in enumerate(results):

@@ -23,3 +23,7 @@ export SETUP_SLACK_MARGIN = 0.05
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.30
+
+# No adder extraction: a decode has no arithmetic, and a half adder's unused SUM output left an
+# unrouted driver once the low-gain term (MODE1 and not MODE0) sat beside the mode's XOR.
+export ADDER_MAP_FILE =

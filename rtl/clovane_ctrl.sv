@@ -55,7 +55,7 @@ module clovane_ctrl (
   assign main_on = normal | (test & TSEL[0]);
   assign aux_on  = normal | (test & TSEL[1]);
   assign half    = MODE[1] ^ MODE[0];
-  assign low_gain = MODE[1] & ~MODE[0];
+  assign low_gain = half & MODE[1];
 
   assign EN_BIAS    = on;
   assign EN_LOAD    = on;

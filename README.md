@@ -6,38 +6,40 @@ transconductor pair sits a cross-coupled auxiliary pair on its own tails, set by
 third-order term cancels the main pair's at a small cost in gain. A test mode holds the LO static
 and routes the IF outputs to a transmission-gate bus, so that a production tester finds the
 cancelling code from DC sweeps alone, with no RF source (`clovane/trim.py`, the test program).
+Three gain modes (nominal, low power, low gain with high linearity) switch half of the main pair,
+the load and the auxiliary current, and each mode is trimmed by the same DC test.
 
 Supply 1.71–1.89 V, −40 to 85 °C; LO 2.400 GHz; IF 20–60 MHz; bias from a 100 µA reference.
 
 ```
  RFP,RFN ─[rf_term: 2×50 Ω res_high_po to VCM_RF]
     │      ┌──────────── core (drawn: scripts/draw_core.py) ────────────┐
-    └──────┤ main pair M1/M2 ─┐ XP,XN                                   │
+    └──────┤ main pair A+B   ─┐ XP,XN                                   │
            │ aux units 1:2:4 ─┴─► quad ◄── LP,LN ◄─[lo_buffer]◄─ LOP,LON ├─► OP,ON
-           └──── S, SA0..SA2 ──────────────────────────────────────────┘
-                 [tails: 6.55 mA main, 0.175 mA aux units, gate switches]
- IREF ─[bias: reference diode, 0.4 mA bias lines, VCM_RF replica]
- RSTN PD TM TSEL[1:0] CODE[2:0] ─[clovane_ctrl: SystemVerilog → kit cells]─► enables
- OP,ON ─[if_load: R_L, bleeds, keepers, SF buffer]─► IFP,IFN ─[test_bus]─► ATBP,ATBN
+           └──── SMA, SMB, SA0..SA2 ───────────────────────────────────────┘
+                 [tails: 2 × 3.275 mA main halves, 0.175 mA aux units, gate switches]
+ IREF ─[bias: reference diode, 0.4 mA bias lines, auxiliary line VBA, VCM_RF replica]
+ RSTN PD TM TSEL[1:0] CODE[2:0] MODE[1:0] ─[clovane_ctrl: SystemVerilog → kit cells]─► enables
+ OP,ON ─[if_load: R_A ∥ R_B, bleeds, keepers, SF buffer]─► IFP,IFN ─[test_bus]─► ATBP,ATBN
 ```
 
 | file | block |
 |---|---|
-| design/core.spice | main pair, 14 auxiliary devices and the quad: the drawn core |
-| design/tails.spice | main tail mirror (6.55 mA) and auxiliary tails 1:2:4, each with its gate switch |
+| design/core.spice | main pair in halves A and B, 14 auxiliary devices and the quad: the drawn core |
+| design/tails.spice | main tail halves (3.275 mA each) and auxiliary tails 1:2:4, each with its gate switch |
 | design/rf_term.spice | 100 Ω differential termination to the centre tap VCM_RF |
 | design/lo_buffer.spice | LO buffer: coupling, self-biased input stages, overlap, hold gating, taper |
-| design/if_load.spice | res_high_po loads, PMOS bleeds, keepers, IF-pole capacitors, source followers |
-| design/bias.spice | reference diode, bias lines, power-down clamps, VCM_RF replica |
+| design/if_load.spice | res_high_po loads R_A and R_B with R_B's switch, PMOS bleeds in halves, keepers, switched IF-pole capacitors, source followers |
+| design/bias.spice | reference diode, bias lines, the auxiliary tails' line VBA, power-down clamps, VCM_RF replica |
 | design/test_bus.spice | test-bus transmission gates |
 | rtl/clovane_ctrl.sv | mode decode (synthesised by `make` to sky130_fd_sc_hd cells as SPICE) |
 | design/clovane.spice | the top: instances only |
 | scripts/draw_core.py | the core's layout (gdstk), written to build/gds/core.gds by `make` |
 | clovane/trim.py, clovane/measure.py | the test program (doc/test_program.md) and the measurements |
 | clovane/model.py | the model of gain, intercept and noise, fed by the model bench's block runs |
-| benches/ | ngspice decks and the command benches (rf_gain, p1db, two_tone, model, headroom, core_null, logic, flow; iip2 for its record) |
+| benches/ | ngspice decks and the command benches (rf_gain, p1db, two_tone, model, mode_change, headroom, core_null, logic, flow; iip2 for its record) |
 | rtl/tb/, flow/, scripts/flow.sh | the logic's reference model and testbench; its stock OpenROAD flow |
-| records/, scripts/records.py | the transistor two-tone records outside CI (doc/records/) |
+| records/, scripts/records.py, scripts/modes.py | the transistor two-tone records and the gain modes at every corner and crossing, outside CI (doc/records/) |
 | doc/datasheet.md | the datasheet |
 | crossings/ | the crossings' configuration, run by `make crossings` (doc/crossings.rst) |
 | sizing/ | gm/ID tables of the kit's devices and their lookup |
@@ -45,13 +47,16 @@ Supply 1.71–1.89 V, −40 to 85 °C; LO 2.400 GHz; IF 20–60 MHz; bias from a
 ## The core
 
 The core holds both pairs in common centroid and the quad, drawn by one gdstk script: the main
-pair as 2 × 34 fingers, the auxiliary units as 14 devices of 7 fingers and the quad as 4 × 13
-fingers. It is 45.0 µm × 39.0 µm (1752 µm²) with 142 fF of wiring capacitance in all (`signoff run
-signoff/core.toml`, 2026-12-25). In its extraction the X nodes carry 33.7 and 35.1 fF, over the
-30 fF budget that the 22-finger pair kept, and the RF gate nets 39.6 and 38.2 fF. DRC (KLayout and
-Magic) and LVS are clean, and the planted fault that leaves out one main-pair finger's drain
-contacts is caught by LVS. The core alone, with bench tails and loads, nulls at a3/b3 = 3.75,
-3.34, 4.65 and 3.43 at tt, ss_cold, ss_hot and ff_hot (row `core_null_ratio`, 1 to 6).
+pair as 2 × 34 fingers, split into halves A and B whose source columns alternate along both rows
+about one centroid, so that either half alone keeps the matching; the auxiliary units as 14
+devices of 7 fingers; and the quad as 4 × 13 fingers. It is 45.0 µm × 39.0 µm (1752 µm²) with
+155 fF of wiring capacitance in all (`signoff run signoff/core.toml`, 2026-12-25), 11 fF of it
+between the two halves' source nets. In its extraction the X nodes carry 33.9 and 35.3 fF, over
+the 30 fF budget that the 22-finger pair kept, and the RF gate nets 39.7 and 38.3 fF. DRC
+(KLayout and Magic) and LVS are clean, and the planted fault that leaves out one main-pair
+finger's drain contacts is caught by LVS. The core alone, with bench tails and loads, nulls at
+a3/b3 = 3.58, 3.17, 4.46 and 3.30 at tt, ss_cold, ss_hot and ff_hot (row `core_null_ratio`, 1 to
+6).
 
 ![core layout](doc/plots/core_layout.png)
 

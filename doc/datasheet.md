@@ -283,7 +283,7 @@ The table gives the least value over the four corners.
 | bleeds, Vsd − abs(Vdsat), main pair swept alone (V) | ≥ 0.05 | 0.100 | ff_hot | headroom |
 | load nodes below VDD, auxiliary pair alone (V) | ≥ 0.1 | 0.136 | ff_hot | headroom |
 
-The core is 45.0 µm × 39.0 µm (1752 µm²), with 142 fF of wiring capacitance in all. DRC (KLayout
+The core is 45.0 µm × 39.0 µm (1752 µm²), with 155 fF of wiring capacitance in all, 11 fF of it between the main halves' source nets SMA and SMB. DRC (KLayout
 and Magic) and LVS are clean in `signoff run signoff/core.toml` of 2026-12-25. The core alone,
 with bench tails and loads, nulls at a3/b3 = 3.58, 3.17, 4.46 and 3.30 at tt, ss_cold, ss_hot and ff_hot (row
 core_null_ratio, limit 1 to 6).
