@@ -201,26 +201,34 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - tt, 1.8 V: halving the main tail and the auxiliary current saves 4.4 mW of 19.2 mW, and the
        bleeds save nothing, since their current is part of the tail's: 14.8/19.2 = 0.77
      - Medium
-     - Not built yet (gain modes). The mode's power row is at most 0.8 of the nominal mode's, with
-       the saving of 4.4 mW stated
-     - Not built yet: power in the low-power mode at tt
+     - The low-power mode's power is at most 0.8 of the nominal mode's (goal
+       ``low_power_ratio``). Half the main tail and half the auxiliary current save about 6.3 mW
+       of 24.9 mW at tt on the scaled design, a ratio of 0.75; the bleeds' half B saves nothing
+       more, since its current is part of half B's tail
+     - Row ``power_low_power`` (power bench, MODE = 01, tt) and goal ``low_power_ratio`` in CI
    * - D2
      - The low-power mode halves the IF pole
      - R_L doubles while OP keeps its capacitance: 275, 256, 232 and 290 MHz become about 138,
        128, 116 and 145 MHz, under the 200 MHz limit, and if_band runs in the nominal mode only
      - High
-     - Not built yet (gain modes). if_band becomes a row in every mode, and half of each IF-pole
-       capacitor switches out with R_B
-     - Not built yet: if_band in both other modes, and a planted fault that leaves the switch out
+     - if_band is a row in every mode. Switching out half of each IF-pole capacitor was not
+       enough (173 MHz at ss_hot in the low-power mode, since the capacitor is only about half of
+       OP's), so the whole capacitor switches out with R_B (design notes, item 57)
+     - Rows ``if_pole_low_power`` and ``if_pole_low_gain`` (if_band at tt and ss_hot) in CI; the
+       planted fault ``if_cap_switch`` (the capacitors wired straight to ground) is caught by
+       ``if_pole_low_power``
    * - D3
      - The high-linearity mode's +3 dB over the nominal mode cannot be reached at tt
      - tt: the model's +7.59 dBm and the back end's +13.03 dBm leave the trimmed transconductor
        alone between +6.5 and +9.05 dBm, so a perfect back end gains at most 1.5 dB
      - Medium
-     - Not built yet (gain modes). The row stands at ss_hot (model IIP3 at least the nominal
-       mode's + 2 dB), the mode's back end at least +13 dBm at tt and ss_hot, tt a datasheet
-       figure
-     - Not built yet: the model bench in the high-linearity mode at tt and ss_hot
+     - The goal stands at ss_hot (model IIP3 at least the nominal mode's + 2 dB), the mode's back
+       end at least +13 dBm at tt and ss_hot, tt a datasheet figure. Both are missed at ss_hot
+       and stay in signoff/pending: the back end gains about 4 dB there, but the trimmed
+       transconductor in half the pair with half the auxiliary current peaks about 1 dB above
+       the nominal mode's trimmed figure (doc/records/gain_modes.md, two attempts)
+     - Model bench in the low-gain mode at tt and ss_hot in CI (rows ``iip3_model_low_gain``,
+       ``back_end_iip3_low_gain``, goal ``low_gain_iip3_gain_db``)
    * - D4
      - Degenerated bleeds were checked on the wrong quantity
      - ss_hot, main sweep at −60 mV: the high side leaves 0.27 V across the bleed, and with

@@ -33,4 +33,4 @@ def test_page_marks_missing_figures_and_failures():
     text = modes.page(results, ["tt"], [], "make modes", "today", 10)
     row = next(l for l in text.splitlines() if l.startswith("| tt |") and "8.25" in l)
     assert "no figure" in row
-    assert "- model at tt, low power: model failed: no figure (exit 1)" in text
+    assert "- model at tt, low power: model failed: no figure" in text

@@ -124,6 +124,37 @@ not rerun on this change. The model bench gives no figure at fs, 1.71 V, −40 C
 own row misses at eleven crossings. doc/crossings.rst has the figures of the c233db1 run, and
 signoff/pending lists the misses.
 
+### Gain modes
+
+MODE[1:0] selects the nominal mode (00, the specification's), the low-power mode (01: half A of
+the main pair, half the auxiliary current, R_A alone) or the low-gain, high-linearity mode (10:
+half A on R_L, bleeds off). Each mode is trimmed by its own test-mode sweeps, so the tester
+stores a code for each. At tt, in the same CI run (extracted core; the model's figures from the
+model bench):
+
+| figure (tt) | nominal (00) | low power (01) | low gain (10) |
+|---|---|---|---|
+| trimmed code | «rf_gain|code|tt|0|{:.0f}» | «rf_gain|code|tt|1|{:.0f}» | «rf_gain|code|tt|2|{:.0f}» |
+| a3/b3 | «rf_gain|code_ratio|tt|0|{:.2f}» | «rf_gain|code_ratio|tt|1|{:.2f}» | «rf_gain|code_ratio|tt|2|{:.2f}» |
+| conversion gain (dB) | «rf_gain|cg_db|tt|0|{:.2f}» | «rf_gain|cg_db|tt|1|{:.2f}» | «rf_gain|cg_db|tt|2|{:.2f}» |
+| model IIP3, trimmed code (dBm) | «model|iip3_dbm|tt|0|{:+.2f}» | «model|iip3_dbm|tt|1|{:+.2f}» | «model|iip3_dbm|tt|2|{:+.2f}» |
+| model's IIP3-optimal code | «model|code_model|tt|0|{:.0f}» | «model|code_model|tt|1|{:.0f}» | «model|code_model|tt|2|{:.0f}» |
+| SSB noise figure, estimate (dB) | «model|nf_ssb_db|tt|0|{:.2f}» | «model|nf_ssb_db|tt|1|{:.2f}» | «model|nf_ssb_db|tt|2|{:.2f}» |
+| back end alone (dBm) | «model|back_end_iip3_dbm|tt|0|{:+.2f}» | «model|back_end_iip3_dbm|tt|1|{:+.2f}» | «model|back_end_iip3_dbm|tt|2|{:+.2f}» |
+| IF pole (MHz) | «if_band|pole_mhz|tt|0|{:.0f}» | «if_band|pole_mhz|tt|1|{:.0f}» | «if_band|pole_mhz|tt|2|{:.0f}» |
+
+Power at tt with CODE = 7 is «power|power_mw|tt|0» mW in the nominal mode and «power|power_mw|tt|1» mW in the
+low-power mode (goal `low_power_ratio`, at most 0.8). At ss_hot the low-power mode reads
+«rf_gain|cg_db|ss_hot|1» dB CG and «model|iip3_dbm|ss_hot|1|{:+.2f}» dBm model IIP3, the low-gain mode «rf_gain|cg_db|ss_hot|2» dB and
+«model|iip3_dbm|ss_hot|2|{:+.2f}» dBm, with IF poles of «if_band|pole_mhz|ss_hot|1|{:.0f}» and «if_band|pole_mhz|ss_hot|2|{:.0f}» MHz. The low-gain mode's back end reaches
+«model|back_end_iip3_dbm|ss_hot|2|{:+.2f}» dBm at ss_hot against the nominal mode's «model|back_end_iip3_dbm|ss_hot|0|{:+.2f}» dBm, but its trimmed transconductor
+holds the intercept near the nominal mode's, so its goal of 2 dB above the nominal mode there and
+its +13 dBm back-end row at ss_hot stay open in signoff/pending (doc/records/gain_modes.md). A
+mode change with the LO and RF running (00, 01, 10, 00, MODE and CODE stepped together) leaves
+the IF tone within «mode_change|settle_error_db|ss_cold|0|{:.3f}» dB at ss_cold and «mode_change|settle_error_db|ff_hot|0|{:.3f}» dB at ff_hot of its level a period later,
+100 ns after each step (row `mode_change_settling`, at most 0.5 dB). `make modes` records every
+mode at every corner and crossing in doc/records/modes.md.
+
 ### The model
 
 The model (clovane/model.py) takes its transconductors from the test-mode sweeps at each corner
@@ -244,12 +275,13 @@ worst hold slack 1.04 ns slow and 0.39 ns fast (same CI run).
 
 ### Planted faults
 
-Each is a patch that signoff applies to a copy. All four are caught in CI: the LO input stage's
+Each is a patch that signoff applies to a copy. All five are caught in CI: the LO input stage's
 power-down gate left out (by `pd_current`), one main-pair finger's drain contacts left out (by
-LVS), the TSEL bits swapped in the decode (by `logic_failures`: 16 mismatches), and decoupling
+LVS), the TSEL bits swapped in the decode (by `logic_failures`: 64 mismatches), decoupling
 capacitors on the auxiliary tails' source nodes, which the DC trim passes while the model's
-optimal code moves from 4 to 6 at tt (by `model_code_gap_tt`, the code gap at tt alone:
-2 steps).
+optimal code moves away from the trim's at tt (by `model_code_gap_tt`, the code gap at tt
+alone), and the IF-pole capacitors wired straight to ground instead of through their switches,
+which every nominal-mode row passes (by `if_pole_low_power`).
 
 The datasheet, doc/datasheet.md, gives the pins, modes, test program and every result with its
 run.
@@ -275,7 +307,8 @@ each, four corners and eight mismatch samples, with borrowed runs side by side),
 `make` alone builds the control logic's netlist (build/clovane_ctrl.spice) and draws the core
 (build/gds/core.gds); both targets do it first, and install the Python packages the project
 imports (numpy, gdstk, matplotlib) and pytest. `make crossings` runs the crossings outside CI and
-rewrites doc/crossings.rst; `make code_sweep` (CORNER and CODES narrow it), `make slope`, `make two_tone_corners` and `make iip2` write
+rewrites doc/crossings.rst; `make modes` runs every gain mode at every corner and crossing into
+doc/records/modes.md; `make code_sweep` (CORNER and CODES narrow it), `make slope`, `make two_tone_corners` and `make iip2` write
 the transistor records in doc/records, and `make trim_rule` the model's record of the
 composite-null rule; `make flow` runs the logic's flow alone; `make plots` draws the
 layout picture and the datasheet's plots from the last whole run.

@@ -466,6 +466,11 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     and the keepers get their own enable from the logic (EN_KEEP, on only while the main pair is
     off), since the old one, the bleed enable's complement, would have turned them on there.
     The trim then picks code 3 at tt (a3/b3 2.78, residue 0.30 step).
+59. **The stock flow left a driver without parasitics.** With EN_KEEP and the low-gain term beside
+    the mode's XOR, the flow's synthesis mapped MODE1 and not MODE0 onto a half adder whose SUM
+    output drove nothing, so it was never routed and the timing report found one unannotated
+    driver (flow bench). Fix: no adder extraction in the flow's configuration
+    (ADDER_MAP_FILE empty), since the decode holds no arithmetic.
 
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
