@@ -71,26 +71,26 @@ and C high), ff_hot (1.89 V, 85 C, R and C low).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.43 | 8.96 | 7.84 | 6.68 | rf_gain |
-| trimmed code (a3/b3) | 0…7 | 4 (4.02) | 4 (3.80) | 5 (5.29) | 4 (3.88) | rf_gain |
-| CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.53 | −1.35 | −0.89 | −0.52 | rf_gain |
-| S11 at 2.44 GHz, 100 Ω differential (dB) | ≤ −10 | −14.2 | −13.2 | −12.9 | −14.5 | rf_gain |
-| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.9 | −82.4 | −91.3 | −91.4 | rf_gain |
-| LO at IFP − IFN, 2.4 GHz (dBV) | — | −78.5 | −79.6 | −80.5 | −77.7 | rf_gain |
-| LO at IFP − IFN, 4.8 GHz (dBV) | — | −105.3 | −87.1 | −100.2 | −114.2 | rf_gain |
-| DC offset at IFP − IFN, no mismatch (mV) | — | 0.017 | −0.826 | −0.192 | −0.017 | rf_gain |
-| input P1dB, available power (dBm) | ≥ −10 | −5.41 |  | −6.06 |  | p1db |
-| two-tone IIP3, trimmed code (dBm) | — | +8.02 |  |  |  | two_tone |
-| two-tone IIP3, auxiliary pair off (dBm) | — | +2.21 |  |  |  | two_tone |
-| IIP3 gain of the trim (dB) | ≥ 3 | 5.82 |  |  |  | two_tone |
-| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.3 |  |  |  | two_tone |
-| power, CODE = 7, LO running (mW) | ≤ 30 | 24.51 |  |  |  | power |
-| power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.001 | 0.020 | 0.32 | power_down |
-| IF pole (MHz) | ≥ 200 | 288 | 268 | 246 | 301 | if_band |
+| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.50 | 9.80 | 7.92 | 6.76 | rf_gain |
+| trimmed code (a3/b3) | 0…7 | 4 (4.02) | 4 (3.80) | 5 (5.32) | 4 (3.87) | rf_gain |
+| CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.55 | −0.59 | −0.88 | −0.53 | rf_gain |
+| S11 at 2.44 GHz, 100 Ω differential (dB) | ≤ −10 | −14.2 | −13.3 | −12.9 | −14.5 | rf_gain |
+| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.7 | −87.2 | −91.4 | −91.4 | rf_gain |
+| LO at IFP − IFN, 2.4 GHz (dBV) | — | −78.4 | −78.2 | −79.8 | −77.7 | rf_gain |
+| LO at IFP − IFN, 4.8 GHz (dBV) | — | −106.7 | −97.3 | −105.8 | −113.6 | rf_gain |
+| DC offset at IFP − IFN, no mismatch (mV) | — | −0.001 | −0.019 | −0.009 | −0.016 | rf_gain |
+| input P1dB, available power (dBm) | ≥ −10 | −5.49 |  | −6.14 |  | p1db |
+| two-tone IIP3, trimmed code (dBm) | — | +7.84 |  |  |  | two_tone |
+| two-tone IIP3, auxiliary pair off (dBm) | — | +2.17 |  |  |  | two_tone |
+| IIP3 gain of the trim (dB) | ≥ 3 | 5.68 |  |  |  | two_tone |
+| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.7 |  |  |  | two_tone |
+| power, CODE = 7, LO running (mW) | ≤ 30 | 24.86 |  |  |  | power |
+| power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.001 | 0.020 | 0.30 | power_down |
+| IF pole (MHz) | ≥ 200 | 281 | 262 | 238 | 295 | if_band |
 | LO swing ratio after start-up | ≥ 0.9 | 1.11 | 1.15 | 1.11 | 1.08 | startup |
-| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 3.4 | 4.7 | 4.0 | 3.3 | startup |
-| LO phases' crossing (× VDD) | — | 0.74 | 0.68 | 0.78 | 0.81 | startup |
-| main tail, least Vds − Vdsat through the LO crossings (mV) | — | 50.2 | 74.5 | 49.3 | 25.0 | startup |
+| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 3.4 | 4.7 | 4.2 | 3.3 | startup |
+| LO phases' crossing (× VDD) | — | 0.74 | 0.68 | 0.79 | 0.81 | startup |
+| main tail, least Vds − Vdsat through the LO crossings (mV) | — | 50.6 | 75.0 | 49.7 | 25.6 | startup |
 | LO input loop phase margin (deg) | ≥ 60 | 89 | 71 | 82 | 95 | lo_loop |
 
 The spread of CG less the prediction is 0.83 dB, against 1 dB. The test sweeps' headroom comes
@@ -134,24 +134,24 @@ model bench):
 
 | figure (tt) | nominal (00) | low power (01) | low gain (10) |
 |---|---|---|---|
-| trimmed code | «rf_gain|code|tt|0|{:.0f}» | «rf_gain|code|tt|1|{:.0f}» | «rf_gain|code|tt|2|{:.0f}» |
-| a3/b3 | «rf_gain|code_ratio|tt|0|{:.2f}» | «rf_gain|code_ratio|tt|1|{:.2f}» | «rf_gain|code_ratio|tt|2|{:.2f}» |
-| conversion gain (dB) | «rf_gain|cg_db|tt|0|{:.2f}» | «rf_gain|cg_db|tt|1|{:.2f}» | «rf_gain|cg_db|tt|2|{:.2f}» |
-| model IIP3, trimmed code (dBm) | «model|iip3_dbm|tt|0|{:+.2f}» | «model|iip3_dbm|tt|1|{:+.2f}» | «model|iip3_dbm|tt|2|{:+.2f}» |
-| model's IIP3-optimal code | «model|code_model|tt|0|{:.0f}» | «model|code_model|tt|1|{:.0f}» | «model|code_model|tt|2|{:.0f}» |
-| SSB noise figure, estimate (dB) | «model|nf_ssb_db|tt|0|{:.2f}» | «model|nf_ssb_db|tt|1|{:.2f}» | «model|nf_ssb_db|tt|2|{:.2f}» |
-| back end alone (dBm) | «model|back_end_iip3_dbm|tt|0|{:+.2f}» | «model|back_end_iip3_dbm|tt|1|{:+.2f}» | «model|back_end_iip3_dbm|tt|2|{:+.2f}» |
-| IF pole (MHz) | «if_band|pole_mhz|tt|0|{:.0f}» | «if_band|pole_mhz|tt|1|{:.0f}» | «if_band|pole_mhz|tt|2|{:.0f}» |
+| trimmed code | 4 | 3 | 3 |
+| a3/b3 | 4.02 | 2.91 | 2.78 |
+| conversion gain (dB) | 8.50 | 8.63 | 3.49 |
+| model IIP3, trimmed code (dBm) | +8.03 | +5.23 | +5.94 |
+| model's IIP3-optimal code | 4 | 4 | 4 |
+| SSB noise figure, estimate (dB) | 15.29 | 17.12 | 17.49 |
+| back end alone (dBm) | +12.95 | +9.89 | +13.10 |
+| IF pole (MHz) | 281 | 267 | 287 |
 
-Power at tt with CODE = 7 is «power|power_mw|tt|0» mW in the nominal mode and «power|power_mw|tt|1» mW in the
+Power at tt with CODE = 7 is 24.86 mW in the nominal mode and 18.54 mW in the
 low-power mode (goal `low_power_ratio`, at most 0.8). At ss_hot the low-power mode reads
-«rf_gain|cg_db|ss_hot|1» dB CG and «model|iip3_dbm|ss_hot|1|{:+.2f}» dBm model IIP3, the low-gain mode «rf_gain|cg_db|ss_hot|2» dB and
-«model|iip3_dbm|ss_hot|2|{:+.2f}» dBm, with IF poles of «if_band|pole_mhz|ss_hot|1|{:.0f}» and «if_band|pole_mhz|ss_hot|2|{:.0f}» MHz. The low-gain mode's back end reaches
-«model|back_end_iip3_dbm|ss_hot|2|{:+.2f}» dBm at ss_hot against the nominal mode's «model|back_end_iip3_dbm|ss_hot|0|{:+.2f}» dBm, but its trimmed transconductor
+8.79 dB CG and +2.47 dBm model IIP3, the low-gain mode 3.78 dB and
++5.50 dBm, with IF poles of 231 and 244 MHz. The low-gain mode's back end reaches
++12.10 dBm at ss_hot against the nominal mode's +7.88 dBm, but its trimmed transconductor
 holds the intercept near the nominal mode's, so its goal of 2 dB above the nominal mode there and
 its +13 dBm back-end row at ss_hot stay open in signoff/pending (doc/records/gain_modes.md). A
 mode change with the LO and RF running (00, 01, 10, 00, MODE and CODE stepped together) leaves
-the IF tone within «mode_change|settle_error_db|ss_cold|0|{:.3f}» dB at ss_cold and «mode_change|settle_error_db|ff_hot|0|{:.3f}» dB at ff_hot of its level a period later,
+the IF tone within 0.007 dB at ss_cold and 0.005 dB at ff_hot of its level a period later,
 100 ns after each step (row `mode_change_settling`, at most 0.5 dB). `make modes` records every
 mode at every corner and crossing in doc/records/modes.md.
 
@@ -167,14 +167,14 @@ model bench in the same CI run (every block run holds the extracted core):
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +7.72 | +7.46 | +5.91 | +8.53 |
-| conversion gain (dB) | — | 8.53 | 9.84 | 8.14 | 6.73 |
-| SSB noise figure, estimate (dB) | stretch ≤ 14 | **15.31** | 13.47 | **16.56** | **17.00** |
-| back end alone, referred to the input (dBm) | ≥ 13 (project row) | +13.16 | **+10.42** | **+8.05** | +13.37 |
+| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +8.03 | +8.02 | +5.93 | +8.77 |
+| conversion gain (dB) | — | 8.61 | 9.92 | 8.20 | 6.82 |
+| SSB noise figure, estimate (dB) | stretch ≤ 14 | **15.29** | 13.45 | **16.54** | **16.98** |
+| back end alone, referred to the input (dBm) | ≥ 13 (project row) | **+12.95** | **+10.28** | **+7.88** | +13.25 |
 | model's IIP3-optimal code / trimmed code | within 1 step | 4 / 4 | 4 / 4 | 6 / 5 | 4 / 4 |
 | composite-null rule's code (printed, not used) | — | 4 | 4 | 5 | 4 |
-| IM3 slope over the fundamental's | 3 expected | 3.17 | 3.32 | 3.20 | 3.09 |
-| LO edge, mean 0 to 100 % (ps) | — | 69 | 82 | 88 | 63 |
+| IM3 slope over the fundamental's | 3 expected | 3.19 | 3.31 | 3.21 | 3.10 |
+| LO edge, mean 0 to 100 % (ps) | — | 69 | 83 | 88 | 63 |
 
 The model's IIP3 at tt lies 0.30 dB from the extracted two-tone (+7.72 against +8.02 dBm;
 goal `model_iip3_error_db`, at most 2 dB). Under mismatch (8 samples at tt) its IIP3 is +7.26 dBm
@@ -202,12 +202,12 @@ follow, the VCM_RF replica sits 12 mV higher, and the LO buffer is unchanged.
 
 | figure (kept design, CI run) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| SSB noise figure, estimate (dB) | 15.31 | 13.47 | 16.56 | 17.00 |
-| model IIP3 (dBm) | +7.72 | +7.46 | +5.91 | +8.53 |
-| model CG (dB) | 8.53 | 9.84 | 8.14 | 6.73 |
-| rf_gain CG (dB) | 8.43 | 8.96 | 7.84 | 6.68 |
-| trimmed code (a3/b3) | 4 (4.02) | 4 (3.80) | 5 (5.29) | 4 (3.88) |
-| power, CODE = 7 (mW) | 24.51 | | | |
+| SSB noise figure, estimate (dB) | **15.29** | 13.45 | **16.54** | **16.98** |
+| model IIP3 (dBm) | +8.03 | +8.02 | +5.93 | +8.77 |
+| model CG (dB) | 8.61 | 9.92 | 8.20 | 6.82 |
+| rf_gain CG (dB) | 8.50 | 9.80 | 7.92 | 6.76 |
+| trimmed code (a3/b3) | 4 (4.02) | 4 (3.80) | 5 (5.32) | 4 (3.87) |
+| power, CODE = 7 (mW) | 24.86 |  |  |  |
 
 The NF falls 1.8 to 2.0 dB from the 22-finger design and meets 14 dB at ss_cold alone, so the
 stretch row stays open at the other corners, with these figures, in signoff/pending. The power

@@ -231,26 +231,26 @@ the LO at IF and the offset are read from rf_gain's own one-tone transient (−2
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.43 | 8.96 | 7.84 | 6.68 | rf_gain |
-| trimmed code (a3/b3) | 0…7 | 4 (4.02) | 4 (3.80) | 5 (5.29) | 4 (3.88) | rf_gain |
-| CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.53 | −1.35 | −0.89 | −0.52 | rf_gain |
-| S11 at 2.44 GHz, 100 Ω differential (dB) | ≤ −10 | −14.2 | −13.2 | −12.9 | −14.5 | rf_gain |
-| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.9 | −82.4 | −91.3 | −91.4 | rf_gain |
-| LO at IFP − IFN, 2.4 GHz (dBV) | — | −78.5 | −79.6 | −80.5 | −77.7 | rf_gain |
-| LO at IFP − IFN, 4.8 GHz (dBV) | — | −105.3 | −87.1 | −100.2 | −114.2 | rf_gain |
-| DC offset at IFP − IFN, no mismatch (mV) | — | 0.017 | −0.826 | −0.192 | −0.017 | rf_gain |
-| input P1dB, available power (dBm) | ≥ −10 | −5.41 |  | −6.06 |  | p1db |
-| two-tone IIP3, trimmed code (dBm) | — | +8.02 |  |  |  | two_tone |
-| two-tone IIP3, auxiliary pair off (dBm) | — | +2.21 |  |  |  | two_tone |
-| IIP3 gain of the trim (dB) | ≥ 3 | 5.82 |  |  |  | two_tone |
-| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.3 |  |  |  | two_tone |
-| power, CODE = 7, LO running (mW) | ≤ 30 | 24.51 |  |  |  | power |
-| power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.001 | 0.020 | 0.32 | power_down |
-| IF pole (MHz) | ≥ 200 | 288 | 268 | 246 | 301 | if_band |
+| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.50 | 9.80 | 7.92 | 6.76 | rf_gain |
+| trimmed code (a3/b3) | 0…7 | 4 (4.02) | 4 (3.80) | 5 (5.32) | 4 (3.87) | rf_gain |
+| CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.55 | −0.59 | −0.88 | −0.53 | rf_gain |
+| S11 at 2.44 GHz, 100 Ω differential (dB) | ≤ −10 | −14.2 | −13.3 | −12.9 | −14.5 | rf_gain |
+| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.7 | −87.2 | −91.4 | −91.4 | rf_gain |
+| LO at IFP − IFN, 2.4 GHz (dBV) | — | −78.4 | −78.2 | −79.8 | −77.7 | rf_gain |
+| LO at IFP − IFN, 4.8 GHz (dBV) | — | −106.7 | −97.3 | −105.8 | −113.6 | rf_gain |
+| DC offset at IFP − IFN, no mismatch (mV) | — | −0.001 | −0.019 | −0.009 | −0.016 | rf_gain |
+| input P1dB, available power (dBm) | ≥ −10 | −5.49 |  | −6.14 |  | p1db |
+| two-tone IIP3, trimmed code (dBm) | — | +7.84 |  |  |  | two_tone |
+| two-tone IIP3, auxiliary pair off (dBm) | — | +2.17 |  |  |  | two_tone |
+| IIP3 gain of the trim (dB) | ≥ 3 | 5.68 |  |  |  | two_tone |
+| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.7 |  |  |  | two_tone |
+| power, CODE = 7, LO running (mW) | ≤ 30 | 24.86 |  |  |  | power |
+| power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.001 | 0.020 | 0.30 | power_down |
+| IF pole (MHz) | ≥ 200 | 281 | 262 | 238 | 295 | if_band |
 | LO swing ratio after start-up | ≥ 0.9 | 1.11 | 1.15 | 1.11 | 1.08 | startup |
-| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 3.4 | 4.7 | 4.0 | 3.3 | startup |
-| LO phases' crossing (× VDD) | — | 0.74 | 0.68 | 0.78 | 0.81 | startup |
-| main tail, least Vds − Vdsat through the LO crossings (mV) | — | 50.2 | 74.5 | 49.3 | 25.0 | startup |
+| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 3.4 | 4.7 | 4.2 | 3.3 | startup |
+| LO phases' crossing (× VDD) | — | 0.74 | 0.68 | 0.79 | 0.81 | startup |
+| main tail, least Vds − Vdsat through the LO crossings (mV) | — | 50.6 | 75.0 | 49.7 | 25.6 | startup |
 | LO input loop phase margin (deg) | ≥ 60 | 89 | 71 | 82 | 95 | lo_loop |
 
 The spread of CG less the prediction is 0.83 dB.
@@ -311,14 +311,14 @@ Run: the same CI run (model bench; the core is its C-only extraction in every bl
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +7.72 | +7.46 | +5.91 | +8.53 |
-| conversion gain (dB) | — | 8.53 | 9.84 | 8.14 | 6.73 |
-| SSB noise figure, estimate (dB) | stretch ≤ 14 | **15.31** | 13.47 | **16.56** | **17.00** |
-| back end alone, referred to the input (dBm) | ≥ 13 (project row) | +13.16 | **+10.42** | **+8.05** | +13.37 |
+| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +8.03 | +8.02 | +5.93 | +8.77 |
+| conversion gain (dB) | — | 8.61 | 9.92 | 8.20 | 6.82 |
+| SSB noise figure, estimate (dB) | stretch ≤ 14 | **15.29** | 13.45 | **16.54** | **16.98** |
+| back end alone, referred to the input (dBm) | ≥ 13 (project row) | **+12.95** | **+10.28** | **+7.88** | +13.25 |
 | model's IIP3-optimal code / trimmed code | within 1 step | 4 / 4 | 4 / 4 | 6 / 5 | 4 / 4 |
 | composite-null rule's code (printed, not used) | — | 4 | 4 | 5 | 4 |
-| IM3 slope over the fundamental's | 3 expected | 3.17 | 3.32 | 3.20 | 3.09 |
-| LO edge, mean 0 to 100 % (ps) | — | 69 | 82 | 88 | 63 |
+| IM3 slope over the fundamental's | 3 expected | 3.19 | 3.31 | 3.21 | 3.10 |
+| LO edge, mean 0 to 100 % (ps) | — | 69 | 83 | 88 | 63 |
 
 Under mismatch (8 fixed-seed samples at tt, same run) the model's IIP3 is +7.26 dBm at least and
 +7.52 dBm on average and its NF 15.29 to 15.38 dB, and the trim and the model pick code 4 in
@@ -328,6 +328,42 @@ against +8.02 dBm, goal model_iip3_error_db, at most 2 dB).
 The back end misses its +13 dBm budget at ss_cold and ss_hot. At ss_hot the quad has little
 headroom under the loads. The trimmed mixer still holds +5.91 dBm there, and
 doc/records/back_end_ss_hot.md records what was tried.
+
+### Gain modes
+
+Run: `make modes` of 2026-12-26 (doc/records/modes.md), extracted core, each mode trimmed by its
+own sweeps. CG is rf_gain's, IIP3, NF and the back end are the model's, and power is at CODE = 7.
+
+| mode | corner | code | CG (dB) | IIP3, model (dBm) | NF, estimate (dB) | back end (dBm) | IF pole (MHz) | power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| nominal | tt | 4 | 8.50 | +8.03 | 15.29 | +12.95 | 281 | 24.86 |
+| nominal | ss_cold | 4 | 9.80 | +8.02 | 13.45 | +10.28 | 262 |  |
+| nominal | ss_hot | 5 | 7.92 | +5.93 | 16.54 | +7.88 | 238 |  |
+| nominal | ff_hot | 4 | 6.76 | +8.77 | 16.98 | +13.25 | 295 |  |
+| low power | tt | 3 | 8.63 | +5.23 | 17.12 | +9.89 | 267 | 18.54 |
+| low power | ss_cold | 3 | 10.00 | +4.49 | 15.35 | +8.02 | 256 |  |
+| low power | ss_hot | 3 | 8.79 | +2.47 | 17.87 | +5.08 | 231 |  |
+| low power | ff_hot | 3 | 7.01 | +6.34 | 18.58 | +12.08 | 276 |  |
+| low gain | tt | 3 | 3.49 | +5.94 | 17.49 | +13.10 | 287 | 18.56 |
+| low gain | ss_cold | 2 | 5.41 | +3.63 | 14.76 | +11.65 | 272 |  |
+| low gain | ss_hot | 3 | 3.78 | +5.50 | 18.17 | +12.10 | 244 |  |
+| low gain | ff_hot | 3 | 1.94 | +6.44 | 19.35 | +13.39 | 298 |  |
+
+The low-power mode saves a quarter of the power at the nominal mode's gain, at 1.3 to 1.8 dB more
+noise and 2.4 to 3.5 dB less intercept: with R_A alone the back end's drop is the nominal mode's
+while its current halves, so the back end's own intercept falls (+5.08 dBm at ss_hot). There the
+model's optimal code lies two steps above the trimmed code 3. The low-gain mode gives 4.1 to 5.0 dB less
+gain for 1.6 to 2.4 dB more noise. Its back end gains about 4 dB at ss_hot, but the trimmed
+transconductor of half the pair with half the auxiliary current sets the intercept near the
+nominal mode's, so its rows on the intercept at ss_hot stay open (doc/records/gain_modes.md).
+Across the crossings every mode trims, except the low-power mode at ss, 1.71 V, 85 C with low
+passives, where the composite residue is 0.90 step.
+
+For comparison, the discretely adjustable Gilbert cell of "Gilbert cell mixers with a discretely
+and a continuously adjustable performance space" (section 2, simulated in 0.25 µm CMOS at
+2.5 GHz) spans a voltage gain of −2 to 15 dB, NF 9 to 16 dB and IIP3 −8 to +11 dBm for supply
+currents of 1 to 10 mA. Clovane's modes span 3.5 to 8.6 dB of CG, 15.3 to 17.5 dB NF and
++5.2 to +8.0 dBm model IIP3 at tt, each mode trimmed by the DC test.
 
 ### Noise
 
