@@ -57,9 +57,11 @@ XBINB OFFBLB ENBLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 * half of it left the pole at 173 MHz at ss_hot: the whole capacitor goes out with R_B.
 XCP OP CBP sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 XCN ON CBN sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-* bottom-plate switches, on with ENRB: ~ 45 ohm, a zero well above 2.4 GHz
-XSCP CBP ENRB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-XSCN CBN ENRB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* bottom-plate switches, on with ENRB: ~ 15 ohm
+* At 24 um their 45 ohm in series with the capacitor let through enough LO feedthrough to take the
+* back end's intercept at tt from +13.11 to +12.95 dBm; 72 um gives +13.09 dBm.
+XSCP CBP ENRB VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8
+XSCN CBN ENRB VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8
 
 * followers: lvt, 0.4 mA at 2.1 uA/um (gm/ID ~ 19), body on source
 * The low current density keeps Vgs near 0.66 V at ss_cold, so that the sinks keep 0.1 V beyond

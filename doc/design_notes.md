@@ -471,6 +471,12 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     output drove nothing, so it was never routed and the timing report found one unannotated
     driver (flow bench). Fix: no adder extraction in the flow's configuration
     (ADDER_MAP_FILE empty), since the decode holds no arithmetic.
+60. **The IF-pole capacitors' switches cost the back end its +13 dBm at tt.** With 24 µm
+    bottom-plate switches (about 45 Ω in series with each capacitor) the nominal mode's back end
+    read +12.95 dBm at tt (CI run of 1ac81fc), against +13.11 dBm with the capacitors wired
+    straight to ground (model bench, tt, a patched copy); an 800 µm R_B switch changed nothing
+    (+12.97 dBm). Fix: 72 µm switches, +13.09 dBm at tt, and the low-power mode's pole at ss_hot
+    at 226 MHz (if_band, from 231 MHz).
 
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
