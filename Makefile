@@ -22,11 +22,18 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 TT_BENCHES := rf_gain two_tone power model
 
 CORE_GDS  := $(BUILD)/gds/core.gds
+CORE_PEX  := $(BUILD)/pex/core.spice
 
-all: $(CTRL_SPICE) $(CORE_GDS)
+all: $(CTRL_SPICE) $(CORE_PEX)
 
 $(CORE_GDS): scripts/draw_core.py
 	$(PYTHON) scripts/draw_core.py
+
+# The core's C-only extraction as the benches simulate it: Magic's netlist (signoff extract), one
+# instance a finger, with its parallel fingers merged and its dummies dropped.
+$(CORE_PEX): $(CORE_GDS) scripts/merge_fingers.py signoff/core.toml design/core.spice
+	$(SIGNOFF) extract signoff/core.toml core
+	mkdir -p $(dir $@) && $(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/core.spice $@
 
 # The layout plot for the docs, drawn with KLayout's Python module, and the datasheet's plots from
 # the finished runs in PLOT_RUN and the transistor records in doc/records (not part of all).
@@ -48,7 +55,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy gdstk matplotlib pytest
 
 # The main job: the whole mixer on transistors at typical (extracted core), one bench at a time.
-tt: deps $(CTRL_SPICE) $(CORE_GDS)
+tt: deps $(CTRL_SPICE) $(CORE_PEX)
 	@for b in $(TT_BENCHES); do $(SIGNOFF) sim signoff/clovane.toml $$b --corner tt --samples 0 || exit 1; done
 
 pytest: deps
@@ -61,7 +68,7 @@ pytest: deps
 # cores.
 SIGNOFF_JOBS ?= 6
 SHARED_SLOTS ?= 2
-signoff: $(CTRL_SPICE) $(CORE_GDS)
+signoff: $(CTRL_SPICE) $(CORE_PEX)
 	@rm -rf $(BUILD)/slots
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; CLOVANE_SHARED_SLOTS=$(abspath $(BUILD))/slots:$(SHARED_SLOTS) FLOW_CORES=1 $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$c || exit 1; done
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
@@ -75,7 +82,7 @@ test: pytest signoff
 CROSSINGS := crossings/crossings.toml
 CROSSINGS_JOBS ?= 2
 CROSSINGS_RUN := $(SIGNOFF) run $(CROSSINGS) --only spec -j $(CROSSINGS_JOBS)
-crossings: deps $(CTRL_SPICE) $(CORE_GDS)
+crossings: deps $(CTRL_SPICE) $(CORE_PEX)
 	@$(CROSSINGS_RUN); status=$$?; \
 	$(PYTHON) scripts/crossings_table.py $(CROSSINGS) build/signoff/crossings doc/crossings.rst \
 	  --command "$(CROSSINGS_RUN)" || status=1; exit $$status
@@ -85,7 +92,7 @@ crossings: deps $(CTRL_SPICE) $(CORE_GDS)
 # refusals go into doc/records/modes.md too, then fail the target.
 .PHONY: modes
 MODES_JOBS ?= 8
-modes: deps $(CTRL_SPICE) $(CORE_GDS)
+modes: deps $(CTRL_SPICE) $(CORE_PEX)
 	$(PYTHON) scripts/modes.py --jobs $(MODES_JOBS) --command "make modes"$(if $(CORNER), --corner $(CORNER))
 
 # The control logic through the stock flow, timed at the slow and fast corners (build/flow).
@@ -103,7 +110,7 @@ CORNER ?=
 CODES ?=
 RECORDS_ARGS = $(if $(CORNER),--corner $(CORNER)) $(if $(strip $(CODES)),--codes "$(CODES)")
 RECORDS_MAKE = make $@$(if $(CORNER), CORNER=$(CORNER))$(if $(strip $(CODES)), CODES='$(strip $(CODES))')
-code_sweep slope two_tone_corners: deps $(CTRL_SPICE) $(CORE_GDS)
+code_sweep slope two_tone_corners: deps $(CTRL_SPICE) $(CORE_PEX)
 	$(PYTHON) scripts/records.py $@ --out $(RECORDS_OUT) --command "$(RECORDS_MAKE)" $(RECORDS_ARGS) $(RECORDS_FLAGS)
 
 # The model bench at the locked corners and at the crossings, one corner a run, TRIM_RULE_JOBS runs at
@@ -113,7 +120,7 @@ code_sweep slope two_tone_corners: deps $(CTRL_SPICE) $(CORE_GDS)
 TRIM_RULE_JOBS ?= 2
 TRIM_RULE_CONFIGS := signoff/clovane.toml:tt,ss_cold,ss_hot,ff_hot \
   $(CROSSINGS):$(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('$(CROSSINGS)', 'rb'))['corner']))")
-trim_rule: deps $(CTRL_SPICE) $(CORE_GDS)
+trim_rule: deps $(CTRL_SPICE) $(CORE_PEX)
 	@mkdir -p $(RECORDS_OUT)/trim_rule; for entry in $(TRIM_RULE_CONFIGS); do config=$${entry%%:*}; \
 	  for corner in $$(echo $${entry#*:} | tr , ' '); do echo "$$config $$corner"; done; done | \
 	  CLOVANE_NGSPICE=$${CLOVANE_NGSPICE:-1} xargs -P $(TRIM_RULE_JOBS) -n 2 sh -c \
@@ -125,11 +132,11 @@ trim_rule: deps $(CTRL_SPICE) $(CORE_GDS)
 
 # IIP2 over fixed-seed mismatch samples, 8 at tt and 4 at ss_hot, into doc/records/iip2.md.
 .PHONY: iip2
-iip2: deps $(CTRL_SPICE) $(CORE_GDS)
+iip2: deps $(CTRL_SPICE) $(CORE_PEX)
 	$(PYTHON) scripts/records.py iip2 --out $(RECORDS_OUT) --command "make iip2" $(RECORDS_FLAGS)
 
 sizing:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) sizing/gmid_sweep.py --ngspice $(NGSPICE) --out sizing/tables
 
 clean:
-	rm -f $(CTRL_V) $(CTRL_SPICE) $(CTRL_LOG) $(CORE_GDS)
+	rm -f $(CTRL_V) $(CTRL_SPICE) $(CTRL_LOG) $(CORE_GDS) $(CORE_PEX)

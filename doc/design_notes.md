@@ -477,6 +477,15 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     straight to ground (model bench, tt, a patched copy); an 800 µm R_B switch changed nothing
     (+12.97 dBm). Fix: 72 µm switches, +13.09 dBm at tt, and the low-power mode's pole at ss_hot
     at 226 MHz (if_band, from 231 MHz).
+61. **CI ran 1285 s once the gain modes had their rows.** Magic's extraction of the core holds
+    one instance a finger, 268 in all with 50 dummies, and every bench simulated them one by one:
+    rf_gain's one-tone deck at tt (the CI run of 1ac81fc) took 55.6 s against 23.9 s with its
+    parallel fingers merged (ngspice, one thread), and its waveforms differed by at most 0.6 uV.
+    Fix: make writes Magic's netlist (`signoff extract`) and scripts/merge_fingers.py merges
+    fingers with the same nets and size into one instance with m = mult = N (mean junction areas;
+    mult keeps the kit's mismatch sigma as for N fingers) and drops the dummies; core.toml and
+    clovane.toml sign off on it (`extracted`), and core.toml's pex check matches it against the
+    schematic with Magic's 154.7 fF of wiring.
 
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
