@@ -32,7 +32,7 @@ $(CORE_GDS): scripts/draw_core.py
 # The core's C-only extraction as the benches simulate it: Magic's netlist (signoff extract), one
 # instance a finger, with its parallel fingers merged and its dummies dropped.
 $(CORE_PEX): $(CORE_GDS) scripts/merge_fingers.py signoff/core.toml design/core.spice
-	$(SIGNOFF) extract signoff/core.toml core
+	$(SIGNOFF) extract signoff/core.toml core -D core_pex=
 	mkdir -p $(dir $@) && $(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/core.spice $@
 
 # The layout plot for the docs, drawn with KLayout's Python module, and the datasheet's plots from
