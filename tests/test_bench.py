@@ -163,13 +163,29 @@ def test_shared_slots_bound_the_runs(tmp_path, monkeypatch):
         assert done.wait(10 * bench.SLOT_POLL)
         worker.join()
         assert got == ["slot0"]
-    # another process's hold on the shared slot counts too
+    # another process's hold on the shared slot counts too: with the own slot taken, a run
+    # waits until that hold is released
     import fcntl
-    with open(tmp_path / "slots" / "slot0", "a") as held:
+    assert bench.shared_slots() == (tmp_path / "slots", 1)
+    with bench.ngspice_slot(own) as first:
+        assert first == "own"
+        held = open(tmp_path / "slots" / "slot0", "a")
         fcntl.flock(held, fcntl.LOCK_EX)
-        with bench.ngspice_slot(own):
-            assert not own.acquire(blocking=False)
-            assert bench.shared_slots() == (tmp_path / "slots", 1)
+        got, done = [], threading.Event()
+
+        def waiting():
+            with bench.ngspice_slot(own) as name:
+                got.append(name)
+            done.set()
+
+        worker = threading.Thread(target=waiting)
+        worker.start()
+        assert not done.wait(3 * bench.SLOT_POLL)
+        fcntl.flock(held, fcntl.LOCK_UN)
+        held.close()
+        assert done.wait(10 * bench.SLOT_POLL)
+        worker.join()
+        assert got == ["slot0"]
 
 
 def test_shared_slots_unset_or_garbled(monkeypatch):
