@@ -16,8 +16,10 @@ xctrl RSTN PD TM TSEL1 TSEL0 CODE2 CODE1 CODE0 MODE1 MODE0 en_bias en_main_a en_
 xbias IREF vbn vbp vba vcm_rf en_bias aux_half VDD VSS bias
 xterm RFP RFN vcm_rf VSS rf_term
 xcore RFP RFN xp xn sma smb sa0 sa1 sa2 lp ln op on VSS core
-xtails sma smb sa0 sa1 sa2 vbn vba en_main_a en_main_b en_aux0 en_aux1 en_aux2 VDD VSS tails
+xtails sma smb sa0 sa1 sa2 xp xn vbn vba en_main_a en_main_b en_aux0 en_aux1 en_aux2 en_rb
++ aux_half VDD VSS tails
 xlo LOP LON lp ln lo_run lo_hold_p VDD VSS lo_buffer
-xload op on IFP IFN vbn vbp en_load en_bleed_a en_bleed_b en_rb en_keep VDD VSS if_load
+xload op on IFP IFN vbn vbp en_load en_bleed_a en_bleed_b en_rb en_keep aux_half VDD VSS
++ if_load
 xtb IFP IFN ATBP ATBN tg tgb VDD VSS test_bus
 .ends clovane

@@ -1,5 +1,5 @@
 * Clovane IF load and buffer
-.subckt if_load OP ON IFP IFN VBN VBP EN ENBLA ENBLB ENRB ENKEEP VDD VSS
+.subckt if_load OP ON IFP IFN VBN VBP EN ENBLA ENBLB ENRB ENKEEP AUXHALF VDD VSS
 
 * loads: R_L ~ 213 ohm at tt, the first cut's over 1.64 with the pair's current times 1.64, so
 * that the load's drop stays and the back end keeps its intercept
@@ -21,6 +21,24 @@ XSBN RBN RBG VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=100 ad=58 as=59.16 
 * RBG = not ENRB, 4 um PMOS against ~ 1 pF of switch gate
 XRIP RBG ENRB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRIN RBG ENRB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* R_C: three R_L units in series (~ 640 ohm) a side, in parallel with R_L in the low-gain mode alone
+* The quad sinks add 0.5 mA to the load's drop there; R_C gives the quad its headroom back.
+XRLC1P RCP MIDC1P VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+XRLC2P MIDC1P MIDC2P VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+XRLC3P MIDC2P OP VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+XRLC1N RCN MIDC1N VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+XRLC2N MIDC1N MIDC2N VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+XRLC3N MIDC2N ON VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+* R_C switches at the VDD end: ~ 20 ohm at ss_hot
+XSCRP RCP RCG VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=50 ad=29 as=30.16 pd=214.5 ps=223.1
+XSCRN RCN RCG VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=50 ad=29 as=30.16 pd=214.5 ps=223.1
+* RCG = not (ENRB and AUXHALF): low in the low-gain mode, in every test sweep too, so that the
+* trim sees the main and auxiliary sweeps through the same load
+XRCP1 RCG ENRB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRCP2 RCG AUXHALF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRCN1 RCG ENRB RCS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRCN2 RCS AUXHALF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bleeds: two halves of 65 PMOS mirror units, 1.08 mA a side together (33% of the main pair's current)
 * Keep their |Vdsat| (0.13 V at ff_hot) well under the Vsd that the main sweep's high side leaves

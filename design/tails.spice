@@ -1,5 +1,5 @@
 * Clovane tails
-.subckt tails SMA SMB SA0 SA1 SA2 VBN VBA ENA ENB EN0 EN1 EN2 VDD VSS
+.subckt tails SMA SMB SA0 SA1 SA2 XP XN VBN VBA ENA ENB EN0 EN1 EN2 ENRB AUXHALF VDD VSS
 
 * main tail, two halves of 131 units of 4 um / 0.5 um, 25 uA a unit (3.275 mA each, 6.55 mA both)
 * The main pair runs 6% denser than the first cut's, which lowers a3/b3 by about 6%: at 6.18 mA the
@@ -48,6 +48,30 @@ XPS2 VBA EN2 TG2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XCL2 TG2 OFF2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP2 OFF2 EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN2 OFF2 EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* quad sinks: 20 main-tail units (0.5 mA) from each X node, on in the low-gain mode alone
+* With half A alone the quad carries half its nominal current, and its switching product against the
+* X current rises as the current falls. The sinks put 0.5 mA more through the quad without raising
+* the transconductor's gain; R_C in if_load keeps the load nodes where they were.
+* They stay on in every test sweep of the mode: with the auxiliary pair swept alone, R_C would
+* otherwise leave the keepers too little drop (0.083 V below VDD at tt).
+XSXP SXP TGX VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XSXN SXN TGX VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+* series switches to X, ~ 120 ohm (60 mV at 0.5 mA)
+* Keep them small: wired straight to X, the sinks' drains cost the nominal mode's back end 0.14 dB
+* of intercept at ss_hot through X's capacitance.
+XSWP XP SXE SXP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=13.74
+XSWN XN SXE SXN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=13.74
+* SXE = ENRB and AUXHALF (the low-gain mode): NAND and inverter
+XSXA1 SXEB ENRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSXA2 SXEB AUXHALF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSXB1 SXEB ENRB SXS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSXB2 SXS AUXHALF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSXIP SXE SXEB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSXIN SXE SXEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* sink gate: pass VBN with SXE, clamp to VSS otherwise
+XPSX VBN SXE TGX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLX TGX SXEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated source routes, core to tails
 CWSA SMA VSS 5f

@@ -223,10 +223,12 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
        alone between +6.5 and +9.05 dBm, so a perfect back end gains at most 1.5 dB
      - Medium
      - The goal stands at ss_hot (model IIP3 at least the nominal mode's + 2 dB), the mode's back
-       end at least +13 dBm at tt and ss_hot, tt a datasheet figure. Both are missed at ss_hot
-       and stay in signoff/pending: the back end gains about 4 dB there, but the trimmed
-       transconductor in half the pair with half the auxiliary current peaks about 1 dB above
-       the nominal mode's trimmed figure (doc/records/gain_modes.md, two attempts)
+       end at least +13 dBm at tt and ss_hot, tt a datasheet figure. Both were missed at ss_hot
+       at first. Quad sinks of 0.5 mA a side and R_C in the mode (design notes, item 62) bring the
+       back end to +16.09 and +14.22 dBm at tt and ss_hot. The goal stays in signoff/pending at
+       −0.03 dB: the half modes' trimmed transconductor peaks near +8.0 dBm at ss_hot even with no
+       back-end product, limited by the auxiliary units' source nodes at 2 f_RF
+       (doc/records/gain_modes.md, three attempts)
      - Model bench in the low-gain mode at tt and ss_hot in CI (rows ``iip3_model_low_gain``,
        ``back_end_iip3_low_gain``, goal ``low_gain_iip3_gain_db``)
    * - D4

@@ -26,10 +26,10 @@ Supply 1.71–1.89 V, −40 to 85 °C; LO 2.400 GHz; IF 20–60 MHz; bias from a
 | file | block |
 |---|---|
 | design/core.spice | main pair in halves A and B, 14 auxiliary devices and the quad: the drawn core |
-| design/tails.spice | main tail halves (3.275 mA each) and auxiliary tails 1:2:4, each with its gate switch |
+| design/tails.spice | main tail halves (3.275 mA each) and auxiliary tails 1:2:4, each with its gate switch; the low-gain mode's quad sinks |
 | design/rf_term.spice | 100 Ω differential termination to the centre tap VCM_RF |
 | design/lo_buffer.spice | LO buffer: coupling, self-biased input stages, overlap, hold gating, taper |
-| design/if_load.spice | res_high_po loads R_A and R_B with R_B's switch, PMOS bleeds in halves, keepers, switched IF-pole capacitors, source followers |
+| design/if_load.spice | res_high_po loads R_A and R_B with R_B's switch, the low-gain mode's R_C, PMOS bleeds in halves, keepers, switched IF-pole capacitors, source followers |
 | design/bias.spice | reference diode, bias lines, the auxiliary tails' line VBA, power-down clamps, VCM_RF replica |
 | design/test_bus.spice | test-bus transmission gates |
 | rtl/clovane_ctrl.sv | mode decode (synthesised by `make` to sky130_fd_sc_hd cells as SPICE) |
@@ -146,10 +146,12 @@ model bench):
 Power at tt with CODE = 7 is 24.86 mW in the nominal mode and 18.54 mW in the
 low-power mode (goal `low_power_ratio`, at most 0.8). At ss_hot the low-power mode reads
 8.79 dB CG and +2.47 dBm model IIP3, the low-gain mode 3.78 dB and
-+5.50 dBm, with IF poles of 231 and 244 MHz. The low-gain mode's back end reaches
-+12.10 dBm at ss_hot against the nominal mode's +7.88 dBm, but its trimmed transconductor
-holds the intercept near the nominal mode's, so its goal of 2 dB above the nominal mode there and
-its +13 dBm back-end row at ss_hot stay open in signoff/pending (doc/records/gain_modes.md). A
++5.50 dBm, with IF poles of 231 and 244 MHz. Since that run the low-gain mode draws 0.5 mA a side
+more through the quad with a third load resistor R_C in parallel, and the model bench reads its back
+end at +16.09 and +14.22 dBm at tt and ss_hot, its IIP3 at +6.33 and +5.96 dBm, and rf_gain its CG
+at 1.07 and 1.28 dB (runs of 2026-12-26, extracted core). Its trimmed transconductor still holds
+the intercept near the nominal mode's, so its goal of 2 dB above the nominal mode at ss_hot stays
+open (doc/records/gain_modes.md). A
 mode change with the LO and RF running (00, 01, 10, 00, MODE and CODE stepped together) leaves
 the IF tone within 0.007 dB at ss_cold and 0.005 dB at ff_hot of its level a period later,
 100 ns after each step (row `mode_change_settling`, at most 0.5 dB). `make modes` records every

@@ -131,14 +131,17 @@ PMOS switch at its VDD end. The IF-pole capacitors switch out with R_B, so that 
 when R_L doubles. The bleeds are split in halves that follow the main halves, so they carry the
 same share of the tail current in the nominal and low-power modes. In the low-gain mode R_L
 carries half the current, so the bleeds stay off, and the load's drop is about three quarters of
-the nominal mode's, which gives the quad more headroom. The auxiliary tails take their gate from
-a bias line of their own, whose reference halves when only half A runs.
+the nominal mode's, which gives the quad more headroom. There the quad would carry half its
+nominal current, so two sinks of 0.5 mA a side draw from X through their own switches, and a third
+load resistor R_C (about 640 Ω a side) in parallel with R_L keeps the load nodes where they were.
+The auxiliary tails take their gate from a bias line of their own, whose reference halves when
+only half A runs.
 
 | mode | MODE1 | MODE0 | main halves | auxiliary current | load | bleeds |
 |---|---|---|---|---|---|---|
 | nominal | 0 | 0 | A and B | full | R_A ∥ R_B = R_L | A and B |
 | low power | 0 | 1 | A | half | R_A = 2·R_L | A |
-| low gain, high linearity | 1 | 0 | A | half | R_A ∥ R_B = R_L | off |
+| low gain, high linearity | 1 | 0 | A, and 0.5 mA a side more in the quad | half | R_L ∥ R_C | off |
 | nominal (spare code) | 1 | 1 | A and B | full | R_L | A and B |
 
 Test mode runs in the selected mode, so the test program trims each mode on its own sweeps. Store
@@ -355,7 +358,14 @@ while its current halves, so the back end's own intercept falls (+5.08 dBm at ss
 model's optimal code lies two steps above the trimmed code 3. The low-gain mode gives 4.1 to 5.0 dB less
 gain for 1.6 to 2.4 dB more noise. Its back end gains about 4 dB at ss_hot, but the trimmed
 transconductor of half the pair with half the auxiliary current sets the intercept near the
-nominal mode's, so its rows on the intercept at ss_hot stay open (doc/records/gain_modes.md).
+nominal mode's (doc/records/gain_modes.md).
+
+The table's low-gain rows precede the mode's quad sinks and R_C. With them the model bench reads a
+back end of +16.09 and +14.22 dBm at tt and ss_hot, a model IIP3 of +6.33 and +5.96 dBm at the
+trimmed code 3, and an estimated NF of 19.08 and 19.71 dB, and rf_gain reads 1.07 and 1.28 dB of CG
+(`signoff sim signoff/clovane.toml model rf_gain --samples 0` at each corner, extracted core,
+2026-12-26). The back end's row is met, and the goal of 2 dB over the nominal mode's IIP3 at
+ss_hot stays open at −0.03 dB. The other corners and the crossings were not rerun.
 Across the crossings every mode trims, except the low-power mode at ss, 1.71 V, 85 C with low
 passives, where the composite residue is 0.90 step.
 

@@ -486,6 +486,23 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     mult keeps the kit's mismatch sigma as for N fingers) and drops the dummies; core.toml and
     clovane.toml sign off on it (`extracted`), and core.toml's pex check matches it against the
     schematic with Magic's 154.7 fF of wiring.
+62. **The low-gain mode's back end read +12.18 dBm at ss_hot.** With half A alone the quad
+    carries half the nominal current, and its switching product against the X current rose with
+    it. In the block two-tone 2.2 mA a side instead of 1.63 mA changed nothing, because the load
+    nodes fell 0.14 V, and 640 Ω more in parallel with R_L alone gained 0.7 dB of product. Both
+    together gained 4.1 dB. Fix: in the low-gain mode two sinks of 0.5 mA a side draw from X
+    through 8 µm switches, and R_C (about 640 Ω a side) sits in parallel with R_L, both on with EN_RB
+    and AUX_HALF. The back end reads +16.09 and +14.22 dBm at tt and ss_hot, at 2.4 dB less CG
+    (model bench, extracted core; doc/records/gain_modes.md, attempt 3). Wired straight to X, the
+    sinks' 80 µm drains took 0.14 dB from the nominal mode's back end at ss_hot, and the series
+    switches avoid that.
+63. **R_C on with the main tail alone moved the low-gain trim.** In a first version R_C and the
+    sinks followed the main tail, so the main sweep saw R_L ∥ R_C and the auxiliary sweep R_L alone.
+    a3/b3 read 2.26 instead of 3.0 at ss_hot, the trim picked code 2, and the model's IIP3 fell
+    to +4.28 dBm. With R_C on in every sweep of the mode and the sinks off in the auxiliary sweep,
+    the keepers' drop on the lower load left the load nodes 0.083 V below VDD at tt. Fix: both
+    follow the mode alone, so the sinks also pull the load down while the auxiliary pair is swept
+    alone (0.163 V at tt, rf_gain in mode 10).
 
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
