@@ -365,7 +365,8 @@ back end of +16.09 and +14.22 dBm at tt and ss_hot, a model IIP3 of +6.33 and +5
 trimmed code 3, and an estimated NF of 19.08 and 19.71 dB, and rf_gain reads 1.07 and 1.28 dB of CG
 (`signoff sim signoff/clovane.toml model rf_gain --samples 0` at each corner, extracted core,
 2026-12-26). The back end's row is met, and the goal of 2 dB over the nominal mode's IIP3 at
-ss_hot stays open at −0.03 dB. The other corners and the crossings were not rerun.
+ss_hot stays open at −0.03 dB. At ss_cold and ff_hot the back end reads +14.60 and +16.20 dBm
+and the model IIP3 +3.95 and +6.77 dBm in the same way. The crossings were not rerun.
 Across the crossings every mode trims, except the low-power mode at ss, 1.71 V, 85 C with low
 passives, where the composite residue is 0.90 step.
 

@@ -144,8 +144,10 @@ low-power figure moves the wrong way by more than 0.03 dB. The goal still misses
 reason above. The noise figure rises 1.5 dB in the mode, from the sinks and R_C. With the change
 the mode change (00, 01, 10, 00) settles to 0.004 and 0.010 dB at ss_cold and ff_hot (row
 `mode_change_settling`, at most 0.5 dB), and the low-gain mode's IF pole lies at 342 and 299 MHz at
-tt and ss_hot (if_band), since R_C lowers the load. The other corners and the crossings were not
-rerun.
+tt and ss_hot (if_band), since R_C lowers the load. At ss_cold and ff_hot the mode trims to codes 2
+and 3 as before, and the model bench reads a back end of +14.60 and +16.20 dBm (+11.65 and
++13.39 dBm in `make modes`) and a model IIP3 of +3.95 and +6.77 dBm (+3.63 and +6.44 dBm). The
+crossings were not rerun.
 
 ## Open
 
