@@ -118,7 +118,7 @@ quad carries 2.1 mA a side without any change to the transconductor. A third loa
 (three R_L units in series, about 640 Ω a side, design/if_load.spice) sits in parallel with R_L and
 keeps the load nodes where they were. Both follow EN_RB and AUX_HALF together, which only the
 low-gain mode asserts. They stay on in every test sweep of that mode, so the trim sees the main and
-auxiliary sweeps through the same load (design notes, item 62). The logic is unchanged. The mode
+auxiliary sweeps through the same load (design notes, items 62 and 63). The logic is unchanged. The mode
 draws 1 mA more, and R_C costs about 2.5 dB of gain.
 
 | figure | mode | tt before | tt after | ss_hot before | ss_hot after |
