@@ -30,9 +30,11 @@ XRLC3P MIDC2P OP VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
 XRLC1N RCN MIDC1N VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
 XRLC2N MIDC1N MIDC2N VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
 XRLC3N MIDC2N ON VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
-* R_C switches at the VDD end: ~ 20 ohm at ss_hot
-XSCRP RCP RCG VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=50 ad=29 as=30.16 pd=214.5 ps=223.1
-XSCRN RCN RCG VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=50 ad=29 as=30.16 pd=214.5 ps=223.1
+* R_C switches at the VDD end: ~ 80 ohm at ss_hot
+* At 200 um their drains, seen through R_C, took the low-power mode's IF pole at ss_hot from 225
+* to 211 MHz.
+XSCRP RCP RCG VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=7.54 pd=51.48 ps=55.1
+XSCRN RCN RCG VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=7.54 pd=51.48 ps=55.1
 * RCG = not (ENRB and AUXHALF): low in the low-gain mode, in every test sweep too, so that the
 * trim sees the main and auxiliary sweeps through the same load
 XRCP1 RCG ENRB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -503,6 +503,12 @@ L = 0.15 um pfet_01v8 leaks about 40 nA/um against 0.15 nA/um at 0.18 um.
     the keepers' drop on the lower load left the load nodes 0.083 V below VDD at tt. Fix: both
     follow the mode alone, so the sinks also pull the load down while the auxiliary pair is swept
     alone (0.163 V at tt, rf_gain in mode 10).
+64. **R_C's switches lowered the IF pole in the other modes.** With 200 µm PMOS switches at R_C's
+    VDD end, their drain capacitance hung on OP and ON through R_C while it was off: the IF pole
+    at ss_hot read 211 MHz in the low-power mode and 234 MHz in the nominal mode (CI run of
+    20101bf), against 225 and 242 MHz with R_C left out (if_band). Fix: 48 µm switches, about
+    80 Ω against R_C's 640 Ω: 220 and 240 MHz, and the low-gain mode's back end at ss_hot
+    +14.19 dBm against +14.22 (model bench, extracted core).
 
 ## Known limits of the first cut
 - The kit's standard cells (the control logic, and the gating cells and inverters inside lo_buffer)
