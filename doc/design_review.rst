@@ -204,7 +204,8 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - The low-power mode's power is at most 0.8 of the nominal mode's (goal
        ``low_power_ratio``). Half the main tail and half the auxiliary current save about 6.3 mW
        of 24.9 mW at tt on the scaled design, a ratio of 0.75; the bleeds' half B saves nothing
-       more, since its current is part of half B's tail
+       more, since its current is part of half B's tail. The clean-clone CI run of 70d18f2 reads
+       18.54 of 24.86 mW (0.746)
      - Row ``power_low_power`` (power bench, MODE = 01, tt) and goal ``low_power_ratio`` in CI
    * - D2
      - The low-power mode halves the IF pole
@@ -213,7 +214,9 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - High
      - if_band is a row in every mode. Switching out half of each IF-pole capacitor was not
        enough (173 MHz at ss_hot in the low-power mode, since the capacitor is only about half of
-       OP's), so the whole capacitor switches out with R_B (design notes, item 57)
+       OP's), so the whole capacitor switches out with R_B (design notes, item 57), and R_C's
+       switches were kept small (item 64). The CI run of 70d18f2 reads 256 and 220 MHz at tt and
+       ss_hot in the low-power mode, 337 and 294 MHz in the low-gain mode
      - Rows ``if_pole_low_power`` and ``if_pole_low_gain`` (if_band at tt and ss_hot) in CI; the
        planted fault ``if_cap_switch`` (the capacitors wired straight to ground) is caught by
        ``if_pole_low_power``
@@ -225,8 +228,8 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - The goal stands at ss_hot (model IIP3 at least the nominal mode's + 2 dB), the mode's back
        end at least +13 dBm at tt and ss_hot, tt a datasheet figure. Both were missed at ss_hot
        at first. Quad sinks of 0.5 mA a side and R_C in the mode (design notes, item 62) bring the
-       back end to +16.09 and +14.22 dBm at tt and ss_hot. The goal stays in signoff/pending at
-       −0.03 dB: the half modes' trimmed transconductor peaks near +8.0 dBm at ss_hot even with no
+       back end to +16.09 and +14.19 dBm at tt and ss_hot (CI run of 70d18f2, with R_C's 48 µm
+       switches, item 64). The goal stays in signoff/pending at −0.02 dB: the half modes' trimmed transconductor peaks near +8.0 dBm at ss_hot even with no
        back-end product, limited by the auxiliary units' source nodes at 2 f_RF
        (doc/records/gain_modes.md, three attempts)
      - Model bench in the low-gain mode at tt and ss_hot in CI (rows ``iip3_model_low_gain``,

@@ -63,40 +63,41 @@ a3/b3 = 3.58, 3.17, 4.46 and 3.30 at tt, ss_cold, ss_hot and ff_hot (row `core_n
 ## Results
 
 The figures come from the whole `signoff run signoff/clovane.toml` of the clean-clone CI run of
-2026-12-25 (commit d8a2343), in which every bench that holds the core simulates its C-only
-extraction, and every other block is schematic (transistors with junction areas and estimated wire
-loads, the control logic as the kit's cell transistors). The model's figures follow in their own
-table. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, −40 C, R and C high), ss_hot (1.71 V, 85 C, R
-and C high), ff_hot (1.89 V, 85 C, R and C low).
+2026-12-26 (commit 70d18f2), in which every bench that holds the core simulates its C-only
+extraction (Magic's netlist with its parallel fingers merged), and every other block is schematic
+(transistors with junction areas and estimated wire loads, the control logic as the kit's cell
+transistors). The model's figures follow in their own table. Corners: tt (1.8 V, 27 C), ss_cold
+(1.71 V, −40 C, R and C high), ss_hot (1.71 V, 85 C, R and C high), ff_hot (1.89 V, 85 C, R and C
+low).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.50 | 9.80 | 7.92 | 6.76 | rf_gain |
+| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.50 | 9.82 | 7.93 | 6.75 | rf_gain |
 | trimmed code (a3/b3) | 0…7 | 4 (4.02) | 4 (3.80) | 5 (5.32) | 4 (3.87) | rf_gain |
-| CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.55 | −0.59 | −0.88 | −0.53 | rf_gain |
+| CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.55 | −0.57 | −0.87 | −0.53 | rf_gain |
 | S11 at 2.44 GHz, 100 Ω differential (dB) | ≤ −10 | −14.2 | −13.3 | −12.9 | −14.5 | rf_gain |
-| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.7 | −87.2 | −91.4 | −91.4 | rf_gain |
-| LO at IFP − IFN, 2.4 GHz (dBV) | — | −78.4 | −78.2 | −79.8 | −77.7 | rf_gain |
-| LO at IFP − IFN, 4.8 GHz (dBV) | — | −106.7 | −97.3 | −105.8 | −113.6 | rf_gain |
-| DC offset at IFP − IFN, no mismatch (mV) | — | −0.001 | −0.019 | −0.009 | −0.016 | rf_gain |
-| input P1dB, available power (dBm) | ≥ −10 | −5.49 |  | −6.14 |  | p1db |
-| two-tone IIP3, trimmed code (dBm) | — | +7.84 |  |  |  | two_tone |
-| two-tone IIP3, auxiliary pair off (dBm) | — | +2.17 |  |  |  | two_tone |
-| IIP3 gain of the trim (dB) | ≥ 3 | 5.68 |  |  |  | two_tone |
-| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.7 |  |  |  | two_tone |
+| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.7 | −87.1 | −91.5 | −91.4 | rf_gain |
+| LO at IFP − IFN, 2.4 GHz (dBV) | — | −78.7 | −78.7 | −80.5 | −78.0 | rf_gain |
+| LO at IFP − IFN, 4.8 GHz (dBV) | — | −107.6 | −98.2 | −107.9 | −114.4 | rf_gain |
+| DC offset at IFP − IFN, no mismatch (mV) | — | −0.002 | −0.007 | −0.010 | −0.017 | rf_gain |
+| input P1dB, available power (dBm) | ≥ −10 | −5.47 |  | −6.13 |  | p1db |
+| two-tone IIP3, trimmed code (dBm) | — | +7.95 |  |  |  | two_tone |
+| two-tone IIP3, auxiliary pair off (dBm) | — | +2.19 |  |  |  | two_tone |
+| IIP3 gain of the trim (dB) | ≥ 3 | 5.76 |  |  |  | two_tone |
+| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.2 |  |  |  | two_tone |
 | power, CODE = 7, LO running (mW) | ≤ 30 | 24.86 |  |  |  | power |
-| power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.001 | 0.020 | 0.30 | power_down |
-| IF pole (MHz) | ≥ 200 | 281 | 262 | 238 | 295 | if_band |
+| power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.001 | 0.021 | 0.342 | power_down |
+| IF pole (MHz) | ≥ 200 | 282 | 262 | 240 | 296 | if_band |
 | LO swing ratio after start-up | ≥ 0.9 | 1.11 | 1.15 | 1.11 | 1.08 | startup |
-| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 3.4 | 4.7 | 4.2 | 3.3 | startup |
-| LO phases' crossing (× VDD) | — | 0.74 | 0.68 | 0.79 | 0.81 | startup |
-| main tail, least Vds − Vdsat through the LO crossings (mV) | — | 50.6 | 75.0 | 49.7 | 25.6 | startup |
+| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 3.3 | 4.7 | 4.2 | 3.3 | startup |
+| LO phases' crossing (× VDD) | — | 0.74 | 0.68 | 0.78 | 0.81 | startup |
+| main tail, least Vds − Vdsat through the LO crossings (mV) | — | 50.7 | 75.2 | 49.8 | 25.6 | startup |
 | LO input loop phase margin (deg) | ≥ 60 | 89 | 71 | 82 | 95 | lo_loop |
 
-The spread of CG less the prediction is 0.83 dB, against 1 dB. The test sweeps' headroom comes
+The spread of CG less the prediction is 0.34 dB, against 1 dB. The test sweeps' headroom comes
 from the headroom bench on the schematic core at every corner: main pair at least 0.16 V, quad
-0.18 V, auxiliary units 0.13 V, follower sinks 0.26 V (all at ss_hot), the bleeds' own margin
-0.100 V (at ff_hot, row `bleed_margin`, at least 0.05 V), and the load nodes stay at least 0.13 V
+0.18 V, auxiliary units 0.13 V, follower sinks 0.25 V (all at ss_hot), the bleeds' own margin
+0.103 V (at ff_hot, row `bleed_margin`, at least 0.05 V), and the load nodes stay at least 0.14 V
 below VDD with the auxiliary pair swept alone. The start-up bench's least main-tail margin through
 the LO crossings is within 1 mV of the 22-finger design's at tt and ff_hot and 0.9 mV below it
 at ss_hot. VCM_RF's decoupling grew from 1.8 to 4.6 pF, which halves its ripple at 2·f_LO.
@@ -105,57 +106,55 @@ S11, the LO leakage, the LO at IF and the IF offset are read from rf_gain's own 
 transient. The leakage reading holds the transient's numerical floor, so it bounds the leakage
 from above. At ss_cold the offset reading still holds the output's slow settling. P1dB comes
 from one-tone runs at −9, −7, −5 and −3 dBm against the −25 dBm gain: at tt the gain falls
-0.29, 0.58, 1.11 and 1.98 dB there.
+0.30, 0.59, 1.13 and 2.00 dB there.
 
 Under mismatch (4 fixed-seed samples at tt, extracted core), the trim picked code 4 in every
-sample, with a3/b3 of 3.96, 3.96, 4.12 and 4.09, residues of 0.14, 0.12, 0.01 and 0.02 of a code step, and CG of 8.42, 8.48, 8.30 and 8.36 dB (row
-`cg_mismatch`, at least 3 dB). The IF offset of those samples is −2.94, −4.72, +3.93 and +2.37 mV.
+sample, with a3/b3 of 4.02, 4.13, 3.94 and 4.04, residues of 0.08, 0.01, 0.15 and 0.05 of a code
+step, and CG of 8.48, 8.36, 8.58 and 8.44 dB (row `cg_mismatch`, at least 3 dB). The IF offset of
+those samples is −4.05, +3.47, +4.07 and +2.66 mV. The core's merged netlist draws one mismatch
+sample for each group of parallel fingers, with the kit's sigma for that many fingers, so these
+samples differ from those of the per-finger netlist.
 
 Each block's shortest bench and the model bench were also run at the crossings of the
 specification's ranges (slow transistors with low passives, fast with high, fast and hot at low
-supply, sf and fs), outside CI, with `make crossings` on commit c233db1. Two rows missed there that
-the 22-finger design met: the load nodes' margin with the auxiliary pair swept alone at ss, 1.71 V,
-−40 C, low passives (0.0964 V against 0.1 V), and VCM_RF's distance from its DC value in the
-start-up bench at three sf crossings (11.2 to 15.5 mV against 10 mV). The keepers then went from 12
-to 14 units and VCM_RF's decoupling from 1.8 to 4.6 pF. Single runs at those crossings then read
-0.1055 V (headroom bench, ss, 1.71 V, −40 C, low passives) and 7.1, 5.2 and 5.6 mV (start-up
-bench at sf, 1.71 V, −40 C, 1.71 V, 85 C and 1.89 V, −40 C). The rest of `make crossings` was
-not rerun on this change. The model bench gives no figure at fs, 1.71 V, −40 C, and the back end's
-own row misses at eleven crossings. doc/crossings.rst has the figures of the c233db1 run, and
-signoff/pending lists the misses.
+supply, sf and fs), outside CI, with `make crossings` on commit bc03e50 (before the low-gain
+mode's quad sinks and R_C, which are off in the nominal mode). Every block row is met there. The
+load nodes stay 0.107 V below VDD with the auxiliary pair swept alone at ss, 1.71 V, −40 C, low
+passives, and VCM_RF lies 7.1, 5.2 and 5.6 mV from its DC value at the three sf crossings that
+missed 10 mV before the keepers and VCM_RF's decoupling grew. The model bench gives no figure at
+fs, 1.71 V, −40 C, and the back end's own row misses at eleven crossings. doc/crossings.rst has the
+figures, and signoff/pending lists the misses.
 
 ### Gain modes
 
 MODE[1:0] selects the nominal mode (00, the specification's), the low-power mode (01: half A of
 the main pair, half the auxiliary current, R_A alone) or the low-gain, high-linearity mode (10:
-half A on R_L, bleeds off). Each mode is trimmed by its own test-mode sweeps, so the tester
-stores a code for each. At tt, in the same CI run (extracted core; the model's figures from the
-model bench):
+half A on R_L ∥ R_C, bleeds off, and 0.5 mA a side more through the quad from sinks at X). Each
+mode is trimmed by its own test-mode sweeps, so the tester stores a code for each. At tt, in the
+same CI run (extracted core; the model's figures from the model bench):
 
 | figure (tt) | nominal (00) | low power (01) | low gain (10) |
 |---|---|---|---|
 | trimmed code | 4 | 3 | 3 |
-| a3/b3 | 4.02 | 2.91 | 2.78 |
-| conversion gain (dB) | 8.50 | 8.63 | 3.49 |
-| model IIP3, trimmed code (dBm) | +8.03 | +5.23 | +5.94 |
+| a3/b3 | 4.02 | 2.91 | 2.72 |
+| conversion gain (dB) | 8.50 | 8.62 | 1.23 |
+| model IIP3, trimmed code (dBm) | +8.08 | +5.26 | +6.34 |
 | model's IIP3-optimal code | 4 | 4 | 4 |
-| SSB noise figure, estimate (dB) | 15.29 | 17.12 | 17.49 |
-| back end alone (dBm) | +12.95 | +9.89 | +13.10 |
-| IF pole (MHz) | 281 | 267 | 287 |
+| SSB noise figure, estimate (dB) | 15.29 | 17.12 | 19.02 |
+| back end alone (dBm) | +13.10 | +9.97 | +16.09 |
+| IF pole (MHz) | 282 | 256 | 337 |
 
-Power at tt with CODE = 7 is 24.86 mW in the nominal mode and 18.54 mW in the
-low-power mode (goal `low_power_ratio`, at most 0.8). At ss_hot the low-power mode reads
-8.79 dB CG and +2.47 dBm model IIP3, the low-gain mode 3.78 dB and
-+5.50 dBm, with IF poles of 231 and 244 MHz. Since that run the low-gain mode draws 0.5 mA a side
-more through the quad with a third load resistor R_C in parallel, and the model bench reads its back
-end at +16.09 and +14.22 dBm at tt and ss_hot, its IIP3 at +6.33 and +5.96 dBm, and rf_gain its CG
-at 1.07 and 1.28 dB (runs of 2026-12-26, extracted core). Its trimmed transconductor still holds
-the intercept near the nominal mode's, so its goal of 2 dB above the nominal mode at ss_hot stays
-open (doc/records/gain_modes.md). A
-mode change with the LO and RF running (00, 01, 10, 00, MODE and CODE stepped together) leaves
-the IF tone within 0.007 dB at ss_cold and 0.005 dB at ff_hot of its level a period later,
-100 ns after each step (row `mode_change_settling`, at most 0.5 dB). `make modes` records every
-mode at every corner and crossing in doc/records/modes.md.
+Power at tt with CODE = 7 is 24.86 mW in the nominal mode and 18.54 mW in the low-power mode
+(goal `low_power_ratio`, at most 0.8); the low-gain mode draws 20.34 mW (`make modes`). At ss_hot
+the low-power mode reads 8.77 dB CG and +2.50 dBm model IIP3, and the low-gain mode 1.45 dB and
++5.95 dBm, with IF poles of 220 and 294 MHz. The low-gain mode's back end reads +14.19 dBm at
+ss_hot against the nominal mode's +7.88 dBm, but its trimmed transconductor holds the intercept
+near the nominal mode's (+5.98 dBm), so its goal of 2 dB above the nominal mode there stays open
+in signoff/pending (doc/records/gain_modes.md, three attempts). A mode change with the LO and RF
+running (00, 01, 10, 00, MODE and CODE stepped together) leaves the IF tone within 0.004 dB at
+ss_cold and 0.003 dB at ff_hot of its level a period later, 100 ns after each step (row
+`mode_change_settling`, at most 0.5 dB). `make modes` records every mode at every corner and
+crossing in doc/records/modes.md.
 
 ### The model
 
@@ -169,18 +168,18 @@ model bench in the same CI run (every block run holds the extracted core):
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +8.03 | +8.02 | +5.93 | +8.77 |
-| conversion gain (dB) | — | 8.61 | 9.92 | 8.20 | 6.82 |
+| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +8.08 | +8.10 | +5.98 | +8.83 |
+| conversion gain (dB) | — | 8.61 | 9.91 | 8.20 | 6.81 |
 | SSB noise figure, estimate (dB) | stretch ≤ 14 | **15.29** | 13.45 | **16.54** | **16.98** |
-| back end alone, referred to the input (dBm) | ≥ 13 (project row) | **+12.95** | **+10.28** | **+7.88** | +13.25 |
+| back end alone, referred to the input (dBm) | ≥ 13 (project row) | +13.10 | **+10.32** | **+7.88** | +13.41 |
 | model's IIP3-optimal code / trimmed code | within 1 step | 4 / 4 | 4 / 4 | 6 / 5 | 4 / 4 |
 | composite-null rule's code (printed, not used) | — | 4 | 4 | 5 | 4 |
 | IM3 slope over the fundamental's | 3 expected | 3.19 | 3.31 | 3.21 | 3.10 |
 | LO edge, mean 0 to 100 % (ps) | — | 69 | 83 | 88 | 63 |
 
-The model's IIP3 at tt lies 0.30 dB from the extracted two-tone (+7.72 against +8.02 dBm;
-goal `model_iip3_error_db`, at most 2 dB). Under mismatch (8 samples at tt) its IIP3 is +7.26 dBm
-at least and +7.52 dBm on average, and its NF 15.29 to 15.38 dB. The back end misses its
+The model's IIP3 at tt lies 0.14 dB from the extracted two-tone (+8.08 against +7.95 dBm;
+goal `model_iip3_error_db`, at most 2 dB). Under mismatch (8 samples at tt) its IIP3 is +7.78 dBm
+at least and +8.05 dBm on average, and its NF 15.23 to 15.40 dB. The back end misses its
 +13 dBm budget at ss_cold and ss_hot; that row stays open in signoff/pending with the attempts
 recorded in doc/records/back_end_ss_hot.md.
 
@@ -205,15 +204,15 @@ follow, the VCM_RF replica sits 12 mV higher, and the LO buffer is unchanged.
 | figure (kept design, CI run) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | SSB noise figure, estimate (dB) | **15.29** | 13.45 | **16.54** | **16.98** |
-| model IIP3 (dBm) | +8.03 | +8.02 | +5.93 | +8.77 |
-| model CG (dB) | 8.61 | 9.92 | 8.20 | 6.82 |
-| rf_gain CG (dB) | 8.50 | 9.80 | 7.92 | 6.76 |
+| model IIP3 (dBm) | +8.08 | +8.10 | +5.98 | +8.83 |
+| model CG (dB) | 8.61 | 9.91 | 8.20 | 6.81 |
+| rf_gain CG (dB) | 8.50 | 9.82 | 7.93 | 6.75 |
 | trimmed code (a3/b3) | 4 (4.02) | 4 (3.80) | 5 (5.32) | 4 (3.87) |
 | power, CODE = 7 (mW) | 24.86 |  |  |  |
 
 The NF falls 1.8 to 2.0 dB from the 22-finger design and meets 14 dB at ss_cold alone, so the
 stretch row stays open at the other corners, with these figures, in signoff/pending. The power
-costs 5.28 mW at tt.
+costs 5.28 mW more at tt than the 22-finger design's (doc/records/noise.md).
 
 Each block's share of the IF noise at tt as the estimate counts it, referred to the source EMF
 (model bench, trimmed code 4, extracted core, same CI run):
@@ -222,17 +221,17 @@ Each block's share of the IF noise at tt as the estimate counts it, referred to 
 |---|---|---|---|---|
 | source | 1.58 |  | 7.2% |  |
 | termination | 1.59 |  | 7.2% |  |
-| main pair | 9.21 |  | 41.8% | 34.16 |
-| auxiliary units | 2.08 |  | 9.4% | 1.10 |
+| main pair | 9.21 |  | 42.0% | 34.15 |
+| auxiliary units | 2.08 |  | 9.5% | 1.10 |
 | quad | 0.05 | 0.28 | 1.5% |  |
-| R_L | 1.17 |  | 5.3% |  |
-| bleeds | 3.16 | 0.01 | 14.4% |  |
-| followers | 1.31 |  | 5.9% |  |
-| sinks | 1.05 | 0.49 | 7.0% |  |
+| R_L | 1.15 |  | 5.3% |  |
+| bleeds | 3.13 | 0.01 | 14.3% |  |
+| followers | 1.28 |  | 5.9% |  |
+| sinks | 1.04 | 0.48 | 6.9% |  |
 | test bus and bench load | 0.03 | | 0.1% | |
-| total | | | 22.03 | |
+| total | | | 21.93 | |
 
-Tails, bias lines, the LO buffer, keepers, load switches and the logic read below 0.005.
+Tails, bias lines, the LO buffer, keepers, load switches and the logic read 0.01 or less.
 
 ### Transistor records and the trim rule
 
@@ -272,8 +271,8 @@ stays at one step.
 The logic bench (Icarus) checks all 1024 pin combinations against a reference model with no
 mismatch, and no output is unknown while reset is held from unknown inputs. The kit's stock
 OpenROAD flow routes the decode with no violation; against a 10 ns virtual clock with 2 ns input
-and output delays and a 5% derate the worst setup slack is 3.77 ns slow and 5.24 ns fast, the
-worst hold slack 1.04 ns slow and 0.39 ns fast (same CI run).
+and output delays and a 5% derate the worst setup slack is 3.49 ns slow and 5.18 ns fast, the
+worst hold slack 0.98 ns slow and 0.35 ns fast (same CI run).
 
 ### Planted faults
 
@@ -298,16 +297,21 @@ Two commands, on a machine with the kit and tools under `$PDK_ROOT`:
 `.ci/run` builds everything and runs `make test`. `make test` lets signoff run six bench commands
 at once, each with one ngspice of its own, and lends two more ngspice runs through lock files in
 build/slots to whichever bench has runs waiting (two_tone, p1db and the model start theirs side by
-side), so that at most eight simulators share the eight cores. The RF transients take steps of at
-most 4 ps, which moved CG, S11, LO leakage, P1dB and the two-tone IIP3 by at most 0.01 dB from
-2 ps at tt. In a clean clone with nothing else running (commit d8a2343, 2026-12-25, empty HOME),
-`.ci/run` took 640 s of wall time and 4001 s of CPU time (user and system, with every child). The
-spec check took 521 s and the faults 94 s. The longest bench commands are the model (twelve of 94 to 191 s
-each, four corners and eight mismatch samples, with borrowed runs side by side), two_tone at tt
-(161 s, three runs side by side) and p1db (133 and 113 s at tt and ss_hot).
+side), so that at most eight simulators share the eight cores. The benches simulate the core as
+Magic's extraction with its parallel fingers merged into one instance each (scripts/merge_fingers.py;
+m and mult set to the finger count, dummies dropped), which signoff/core.toml's pex check matches
+against the schematic. That netlist halves every transient's time against the per-finger one,
+and rf_gain's one-tone waveforms differ by at most 0.6 µV (design notes, item 61). The RF
+transients take steps of at most 4 ps, which moved CG, S11, LO leakage, P1dB and the two-tone
+IIP3 by at most 0.01 dB from 2 ps at tt. In a clean clone with nothing else running (commit
+70d18f2, 2026-12-26, empty HOME), `.ci/run` took 740 s of wall time and 4627 s of CPU time (user
+and system, with every child). The spec check took 601 s and the faults 78 s. The longest bench
+commands are the model (sixteen runs of 74 to 157 s: four corners, eight mismatch samples and the
+two half modes at tt and ss_hot, with borrowed runs side by side), mode_change (140 and 152 s at
+ss_cold and ff_hot) and two_tone at tt (139 s, three runs side by side).
 
-`make` alone builds the control logic's netlist (build/clovane_ctrl.spice) and draws the core
-(build/gds/core.gds); both targets do it first, and install the Python packages the project
+`make` alone builds the control logic's netlist (build/clovane_ctrl.spice), draws the core
+(build/gds/core.gds) and writes its merged extraction (build/pex/core.spice); both targets do it first, and install the Python packages the project
 imports (numpy, gdstk, matplotlib) and pytest. `make crossings` runs the crossings outside CI and
 rewrites doc/crossings.rst; `make modes` runs every gain mode at every corner and crossing into
 doc/records/modes.md; `make code_sweep` (CORNER and CODES narrow it), `make slope`, `make two_tone_corners` and `make iip2` write

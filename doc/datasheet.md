@@ -206,13 +206,13 @@ timed in the kit's stock OpenROAD flow against a virtual clock with this budget.
 | Liberty, slow corner | sky130_fd_sc_hd__ss_n40C_1v60 |
 | Liberty, fast corner | sky130_fd_sc_hd__ff_n40C_1v95 |
 
-In the CI run of 2026-12-25 (`signoff run signoff/clovane.toml`, flow bench) the routed design
+In the CI run of 2026-12-26 (`signoff run signoff/clovane.toml`, commit 70d18f2, flow bench) the routed design
 has no violation after detailed routing and positive slack at both corners.
 
 | figure | limit | slow | fast |
 |---|---|---|---|
-| worst setup slack (ns) | ≥ 0 | 3.77 (EN_AUX[1]) | 5.24 (EN_AUX[0]) |
-| worst hold slack (ns) | ≥ 0 | 1.04 (EN_BLEED) | 0.39 (EN_BLEED) |
+| worst setup slack (ns) | ≥ 0 | 3.49 (AUX_HALF) | 5.18 (EN_BLEED_B) |
+| worst hold slack (ns) | ≥ 0 | 0.98 (EN_KEEP) | 0.35 (EN_KEEP) |
 
 The logic testbench compares the decode with its reference model at all 1024 pin combinations,
 and holds reset with 262144 mixes of 0, 1, X and Z on the other pins. It found no mismatch and no
@@ -227,36 +227,37 @@ the run that made it.
 
 ### Extracted core
 
-Run: the clean-clone CI run of 2026-12-25 (`signoff run signoff/clovane.toml`, commit d8a2343),
-in which every bench that holds the core simulates its C-only extraction. S11, the LO leakage,
+Run: the clean-clone CI run of 2026-12-26 (`signoff run signoff/clovane.toml`, commit 70d18f2),
+in which every bench that holds the core simulates its C-only extraction (Magic's netlist with its
+parallel fingers merged, design notes, item 61). S11, the LO leakage,
 the LO at IF and the offset are read from rf_gain's own one-tone transient (−25 dBm available at
 2.440 GHz, 25 ns window from 15 ns), so they cost no extra run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.50 | 9.80 | 7.92 | 6.76 | rf_gain |
+| conversion gain, 40 MHz IF, trimmed code (dB) | ≥ 3 | 8.50 | 9.82 | 7.93 | 6.75 | rf_gain |
 | trimmed code (a3/b3) | 0…7 | 4 (4.02) | 4 (3.80) | 5 (5.32) | 4 (3.87) | rf_gain |
-| CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.55 | −0.59 | −0.88 | −0.53 | rf_gain |
+| CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.55 | −0.57 | −0.87 | −0.53 | rf_gain |
 | S11 at 2.44 GHz, 100 Ω differential (dB) | ≤ −10 | −14.2 | −13.3 | −12.9 | −14.5 | rf_gain |
-| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.7 | −87.2 | −91.4 | −91.4 | rf_gain |
-| LO at IFP − IFN, 2.4 GHz (dBV) | — | −78.4 | −78.2 | −79.8 | −77.7 | rf_gain |
-| LO at IFP − IFN, 4.8 GHz (dBV) | — | −106.7 | −97.3 | −105.8 | −113.6 | rf_gain |
-| DC offset at IFP − IFN, no mismatch (mV) | — | −0.001 | −0.019 | −0.009 | −0.016 | rf_gain |
-| input P1dB, available power (dBm) | ≥ −10 | −5.49 |  | −6.14 |  | p1db |
-| two-tone IIP3, trimmed code (dBm) | — | +7.84 |  |  |  | two_tone |
-| two-tone IIP3, auxiliary pair off (dBm) | — | +2.17 |  |  |  | two_tone |
-| IIP3 gain of the trim (dB) | ≥ 3 | 5.68 |  |  |  | two_tone |
-| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.7 |  |  |  | two_tone |
+| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.7 | −87.1 | −91.5 | −91.4 | rf_gain |
+| LO at IFP − IFN, 2.4 GHz (dBV) | — | −78.7 | −78.7 | −80.5 | −78.0 | rf_gain |
+| LO at IFP − IFN, 4.8 GHz (dBV) | — | −107.6 | −98.2 | −107.9 | −114.4 | rf_gain |
+| DC offset at IFP − IFN, no mismatch (mV) | — | −0.002 | −0.007 | −0.010 | −0.017 | rf_gain |
+| input P1dB, available power (dBm) | ≥ −10 | −5.47 |  | −6.13 |  | p1db |
+| two-tone IIP3, trimmed code (dBm) | — | +7.95 |  |  |  | two_tone |
+| two-tone IIP3, auxiliary pair off (dBm) | — | +2.19 |  |  |  | two_tone |
+| IIP3 gain of the trim (dB) | ≥ 3 | 5.76 |  |  |  | two_tone |
+| 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.2 |  |  |  | two_tone |
 | power, CODE = 7, LO running (mW) | ≤ 30 | 24.86 |  |  |  | power |
-| power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.001 | 0.020 | 0.30 | power_down |
-| IF pole (MHz) | ≥ 200 | 281 | 262 | 238 | 295 | if_band |
+| power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.001 | 0.021 | 0.342 | power_down |
+| IF pole (MHz) | ≥ 200 | 282 | 262 | 240 | 296 | if_band |
 | LO swing ratio after start-up | ≥ 0.9 | 1.11 | 1.15 | 1.11 | 1.08 | startup |
-| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 3.4 | 4.7 | 4.2 | 3.3 | startup |
-| LO phases' crossing (× VDD) | — | 0.74 | 0.68 | 0.79 | 0.81 | startup |
-| main tail, least Vds − Vdsat through the LO crossings (mV) | — | 50.6 | 75.0 | 49.7 | 25.6 | startup |
+| VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 3.3 | 4.7 | 4.2 | 3.3 | startup |
+| LO phases' crossing (× VDD) | — | 0.74 | 0.68 | 0.78 | 0.81 | startup |
+| main tail, least Vds − Vdsat through the LO crossings (mV) | — | 50.7 | 75.2 | 49.8 | 25.6 | startup |
 | LO input loop phase margin (deg) | ≥ 60 | 89 | 71 | 82 | 95 | lo_loop |
 
-The spread of CG less the prediction is 0.83 dB.
+The spread of CG less the prediction is 0.34 dB.
 
 S11 is the reflection into the RF pins from the phasors of the pin voltage and the source current
 at 2.44 GHz, with the LO running. The LO leakage is the 2.400 GHz power that the pins deliver
@@ -267,12 +268,13 @@ output's slow settling after the LO starts, so the offset and the 4.8 GHz figure
 
 P1dB is the available power at which the conversion gain falls 1 dB below its −25 dBm value,
 interpolated between one-tone runs at −9, −7, −5 and −3 dBm. The p1db bench starts its window at
-10 ns, so its gains differ from rf_gain's by up to 0.01 dB. The gain falls 0.29, 0.58, 1.11 and 1.98 dB at those
+10 ns, so its gains differ from rf_gain's by up to 0.01 dB. The gain falls 0.30, 0.59, 1.13 and 2.00 dB at those
 powers at tt.
 
 Under mismatch (4 fixed-seed samples at tt, in the same run) the trim picked code 4 in every
-sample, with a3/b3 of 3.96, 3.96, 4.12 and 4.09, and CG of 8.42, 8.48, 8.30 and 8.36 dB against the 3 dB limit. The DC offset at
-IFP − IFN of those samples is −2.94, −4.72, +3.93 and +2.37 mV.
+sample, with a3/b3 of 4.02, 4.13, 3.94 and 4.04, and CG of 8.48, 8.36, 8.58 and 8.44 dB against the 3 dB limit. The DC offset at
+IFP − IFN of those samples is −4.05, +3.47, +4.07 and +2.66 mV. The merged core draws one mismatch
+sample for each group of parallel fingers, with the kit's sigma for that many fingers.
 
 The test sweeps' headroom comes from the headroom bench on the schematic core, in the same run.
 The table gives the least value over the four corners.
@@ -282,9 +284,9 @@ The table gives the least value over the four corners.
 | main pair, Vds − Vdsat (V) | ≥ 0 | 0.16 | ss_hot | headroom |
 | quad, Vds − Vdsat (V) | — | 0.18 | ss_hot | headroom |
 | auxiliary units, Vds − Vdsat (V) | — | 0.13 | ss_hot | headroom |
-| follower sinks, Vds − Vdsat (V) | ≥ 0.1 | 0.26 | ss_hot | headroom |
-| bleeds, Vsd − abs(Vdsat), main pair swept alone (V) | ≥ 0.05 | 0.100 | ff_hot | headroom |
-| load nodes below VDD, auxiliary pair alone (V) | ≥ 0.1 | 0.136 | ff_hot | headroom |
+| follower sinks, Vds − Vdsat (V) | ≥ 0.1 | 0.25 | ss_hot | headroom |
+| bleeds, Vsd − abs(Vdsat), main pair swept alone (V) | ≥ 0.05 | 0.103 | ff_hot | headroom |
+| load nodes below VDD, auxiliary pair alone (V) | ≥ 0.1 | 0.138 | ff_hot | headroom |
 
 The core is 45.0 µm × 39.0 µm (1752 µm²), with 155 fF of wiring capacitance in all, 11 fF of it between the main halves' source nets SMA and SMB. DRC (KLayout
 and Magic) and LVS are clean in `signoff run signoff/core.toml` of 2026-12-25. The core alone,
@@ -314,67 +316,65 @@ Run: the same CI run (model bench; the core is its C-only extraction in every bl
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +8.03 | +8.02 | +5.93 | +8.77 |
-| conversion gain (dB) | — | 8.61 | 9.92 | 8.20 | 6.82 |
+| IIP3, trimmed code (dBm) | ≥ −3 at the worst corner (stretch ≥ 0) | +8.08 | +8.10 | +5.98 | +8.83 |
+| conversion gain (dB) | — | 8.61 | 9.91 | 8.20 | 6.81 |
 | SSB noise figure, estimate (dB) | stretch ≤ 14 | **15.29** | 13.45 | **16.54** | **16.98** |
-| back end alone, referred to the input (dBm) | ≥ 13 (project row) | **+12.95** | **+10.28** | **+7.88** | +13.25 |
+| back end alone, referred to the input (dBm) | ≥ 13 (project row) | +13.10 | **+10.32** | **+7.88** | +13.41 |
 | model's IIP3-optimal code / trimmed code | within 1 step | 4 / 4 | 4 / 4 | 6 / 5 | 4 / 4 |
 | composite-null rule's code (printed, not used) | — | 4 | 4 | 5 | 4 |
 | IM3 slope over the fundamental's | 3 expected | 3.19 | 3.31 | 3.21 | 3.10 |
 | LO edge, mean 0 to 100 % (ps) | — | 69 | 83 | 88 | 63 |
 
-Under mismatch (8 fixed-seed samples at tt, same run) the model's IIP3 is +7.26 dBm at least and
-+7.52 dBm on average and its NF 15.29 to 15.38 dB, and the trim and the model pick code 4 in
-every sample. The model's IIP3 at tt lies 0.30 dB from the extracted core's two-tone (+7.72
-against +8.02 dBm, goal model_iip3_error_db, at most 2 dB).
+Under mismatch (8 fixed-seed samples at tt, same run) the model's IIP3 is +7.78 dBm at least and
++8.05 dBm on average and its NF 15.23 to 15.40 dB, and the trim and the model pick code 4 in
+every sample. The model's IIP3 at tt lies 0.14 dB from the extracted core's two-tone (+8.08
+against +7.95 dBm, goal model_iip3_error_db, at most 2 dB).
 
 The back end misses its +13 dBm budget at ss_cold and ss_hot. At ss_hot the quad has little
-headroom under the loads. The trimmed mixer still holds +5.91 dBm there, and
+headroom under the loads. The trimmed mixer still holds +5.98 dBm there, and
 doc/records/back_end_ss_hot.md records what was tried.
 
 ### Gain modes
 
-Run: `make modes` of 2026-12-26 (doc/records/modes.md), extracted core, each mode trimmed by its
-own sweeps. CG is rf_gain's, IIP3, NF and the back end are the model's, and power is at CODE = 7.
+Run: `make modes` of 2026-12-26 (doc/records/modes.md, commit a156484), extracted core, each mode
+trimmed by its own sweeps. CG is rf_gain's, IIP3, NF and the back end are the model's, and power
+is at CODE = 7.
 
 | mode | corner | code | CG (dB) | IIP3, model (dBm) | NF, estimate (dB) | back end (dBm) | IF pole (MHz) | power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| nominal | tt | 4 | 8.50 | +8.03 | 15.29 | +12.95 | 281 | 24.86 |
-| nominal | ss_cold | 4 | 9.80 | +8.02 | 13.45 | +10.28 | 262 |  |
-| nominal | ss_hot | 5 | 7.92 | +5.93 | 16.54 | +7.88 | 238 |  |
-| nominal | ff_hot | 4 | 6.76 | +8.77 | 16.98 | +13.25 | 295 |  |
-| low power | tt | 3 | 8.63 | +5.23 | 17.12 | +9.89 | 267 | 18.54 |
-| low power | ss_cold | 3 | 10.00 | +4.49 | 15.35 | +8.02 | 256 |  |
-| low power | ss_hot | 3 | 8.79 | +2.47 | 17.87 | +5.08 | 231 |  |
-| low power | ff_hot | 3 | 7.01 | +6.34 | 18.58 | +12.08 | 276 |  |
-| low gain | tt | 3 | 3.49 | +5.94 | 17.49 | +13.10 | 287 | 18.56 |
-| low gain | ss_cold | 2 | 5.41 | +3.63 | 14.76 | +11.65 | 272 |  |
-| low gain | ss_hot | 3 | 3.78 | +5.50 | 18.17 | +12.10 | 244 |  |
-| low gain | ff_hot | 3 | 1.94 | +6.44 | 19.35 | +13.39 | 298 |  |
+| nominal | tt | 4 | 8.50 | +8.08 | 15.29 | +13.10 | 282 | 24.86 |
+| nominal | ss_cold | 4 | 9.82 | +8.10 | 13.45 | +10.32 | 262 |  |
+| nominal | ss_hot | 5 | 7.93 | +5.98 | 16.54 | +7.88 | 240 |  |
+| nominal | ff_hot | 4 | 6.75 | +8.83 | 16.98 | +13.41 | 296 |  |
+| low power | tt | 3 | 8.62 | +5.26 | 17.12 | +9.97 | 256 | 18.54 |
+| low power | ss_cold | 3 | 9.99 | +4.53 | 15.35 | +8.12 | 245 |  |
+| low power | ss_hot | 3 | 8.77 | +2.50 | 17.87 | +5.14 | 220 |  |
+| low power | ff_hot | 3 | 6.99 | +6.35 | 18.58 | +12.13 | 268 |  |
+| low gain | tt | 3 | 1.23 | +6.34 | 19.02 | +16.09 | 337 | 20.34 |
+| low gain | ss_cold | 2 | 3.16 | +3.95 | 16.21 | +14.60 | 327 |  |
+| low gain | ss_hot | 3 | 1.45 | +5.95 | 19.65 | +14.19 | 294 |  |
+| low gain | ff_hot | 3 | −0.31 | +6.78 | 21.05 | +16.21 | 339 |  |
 
-The low-power mode saves a quarter of the power at the nominal mode's gain, at 1.3 to 1.8 dB more
-noise and 2.4 to 3.5 dB less intercept: with R_A alone the back end's drop is the nominal mode's
-while its current halves, so the back end's own intercept falls (+5.08 dBm at ss_hot). There the
-model's optimal code lies two steps above the trimmed code 3. The low-gain mode gives 4.1 to 5.0 dB less
-gain for 1.6 to 2.4 dB more noise. Its back end gains about 4 dB at ss_hot, but the trimmed
-transconductor of half the pair with half the auxiliary current sets the intercept near the
-nominal mode's (doc/records/gain_modes.md).
+The low-power mode saves a quarter of the power at the nominal mode's gain, at 1.3 to 1.9 dB more
+noise and 2.5 to 3.6 dB less intercept. With R_A alone the back end's drop is the nominal mode's
+while its current halves, so the back end's own intercept falls (+5.14 dBm at ss_hot), and there
+the model's optimal code lies two steps above the trimmed code 3.
 
-The table's low-gain rows precede the mode's quad sinks and R_C. With them the model bench reads a
-back end of +16.09 and +14.22 dBm at tt and ss_hot, a model IIP3 of +6.33 and +5.96 dBm at the
-trimmed code 3, and an estimated NF of 19.08 and 19.71 dB, and rf_gain reads 1.07 and 1.28 dB of CG
-(`signoff sim signoff/clovane.toml model rf_gain --samples 0` at each corner, extracted core,
-2026-12-26). The back end's row is met, and the goal of 2 dB over the nominal mode's IIP3 at
-ss_hot stays open at −0.03 dB. At ss_cold and ff_hot the back end reads +14.60 and +16.20 dBm
-and the model IIP3 +3.95 and +6.77 dBm in the same way. The crossings were not rerun.
-Across the crossings every mode trims, except the low-power mode at ss, 1.71 V, 85 C with low
-passives, where the composite residue is 0.90 step.
+The low-gain mode gives 6.5 to 7.3 dB less gain than the nominal mode, with 2.8 to 4.1 dB more
+noise, at 20.34 mW against the nominal mode's 24.86 mW at tt. Its quad sinks and R_C lift the back end's intercept to +14.19 dBm
+or more, so that the intercept at ss_hot no longer depends on the back end. The trimmed
+transconductor of half the pair with half the auxiliary current still holds the model's IIP3
+near the nominal mode's there (+5.95 against +5.98 dBm), since the auxiliary units' source nodes
+put part of their cubic in quadrature at 2 f_RF (doc/records/gain_modes.md). Across the crossings
+every mode trims, except the low-power mode at ss, 1.71 V, 85 C with low passives, where the
+composite residue is 0.90 step. The model gives no figure at fs, 1.71 V, −40 C in the nominal and
+low-gain modes, where its back-end product stands 15.3 and 15.4 dB above the one-tone floor.
 
 For comparison, the discretely adjustable Gilbert cell of "Gilbert cell mixers with a discretely
 and a continuously adjustable performance space" (section 2, simulated in 0.25 µm CMOS at
 2.5 GHz) spans a voltage gain of −2 to 15 dB, NF 9 to 16 dB and IIP3 −8 to +11 dBm for supply
-currents of 1 to 10 mA. Clovane's modes span 3.5 to 8.6 dB of CG, 15.3 to 17.5 dB NF and
-+5.2 to +8.0 dBm model IIP3 at tt, each mode trimmed by the DC test.
+currents of 1 to 10 mA. Clovane's modes span 1.2 to 8.6 dB of CG, 15.3 to 19.0 dB NF and
++5.3 to +8.1 dBm model IIP3 at tt, each mode trimmed by the DC test.
 
 ### Noise
 
@@ -387,17 +387,17 @@ moves it away from the IF.
 |---|---|---|---|---|
 | source | 1.58 |  | 7.2% |  |
 | termination | 1.59 |  | 7.2% |  |
-| main pair | 9.21 |  | 41.8% | 34.16 |
-| auxiliary units | 2.08 |  | 9.4% | 1.10 |
+| main pair | 9.21 |  | 42.0% | 34.15 |
+| auxiliary units | 2.08 |  | 9.5% | 1.10 |
 | quad | 0.05 | 0.28 | 1.5% |  |
-| R_L | 1.17 |  | 5.3% |  |
-| bleeds | 3.16 | 0.01 | 14.4% |  |
-| followers | 1.31 |  | 5.9% |  |
-| sinks | 1.05 | 0.49 | 7.0% |  |
+| R_L | 1.15 |  | 5.3% |  |
+| bleeds | 3.13 | 0.01 | 14.3% |  |
+| followers | 1.28 |  | 5.9% |  |
+| sinks | 1.04 | 0.48 | 6.9% |  |
 | test bus and bench load | 0.03 | | 0.1% | |
-| total | | | 22.03 | |
+| total | | | 21.93 | |
 
-Tails, bias lines, the LO buffer, keepers, load switches and the logic read below 0.005. The main
+Tails, bias lines, the LO buffer, keepers, load switches and the logic read 0.01 or less. The main
 pair is the largest share, and 14 dB at tt would need the whole to fall to about 0.7 of today's.
 More current in the main pair cuts its share as 1/I but costs power: this design already spends
 5.28 mW more than the 22-finger design for 1.8 to 2.0 dB (doc/records/noise.md).
@@ -426,16 +426,16 @@ comes from mismatch alone. The [IIP2 record](records/iip2.md) lists every sample
 
 ### Control logic
 
-Run: `signoff run signoff/clovane.toml` in CI on 2026-12-25 (logic and flow benches).
+Run: the same CI run of 2026-12-26 (logic and flow benches).
 
 | figure | limit | value |
 |---|---|---|
 | mismatches against the reference model | 0 | 0 |
-| input vectors checked | ≥ 256 | 256 |
+| input vectors checked | ≥ 256 | 1024 |
 | unknown outputs while reset is held | 0 | 0 |
 | violations after detailed routing | 0 | 0 |
-| worst setup slack, slow / fast (ns) | ≥ 0 | 3.77 / 5.24 |
-| worst hold slack, slow / fast (ns) | ≥ 0 | 1.04 / 0.39 |
+| worst setup slack, slow / fast (ns) | ≥ 0 | 3.49 / 5.18 |
+| worst hold slack, slow / fast (ns) | ≥ 0 | 0.98 / 0.35 |
 
 ### Plots
 
@@ -459,5 +459,5 @@ curves. Those two files are of the 22-finger design, so the plots here were draw
 ![composite cubic against code](plots/trim_c3_code.png)
 
 `make plots` draws these with scripts/plot_datasheet.py from the runs in build/signoff/clovane, and
-the layout with scripts/plot_layout.py. The plots here were drawn from the CI run of 2026-12-25
-(commit d8a2343).
+the layout with scripts/plot_layout.py. The plots here were drawn from the CI run of 2026-12-26
+(commit 70d18f2).

@@ -146,8 +146,15 @@ the mode change (00, 01, 10, 00) settles to 0.004 and 0.010 dB at ss_cold and ff
 `mode_change_settling`, at most 0.5 dB), and the low-gain mode's IF pole lies at 342 and 299 MHz at
 tt and ss_hot (if_band), since R_C lowers the load. At ss_cold and ff_hot the mode trims to codes 2
 and 3 as before, and the model bench reads a back end of +14.60 and +16.20 dBm (+11.65 and
-+13.39 dBm in `make modes`) and a model IIP3 of +3.95 and +6.77 dBm (+3.63 and +6.44 dBm). The
-crossings were not rerun.
++13.39 dBm in `make modes`) and a model IIP3 of +3.95 and +6.77 dBm (+3.63 and +6.44 dBm).
+
+R_C's switches were then cut from 200 to 48 µm, since their drains lowered the other modes' IF
+pole through R_C (design notes, item 64). With them the low-gain mode reads a back end of +14.19
+dBm and a model IIP3 of +5.95 dBm at ss_hot. `make modes` then ran every mode at every corner and
+crossing on that design (doc/records/modes.md). The low-gain mode trims everywhere, with a back
+end of +14.19 to +16.21 dBm wherever the model gives a figure. At fs, 1.71 V, −40 C its block
+two-tone stands 15.4 dB above the one-tone floor, short of the bench's 20 dB, so the model gives
+no figure there, as in the nominal mode.
 
 ## Open
 
