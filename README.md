@@ -236,9 +236,12 @@ Tails, bias lines, the LO buffer, keepers, load switches and the logic read 0.01
 ### Transistor records and the trim rule
 
 Outside CI, the transistor two-tone ran at several codes and at every corner (doc/records/). All
-of these figures come from the extracted core. The first two rows are of this design at commit c233db1, before the keepers and VCM_RF's decoupling grew (which moved the model's IIP3 by at most 0.05 dB in CI); the others
-were run on the 22-finger design before the noise work and were not repeated (doc/records keeps
-them with their dates and commands).
+of these figures come from the extracted core. The first two rows are of the noise work's design
+at commit c233db1, before the keepers, VCM_RF's decoupling and the gain modes' split of the main
+pair (CI's two-tone IIP3 at tt read +8.02 dBm in the run of d8a2343, after the keepers and the
+decoupling, and +7.95 dBm in the run of 70d18f2). The
+others were run on the 22-finger design before the noise work and were not repeated (doc/records
+keeps them with their dates and commands).
 
 | record | result |
 |---|---|

@@ -406,7 +406,9 @@ More current in the main pair cuts its share as 1/I but costs power: this design
 
 These runs are too long for CI and are kept in doc/records with their commands and dates. Each
 simulates the extracted core at tt with two tones of −25 dBm unless it says otherwise. The first
-two are of this design at commit c233db1, before the keepers and VCM_RF's decoupling grew (which moved the model's IIP3 by at most 0.05 dB in CI). The others ran on the 22-finger design before the noise work and were not
+two are of the noise work's design at commit c233db1, before the keepers, VCM_RF's decoupling and
+the gain modes' split of the main pair (CI's two-tone IIP3 at tt read +8.02 dBm in the run of d8a2343, after the keepers and the
+decoupling, and +7.95 dBm in the run of 70d18f2). The others ran on the 22-finger design before the noise work and were not
 repeated.
 
 | record | result |
