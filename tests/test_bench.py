@@ -140,6 +140,21 @@ def test_side_by_side_runs(monkeypatch):
             bench.side_by_side(4)
 
 
+def waiting_run(own):
+    """A run on its own thread that takes a slot: (thread, the slot's name once taken, done)."""
+    import threading
+    got, done = [], threading.Event()
+
+    def run():
+        with bench.ngspice_slot(own) as name:
+            got.append(name)
+        done.set()
+
+    worker = threading.Thread(target=run)
+    worker.start()
+    return worker, got, done
+
+
 def test_shared_slots_bound_the_runs(tmp_path, monkeypatch):
     print("shared slots: the own slot, then each shared one; a third run waits for a release")
     import threading
@@ -149,15 +164,7 @@ def test_shared_slots_bound_the_runs(tmp_path, monkeypatch):
         assert first == "own"
         with bench.ngspice_slot(own) as second:
             assert second == "slot0"
-            got, done = [], threading.Event()
-
-            def third():
-                with bench.ngspice_slot(own) as name:
-                    got.append(name)
-                done.set()
-
-            worker = threading.Thread(target=third)
-            worker.start()
+            worker, got, done = waiting_run(own)
             assert not done.wait(3 * bench.SLOT_POLL)
             assert got == []
         assert done.wait(10 * bench.SLOT_POLL)
@@ -171,15 +178,7 @@ def test_shared_slots_bound_the_runs(tmp_path, monkeypatch):
         assert first == "own"
         held = open(tmp_path / "slots" / "slot0", "a")
         fcntl.flock(held, fcntl.LOCK_EX)
-        got, done = [], threading.Event()
-
-        def waiting():
-            with bench.ngspice_slot(own) as name:
-                got.append(name)
-            done.set()
-
-        worker = threading.Thread(target=waiting)
-        worker.start()
+        worker, got, done = waiting_run(own)
         assert not done.wait(3 * bench.SLOT_POLL)
         fcntl.flock(held, fcntl.LOCK_UN)
         held.close()
