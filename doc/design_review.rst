@@ -262,6 +262,13 @@ wrong without the fix, medium where a figure would be unreliable, and low where 
      - ``tests/test_integrator.py``: leakage under and over the floor, IIP2 measured and bound,
        least and median of bound samples. Row ``lo_leakage`` (rf_gain) and ``make iip2``
        (doc/records/iip2.md)
+   * - D6
+     - Datasheet statements held under fewer conditions than stated
+     - Grounded RF source through coupling capacitors; IF pole without the meter; leakage under
+       mismatch; low-power trim at ss_hot
+     - Medium
+     - Conditions stated in datasheet and README
+     - None: documents only
    * - T1
      - A large RF offset makes the residue refusal reject good parts
      - δ = 0.39 (the tt code sweep's offset): a3/b3 = 4.00 gives k_DC = 4.15 and code 5, 0.85

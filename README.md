@@ -76,7 +76,7 @@ low).
 | trimmed code (a3/b3) | 0…7 | 4 (4.02) | 4 (3.80) | 5 (5.32) | 4 (3.87) | rf_gain |
 | CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.55 | −0.57 | −0.87 | −0.53 | rf_gain |
 | S11 at 2.44 GHz, 100 Ω differential (dB) | ≤ −10 | −14.2 | −13.3 | −12.9 | −14.5 | rf_gain |
-| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.7 | −87.1 | −91.5 | −91.4 | rf_gain |
+| LO leakage into the source at the RF pins, differential, no mismatch (dBm) | ≤ −60 | −96.7 | −87.1 | −91.5 | −91.4 | rf_gain |
 | LO at IFP − IFN, 2.4 GHz (dBV) | — | −78.7 | −78.7 | −80.5 | −78.0 | rf_gain |
 | LO at IFP − IFN, 4.8 GHz (dBV) | — | −107.6 | −98.2 | −107.9 | −114.4 | rf_gain |
 | DC offset at IFP − IFN, no mismatch (mV) | — | −0.002 | −0.007 | −0.010 | −0.017 | rf_gain |
@@ -87,7 +87,7 @@ low).
 | 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.2 |  |  |  | two_tone |
 | power, CODE = 7, LO running (mW) | ≤ 30 | 24.86 |  |  |  | power |
 | power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.001 | 0.021 | 0.342 | power_down |
-| IF pole (MHz) | ≥ 200 | 282 | 262 | 240 | 296 | if_band |
+| IF pole, test mode with the tester's meter on the bus (MHz) | ≥ 200 | 282 | 262 | 240 | 296 | if_band |
 | LO swing ratio after start-up | ≥ 0.9 | 1.11 | 1.15 | 1.11 | 1.08 | startup |
 | VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 3.3 | 4.7 | 4.2 | 3.3 | startup |
 | LO phases' crossing (× VDD) | — | 0.74 | 0.68 | 0.78 | 0.81 | startup |
@@ -100,13 +100,20 @@ from the headroom bench on the schematic core at every corner: main pair at leas
 0.103 V (at ff_hot, row `bleed_margin`, at least 0.05 V), and the load nodes stay at least 0.14 V
 below VDD with the auxiliary pair swept alone. The start-up bench's least main-tail margin through
 the LO crossings is within 1 mV of the 22-finger design's at tt and ff_hot and 0.9 mV below it
-at ss_hot. VCM_RF's decoupling grew from 1.8 to 4.6 pF, which halves its ripple at 2·f_LO.
+at ss_hot. VCM_RF's decoupling grew from 1.8 to 4.6 pF, which halves its ripple at 2·f_LO. The
+start-up rows hold with a floating RF source, as the start-up bench drives it: coupling capacitors
+to a grounded source must be charged again after power-down, and with 20 pF a side the mixer is
+not ready 60 ns after PD falls (datasheet, Power-down release).
 
 S11, the LO leakage, the LO at IF and the IF offset are read from rf_gain's own one-tone
-transient. The leakage reading holds the transient's numerical floor, so it bounds the leakage
-from above. At ss_cold the offset reading still holds the output's slow settling. P1dB comes
-from one-tone runs at −9, −7, −5 and −3 dBm against the −25 dBm gain: at tt the gain falls
-0.30, 0.59, 1.13 and 2.00 dB there.
+transient. The leakage is the differential part into 100 Ω of a part without mismatch, and its
+reading holds the transient's numerical floor, so it bounds that part from above. Mismatch raises
+the leakage, mostly in common mode, which a source of 50 Ω a side to ground receives, so with
+mismatch the power into such a source can exceed −60 dBm. if_band runs in test mode (TSEL = 11,
+CODE = 4) with the tester's meter (1 MΩ and 2 pF a side) on the bus, which joins IFP and IFN then;
+in normal mode the bus is off and the IF pole lies higher. At ss_cold the offset reading still
+holds the output's slow settling. P1dB comes from one-tone runs at −9, −7, −5 and −3 dBm against
+the −25 dBm gain: at tt the gain falls 0.30, 0.59, 1.13 and 2.00 dB there.
 
 Under mismatch (4 fixed-seed samples at tt, extracted core), the trim picked code 4 in every
 sample, with a3/b3 of 4.02, 4.13, 3.94 and 4.04, residues of 0.08, 0.01, 0.15 and 0.05 of a code
@@ -142,19 +149,21 @@ same CI run (extracted core; the model's figures from the model bench):
 | model's IIP3-optimal code | 4 | 4 | 4 |
 | SSB noise figure, estimate (dB) | 15.29 | 17.12 | 19.02 |
 | back end alone (dBm) | +13.10 | +9.97 | +16.09 |
-| IF pole (MHz) | 282 | 256 | 337 |
+| IF pole, test mode with meter (MHz) | 282 | 256 | 337 |
 
-Power at tt with CODE = 7 is 24.86 mW in the nominal mode and 18.54 mW in the low-power mode
-(goal `low_power_ratio`, at most 0.8); the low-gain mode draws 20.34 mW (`make modes`). At ss_hot
-the low-power mode reads 8.77 dB CG and +2.50 dBm model IIP3, and the low-gain mode 1.45 dB and
-+5.95 dBm, with IF poles of 220 and 294 MHz. The low-gain mode's back end reads +14.19 dBm at
-ss_hot against the nominal mode's +7.88 dBm, but its trimmed transconductor holds the intercept
-near the nominal mode's (+5.98 dBm), so its goal of 2 dB above the nominal mode there stays open
-in signoff/pending (doc/records/gain_modes.md, three attempts). A mode change with the LO and RF
-running (00, 01, 10, 00, MODE and CODE stepped together) leaves the IF tone within 0.004 dB at
-ss_cold and 0.003 dB at ff_hot of its level a period later, 100 ns after each step (row
-`mode_change_settling`, at most 0.5 dB). `make modes` records every mode at every corner and
-crossing in doc/records/modes.md.
+Power at tt with CODE = 7 is 24.86 mW in the nominal mode and 18.54 mW in the low-power mode (goal
+`low_power_ratio`, at most 0.8); the low-gain mode draws 20.34 mW (`make modes`). At ss_hot the
+low-power mode reads 8.77 dB CG and +2.50 dBm model IIP3, and the low-gain mode 1.45 dB and
++5.95 dBm, with IF poles of 220 and 294 MHz in test mode. In the low-power mode at ss_hot, a3/b3
+lies at the rounding boundary between 3 and 4 (3.44, code 3, with the composite null near 3.16, in
+rf_gain at ss_hot, `signoff sim` on 6a1a9f5), so a part there whose a3/b3 rounds to 4 is refused
+(no_null). The low-gain mode's back end reads +14.19 dBm at ss_hot against the nominal mode's
++7.88 dBm, but its trimmed transconductor holds the intercept near the nominal mode's (+5.98 dBm),
+so its goal of 2 dB above the nominal mode there stays open in signoff/pending
+(doc/records/gain_modes.md, three attempts). A mode change with the LO and RF running (00, 01, 10,
+00, MODE and CODE stepped together) leaves the IF tone within 0.004 dB at ss_cold and 0.003 dB at
+ff_hot of its level a period later, 100 ns after each step (row `mode_change_settling`, at most
+0.5 dB). `make modes` records every mode at every corner and crossing in doc/records/modes.md.
 
 ### The model
 

@@ -60,8 +60,10 @@ carry part of the main pair's current.
 | MODE0 | input | digital | 0 or VDD | gain mode, low bit |
 
 RFP and RFN are DC-biased on chip by the termination's centre tap (VCM_RF), so you must couple the
-RF source through capacitors, or drive the pins from a floating source. A source with a DC path
-to ground overrides the bias and turns the pairs off. ATBP and ATBN are open outside test mode.
+RF source through capacitors, or drive the pins from a floating source. A source with a DC path to
+ground overrides the bias and turns the pairs off. Coupling capacitors to a grounded source
+lengthen the wake-up from power-down (Power-down release). ATBP and ATBN are open outside test
+mode.
 
 ## Operating conditions
 
@@ -71,9 +73,9 @@ The benches of the mixer on its pins use these conditions.
 |---|---|
 | supply | 1.71 to 1.89 V, 1.8 V typical |
 | temperature | −40 to 85 °C, 27 °C typical |
-| RF source | 50 Ω a side, coupled through a capacitor |
+| RF source | 50 Ω a side, coupled through a capacitor; the start-up bench drives the RF pins from a floating source |
 | LO source | 2.400 GHz sine, 0.3 V peak a side, 50 Ω a side |
-| IREF | 100 µA from a current source with 1 MΩ across it |
+| IREF | 100 µA from a current source with 1 MΩ across it, both returned to VDD |
 | IF load | 10 kΩ differential and 0.5 pF a side |
 | test bus load | tester's meter, 1 MΩ and 2 pF a side |
 | control pins | through 1 kΩ, 100 ps edges |
@@ -151,14 +153,18 @@ one code for each mode and set MODE and CODE together.
 
 After PD falls, the bias lines and VCM_RF settle, and a switch across each LO input stage's
 feedback resistor holds it at its trip point for a few ns, so that the LO drive starts at once.
-In the start-up bench the supply ramps in 20 ns with PD high and PD falls at 40 ns. By 100 ns
-VCM_RF lies within 10 mV of its DC value and the LO swing ratio at the quad is above 0.9 at every
-corner (results below). Allow 60 ns after PD falls before you rely on the mixer.
+The start-up bench drives the RF pins from a floating source. The supply ramps in 20 ns with PD
+high and PD falls at 40 ns. By 100 ns VCM_RF lies within 10 mV of its DC value and the LO swing
+ratio at the quad is above 0.9 at every corner (results below). With a floating RF source, allow
+60 ns after PD falls before you rely on the mixer.
 
-A capacitor between the RF pins' common mode and ground (a balun's, for example) must be charged
-by the VCM_RF replica after release. The replica sources 0.37 mA, and VCM_RF sits near 1.0 V, so
-allow about 3 ns for each pF of such capacitance. This is an estimate from the replica's current,
-not a bench figure.
+In power-down the VCM_RF replica is off, and any capacitance from the RF pins to ground
+discharges, so the replica must charge it again after release. This counts a capacitor between
+the RF pins' common mode and ground (a balun's, for example), and the coupling capacitors to a
+grounded RF source, both sides together, since they sit in parallel in common mode. The replica
+sources 0.37 mA, and VCM_RF sits near 1.0 V, so allow about 3 ns for each pF of such capacitance.
+This is an estimate from the replica's current, not a bench figure. With 20 pF a side to a
+grounded source, the mixer is not ready 60 ns after PD falls.
 
 ## Test program
 
@@ -239,7 +245,7 @@ the LO at IF and the offset are read from rf_gain's own one-tone transient (−2
 | trimmed code (a3/b3) | 0…7 | 4 (4.02) | 4 (3.80) | 5 (5.32) | 4 (3.87) | rf_gain |
 | CG less test-mode prediction G_T·2/π (dB) | spread ≤ 1 | −0.55 | −0.57 | −0.87 | −0.53 | rf_gain |
 | S11 at 2.44 GHz, 100 Ω differential (dB) | ≤ −10 | −14.2 | −13.3 | −12.9 | −14.5 | rf_gain |
-| LO leakage into the source at the RF pins (dBm) | ≤ −60 | −96.7 | −87.1 | −91.5 | −91.4 | rf_gain |
+| LO leakage into the source at the RF pins, differential, no mismatch (dBm) | ≤ −60 | −96.7 | −87.1 | −91.5 | −91.4 | rf_gain |
 | LO at IFP − IFN, 2.4 GHz (dBV) | — | −78.7 | −78.7 | −80.5 | −78.0 | rf_gain |
 | LO at IFP − IFN, 4.8 GHz (dBV) | — | −107.6 | −98.2 | −107.9 | −114.4 | rf_gain |
 | DC offset at IFP − IFN, no mismatch (mV) | — | −0.002 | −0.007 | −0.010 | −0.017 | rf_gain |
@@ -250,7 +256,7 @@ the LO at IF and the offset are read from rf_gain's own one-tone transient (−2
 | 20 MHz product above the one-tone floor (dB) | ≥ 20 | 26.2 |  |  |  | two_tone |
 | power, CODE = 7, LO running (mW) | ≤ 30 | 24.86 |  |  |  | power |
 | power-down current, LO driven (µA) | ≤ 5 | 0.004 | 0.001 | 0.021 | 0.342 | power_down |
-| IF pole (MHz) | ≥ 200 | 282 | 262 | 240 | 296 | if_band |
+| IF pole, test mode with the tester's meter on the bus (MHz) | ≥ 200 | 282 | 262 | 240 | 296 | if_band |
 | LO swing ratio after start-up | ≥ 0.9 | 1.11 | 1.15 | 1.11 | 1.08 | startup |
 | VCM_RF from its DC value over the last cycles (mV) | ≤ 10 | 3.3 | 4.7 | 4.2 | 3.3 | startup |
 | LO phases' crossing (× VDD) | — | 0.74 | 0.68 | 0.78 | 0.81 | startup |
@@ -260,11 +266,18 @@ the LO at IF and the offset are read from rf_gain's own one-tone transient (−2
 The spread of CG less the prediction is 0.34 dB.
 
 S11 is the reflection into the RF pins from the phasors of the pin voltage and the source current
-at 2.44 GHz, with the LO running. The LO leakage is the 2.400 GHz power that the pins deliver
-into the 100 Ω source. Its reading holds the transient's numerical floor as well, so it bounds the
-leakage from above. The offset is the mean of V(IFP) − V(IFN) over the window, without mismatch,
-so it is the design's systematic part only. At ss_cold the window from 15 ns still holds the
-output's slow settling after the LO starts, so the offset and the 4.8 GHz figure there read high.
+at 2.44 GHz, with the LO running. The LO leakage is the differential 2.400 GHz power that the pins
+of a part without mismatch deliver into the 100 Ω source. Its reading holds the transient's
+numerical floor as well, so it bounds that differential part from above. Mismatch raises the
+leakage, mostly in common mode, which a source of 50 Ω a side to ground receives, so with mismatch
+the power into such a source can exceed −60 dBm. The offset is the mean of V(IFP) − V(IFN) over the
+window, without mismatch, so it is the design's systematic part only. At ss_cold the window from
+15 ns still holds the output's slow settling after the LO starts, so the offset and the 4.8 GHz
+figure there read high.
+
+if_band runs in test mode (TSEL = 11, CODE = 4), where the bus joins IFP and IFN to the tester's
+meter (1 MΩ and 2 pF a side), so its pole is read with the meter's load. In normal mode the bus is
+off and the pole lies higher.
 
 P1dB is the available power at which the conversion gain falls 1 dB below its −25 dBm value,
 interpolated between one-tone runs at −9, −7, −5 and −3 dBm. The p1db bench starts its window at
@@ -340,7 +353,7 @@ Run: `make modes` of 2026-12-26 (doc/records/modes.md, commit a156484), extracte
 trimmed by its own sweeps. CG is rf_gain's, IIP3, NF and the back end are the model's, and power
 is at CODE = 7.
 
-| mode | corner | code | CG (dB) | IIP3, model (dBm) | NF, estimate (dB) | back end (dBm) | IF pole (MHz) | power (mW) |
+| mode | corner | code | CG (dB) | IIP3, model (dBm) | NF, estimate (dB) | back end (dBm) | IF pole, test mode with meter (MHz) | power (mW) |
 |---|---|---|---|---|---|---|---|---|
 | nominal | tt | 4 | 8.50 | +8.08 | 15.29 | +13.10 | 282 | 24.86 |
 | nominal | ss_cold | 4 | 9.82 | +8.10 | 13.45 | +10.32 | 262 |  |
@@ -367,8 +380,13 @@ transconductor of half the pair with half the auxiliary current still holds the 
 near the nominal mode's there (+5.95 against +5.98 dBm), since the auxiliary units' source nodes
 put part of their cubic in quadrature at 2 f_RF (doc/records/gain_modes.md). Across the crossings
 every mode trims, except the low-power mode at ss, 1.71 V, 85 C with low passives, where the
-composite residue is 0.90 step. The model gives no figure at fs, 1.71 V, −40 C in the nominal and
-low-gain modes, where its back-end product stands 15.3 and 15.4 dB above the one-tone floor.
+composite residue is 0.90 step. In the low-power mode at ss_hot, a3/b3 lies at the rounding
+boundary between 3 and 4: rf_gain at ss_hot (`signoff sim`, commit 6a1a9f5) reads a3/b3 = 3.44,
+code 3, with the composite null near 3.16. A part there whose a3/b3 rounds to 4 is refused
+(no_null), since its code lies more than 0.75 step from the null, and a small change of the
+reference current, or ordinary mismatch, decides which way it rounds. The model gives no figure
+at fs, 1.71 V, −40 C in the nominal and low-gain modes, where its back-end product stands 15.3 and
+15.4 dB above the one-tone floor.
 
 For comparison, the discretely adjustable Gilbert cell of "Gilbert cell mixers with a discretely
 and a continuously adjustable performance space" (section 2, simulated in 0.25 µm CMOS at
@@ -454,7 +472,7 @@ curves. Those two files are of the 22-finger design, so the plots here were draw
 
 ![fundamental and IM3 against input power](plots/im3_slope.png)
 
-![IF band at the four corners](plots/if_band.png)
+![IF band in test mode, with the tester's meter on the bus, at the four corners](plots/if_band.png)
 
 ![trim sweeps at tt](plots/trim_cubic.png)
 
