@@ -156,10 +156,10 @@ Power at tt with CODE = 7 is 24.86 mW in the nominal mode and 18.54 mW in the lo
 low-power mode reads 8.77 dB CG and +2.50 dBm model IIP3, and the low-gain mode 1.45 dB and
 +5.95 dBm, with IF poles of 220 and 294 MHz in test mode. In the low-power mode at ss_hot, a3/b3
 lies at the rounding boundary between 3 and 4 (3.44, code 3, with the composite null near 3.16, in
-rf_gain at ss_hot, `signoff sim` on 6a1a9f5), so a part there whose a3/b3 rounds to 4 is refused
-(no_null). The low-gain mode's back end reads +14.19 dBm at ss_hot against the nominal mode's
-+7.88 dBm, but its trimmed transconductor holds the intercept near the nominal mode's (+5.98 dBm),
-so its goal of 2 dB above the nominal mode there stays open in signoff/pending
+rf_gain at ss_hot on the extracted core, `signoff sim` on 6a1a9f5), so a part there whose a3/b3
+rounds to 4 is refused (no_null). The low-gain mode's back end reads +14.19 dBm at ss_hot against
+the nominal mode's +7.88 dBm, but its trimmed transconductor holds the intercept near the nominal
+mode's (+5.98 dBm), so its goal of 2 dB above the nominal mode there stays open in signoff/pending
 (doc/records/gain_modes.md, three attempts). A mode change with the LO and RF running (00, 01, 10,
 00, MODE and CODE stepped together) leaves the IF tone within 0.004 dB at ss_cold and 0.003 dB at
 ff_hot of its level a period later, 100 ns after each step (row `mode_change_settling`, at most

@@ -374,19 +374,19 @@ while its current halves, so the back end's own intercept falls (+5.14 dBm at ss
 the model's optimal code lies two steps above the trimmed code 3.
 
 The low-gain mode gives 6.5 to 7.3 dB less gain than the nominal mode, with 2.8 to 4.1 dB more
-noise, at 20.34 mW against the nominal mode's 24.86 mW at tt. Its quad sinks and R_C lift the back end's intercept to +14.19 dBm
-or more, so that the intercept at ss_hot no longer depends on the back end. The trimmed
-transconductor of half the pair with half the auxiliary current still holds the model's IIP3
-near the nominal mode's there (+5.95 against +5.98 dBm), since the auxiliary units' source nodes
-put part of their cubic in quadrature at 2 f_RF (doc/records/gain_modes.md). Across the crossings
-every mode trims, except the low-power mode at ss, 1.71 V, 85 C with low passives, where the
-composite residue is 0.90 step. In the low-power mode at ss_hot, a3/b3 lies at the rounding
-boundary between 3 and 4: rf_gain at ss_hot (`signoff sim`, commit 6a1a9f5) reads a3/b3 = 3.44,
-code 3, with the composite null near 3.16. A part there whose a3/b3 rounds to 4 is refused
-(no_null), since its code lies more than 0.75 step from the null, and a small change of the
-reference current, or ordinary mismatch, decides which way it rounds. The model gives no figure
-at fs, 1.71 V, −40 C in the nominal and low-gain modes, where its back-end product stands 15.3 and
-15.4 dB above the one-tone floor.
+noise, at 20.34 mW against the nominal mode's 24.86 mW at tt. Its quad sinks and R_C lift the back
+end's intercept to +14.19 dBm or more, so that the intercept at ss_hot no longer depends on the
+back end. The trimmed transconductor of half the pair with half the auxiliary current still holds
+the model's IIP3 near the nominal mode's there (+5.95 against +5.98 dBm), since the auxiliary
+units' source nodes put part of their cubic in quadrature at 2 f_RF (doc/records/gain_modes.md).
+Across the crossings every mode trims, except the low-power mode at ss, 1.71 V, 85 C with low
+passives, where the composite residue is 0.90 step. In the low-power mode at ss_hot, a3/b3 lies at
+the rounding boundary between 3 and 4: rf_gain at ss_hot (extracted core, `signoff sim`, commit
+6a1a9f5) reads a3/b3 = 3.44, code 3, with the composite null near 3.16. A part there whose a3/b3
+rounds to 4 is refused (no_null), since its code lies more than 0.75 step from the null, and a
+small change of the reference current, or ordinary mismatch, decides which way it rounds. The model
+gives no figure at fs, 1.71 V, −40 C in the nominal and low-gain modes, where its back-end product
+stands 15.3 and 15.4 dB above the one-tone floor.
 
 For comparison, the discretely adjustable Gilbert cell of "Gilbert cell mixers with a discretely
 and a continuously adjustable performance space" (section 2, simulated in 0.25 µm CMOS at
